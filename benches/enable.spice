@@ -1,0 +1,27 @@
+lovage-lna enable, disable and enable again
+.include cells/lna_core.spice
+.include cells/lna_bias.spice
+.include cells/lna.spice
+.include benches/board.spice
+
+* supply ramps with en low, then en rises at 2 us, falls at 14 us and rises at 26 us
+Vsup supply 0 pwl(0 0 1u {vdd})
+Ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 14u {vdd} 14.002u 0 26u 0 26.002u {vdd})
+Ren en_drive en 1k
+xboard rf_in rf_out supply en board
+
+* quiet 50 ohm source and load
+Vsrc emf 0 dc 0
+xsrc emf rf_in source50
+xload rf_out load50
+
+.control
+* start from the zero state, with every supply at 0 V
+tran 1n 38u 0 20n uic
+let en = v(en)
+let supply = v(supply)
+let i_supply = -vsup#branch
+let i_core = -l.xboard.xlna.ld#branch
+write enable.raw en supply i_supply i_core
+.endc
+.end

@@ -1,0 +1,31 @@
+lovage-lna noise figure over the band
+.include cells/lna_core.spice
+.include cells/lna_bias.spice
+.include cells/lna.spice
+.include benches/board.spice
+
+* supply and enable
+Vsup supply 0 {vdd}
+Ren supply en 1k
+xboard rf_in rf_out supply en board
+
+* 50 ohm source and noiseless load
+Vsrc emf 0 dc 0 ac 1
+xsrc emf rf_in source50
+xload rf_out load50
+
+.control
+* record the operating point so the post step can refuse a dead bias
+op
+let i_core = -l.xboard.xlna.ld#branch
+write op.raw i_core
+
+* hold the source resistor at 290 K whatever the corner temperature
+let source_dtemp = 16.85 - @r.xsrc.rs[temp]
+alter @r.xsrc.rs[dtemp] = source_dtemp
+
+noise v(rf_out) Vsrc lin 17 2.40e9 2.48e9
+setplot noise1
+write noise.raw inoise_spectrum
+.endc
+.end

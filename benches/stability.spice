@@ -1,0 +1,24 @@
+lovage-lna stability from 0.1 to 10 GHz
+.include cells/lna_core.spice
+.include cells/lna_bias.spice
+.include cells/lna.spice
+.include benches/board.spice
+
+* supply and enable
+Vsup supply 0 {vdd}
+Ren supply en 1k
+xboard rf_in rf_out supply en board
+
+* 50 ohm ports
+V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+op
+let i_core = -l.xboard.xlna.ld#branch
+write op.raw i_core
+
+sp dec 100 0.1e9 10e9
+write stability.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

@@ -1,0 +1,28 @@
+lovage-lna gain of a -30 dBm tone in a transient
+.include cells/lna_core.spice
+.include cells/lna_bias.spice
+.include cells/lna.spice
+.include benches/board.spice
+
+* supply and enable
+Vsup supply 0 {vdd}
+Ren supply en 1k
+xboard rf_in rf_out supply en board
+
+* -30 dBm available at 2.44 GHz from 50 ohm
+Vsrc emf 0 dc 0 sin(0 20m 2.44g 0 0 0)
+xsrc emf rf_in source50
+xload rf_out load50
+
+.control
+op
+let i_core = -l.xboard.xlna.ld#branch
+write op.raw i_core
+
+* start from the operating point; 30 ns covers the input and tank transients
+tran 2p 30n 0 4p
+let emf = v(emf)
+let vout = v(rf_out)
+write tone.raw emf vout
+.endc
+.end
