@@ -15,6 +15,9 @@ Vsrc emf 0 dc 0
 xsrc emf rf_in source50
 xload rf_out load50
 
+* damp the trapezoidal ringing of the bondwires against the decoupling
+.options method=gear
+
 .control
 * start from the zero state, with every supply at 0 V
 tran 1n 38u 0 20n uic

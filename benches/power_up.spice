@@ -20,6 +20,9 @@ Vsrc_slow emf_slow 0 dc 0
 xsrc_slow emf_slow rf_in_slow source50
 xload_slow rf_out_slow load50
 
+* damp the trapezoidal ringing of the bondwires against the decoupling
+.options method=gear
+
 .control
 * start-up current: the pull-down that kicks the mirror and the sense branch above it
 save all @m.xfast.xlna.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xfast.xlna.xbias.xsense_enable.msky130_fd_pr__pfet_01v8[id] @m.xslow.xlna.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xslow.xlna.xbias.xsense_enable.msky130_fd_pr__pfet_01v8[id]

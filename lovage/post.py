@@ -18,6 +18,7 @@ STABILITY_BAND = (0.1e9, 10e9)
 TONE_HZ = 2.44e9
 TONE_SPAN = 10e-9
 CORE_FLOOR = 1e-3
+OFF_GUARD = 20e-9
 
 
 def check_bias(folder):
@@ -88,7 +89,8 @@ def enable(folder):
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in (first, second))
     core = value_at(time, wave["i_core"], first + 10 * US)
     power = window_mean(time, wave["supply"] * wave["i_supply"], first + 9 * US, first + 10 * US)
-    off = max(window_mean(time, wave["i_supply"], edge - 0.5 * US, edge) for edge in (first, second))
+    # end each off window before en starts to move
+    off = max(window_mean(time, wave["i_supply"], edge - 0.5 * US - OFF_GUARD, edge - OFF_GUARD) for edge in (first, second))
     return {
         "settle_error_pct": settle,
         "core_ma": core * 1e3,

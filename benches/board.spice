@@ -1,0 +1,43 @@
+* application board and package
+
+* board between the 50 ohm connectors, chip included
+.subckt board rf_in rf_out supply en
+
+* input network, one stock 0402 Lg at every corner
+Rcblk rf_in cblk_mid 0.3
+Cblk cblk_mid lg_in 3.3p
+Lg lg_in lg_mid 10n
+Rlg lg_mid rfin 5.1
+
+* source degeneration, the bondwire included, Q of 15
+Ls rfsrc ls_mid 1.2n
+Rls ls_mid 0 1.2
+
+* supply bondwire
+Lvdd supply vdd_mid 1n
+Rvdd vdd_mid vdd 0.1
+
+* four vss bondwires in parallel
+Lvss1 vss vss1 1n
+Rvss1 vss1 0 0.1
+Lvss2 vss vss2 1n
+Rvss2 vss2 0 0.1
+Lvss3 vss vss3 1n
+Rvss3 vss3 0 0.1
+Lvss4 vss vss4 1n
+Rvss4 vss4 0 0.1
+
+xlna rfin rfsrc rf_out en vdd vss lna
+
+.ends board
+
+* 50 ohm source, emf node e
+* Its resistor is moved to 290 K by the bench, see the noise bench.
+.subckt source50 e p
+Rs e p 50
+.ends source50
+
+* noiseless 50 ohm mixer-input model
+.subckt load50 p
+Rl p 0 50 noisy=0
+.ends load50

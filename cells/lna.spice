@@ -1,0 +1,42 @@
+* lovage-lna upper level
+
+.subckt lna rfin rfsrc rfout en vdd vss
+
+* core and bias
+xcore gate rfsrc tank out ibias vss lna_core
+xbias en ibias vddl vss lna_bias
+
+* gate resistance of M1, not simulated by the kit model
+* 68 fingers of 4 um, both ends contacted with one contact each: (48.2 x 4/0.15 / 12 + 145 / 2) / 68 ohm
+Rg rfin gate 2.64
+
+* drain coil, on chip, Q of 8 at 2.44 GHz
+Ld tank ld_mid 6n
+Rld ld_mid vddl 11.5
+
+* supply damping and local decoupling
+* Rdamp damps the 1 nH bondwire against the MIM, so Ld returns through the MIM alone
+xrdamp vdd vddl sky130_fd_pr__res_generic_po w=10 l=1
+xcdec1 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec3 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec4 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcdec5 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* pads
+Cpad_rfin rfin vss 150f
+Cpad_rfsrc rfsrc vss 150f
+Cpad_rfout rfout vss 150f
+Cpad_vdd vdd vss 150f
+
+* rfout pad to divider tap
+Rout out rfout 0.5
+
+* wire loads until the blocks are drawn
+Cw_gate gate vss 20f
+Cw_tank tank vss 30f
+Cw_out out vss 20f
+Cw_ibias ibias vss 10f
+Cw_en en vss 5f
+
+.ends lna

@@ -1,0 +1,36 @@
+* lovage-lna amplifier core
+
+.subckt lna_core gate src tank out ibias vss
+
+* input device and cascode
+* Fingers are 4 um long at L = 0.15 um. The even count puts sources on both outer strips.
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=291.72 ps=300.3 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
+xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=291.72 ps=300.3 $ same as M1, holds the Miller factor near 2
+
+* bias replica, N = 34
+* Keep Mb and Mbc at two fingers. ngspice bins on total width, and a single 4 um finger would use another bin than M1.
+xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, 12 uA/um at 96 uA
+xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, so Mb sees the Vds of M1
+
+* cascode gate drop
+* Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.
+xrc ibias vbias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.9 kOhm, 0.55 V on M1 at tt
+
+* gate feed
+xrfeed vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 11.7 kOhm, 0.12 dB of NF at tt
+
+* bias bypass
+xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+xccas ibias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, a larger one gives better S12
+
+* output divider
+* The tap ratio is kept near 3, well below Rp/50. Current from rfout returns through the vss bondwires, and the pads couple
+* that bounce into the input, which sets S12 at the cold corners.
+xc1 tank out sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, centres the tank with Ld
+xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, the pad adds 0.17 pF
+
+* divider damping
+* R2 gives the output port loss out of band. Without it K falls below 1 between 3 and 4 GHz.
+xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1 $ 22 ohm, costs 0.9 dB of S21
+
+.ends lna_core
