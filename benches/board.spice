@@ -1,5 +1,8 @@
 * application board and package
 
+* each vss bondwire, swept from 0.3 to 1.5 nH outside CI
+.param lvss=1n
+
 * board between the 50 ohm connectors, chip included
 .subckt board rf_in rf_out supply en
 
@@ -18,13 +21,13 @@ Lvdd supply vdd_mid 1n
 Rvdd vdd_mid vdd 0.1
 
 * four vss bondwires in parallel
-Lvss1 vss vss1 1n
+Lvss1 vss vss1 {lvss}
 Rvss1 vss1 0 0.1
-Lvss2 vss vss2 1n
+Lvss2 vss vss2 {lvss}
 Rvss2 vss2 0 0.1
-Lvss3 vss vss3 1n
+Lvss3 vss vss3 {lvss}
 Rvss3 vss3 0 0.1
-Lvss4 vss vss4 1n
+Lvss4 vss vss4 {lvss}
 Rvss4 vss4 0 0.1
 
 xlna rfin rfsrc rf_out en vdd vss lna

@@ -19,12 +19,16 @@ xload rf_out load50
 .options method=gear
 
 .control
+* Iref is the drain current of the bias block's output PMOS, positive as ngspice reports it here
+save all @m.xboard.xlna.xbias.xpmos_out.msky130_fd_pr__pfet_01v8_lvt[id]
+
 * start from the zero state, with every supply at 0 V
 tran 1n 38u 0 20n uic
 let en = v(en)
 let supply = v(supply)
 let i_supply = -vsup#branch
 let i_core = -l.xboard.xlna.ld#branch
-write enable.raw en supply i_supply i_core
+let i_ref = @m.xboard.xlna.xbias.xpmos_out.msky130_fd_pr__pfet_01v8_lvt[id]
+write enable.raw en supply i_supply i_core i_ref
 .endc
 .end

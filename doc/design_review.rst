@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A diode-connected mirror device sits 0.4 to 0.9 V below M1's drain voltage. DIBL makes M1 carry 1.3 to 1.4 times N Iref, which moves 9% over the supply range.
      - serious
      - A replica stack (Mb under a diode-connected Mbc) sets both gates, so M1 runs at Mb's Vds.
-     - ``enable`` row ``power`` at tt. The recorded sweep of I(M1)/(N Iref) against vdd is not run yet (pending ``mirror_sweep``).
+     - ``enable`` row ``power`` at tt, and the recorded sweep of I(M1)/(N Iref) against vdd at every corner (``make sweeps``, doc/sweeps.rst), which stays between 0.97 and 1.01.
    * - 5
      - A beta multiplier stuck at zero current reads 0% settling error and near 0 mW, so it passes the settling and power rows.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - With one 1 nH bondwire on chip ground, the divider's C2 current moves ground by a third of the output and S12 is about -26 dB.
      - serious
      - The board has four vss bondwires in parallel, and the pads and C2 return to chip vss.
-     - ``sparam`` row ``s12`` and ``stability`` row ``k`` at ff_m20C_1v98. The recorded sweep of the vss wire from 0.3 to 1.5 nH is not run yet (pending ``vss_wire_sweep``).
+     - ``sparam`` row ``s12`` and ``stability`` row ``k`` at ff_m20C_1v98, and the recorded sweep of each vss wire from 0.3 to 1.5 nH (``make sweeps``, doc/sweeps.rst). Each wire must be at most 1.2 nH.
    * - 8
      - A DC sweep pins M2's drain at vdd and sees only the transconductor's cubic, so it misses the tank's clipping at the output.
      - serious

@@ -66,7 +66,7 @@ def read_transient(path, names):
 
 def enable(folder):
     path = folder / "enable.raw"
-    time, wave = read_transient(path, ["en", "supply", "i_supply", "i_core"])
+    time, wave = read_transient(path, ["en", "supply", "i_supply", "i_core", "i_ref"])
 
     # find the en edges at half the final supply
     final = wave["supply"][-1]
@@ -88,6 +88,7 @@ def enable(folder):
     # compute the figures
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in (first, second))
     core = value_at(time, wave["i_core"], first + 10 * US)
+    reference = value_at(time, wave["i_ref"], first + 10 * US)
     power = window_mean(time, wave["supply"] * wave["i_supply"], first + 9 * US, first + 10 * US)
     # end each off window before en starts to move
     off = max(window_mean(time, wave["i_supply"], edge - 0.5 * US - OFF_GUARD, edge - OFF_GUARD) for edge in (first, second))
@@ -96,6 +97,7 @@ def enable(folder):
         "core_ma": core * 1e3,
         "power_mw": power * 1e3,
         "off_ua": off * 1e6,
+        "iref_ua": reference * 1e6,
     }
 
 

@@ -54,6 +54,7 @@ def enable_waves(end=50 * US):
         "supply": pwl(time, supply),
         "i_supply": pwl(time, drawn),
         "i_core": pwl(time, core),
+        "i_ref": pwl(time, core) / 34,
     }
 
 
@@ -72,6 +73,7 @@ def test_enable_figures(tmp_path):
     assert post.figures["core_ma"] == pytest.approx(5.0, abs=1e-6)
     assert post.figures["power_mw"] == pytest.approx(1.8 * 6.0, abs=1e-6)
     assert post.figures["off_ua"] == pytest.approx(3.0, abs=1e-6)
+    assert post.figures["iref_ua"] == pytest.approx(5.0e3 / 34, rel=1e-7)
 
 
 def test_enable_with_one_rising_edge_fails(tmp_path):
