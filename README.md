@@ -13,13 +13,50 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
   package ground -- 4 vss bondwires ------ vss pad ---------------------------- vss     en -- lna_bias
 ```
 
-RESULTS_HERE
+## Design
+
+| part | value | reason |
+|---|---|---|
+| M1, M2 | 68 fingers of 4 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3 |
+| core current | 3.4 mA at tt (12 uA/um) | 34 times Iref of about 100 uA from the beta multiplier |
+| Mb, Mbc | 2 fingers each, N = 34 | same finger and current density as M1 and M2 |
+| Rc | 5.9 kOhm (res_high_po) | lifts the cascode gate above vbias, because two stacked diodes need more than 1.62 V |
+| Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
+| Lg | 10 nH, 0402, Q 30 | one stock value at every corner |
+| Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
+| Ld | 6 nH on chip, Q 8 | tank at 2.44 GHz with the divider |
+| C1, C2, R2 | 1.27 pF, 0.73 pF, 22 ohm | tap ratio near 3, and R2 damps the output port out of band for K above 1 |
+| Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
+| Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
+
+The package must return chip vss through four bondwires of at most 1.2 nH each. Above that, S12 misses -30 dB and K falls below 1 at ff_m20C_1v98 (`doc/sweeps.rst`).
+
+## Results
+
+The figures below come from the whole sign-off run (`make signoff`, signoff 1.6c) of 2026-12-23 on the schematic, with estimated wire loads and gate resistance. No layout is drawn yet, so none is extracted. The supply power row applies at the typical corner only.
+
+| figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
+|---|---|---|---|---|---|---|
+| NF over the band (dB) | at most 3.5 | 1.50 | 2.00 | 1.31 | 1.17 | 1.29 |
+| S21 over the band (dB) | at least 10 | 14.2 | 12.4 | 14.9 | 15.5 | 13.1 |
+| S11 over the band (dB) | at most -8 | -26.1 | -20.7 | -26.8 | -26.0 | -20.2 |
+| S12 over the band (dB) | at most -30 | -33.1 | -35.3 | -32.3 | -30.9 | -33.9 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.90 | 2.01 | 1.74 | 1.39 | 2.11 |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.992 | 0.992 | 0.991 | 0.991 | 0.992 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 14.4 | 12.7 | 15.1 | 15.7 | 13.4 |
+| core current (mA) | at least 1 | 3.40 | 2.79 | 3.39 | 3.82 | 2.54 |
+| settling 1 us after en (%) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.002 |
+| settling 1 us after power-up (%) | at most 2 | 0.062 | 0.132 | 0.120 | 0.025 | 0.063 |
+| supply current with en low (nA) | at most 1000 | 1.37 | 4.05 | 0.06 | 1.06 | 0.64 |
+| supply power (mW) | at most 12 | 6.67 |  |  |  |  |
+
+In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 14.2 and 14.7 dB (at least 10 dB) and S11 between -28.6 and -24.0 dB (at most -8 dB). The IIP3 and model-agreement rows wait for the two-port model, which is not built yet. `signoff/pending` lists them with every other open part.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| lna_core | cells/lna_core.spice | input device M1, cascode M2, replica stack, Rfeed, output divider C1 and C2, bias bypasses |
+| lna_core | cells/lna_core.spice | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses |
 | lna_bias | cells/lna_bias.spice | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror |
 | lna | cells/lna.spice | the two blocks, drain coil Ld, pads, Rdamp and local decoupling, gate-resistance and wire-load estimates |
 | board | benches/board.spice | Cblk, Lg, Ls, supply and ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
@@ -41,7 +78,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make signoff` | the whole `signoff run signoff/lovage_lna.toml`: every bench at the five corners, with the mismatch samples |
 | `make test` | the measurement-code tests (pytest), then the whole sign-off |
 
-`make cpu` prints the CPU seconds of one run of each bench at the typical corner. CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending`, runs `make test` and then `make cpu`.
+`make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner, without mismatch samples, and `make sweeps` repeats the recorded sweeps of `doc/sweeps.rst`. CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -62,6 +99,7 @@ The small-signal benches and the tone bench refuse an operating point whose core
 
 - `doc/design_review.rst` holds the design review's findings, each with its fix and the run that covers it.
 - `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
+- `doc/sweeps.rst` records the sweeps run outside CI.
 
 ## References
 
