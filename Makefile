@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone
 
-.PHONY: signoff test unit cpu pending sweeps
+.PHONY: signoff test unit cpu pending sweeps crossings
 
 # whole sign-off run, every bench at every corner
 signoff:
@@ -34,4 +34,13 @@ sweeps:
 	done
 	@for bench in sparam stability; do \
 		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at lvss=0.3n,0.6n,0.9n,1n,1.1n,1.2n,1.3n,1.5n | grep "^$$bench" || exit 1; \
+	done
+
+# every bench once at the corner crossings outside CI
+CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low
+crossings:
+	@for corner in $(CROSSINGS); do \
+		for bench in $(BENCHES); do \
+			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench" || exit 1; \
+		done; \
 	done

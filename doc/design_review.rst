@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - Pairing ss with high resistance and ff with low resistance cancels the constant-gm effects, and the lowest overdrive (ff, high resistance, cold) is never simulated.
      - serious
      - Five corners, with ff_m20C_1v62 (res and cap high) and ss_m20C_1v62 (res and cap low).
-     - Every row at all five corners. The run at ss, 85 C, 1.98 V with low passives is outside CI and not done yet (pending ``crossings``).
+     - Every row at all five corners, and every bench at the crossings outside CI (ss, 85 C, 1.98 V with low passives among them, ``make crossings``, doc/sweeps.rst).
    * - 7
      - With one 1 nH bondwire on chip ground, the divider's C2 current moves ground by a third of the output and S12 is about -26 dB.
      - serious

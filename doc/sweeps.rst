@@ -1,7 +1,7 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI. You can repeat them with ``make sweeps``, which runs ``signoff sim`` on the schematic at the corners named below. The tables were copied from its output of 2026-12-23, on the schematic with estimated wire loads.
+These runs sit outside CI. You can repeat the first two with ``make sweeps`` and the last with ``make crossings``, each of which runs ``signoff sim`` on the schematic. The tables were copied from their output of 2026-12-23, on the schematic with estimated wire loads.
 
 Mirror ratio against supply
 ---------------------------
@@ -145,3 +145,56 @@ The board returns chip vss to package ground through four bondwires in parallel,
      - -23.0
      - -29.3
      - 0.81
+
+Corner crossings
+----------------
+
+Every bench also ran once at three crossings that the specification's ranges allow beyond the five sign-off corners: ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. ``make crossings`` repeats the run through ``runs/crossings.toml``, which adds the three corners to the sign-off configuration. The amplifier works at all three, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_085C_1v62_low
+     - ff_085C_1v62_high
+     - ss_085C_1v98_low
+   * - NF max (dB)
+     - 1.74
+     - 1.85
+     - 1.73
+   * - S21 min (dB)
+     - 14.2
+     - 12.4
+     - 15.1
+   * - S11 max (dB)
+     - -19.6
+     - -18.0
+     - -24.9
+   * - S12 max (dB)
+     - -30.5
+     - -33.4
+     - -32.2
+   * - K min
+     - 1.90
+     - 2.16
+     - 1.75
+   * - tone gain (dB)
+     - 14.5
+     - 12.6
+     - 15.4
+   * - core current (mA)
+     - 3.69
+     - 2.90
+     - 4.57
+   * - supply power (mW)
+     - 6.54
+     - 5.12
+     - 9.89
+   * - supply current with en low (nA)
+     - 103.5
+     - 103.5
+     - 5.4
+   * - start-up current (uA)
+     - 0.033
+     - 0.044
+     - 0.257
