@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG = signoff/lovage_lna.toml
-BENCHES = noise sparam stability enable power_up tone
+BENCHES = noise sparam stability enable power_up tone headroom
 
 .PHONY: signoff test unit cpu pending sweeps crossings
 
@@ -26,14 +26,14 @@ cpu:
 pending:
 	@cat signoff/pending
 
-# recorded sweeps outside CI: Iref and core current against vdd, and the vss bondwire
+# recorded sweeps outside CI: Iref and core current against vdd, and the vss bondwires
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
 sweeps:
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at vdd=1.62,1.8,1.98 | grep '^enable' || exit 1; \
 	done
 	@for bench in sparam stability; do \
-		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at lvss=0.3n,0.6n,0.9n,1n,1.1n,1.2n,1.3n,1.5n | grep "^$$bench" || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at kvss=0,0.1,0.2,0.3 --at lvss=0.6n,0.8n,1n,1.2n,1.4n | grep "^$$bench" || exit 1; \
 	done
 
 # every bench once at the corner crossings outside CI

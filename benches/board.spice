@@ -1,7 +1,7 @@
 * application board and package
 
-* each vss bondwire, swept from 0.3 to 1.5 nH outside CI
-.param lvss=1n
+* each vss bondwire and the coupling of neighbouring ones, swept outside CI
+.param lvss=1n kvss=0.2
 
 * board between the 50 ohm connectors, chip included
 .subckt board rf_in rf_out supply en
@@ -20,7 +20,8 @@ Rls ls_mid 0 1.2
 Lvdd supply vdd_mid 1n
 Rvdd vdd_mid vdd 0.1
 
-* four vss bondwires in parallel
+* six vss bondwires in parallel
+* Neighbouring wires couple by kvss, and wires further apart by kvss over their distance.
 Lvss1 vss vss1 {lvss}
 Rvss1 vss1 0 0.1
 Lvss2 vss vss2 {lvss}
@@ -29,6 +30,27 @@ Lvss3 vss vss3 {lvss}
 Rvss3 vss3 0 0.1
 Lvss4 vss vss4 {lvss}
 Rvss4 vss4 0 0.1
+Lvss5 vss vss5 {lvss}
+Rvss5 vss5 0 0.1
+Lvss6 vss vss6 {lvss}
+Rvss6 vss6 0 0.1
+
+* mutual coupling of the vss bondwires
+Kvss12 Lvss1 Lvss2 {kvss}
+Kvss13 Lvss1 Lvss3 {kvss/2}
+Kvss14 Lvss1 Lvss4 {kvss/3}
+Kvss15 Lvss1 Lvss5 {kvss/4}
+Kvss16 Lvss1 Lvss6 {kvss/5}
+Kvss23 Lvss2 Lvss3 {kvss}
+Kvss24 Lvss2 Lvss4 {kvss/2}
+Kvss25 Lvss2 Lvss5 {kvss/3}
+Kvss26 Lvss2 Lvss6 {kvss/4}
+Kvss34 Lvss3 Lvss4 {kvss}
+Kvss35 Lvss3 Lvss5 {kvss/2}
+Kvss36 Lvss3 Lvss6 {kvss/3}
+Kvss45 Lvss4 Lvss5 {kvss}
+Kvss46 Lvss4 Lvss6 {kvss/2}
+Kvss56 Lvss5 Lvss6 {kvss}
 
 xlna rfin rfsrc rf_out en vdd vss lna
 

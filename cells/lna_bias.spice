@@ -9,8 +9,8 @@ xbuf_n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 xbuf_p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores en to the vdd rail for the PMOS switch
 
 * unit branch, a copy of the core's replica
-* The 4 kOhm drop sets the cascode gate about 0.4 V above gate_n, so both NMOS pairs keep 0.2 V over Vdsat at 1.62 V.
-xrdrop cascode_gate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=5 $ same as the core Rc
+* The 3.4 kOhm drop sets the cascode gate 0.36 V above gate_n at tt, so the NMOS pairs and the PMOS mirror keep 130 mV over Vdsat at 1.62 V.
+xrdrop cascode_gate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2.4 $ same as the core Rc
 xcascode_unit gate_n cascode_gate unit_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Mbc
 xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Mb, so its gm per finger is M1's
 
@@ -20,9 +20,9 @@ xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16
 xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ about 1 kOhm, sets 100 uA at tt
 
 * PMOS mirror and output
-xpmos_unit cascode_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ low Vt for headroom, L = 2 for supply rejection
-xpmos_diode gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matches xpmos_unit
-xpmos_out ibias gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1, same drain voltage as xpmos_unit
+xpmos_unit cascode_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ low Vt and wide for headroom, L = 2 for supply rejection
+xpmos_diode gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ matches xpmos_unit
+xpmos_out ibias gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 1:1, same drain voltage as xpmos_unit
 
 * start-up
 * kick is high only while gate_n sits at the zero-current state, and xstart then pulls gate_p low.

@@ -14,7 +14,7 @@ xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 
 
 * cascode gate drop
 * Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.
-xrc ibias vbias vss sky130_fd_pr__res_high_po w=0.35 l=5 $ 5.9 kOhm, 0.55 V on M1 at tt
+xrc ibias vbias vss sky130_fd_pr__res_high_po w=0.35 l=2.4 $ 3.4 kOhm, 0.36 V at tt, low enough for the output PMOS at 1.62 V and 85 C
 
 * gate feed
 xrfeed vbias gate vss sky130_fd_pr__res_high_po w=0.35 l=10.8 $ 11.7 kOhm, 0.12 dB of NF at tt

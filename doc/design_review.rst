@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Each finding below was worked by hand from the kit's model cards, with no simulation, and the plan was changed. The last column names the bench, row or run that covers the finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,18 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - The start-up is held on by the zero-current state itself, whatever the ramp rate.
      - ``power_up`` runs a 1 us and a 10 ms ramp and prints the worse figures, held by rows ``startup`` and ``startup_current`` at every corner.
+   * - 14
+     - The board modelled the chip ground as uncoupled bondwires. Parallel bondwires couple, and with a coupling of 0.2 between neighbours K fell to 0.87 and S12 to -29.5 dB at ff_m20C_1v98.
+     - serious
+     - The board now returns chip vss through six bondwires with mutual coupling (0.2 between neighbours). The package requirement is the group's effective inductance with coupling, at most the signed-off 0.26 nH. A separate ground return for the output divider would remove the sensitivity and is not done.
+     - ``stability`` row ``k`` and ``sparam`` row ``s12`` at every corner with the coupled wires, and the recorded grid of wire inductance and coupling (``make sweeps``, doc/sweeps.rst).
+   * - 15
+     - The PMOS mirror of the bias left saturation at the hot 1.62 V corners (Vds - Vdsat of -46 mV at ss_085C_1v62 and -105 mV at ff 85 C 1.62 V with low passives), so the core current moved by up to 29% with the supply.
+     - moderate
+     - Rc in the replica and in the bias block is 3.4 kOhm instead of 5.9 kOhm, and the PMOS mirror is 240/2 um.
+     - Bench ``headroom`` with the project row ``headroom`` (at least 100 mV on every signal-path and bias device) at every corner, the crossings (``make crossings``), and the mirror sweep in doc/sweeps.rst.
+   * - 16
+     - With the tap ratio near 3 the divider no longer matches the tank to the 50 ohm mixer input. S22 reads -6.7 to -8.4 dB and Zout is about 120 ohm.
+     - minor
+     - None in this cut. The lower tap ratio keeps K above 1 (finding 14 and the note on the output divider), and no row bounds S22.
+     - ``sparam`` prints ``s22_max_db`` at every corner. The departure stands in ``signoff/pending`` as ``output_match``.

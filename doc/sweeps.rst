@@ -6,7 +6,7 @@ These runs sit outside CI. You can repeat the first two with ``make sweeps`` and
 Mirror ratio against supply
 ---------------------------
 
-The enable bench prints the core current and Iref (the drain current of the bias block's output PMOS) 10 us after en rises. The ratio I(M1)/(N Iref) with N = 34 stays between 0.97 and 1.01 at every corner and supply, because M1 runs at the Vds of the replica device Mb. Iref itself moves with the supply by about -10% and +4% around 1.8 V at tt. That spread comes from the beta multiplier, not from the mirror, and it moves the core current and supply power with it.
+The enable bench prints the core current and Iref (the drain current of the bias block's output PMOS) 10 us after en rises. The ratio I(M1)/(N Iref) with N = 34 stays between 0.97 and 1.01 at every corner and supply, because M1 runs at the Vds of the replica device Mb. Iref moves by about 3% each way between 1.62 and 1.98 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -18,138 +18,161 @@ The enable bench prints the core current and Iref (the drain current of the bias
      - I(M1)/(34 Iref)
    * - tt_027C_1v80
      - 1.62
-     - 91.8
-     - 3.045
-     - 0.976
+     - 105.4
+     - 3.471
+     - 0.969
    * - tt_027C_1v80
      - 1.80
-     - 102.3
-     - 3.395
-     - 0.976
-   * - tt_027C_1v80
-     - 1.98
-     - 106.5
-     - 3.547
-     - 0.979
-   * - ss_085C_1v62
-     - 1.62
-     - 83.1
-     - 2.791
-     - 0.988
-   * - ss_085C_1v62
-     - 1.80
-     - 94.8
-     - 3.172
-     - 0.985
-   * - ss_085C_1v62
-     - 1.98
-     - 100.5
-     - 3.367
-     - 0.985
-   * - ss_m20C_1v62
-     - 1.62
-     - 102.5
-     - 3.394
-     - 0.974
-   * - ss_m20C_1v62
-     - 1.80
-     - 113.4
-     - 3.749
-     - 0.972
-   * - ss_m20C_1v62
-     - 1.98
-     - 117.6
-     - 3.892
+     - 108.1
+     - 3.576
      - 0.973
+   * - tt_027C_1v80
+     - 1.98
+     - 110.4
+     - 3.664
+     - 0.977
+   * - ss_085C_1v62
+     - 1.62
+     - 99.8
+     - 3.326
+     - 0.980
+   * - ss_085C_1v62
+     - 1.80
+     - 102.5
+     - 3.420
+     - 0.982
+   * - ss_085C_1v62
+     - 1.98
+     - 104.5
+     - 3.494
+     - 0.984
+   * - ss_m20C_1v62
+     - 1.62
+     - 115.6
+     - 3.810
+     - 0.969
+   * - ss_m20C_1v62
+     - 1.80
+     - 118.9
+     - 3.928
+     - 0.971
+   * - ss_m20C_1v62
+     - 1.98
+     - 121.7
+     - 4.029
+     - 0.974
    * - ff_m20C_1v98
      - 1.62
-     - 102.3
-     - 3.410
+     - 114.2
+     - 3.776
+     - 0.972
+   * - ff_m20C_1v98
+     - 1.80
+     - 117.2
+     - 3.903
      - 0.980
    * - ff_m20C_1v98
-     - 1.80
-     - 110.1
-     - 3.691
-     - 0.986
-   * - ff_m20C_1v98
      - 1.98
-     - 113.1
-     - 3.816
-     - 0.992
+     - 119.7
+     - 4.014
+     - 0.986
    * - ff_m20C_1v62
      - 1.62
-     - 75.1
-     - 2.539
-     - 0.994
+     - 80.6
+     - 2.708
+     - 0.989
    * - ff_m20C_1v62
      - 1.80
-     - 78.4
-     - 2.668
-     - 1.001
+     - 82.6
+     - 2.800
+     - 0.996
    * - ff_m20C_1v62
      - 1.98
-     - 80.0
-     - 2.742
-     - 1.008
+     - 84.6
+     - 2.885
+     - 1.003
 
 Chip ground bondwires
 ---------------------
 
-The board returns chip vss to package ground through four bondwires in parallel, each set by the board parameter ``lvss`` (1 nH in every sign-off run). The sweep runs the sparam and stability benches at ff_m20C_1v98, where S12 and K are the worst. S12 misses -30 dB from 1.3 nH per wire, and K falls below 1 there too, so each of the four vss bondwires must be at most 1.2 nH.
+The board returns chip vss to package ground through six bondwires in parallel. Each has the inductance ``lvss``, and neighbouring wires couple by ``kvss`` (wires further apart by ``kvss`` over their distance). Every sign-off run uses 1 nH and 0.2, which gives the group an effective inductance of about 0.26 nH. The sweep runs the sparam and stability benches at ff_m20C_1v98, where S12 and K are the worst. K reaches 1 and S12 reaches -30 dB where the group's effective inductance nears 0.31 nH, so the package must keep the vss group, coupling included, at or below the 0.26 nH that was signed off.
+
+Rollett K, lowest from 0.1 to 10 GHz:
 
 .. list-table::
    :header-rows: 1
 
    * - lvss (nH)
-     - S21 min (dB)
-     - S11 max (dB)
-     - S12 max (dB)
-     - K min
-   * - 0.3
-     - 15.87
-     - -23.7
-     - -35.3
-     - 3.28
+     - kvss 0
+     - kvss 0.1
+     - kvss 0.2
+     - kvss 0.3
    * - 0.6
-     - 15.70
-     - -27.1
-     - -32.9
-     - 2.38
-   * - 0.9
-     - 15.55
-     - -26.8
-     - -31.3
-     - 1.59
+     - 2.98
+     - 2.64
+     - 2.39
+     - 1.97
+   * - 0.8
+     - 2.59
+     - 2.16
+     - 1.68
+     - 1.37
    * - 1
-     - 15.51
-     - -26.0
-     - -30.9
-     - 1.39
-   * - 1.1
-     - 15.46
-     - -25.2
-     - -30.5
-     - 1.23
+     - 2.24
+     - 1.63
+     - 1.27
+     - 1.02
    * - 1.2
-     - 15.42
-     - -24.6
-     - -30.2
-     - 1.10
-   * - 1.3
-     - 15.39
-     - -24.0
-     - -29.8
-     - 0.99
-   * - 1.5
-     - 15.31
-     - -23.0
-     - -29.3
+     - 1.78
+     - 1.29
+     - 1.00
+     - 0.80
+   * - 1.4
+     - 1.47
+     - 1.06
      - 0.81
+     - 0.64
+
+S12, highest over the band (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - lvss (nH)
+     - kvss 0
+     - kvss 0.1
+     - kvss 0.2
+     - kvss 0.3
+   * - 0.6
+     - -34.8
+     - -33.8
+     - -33.0
+     - -32.3
+   * - 0.8
+     - -33.7
+     - -32.6
+     - -31.8
+     - -31.1
+   * - 1
+     - -32.8
+     - -31.7
+     - -30.8
+     - -30.2
+   * - 1.2
+     - -32.0
+     - -30.9
+     - -30.1
+     - -29.4
+   * - 1.4
+     - -31.3
+     - -30.3
+     - -29.5
+     - -28.8
 
 Corner crossings
 ----------------
 
-Every bench also ran once at three crossings that the specification's ranges allow beyond the five sign-off corners: ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. ``make crossings`` repeats the run through ``runs/crossings.toml``, which adds the three corners to the sign-off configuration. The amplifier works at all three, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.15%.
+Every bench also ran once at three crossings that the specification's ranges allow beyond the five sign-off corners: ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. ``runs/crossings.toml`` adds the three corners to the sign-off configuration. The amplifier works at all three, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.06%. The saturation margin first read 75 mV at ff_085C_1v62_low, where Iref reaches 144 uA, and a shorter Rc in the replica and in the bias block mended it.
 
 .. list-table::
    :header-rows: 1
@@ -159,42 +182,46 @@ Every bench also ran once at three crossings that the specification's ranges all
      - ff_085C_1v62_high
      - ss_085C_1v98_low
    * - NF max (dB)
+     - 1.69
+     - 1.82
      - 1.74
-     - 1.85
-     - 1.73
    * - S21 min (dB)
-     - 14.2
-     - 12.4
-     - 15.1
+     - 14.8
+     - 12.9
+     - 15.2
    * - S11 max (dB)
-     - -19.6
-     - -18.0
-     - -24.9
+     - -22.5
+     - -20.2
+     - -24.6
    * - S12 max (dB)
-     - -30.5
-     - -33.4
-     - -32.2
+     - -30.3
+     - -33.2
+     - -32.1
    * - K min
-     - 1.90
-     - 2.16
-     - 1.75
+     - 1.78
+     - 2.09
+     - 1.72
    * - tone gain (dB)
-     - 14.5
-     - 12.6
+     - 15.1
+     - 13.2
      - 15.4
    * - core current (mA)
-     - 3.69
-     - 2.90
-     - 4.57
+     - 4.76
+     - 3.48
+     - 4.87
    * - supply power (mW)
-     - 6.54
-     - 5.12
-     - 9.89
+     - 8.41
+     - 6.14
+     - 10.52
    * - supply current with en low (nA)
-     - 103.5
-     - 103.5
-     - 5.4
+     - 200.2
+     - 200.2
+     - 7.7
+   * - smallest saturation margin (mV)
+     - 130
+     - 214
+     - 230
    * - start-up current (uA)
-     - 0.033
-     - 0.044
-     - 0.257
+     - 0.019
+     - 0.028
+     - 0.229

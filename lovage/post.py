@@ -44,6 +44,7 @@ def sparam(folder):
         "s21_min_db": worst_in_band(frequency, rf.s_db(network, 2, 1), BLUETOOTH, "min"),
         "s11_max_db": worst_in_band(frequency, rf.s_db(network, 1, 1), BLUETOOTH, "max"),
         "s12_max_db": worst_in_band(frequency, rf.s_db(network, 1, 2), BLUETOOTH, "max"),
+        "s22_max_db": worst_in_band(frequency, rf.s_db(network, 2, 2), BLUETOOTH, "max"),
     }
 
 
@@ -124,6 +125,17 @@ def power_up(folder):
     }
 
 
+def headroom(folder):
+    check_bias(folder)
+    path = folder / "headroom.raw"
+    plot = rawfile.read_plot(path, [])
+    bare = [name.lower().removeprefix("v(").removeprefix("i(").rstrip(")") for name in plot.names]
+    margins = {name: float(np.real(plot.vector(name))[0]) for name in bare if name.startswith("margin_")}
+    if not margins:
+        raise MeasureError(f"{path}: no margin_ vectors")
+    return {"margin_min_mv": min(margins.values()) * 1e3}
+
+
 def tone(folder):
     check_bias(folder)
     path = folder / "tone.raw"
@@ -142,6 +154,7 @@ BENCHES = {
     "enable": enable,
     "power_up": power_up,
     "tone": tone,
+    "headroom": headroom,
 }
 
 

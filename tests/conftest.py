@@ -38,7 +38,7 @@ def run_deck(deck, folder):
     return result
 
 
-SMALL_SIGNAL = ("noise", "sparam", "stability", "tone")
+SMALL_SIGNAL = ("noise", "sparam", "stability", "tone", "headroom")
 
 
 def write_operating_point(folder, core):

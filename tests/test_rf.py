@@ -81,6 +81,7 @@ def test_asymmetric_network_keeps_its_ports(tmp_path):
 
     post = run_post("sparam", tmp_path)
     assert post.figures["s11_max_db"] == pytest.approx(20 * math.log10(abs(expected[0, 0])), abs=1e-4)
+    assert post.figures["s22_max_db"] == pytest.approx(20 * math.log10(abs(expected[1, 1])), abs=1e-4)
 
 
 def test_one_way_stage_keeps_s21_and_s12_apart(tmp_path):

@@ -76,6 +76,22 @@ def test_enable_figures(tmp_path):
     assert post.figures["iref_ua"] == pytest.approx(5.0e3 / 34, rel=1e-7)
 
 
+def test_enable_off_window_ends_before_the_edge(tmp_path):
+    time, waves = enable_waves()
+
+    # a 1 mA kick from 12 to 8 ns before each en crossing stays out of the off windows
+    edges = (5.001 * US, 35.001 * US)
+    knots = np.concatenate([np.linspace(edge - 12e-9, edge - 8e-9, 5) for edge in edges])
+    fine = np.union1d(time, knots)
+    waves = {name: np.interp(fine, time, wave) for name, wave in waves.items()}
+    for edge in edges:
+        waves["i_supply"] += 1e-3 * ((fine >= edge - 12e-9) & (fine <= edge - 8e-9))
+    write_transient(tmp_path / "enable.raw", fine, waves)
+    post = run_post("enable", tmp_path)
+    assert post.returncode == 0, post.stderr
+    assert post.figures["off_ua"] == pytest.approx(3.0, abs=1e-6)
+
+
 def test_enable_with_one_rising_edge_fails(tmp_path):
     time, waves = enable_waves()
     waves["en"] = np.where(time > 30 * US, 0.0, waves["en"])

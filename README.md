@@ -10,7 +10,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
   package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src           out --- rfout pad -- 50 ohm load
                                              |                     ibias   vss                     (mixer input)
   supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM) |
-  package ground -- 4 vss bondwires ------ vss pad ---------------------------- vss     en -- lna_bias
+  package ground -- 6 vss bondwires ------ vss pad ---------------------------- vss     en -- lna_bias
 ```
 
 ## Design
@@ -20,16 +20,17 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | M1, M2 | 68 fingers of 4 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3 |
 | core current | 3.4 mA at tt (12 uA/um) | 34 times Iref of about 100 uA from the beta multiplier |
 | Mb, Mbc | 2 fingers each, N = 34 | same finger and current density as M1 and M2 |
-| Rc | 5.9 kOhm (res_high_po) | lifts the cascode gate above vbias, because two stacked diodes need more than 1.62 V |
+| Rc | 3.4 kOhm (res_high_po) | lifts the cascode gate 0.36 V above vbias, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
 | Lg | 10 nH, 0402, Q 30 | one stock value at every corner |
 | Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
 | Ld | 6 nH on chip, Q 8 | tank at 2.44 GHz with the divider |
 | C1, C2, R2 | 1.27 pF, 0.73 pF, 22 ohm | tap ratio near 3, and R2 damps the output port out of band for K above 1 |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
+| bias mirror | pfet_01v8_lvt 240/2 um, 1:1 | stays 130 mV or more over Vdsat at 1.62 V and 85 C |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 
-The package must return chip vss through four bondwires of at most 1.2 nH each. Above that, S12 misses -30 dB and K falls below 1 at ff_m20C_1v98 (`doc/sweeps.rst`).
+The package must return chip vss with an effective inductance of at most 0.26 nH, the mutual coupling of the bondwires included, as six 1 nH wires with a coupling of 0.2 between neighbours give. Near 0.31 nH, S12 misses -30 dB and K falls to 1 at ff_m20C_1v98 (`doc/sweeps.rst`). The output divider trades the 50 ohm output match for stability, so S22 is only about -7 to -8 dB.
 
 ## Results
 
@@ -59,7 +60,7 @@ In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 1
 | lna_core | cells/lna_core.spice | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses |
 | lna_bias | cells/lna_bias.spice | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror |
 | lna | cells/lna.spice | the two blocks, drain coil Ld, pads, Rdamp and local decoupling, gate-resistance and wire-load estimates |
-| board | benches/board.spice | Cblk, Lg, Ls, supply and ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
+| board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
 
 | port | direction | function |
 |---|---|---|
@@ -87,13 +88,14 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | bench | analysis | figures |
 |---|---|---|
 | noise | .noise over 2.40 to 2.48 GHz, source resistor held at 290 K, noiseless load | nf_max_db |
-| sparam | .sp over 2.40 to 2.48 GHz | s21_min_db, s11_max_db, s12_max_db |
+| sparam | .sp over 2.40 to 2.48 GHz | s21_min_db, s11_max_db, s12_max_db, s22_max_db |
 | stability | .sp from 0.1 to 10 GHz | k_min, delta_max |
-| enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, core_ma, off_ua |
+| enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, core_ma, off_ua, iref_ua |
 | power_up | transient with en high: a 1 us and a 10 ms supply ramp, the worse figures | settle_error_pct, core_ma, startup_ua |
 | tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
+| headroom | operating point | margin_min_mv, the smallest Vds over Vdsat of M1, M2, the replica and the bias devices |
 
-The small-signal benches and the tone bench refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them.
+The small-signal, tone and headroom benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them. Two rows are the project's own: `off_current` bounds the supply current with en low at 1 uA, and `headroom` asks for 100 mV over Vdsat on every signal-path and bias device at every corner.
 
 ## Documents
 
