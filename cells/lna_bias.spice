@@ -17,7 +17,7 @@ xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=
 * wide branch and Rset
 xcascode_wide gate_p cascode_gate wide_drain vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ long for output resistance, wide to lift wide_drain
 xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ K = 8 unit fingers, halves the offset of K = 4
-xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ about 1 kOhm, sets 100 uA at tt
+xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ about 1 kOhm, sets 108 uA at tt
 
 * PMOS mirror and output
 xpmos_unit cascode_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ low Vt and wide for headroom, L = 2 for supply rejection

@@ -9,7 +9,7 @@ xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=68 ad=39.44 as=40
 
 * bias replica, N = 34
 * Keep Mb and Mbc at two fingers, in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
-xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, 12 uA/um at 96 uA
+xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, 13 uA/um at 108 uA
 xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, so Mb sees the Vds of M1
 
 * cascode gate drop

@@ -88,7 +88,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - Rc in the replica and in the bias block is 3.4 kOhm instead of 5.9 kOhm, and the PMOS mirror is 240/2 um.
      - Bench ``headroom`` with the project row ``headroom`` (at least 100 mV on every signal-path and bias device) at every corner, the crossings (``make crossings``), and the mirror sweep in doc/sweeps.rst.
    * - 16
-     - With the tap ratio near 3 the divider no longer matches the tank to the 50 ohm mixer input. S22 reads -6.7 to -8.4 dB and Zout is about 120 ohm.
+     - With the tap ratio near 3 the divider no longer matches the tank to the 50 ohm mixer input. S22 reads -6.7 to -8.4 dB and Zout is about 120 ohm (reviewer's run), and -6.7 to -7.4 dB after the fixes of findings 14 and 15.
      - minor
      - None in this cut. The lower tap ratio keeps K above 1 (finding 14 and the note on the output divider), and no row bounds S22.
      - ``sparam`` prints ``s22_max_db`` at every corner. The departure stands in ``signoff/pending`` as ``output_match``.

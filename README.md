@@ -18,7 +18,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | part | value | reason |
 |---|---|---|
 | M1, M2 | 68 fingers of 4 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3 |
-| core current | 3.4 mA at tt (12 uA/um) | 34 times Iref of about 100 uA from the beta multiplier |
+| core current | 3.6 mA at tt (13 uA/um) | 34 times Iref of 108 uA from the beta multiplier |
 | Mb, Mbc | 2 fingers each, N = 34 | same finger and current density as M1 and M2 |
 | Rc | 3.4 kOhm (res_high_po) | lifts the cascode gate 0.36 V above vbias, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
@@ -30,28 +30,32 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | bias mirror | pfet_01v8_lvt 240/2 um, 1:1 | stays 130 mV or more over Vdsat at 1.62 V and 85 C |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 
-The package must return chip vss with an effective inductance of at most 0.26 nH, the mutual coupling of the bondwires included, as six 1 nH wires with a coupling of 0.2 between neighbours give. Near 0.31 nH, S12 misses -30 dB and K falls to 1 at ff_m20C_1v98 (`doc/sweeps.rst`). The output divider trades the 50 ohm output match for stability, so S22 is only about -7 to -8 dB.
+The package must return chip vss with an effective inductance of at most 0.26 nH, the mutual coupling of the bondwires included, as six 1 nH wires with a coupling of 0.2 between neighbours give. Near 0.31 nH, S12 misses -30 dB and K falls to 1 at ff_m20C_1v98 (`doc/sweeps.rst`). The output divider trades the 50 ohm output match for stability, so S22 is only -6.7 to -7.4 dB.
 
 ## Results
 
-The figures below come from the whole sign-off run (`make signoff`, signoff 1.6c) of 2026-12-23 on the schematic, with estimated wire loads and gate resistance. No layout is drawn yet, so none is extracted. The supply power row applies at the typical corner only.
+The figures below come from the whole sign-off run (`make test` in CI, signoff 1.6c) of 2026-12-23 on the schematic, with estimated wire loads and gate resistance. No layout is drawn yet, so none is extracted. The supply power row applies at the typical corner only. S22 has no row and is printed by the sparam bench.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.50 | 2.00 | 1.31 | 1.17 | 1.29 |
-| S21 over the band (dB) | at least 10 | 14.2 | 12.4 | 14.9 | 15.5 | 13.1 |
-| S11 over the band (dB) | at most -8 | -26.1 | -20.7 | -26.8 | -26.0 | -20.2 |
-| S12 over the band (dB) | at most -30 | -33.1 | -35.3 | -32.3 | -30.9 | -33.9 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.90 | 2.01 | 1.74 | 1.39 | 2.11 |
+| NF over the band (dB) | at most 3.5 | 1.52 | 1.93 | 1.30 | 1.21 | 1.33 |
+| S21 over the band (dB) | at least 10 | 14.2 | 12.9 | 15.1 | 15.5 | 13.1 |
+| S11 over the band (dB) | at most -8 | -26.7 | -24.0 | -26.7 | -26.1 | -19.8 |
+| S12 over the band (dB) | at most -30 | -33.1 | -35.0 | -32.1 | -30.8 | -33.8 |
+| S22 over the band (dB) | none | -6.7 | -6.8 | -6.9 | -7.4 | -6.7 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.86 | 1.95 | 1.60 | 1.27 | 2.07 |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.992 | 0.992 | 0.991 | 0.991 | 0.992 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 14.4 | 12.7 | 15.1 | 15.7 | 13.4 |
-| core current (mA) | at least 1 | 3.40 | 2.79 | 3.39 | 3.82 | 2.54 |
-| settling 1 us after en (%) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.002 |
-| settling 1 us after power-up (%) | at most 2 | 0.062 | 0.132 | 0.120 | 0.025 | 0.063 |
-| supply current with en low (nA) | at most 1000 | 1.37 | 4.05 | 0.06 | 1.06 | 0.64 |
-| supply power (mW) | at most 12 | 6.67 |  |  |  |  |
+| tone gain at 2.44 GHz (dB) | at least 10 | 14.5 | 13.2 | 15.3 | 15.6 | 13.4 |
+| core current (mA) | at least 1 | 3.58 | 3.33 | 3.81 | 4.01 | 2.71 |
+| settling 1 us after en (%) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| settling 1 us after power-up (%) | at most 2 | 0.023 | 0.029 | 0.029 | 0.027 | 0.081 |
+| supply current with en low (nA) | at most 1000 | 1.69 | 6.23 | 0.07 | 1.15 | 0.71 |
+| smallest margin over Vdsat (mV) | at least 100 | 220 | 210 | 185 | 235 | 215 |
+| supply power (mW) | at most 12 | 7.02 |  |  |  |  |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 14.2 and 14.7 dB (at least 10 dB) and S11 between -28.6 and -24.0 dB (at most -8 dB). The IIP3 and model-agreement rows wait for the two-port model, which is not built yet. `signoff/pending` lists them with every other open part.
+In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 14.3 and 14.8 dB (at least 10 dB) and S11 between -28.3 and -25.2 dB (at most -8 dB). The IIP3 and model-agreement rows wait for the two-port model, which is not built yet. `signoff/pending` lists them with every other open part.
+
+`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire sweep and the corner crossings.
 
 ## Blocks
 
