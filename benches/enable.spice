@@ -4,9 +4,9 @@ lovage-lna enable, disable and enable again
 .include cells/lna.spice
 .include benches/board.spice
 
-* supply ramps with en low, then en rises at 2 us, falls at 14 us and rises at 26 us
+* supply ramps with en low, then en rises at 2.5 us, falls at 14.5 us and rises at 26.5 us
 Vsup supply 0 pwl(0 0 1u {vdd})
-Ven en_drive 0 pwl(0 0 2u 0 2.002u {vdd} 14u {vdd} 14.002u 0 26u 0 26.002u {vdd})
+Ven en_drive 0 pwl(0 0 2.5u 0 2.502u {vdd} 14.5u {vdd} 14.502u 0 26.5u 0 26.502u {vdd})
 Ren en_drive en 1k
 xboard rf_in rf_out supply en board
 

@@ -83,7 +83,7 @@ def enable(folder):
 
     # keep the off windows clear of the supply ramp
     ramp_end = first_reach(time, wave["supply"], 0.999 * final)
-    if first - 0.5 * US < ramp_end + 0.5 * US:
+    if first - 0.5 * US - OFF_GUARD < ramp_end + 0.5 * US:
         raise MeasureError(f"{path}: en rises {(first - ramp_end) / US:.3g} us after the supply ramp, needs 1 us")
 
     # compute the figures
