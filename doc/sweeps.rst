@@ -214,9 +214,9 @@ Every bench also ran once at three crossings that the specification's ranges all
      - 6.14
      - 10.52
    * - supply current with en low (nA)
-     - 200.2
-     - 200.2
-     - 7.7
+     - 198.7
+     - 198.7
+     - 7.5
    * - smallest saturation margin (mV)
      - 130
      - 214

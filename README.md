@@ -49,7 +49,7 @@ The figures below come from the whole sign-off run (`make test` in CI, signoff 1
 | core current (mA) | at least 1 | 3.58 | 3.33 | 3.81 | 4.01 | 2.71 |
 | settling 1 us after en (%) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | settling 1 us after power-up (%) | at most 2 | 0.023 | 0.029 | 0.029 | 0.027 | 0.081 |
-| supply current with en low (nA) | at most 1000 | 1.69 | 6.23 | 0.07 | 1.15 | 0.71 |
+| supply current with en low (nA) | at most 1000 | 1.69 | 6.12 | 0.07 | 1.15 | 0.71 |
 | smallest margin over Vdsat (mV) | at least 100 | 220 | 210 | 185 | 235 | 215 |
 | supply power (mW) | at most 12 | 7.02 |  |  |  |  |
 
