@@ -84,7 +84,8 @@ def enable(folder):
     # keep the off windows clear of the supply ramp
     ramp_end = first_reach(time, wave["supply"], 0.999 * final)
     if first - 0.5 * US - OFF_GUARD < ramp_end + 0.5 * US:
-        raise MeasureError(f"{path}: en rises {(first - ramp_end) / US:.3g} us after the supply ramp, needs 1 us")
+        needed = (1 * US + OFF_GUARD) / US
+        raise MeasureError(f"{path}: en rises {(first - ramp_end) / US:.3g} us after the supply ramp, needs {needed:.3g} us")
 
     # compute the figures
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in (first, second))
@@ -129,8 +130,7 @@ def headroom(folder):
     check_bias(folder)
     path = folder / "headroom.raw"
     plot = rawfile.read_plot(path, [])
-    bare = [name.lower().removeprefix("v(").removeprefix("i(").rstrip(")") for name in plot.names]
-    margins = {name: float(np.real(plot.vector(name))[0]) for name in bare if name.startswith("margin_")}
+    margins = {name: float(np.real(plot.vector(name))[0]) for name in plot.bare_names() if name.startswith("margin_")}
     if not margins:
         raise MeasureError(f"{path}: no margin_ vectors")
     return {"margin_min_mv": min(margins.values()) * 1e3}

@@ -25,6 +25,10 @@ class Plot:
     def scale(self):
         return self.vectors[self.names[0]]
 
+    def bare_names(self):
+        """Vector names without the v() or i() that ngspice wraps them in."""
+        return [name[2:-1] if name[:2] in ("v(", "i(") and name.endswith(")") else name for name in self.vectors]
+
     def key(self, name):
         # Ngspice writes a voltage or current vector x as v(x) or i(x), even one made by let.
         for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
