@@ -1,23 +1,40 @@
 # lovage-lna
 
-PYTHON ?= python3
+# Python environment of the post steps and tests, built from the pinned requirements
+VENV = build/venv
+STAMP = $(VENV)/.installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON = $(CURDIR)/$(VENV)/bin/python3
+
+# every configuration in signoff/, the included limits files aside
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: signoff test unit cpu pending sweeps crossings
+.PHONY: venv signoff test unit cpu pending sweeps crossings
 
-# whole sign-off run, every bench at every corner
-signoff:
-	signoff run $(CONFIG)
+venv: $(STAMP)
+
+$(STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+# whole sign-off of each configuration; the verdicts are collected so one failure does not hide the next
+signoff: $(STAMP)
+	@status=0; for config in $(CONFIGS); do \
+		echo "make: signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 # measurement-code tests, then the sign-off
 test: unit signoff
 
-unit:
+unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
 # CPU seconds of one run of each bench at the typical corner, without mismatch samples
-cpu:
+cpu: $(STAMP)
 	@for bench in $(BENCHES); do \
 		/usr/bin/time -f "$$bench: %U s user, %S s system" \
 			signoff sim $(CONFIG) $$bench --corner tt_027C_1v80 --samples 0 > /dev/null || exit 1; \
@@ -28,7 +45,7 @@ pending:
 
 # recorded sweeps outside CI: Iref and core current against vdd, and the vss bondwires
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
-sweeps:
+sweeps: $(STAMP)
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at vdd=1.62,1.8,1.98 | grep '^enable' || exit 1; \
 	done
@@ -38,7 +55,7 @@ sweeps:
 
 # every bench once at the corner crossings outside CI
 CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low
-crossings:
+crossings: $(STAMP)
 	@for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
 			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench" || exit 1; \
