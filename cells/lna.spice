@@ -7,7 +7,7 @@ xcore gate rfsrc tank out ibias vss lna_core
 xbias en ibias vddl vss lna_bias
 
 * gate resistance of M1, not simulated by the kit model
-* 68 fingers of 4 um, both ends contacted with one contact each: (48.2 x 4/0.15 / 12 + 145 / 2) / 68 ohm
+* 136 fingers of 2 um, each contacted at one end by one contact: (48.2 x 2/0.15 / 3 + 145) / 136 ohm
 Rg rfin gate 2.64
 
 * drain coil, on chip, Q of 8 at 2.44 GHz

@@ -11,12 +11,12 @@ xbuf_p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 * unit branch, a copy of the core's replica
 * The 3.4 kOhm drop sets the cascode gate 0.36 V above gate_n at tt, so the NMOS pairs and the PMOS mirror keep 130 mV over Vdsat at 1.62 V.
 xrdrop cascode_gate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2.4 $ same as the core Rc
-xcascode_unit gate_n cascode_gate unit_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Mbc
-xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Mb, so its gm per finger is M1's
+xcascode_unit gate_n cascode_gate unit_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ same as Mbc
+xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ same as Mb, so its gm per finger is M1's
 
 * wide branch and Rset
 xcascode_wide gate_p cascode_gate wide_drain vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ long for output resistance, wide to lift wide_drain
-xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ K = 8 unit fingers, halves the offset of K = 4
+xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ K = 8 unit devices, halves the offset of K = 4
 xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ about 1 kOhm, sets 108 uA at tt
 
 * PMOS mirror and output
@@ -28,7 +28,7 @@ xpmos_out ibias gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34
 * kick is high only while gate_n sits at the zero-current state, and xstart then pulls gate_p low.
 xsense_enable sense_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
 xsense_pullup kick gate_n sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, under 0.4 uA once running
-xsense_pulldown kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit finger, tracks xnmos_unit
+xsense_pulldown kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit finger, tracks xnmos_unit
 xsense_off kick en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xstart gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to overdrive the PMOS gates
 

@@ -3,14 +3,15 @@
 .subckt lna_core gate src tank out ibias vss
 
 * input device and cascode
-* Fingers are 4 um long at L = 0.15 um. The even count puts sources on both outer strips.
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=291.72 ps=300.3 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
-xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=68 ad=39.44 as=40.6 pd=291.72 ps=300.3 $ same as M1, holds the Miller factor near 2
+* Fingers are 2 um wide at L = 0.15 um, because the drawn gates are contacted at one end only.
+* The even count puts sources on both outer strips.
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
+xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
 
 * bias replica, N = 34
-* Keep Mb and Mbc at two fingers, in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
-xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, 13 uA/um at 108 uA
-xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 68 fingers, so Mb sees the Vds of M1
+* Keep Mb and Mbc in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
+xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, 13 uA/um at 108 uA
+xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
 
 * cascode gate drop
 * Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.
