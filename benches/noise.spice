@@ -21,10 +21,14 @@ let i_core = -l.xboard.xlna.ld#branch
 write op.raw i_core
 
 * hold the source resistor at 290 K whatever the corner temperature
+* The resistor's temp reads -273.15 until an analysis has set the circuit up, so this must follow op.
 let source_dtemp = 16.85 - @r.xsrc.rs[temp]
 alter @r.xsrc.rs[dtemp] = source_dtemp
-
 noise v(rf_out) Vsrc lin 17 2.40e9 2.48e9
+
+* record the source temperature that the noise run used
+let source_kelvin = @r.xsrc.rs[temp] + @r.xsrc.rs[dtemp] + 273.15
+write source.raw source_kelvin
 setplot noise1
 write noise.raw inoise_spectrum
 .endc

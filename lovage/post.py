@@ -19,6 +19,7 @@ TONE_HZ = 2.44e9
 TONE_SPAN = 10e-9
 CORE_FLOOR = 1e-3
 OFF_GUARD = 20e-9
+SOURCE_KELVIN_TOLERANCE = 0.01
 
 
 def check_bias(folder):
@@ -30,9 +31,19 @@ def check_bias(folder):
         raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA at the operating point, under {CORE_FLOOR * 1e3:g} mA")
 
 
+def check_source_temperature(folder):
+    """Refuse a noise run whose source resistor was not at 290 K."""
+    path = folder / "source.raw"
+    plot = rawfile.read_plot(path, ["source_kelvin"])
+    kelvin = float(np.real(plot.vector("source_kelvin"))[0])
+    if not abs(kelvin - rf.T0) <= SOURCE_KELVIN_TOLERANCE:
+        raise MeasureError(f"{path}: source resistor at {kelvin:.6g} K, not {rf.T0:g} K")
+
+
 def noise(folder):
     check_bias(folder)
     frequency, nf_db = rf.read_noise(folder / "noise.raw")
+    check_source_temperature(folder)
     return {"nf_max_db": worst_in_band(frequency, nf_db, BLUETOOTH, "max")}
 
 

@@ -47,6 +47,20 @@ def write_operating_point(folder, core):
     rawfile.write(folder / "op.raw", "Operating Point", {"i_core": [core]})
 
 
+def write_source_temperature(folder, kelvin=290.0):
+    """source.raw as the noise bench writes it after its noise run."""
+    from lovage import rawfile
+    rawfile.write(folder / "source.raw", "Noise Spectral Density Curves", {"source_kelvin": [kelvin]})
+
+
+def noise_bench_lines(first="* hold the source resistor at 290 K"):
+    """Control lines of the noise bench from the source's temperature to the end of its control block."""
+    lines = (ROOT / "benches" / "noise.spice").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(first))
+    end = lines.index(".endc", start)
+    return lines[start:end]
+
+
 def run_post(bench, folder, core=5e-3):
     """Run python3 -m lovage.post from the project root and parse its figures.
 

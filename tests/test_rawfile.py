@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, assert_fails, run_deck, run_post, say, write_operating_point
+from conftest import ROOT, assert_fails, run_deck, run_post, say, write_operating_point, write_source_temperature
 from lovage import rawfile
 
 
@@ -83,12 +83,14 @@ def test_nan_fails(tmp_path):
 
 def test_empty_band_fails(tmp_path):
     rawfile.write(tmp_path / "noise.raw", "Noise Spectral Density Curves", noise_vectors(1e9, 2e9))
+    write_source_temperature(tmp_path)
     assert_fails(run_post("noise", tmp_path), "no point within")
 
 
 def test_folder_from_signoff_dir(tmp_path):
     rawfile.write(tmp_path / "noise.raw", "Noise Spectral Density Curves", noise_vectors())
     write_operating_point(tmp_path, 5e-3)
+    write_source_temperature(tmp_path)
     say("lovage.post noise with SIGNOFF_DIR")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "lovage.post", "noise"], cwd=ROOT, env=environment,

@@ -2,12 +2,13 @@
 
 import math
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from conftest import assert_fails, run_deck, run_post, say
+from conftest import ROOT, CASES, assert_fails, noise_bench_lines, run_deck, run_post, say
 from lovage import rawfile, rf
 
 Z0 = 50.0
@@ -24,8 +25,30 @@ def test_noise_figure_formula():
     assert rf.noise_figure_db(inoise) == pytest.approx(10 * math.log10(2), abs=1e-9)
 
 
+def run_pad_noise(folder, temperature, operating_point=True):
+    """The 3 dB pad behind the noise bench's source50, with the bench's own control lines."""
+    lines = [
+        f"3 dB pad noise at {temperature} C",
+        f".options temp={temperature}",
+        f".param pad_dtemp={16.85 - temperature}",
+        f".include {ROOT / 'benches' / 'board.spice'}",
+        f".include {CASES / 'pad_noise.cir'}",
+        ".control",
+        "set num_threads=1",
+    ]
+    if operating_point:
+        lines.append("op")
+    lines += noise_bench_lines()
+    lines += ["set filetype=ascii", "write noise_ascii.raw", ".endc", ".end"]
+    deck = folder / "pad_noise.spice"
+    deck.write_text("\n".join(lines) + "\n")
+    say(f"ngspice -b {deck.name} at {temperature} C")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
+
+
 def test_dead_bias_fails(tmp_path):
-    run_deck("pad_noise.cir", tmp_path)
+    run_pad_noise(tmp_path, 27)
 
     # no operating point, then a core current under the 1 mA floor
     assert_fails(run_post("noise", tmp_path, core=None), "op.raw")
@@ -34,19 +57,28 @@ def test_dead_bias_fails(tmp_path):
     assert run_post("noise", tmp_path, core=1.2e-3).returncode == 0
 
 
-def test_pad_reads_3db_noise_figure(tmp_path):
-    run_deck("pad_noise.cir", tmp_path)
+@pytest.mark.parametrize("temperature", [-20, 27, 85])
+def test_pad_reads_3db_noise_figure(tmp_path, temperature):
+    run_pad_noise(tmp_path, temperature)
 
     # read the binary file, then the ascii copy alone
     post = run_post("noise", tmp_path)
     assert post.returncode == 0, post.stderr
-    say(f"pad NF {post.figures['nf_max_db']:.4f} dB")
+    say(f"pad NF {post.figures['nf_max_db']:.4f} dB at {temperature} C")
     assert post.figures["nf_max_db"] == pytest.approx(3.0, abs=0.05)
 
     ascii_folder = tmp_path / "ascii"
     ascii_folder.mkdir()
     shutil.copy(tmp_path / "noise_ascii.raw", ascii_folder / "noise.raw")
+    shutil.copy(tmp_path / "source.raw", ascii_folder / "source.raw")
     assert run_post("noise", ascii_folder).figures["nf_max_db"] == pytest.approx(post.figures["nf_max_db"], abs=1e-9)
+
+
+@pytest.mark.parametrize("temperature", [-20, 27, 85])
+def test_source_off_290_kelvin_fails(tmp_path, temperature):
+    # without op the resistor's temp reads -273.15, and the bench's dtemp puts the source hundreds of kelvin off
+    run_pad_noise(tmp_path, temperature, operating_point=False)
+    assert_fails(run_post("noise", tmp_path), "not 290 K")
 
 
 def test_pad_reads_3db_insertion_loss(tmp_path):

@@ -1,20 +1,8 @@
-3 dB pi pad noise
-* Every resistor but the load is held at 290 K with dtemp, because temp= gives the wrong noise temperature.
-.options num_threads=1 temp=27
-
-Vsrc e 0 dc 0 ac 1
-Rs e in 50 dtemp=-10.15
-R1 in 0 292.4 dtemp=-10.15
-R2 in out 17.6 dtemp=-10.15
-R3 out 0 292.4 dtemp=-10.15
-Rl out 0 50 noisy=0
-
-.control
-set num_threads=1
-noise v(out) Vsrc lin 17 2.38G 2.50G
-setplot noise1
-write noise.raw
-set filetype=ascii
-write noise_ascii.raw
-.endc
-.end
+* 3 dB pi pad between the noise bench's 50 ohm source and noiseless load
+* The pad's own resistors are held at 290 K by pad_dtemp, so only the source goes through the bench's lines.
+Vsrc emf 0 dc 0 ac 1
+xsrc emf rf_in source50
+R1 rf_in 0 292.4 dtemp={pad_dtemp}
+R2 rf_in rf_out 17.6 dtemp={pad_dtemp}
+R3 rf_out 0 292.4 dtemp={pad_dtemp}
+xload rf_out load50
