@@ -1,7 +1,10 @@
 * application board and package
 
-* each vss bondwire and the coupling of neighbouring ones, swept outside CI
+* each vss bondwire and the coupling of neighbouring ones
 .param lvss=1n kvss=0.2
+
+* each of the two input ground bondwires, either side of the rfin wire
+.param lgnd=1n
 
 * board between the 50 ohm connectors, chip included
 .subckt board rf_in rf_out supply en
@@ -52,7 +55,14 @@ Kvss45 Lvss4 Lvss5 {kvss}
 Kvss46 Lvss4 Lvss6 {kvss/2}
 Kvss56 Lvss5 Lvss6 {kvss}
 
-xlna rfin rfsrc rf_out en vdd vss lna
+* two input ground bondwires, two pitches apart
+Lgnd1 rfgnd gnd1 {lgnd}
+Rgnd1 gnd1 0 0.1
+Lgnd2 rfgnd gnd2 {lgnd}
+Rgnd2 gnd2 0 0.1
+Kgnd Lgnd1 Lgnd2 {kvss/2}
+
+xlna rfin rfsrc rf_out rfgnd en vdd vss lna
 
 .ends board
 

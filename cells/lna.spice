@@ -1,6 +1,6 @@
 * lovage-lna upper level
 
-.subckt lna rfin rfsrc rfout en vdd vss
+.subckt lna rfin rfsrc rfout rfgnd en vdd vss
 
 * core and bias
 xcore gate rfsrc tank out ibias vss lna_core
@@ -24,7 +24,10 @@ xcdec4 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcdec5 vddl vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * pads
-Cpad_rfin rfin vss 150f
+* The rfin pad sits on a metal1 shield tied to rfgnd, the input's own ground pads, because chip vss carries
+* the tank's return current and its bounce would reach the gate through the pad.
+Cpad_rfin rfin rfgnd 150f
+Cshield_rfin rfgnd vss 100f
 Cpad_rfsrc rfsrc vss 150f
 Cpad_rfout rfout vss 150f
 Cpad_vdd vdd vss 150f
