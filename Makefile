@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: venv signoff test unit cpu pending sweeps crossings
+.PHONY: venv signoff test unit cpu pending sweeps crossings two_tone
 
 venv: $(STAMP)
 
@@ -60,4 +60,11 @@ crossings: $(STAMP)
 		for bench in $(BENCHES); do \
 			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench" || exit 1; \
 		done; \
+	done
+
+# two-tone intermodulation outside CI at -30 and -25 dBm a tone, every corner and the highest-overdrive crossing
+TWO_TONE_CORNERS = $(CORNERS) ss_085C_1v98_low
+two_tone: $(STAMP)
+	@for corner in $(TWO_TONE_CORNERS); do \
+		signoff sim runs/two_tone.toml two_tone --corner $$corner --samples 0 --at tone_volts=20m,35.57m | grep '^two_tone' || exit 1; \
 	done

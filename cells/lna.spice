@@ -14,6 +14,10 @@ Rg rfin gate 2.64
 Ld tank ld_mid 6n
 Rld ld_mid vddl 11.5
 
+* tank loading
+* Rpar brings the tank's loaded Q near 1.5, so the output match holds over the MIM corners and the band.
+xrpar tank vddl vss sky130_fd_pr__res_high_po w=2.85 l=4.9 $ 700 ohm
+
 * supply damping and local decoupling
 * Rdamp damps the 1 nH bondwire against the MIM, so Ld returns through the MIM alone
 xrdamp vdd vddl sky130_fd_pr__res_generic_po w=10 l=1

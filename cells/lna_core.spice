@@ -25,13 +25,12 @@ xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xccas ibias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, a larger one gives better S12
 
 * output divider
-* The tap ratio is kept near 3, well below Rp/50. Current from rfout returns through the vss bondwires, and the pads couple
-* that bounce into the input, which sets S12 at the cold corners.
-xc1 tank out sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, centres the tank with Ld
-xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, the pad adds 0.17 pF
+* With Rpar across Ld the tank's own loss is near 280 ohm, and the tap ratio of about 5.5 matches it to the 50 ohm mixer input.
+xc1 tank out sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, series arm of the match
+xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ 0.36 pF, beside the 0.17 pF of the rfout pad and wire
 
 * divider damping
-* R2 gives the output port loss out of band. Without it K falls below 1 between 3 and 4 GHz.
-xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1 $ 22 ohm, costs 0.9 dB of S21
+* R2 gives the output port loss near 5 GHz. Without it K falls to 0.64 there with 2 nH vss bondwires.
+xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1 $ 22 ohm
 
 .ends lna_core

@@ -17,6 +17,8 @@ BLUETOOTH = (2.40e9, 2.48e9)
 STABILITY_BAND = (0.1e9, 10e9)
 TONE_HZ = 2.44e9
 TONE_SPAN = 10e-9
+TWO_TONES = (2.40e9, 2.44e9)
+TWO_TONE_SPAN = 25e-9
 CORE_FLOOR = 1e-3
 OFF_GUARD = 20e-9
 SOURCE_KELVIN_TOLERANCE = 0.01
@@ -158,6 +160,32 @@ def tone(folder):
     return {"gain_db": 20 * math.log10(2 * out / emf)}
 
 
+def two_tone(folder):
+    check_bias(folder)
+    path = folder / "two_tone.raw"
+    time, wave = read_transient(path, ["emf", "vout"])
+    low, high = TWO_TONES
+
+    # pair each IM3 product with the fundamental beside it
+    worst = None
+    for tone, product in ((low, 2 * low - high), (high, 2 * high - low)):
+        emf = tone_amplitude(time, wave["emf"], tone, TWO_TONE_SPAN)
+        fundamental = tone_amplitude(time, wave["vout"], tone, TWO_TONE_SPAN)
+        intermod = tone_amplitude(time, wave["vout"], product, TWO_TONE_SPAN)
+        if emf == 0 or fundamental == 0 or intermod == 0:
+            raise MeasureError(f"{path}: no tone at {tone / 1e9:g} GHz or no product at {product / 1e9:g} GHz")
+        tone_dbm = 10 * math.log10(emf**2 / (8 * rf.Z0) / 1e-3)
+        figures = {
+            "iip3_dbm": tone_dbm + 10 * math.log10(fundamental / intermod),
+            "im3_dbc": 20 * math.log10(intermod / fundamental),
+            "gain_db": 20 * math.log10(2 * fundamental / emf),
+            "tone_dbm": tone_dbm,
+        }
+        if worst is None or figures["iip3_dbm"] < worst["iip3_dbm"]:
+            worst = figures
+    return worst
+
+
 BENCHES = {
     "noise": noise,
     "sparam": sparam,
@@ -166,6 +194,7 @@ BENCHES = {
     "power_up": power_up,
     "tone": tone,
     "headroom": headroom,
+    "two_tone": two_tone,
 }
 
 

@@ -38,7 +38,7 @@ def run_deck(deck, folder):
     return result
 
 
-SMALL_SIGNAL = ("noise", "sparam", "stability", "tone", "headroom")
+SMALL_SIGNAL = ("noise", "sparam", "stability", "tone", "headroom", "two_tone")
 
 
 def write_operating_point(folder, core):
