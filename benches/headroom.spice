@@ -14,16 +14,43 @@ Vsrc emf 0 dc 0
 xsrc emf rf_in source50
 xload rf_out load50
 
+* probe copies of the core devices
+* Extraction renumbers the drawn core's devices, so each core device is copied here, one finger pair each, and its
+* terminals are set to the voltages of the core's labelled nets after the first operating point.
+Vm1_drain m1_drain 0 0
+Vm1_gate m1_gate 0 0
+Vm1_source m1_source 0 0
+Vm2_drain m2_drain 0 0
+Vcascode_gate cascode_gate 0 0
+Vmb_drain mb_drain 0 0
+Vvbias vbias 0 0
+Vchip_vss chip_vss 0 0
+xprobe_m1 m1_drain m1_gate m1_source chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_m2 m2_drain cascode_gate m1_drain chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_mb mb_drain vbias chip_vss chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_mbc vbias cascode_gate mb_drain chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
 .control
 op
 let i_core = -l.xboard.xlna.ld#branch
 write op.raw i_core
 
+* bias the probe copies from the core's nets, then solve again
+alter vm1_drain dc = v(xboard.xlna.xcore.mid)
+alter vm1_gate dc = v(xboard.xlna.gate)
+alter vm1_source dc = v(xboard.rfsrc)
+alter vm2_drain dc = v(xboard.xlna.tank)
+alter vcascode_gate dc = v(xboard.xlna.ibias)
+alter vmb_drain dc = v(xboard.xlna.xcore.xb)
+alter vvbias dc = v(xboard.xlna.xcore.vbias)
+alter vchip_vss dc = v(xboard.vss)
+op
+
 * Vds over Vdsat of each device, in magnitude for the PMOS
-let margin_m1 = abs(@m.xboard.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_m2 = abs(@m.xboard.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mb = abs(@m.xboard.xlna.xcore.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xcore.xmb.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_mbc = abs(@m.xboard.xlna.xcore.xmbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xcore.xmbc.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m1 = abs(@m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_m2 = abs(@m.xprobe_m2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_m2.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mb = abs(@m.xprobe_mb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_mb.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_mbc = abs(@m.xprobe_mbc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_mbc.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_nmos_unit = abs(@m.xboard.xlna.xbias.xnmos_unit.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xbias.xnmos_unit.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cascode_unit = abs(@m.xboard.xlna.xbias.xcascode_unit.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xbias.xcascode_unit.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_nmos_wide = abs(@m.xboard.xlna.xbias.xnmos_wide.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xboard.xlna.xbias.xnmos_wide.msky130_fd_pr__nfet_01v8[vdsat])
