@@ -54,7 +54,7 @@ sweeps: $(STAMP)
 	done
 
 # every bench once at the corner crossings outside CI
-CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low
+CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low fs_085C_1v62_low fs_085C_1v62_high sf_085C_1v62_low sf_085C_1v62_high
 crossings: $(STAMP)
 	@for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
