@@ -17,12 +17,18 @@ xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=
 * wide branch and Rset
 xcascode_wide gate_p cascode_gate wide_drain vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ long for output resistance, wide to lift wide_drain
 xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ K = 8 unit devices, halves the offset of K = 4
-xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ about 1 kOhm, sets 108 uA at tt
+xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.28 $ about 1 kOhm, sets 112 uA at tt
 
 * PMOS mirror and output
-xpmos_unit cascode_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ low Vt and wide for headroom, L = 2 for supply rejection
-xpmos_diode gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ matches xpmos_unit
-xpmos_out ibias gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ 1:1, same drain voltage as xpmos_unit
+xpmos_unit cascode_gate gate_p mirror_source vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 $ low Vt and wide for 130 mV over Vdsat at fs, 85 C and 1.62 V, L = 2 for supply rejection
+xpmos_diode gate_p gate_p diode_source vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 $ matches xpmos_unit
+xpmos_out ibias gate_p mirror_source vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 $ 1:1, same drain voltage as xpmos_unit
+
+* source switch and its replica
+* The switch opens the sources of xpmos_unit and xpmos_out with en low, and xoff_source holds them at vss. With only their gates at vdd, the wide lvt devices leak up to 1.2 uA each at fs and 85 C.
+* The diode stays on vdd, because gate_p at vdd would leak through it into a switched source. Its always-on replica has half the width for half the current, so both sources sit the same 2 to 4 mV below vdd.
+xsource_switch mirror_source en_n vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.25 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ regular Vt, and L = 0.25 leaks four decades less than minimum length at 85 C
+xsource_replica diode_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54 $ gate at vss, same current density as xsource_switch
 
 * start-up
 * kick is high only while gate_n sits at the zero-current state, and xstart then pulls gate_p low.
@@ -33,6 +39,7 @@ xsense_off kick en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xstart gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to overdrive the PMOS gates
 
 * power-down switches
+xoff_source mirror_source en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length
 xoff_gate_p gate_p en_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length
 xoff_gate_n gate_n en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, minimum length
 xoff_out ibias en_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ discharges the 10 pF bypass within tens of ns
