@@ -1,7 +1,7 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI. You can repeat the first two with ``make sweeps`` and the last with ``make crossings``, each of which runs ``signoff sim`` on the schematic. The tables were copied from their output of 2026-12-23, on the schematic with estimated wire loads.
+These runs sit outside CI. You can repeat the first two with ``make sweeps`` and the last with ``make crossings``, each of which runs ``signoff sim`` on the schematic. The first two tables were copied from their output of 2026-12-23 and the crossings table from that of 2026-12-24, each on the schematic with estimated wire loads.
 
 Mirror ratio against supply
 ---------------------------
@@ -172,7 +172,9 @@ S12, highest over the band (dB):
 Corner crossings
 ----------------
 
-Every bench also ran once at three crossings that the specification's ranges allow beyond the five sign-off corners: ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. ``runs/crossings.toml`` adds the three corners to the sign-off configuration. The amplifier works at all three, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.06%. The saturation margin first read 75 mV at ff_085C_1v62_low, where Iref reaches 144 uA, and a shorter Rc in the replica and in the bias block mended it.
+Every bench also runs once at seven crossings that the specification's ranges allow beyond the five sign-off corners. Three are ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. The other four are fs and sf at 85 C and 1.62 V, each with passives low and with passives high. They are needed because the bias block's output mirror is PMOS while the signal path is NMOS, so a corner that moves the two device types apart can hurt the mirror alone. ``runs/crossings.toml`` adds the seven corners to the sign-off configuration.
+
+The table below is the output of ``make crossings`` at commit ab6fd65, run on the schematic. The amplifier works at all seven crossings, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.06%.
 
 .. list-table::
    :header-rows: 1
@@ -181,47 +183,105 @@ Every bench also ran once at three crossings that the specification's ranges all
      - ff_085C_1v62_low
      - ff_085C_1v62_high
      - ss_085C_1v98_low
+     - fs_085C_1v62_low
+     - fs_085C_1v62_high
+     - sf_085C_1v62_low
+     - sf_085C_1v62_high
    * - NF max (dB)
-     - 1.69
-     - 1.82
-     - 1.74
+     - 1.67
+     - 1.81
+     - 1.75
+     - 1.73
+     - 1.86
+     - 1.75
+     - 1.90
    * - S21 min (dB)
-     - 14.8
+     - 15.0
+     - 13.0
+     - 15.0
+     - 14.9
      - 12.9
-     - 15.2
+     - 14.9
+     - 12.8
    * - S11 max (dB)
-     - -22.5
-     - -20.2
-     - -24.6
+     - -22.6
+     - -20.6
+     - -26.4
+     - -27.4
+     - -23.7
+     - -23.1
+     - -19.8
    * - S12 max (dB)
-     - -30.3
-     - -33.2
-     - -32.1
+     - -30.8
+     - -33.7
+     - -31.8
+     - -31.6
+     - -34.5
+     - -31.1
+     - -34.0
    * - K min
-     - 1.78
-     - 2.09
-     - 1.72
+     - 1.74
+     - 2.08
+     - 1.75
+     - 1.73
+     - 1.96
+     - 1.83
+     - 2.12
    * - tone gain (dB)
+     - 15.2
+     - 13.3
+     - 15.2
      - 15.1
      - 13.2
-     - 15.4
+     - 15.1
+     - 13.1
    * - core current (mA)
-     - 4.76
-     - 3.48
-     - 4.87
+     - 4.73
+     - 3.45
+     - 5.19
+     - 5.05
+     - 3.69
+     - 4.45
+     - 3.19
+   * - Iref (uA)
+     - 146.5
+     - 105.1
+     - 156.9
+     - 151.3
+     - 108.4
+     - 140.0
+     - 99.0
    * - supply power (mW)
-     - 8.41
-     - 6.14
-     - 10.52
+     - 8.38
+     - 6.10
+     - 11.20
+     - 8.92
+     - 6.50
+     - 7.90
+     - 5.65
    * - supply current with en low (nA)
-     - 198.7
-     - 198.7
-     - 7.5
+     - 53.7
+     - 53.7
+     - 4.2
+     - 27.0
+     - 27.0
+     - 6.9
+     - 6.9
    * - smallest saturation margin (mV)
-     - 130
-     - 214
-     - 230
+     - 216
+     - 264
+     - 246
+     - 138
+     - 210
+     - 231
+     - 224
    * - start-up current (uA)
-     - 0.019
-     - 0.028
-     - 0.229
+     - 0.014
+     - 0.022
+     - 0.206
+     - 0.009
+     - 0.014
+     - 0.007
+     - 0.010
+
+The saturation margin first read 75 mV at ff_085C_1v62_low, where Iref reaches 144 uA, and a shorter Rc in the replica and in the bias block mended it. The first run of the fs and sf crossings, on the 240/2 um mirror, read 39 mV of margin on the output mirror at fs_085C_1v62_low, with Iref at 145 uA, a core current of 4.86 mA and 0.53 uA of supply current with en low. The wider mirror with switched sources mended both, as ``doc/notes/mirror_mixed_corner.rst`` describes.
