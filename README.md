@@ -27,7 +27,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Ld | 6 nH on chip, Q 8 | tank at 2.44 GHz with the divider |
 | C1, C2, R2 | 1.27 pF, 0.73 pF, 22 ohm | tap ratio near 3, and R2 damps the output port out of band for K above 1 |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
-| bias mirror | pfet_01v8_lvt 240/2 um, 1:1 | stays 130 mV or more over Vdsat at 1.62 V and 85 C |
+| bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 
 The package must return chip vss with an effective inductance of at most 0.26 nH, the mutual coupling of the bondwires included, as six 1 nH wires with a coupling of 0.2 between neighbours give. Near 0.31 nH, S12 misses -30 dB and K falls to 1 at ff_m20C_1v98 (`doc/sweeps.rst`). The output divider trades the 50 ohm output match for stability, so S22 is only -6.7 to -7.4 dB.
