@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: venv signoff test unit cpu pending sweeps crossings two_tone
+.PHONY: venv signoff test unit cpu pending sweeps crossings two_tone output_sweep
 
 venv: $(STAMP)
 
@@ -50,7 +50,7 @@ sweeps: $(STAMP)
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at vdd=1.62,1.8,1.98 | grep '^enable' || exit 1; \
 	done
 	@for bench in sparam stability; do \
-		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at kvss=0,0.1,0.2,0.3 --at lvss=0.6n,0.8n,1n,1.2n,1.4n | grep "^$$bench" || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at kvss=0,0.2,0.3 --at lvss=1n,1.4n,2n,2.5n,3n | grep "^$$bench" || exit 1; \
 	done
 
 # every bench once at the corner crossings outside CI
@@ -68,3 +68,7 @@ two_tone: $(STAMP)
 	@for corner in $(TWO_TONE_CORNERS); do \
 		signoff sim runs/two_tone.toml two_tone --corner $$corner --samples 0 --at tone_volts=20m,35.57m | grep '^two_tone' || exit 1; \
 	done
+
+# output match against tap ratio and tank loading outside CI
+output_sweep: $(STAMP)
+	runs/output_sweep.sh
