@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: venv signoff test unit cpu pending sweeps crossings
+.PHONY: venv layout signoff test unit cpu pending sweeps crossings
 
 venv: $(STAMP)
 
@@ -20,15 +20,26 @@ $(STAMP): requirements.txt
 	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
+# core layout from the Magic script; always rerun, since a planted fault patches the script in a copy
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/lna_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
+	@test -f build/layout/lna_core.gds || { cat build/layout/lna_core.log; echo "make: layout/lna_core.tcl wrote no GDS"; exit 1; }
+	@grep '^lna_core:' build/layout/lna_core.log
+
 # whole sign-off of each configuration; the verdicts are collected so one failure does not hide the next
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
 # measurement-code tests, then the sign-off
-test: unit signoff
+test: layout unit signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests

@@ -1,0 +1,351 @@
+# lovage-lna amplifier core layout
+
+# passive sizes, um
+set cb_size 50
+set ccas_size 70
+set c1_size 25
+set c2_size 19
+set res_width 0.35
+set rc_length 2.4
+set rfeed_length 10.8
+set r2_width 2.2
+set r2_length 1
+
+# transistor fingers
+set finger_w 2
+set finger_l 0.15
+set m1_fingers 136
+set mb_fingers 2
+set dummy_fingers 2
+set bar_step 2
+
+# generator geometry of an nfet_01v8 finger row at w = 2, l = 0.15
+set pitch 0.48
+set strip_x 0.145
+set fet_height 2.88
+proc fet_width {fingers} { expr {0.29 + 0.48 * $fingers} }
+
+# row origins and gaps
+set gap 0.6
+set row1 0
+set row2 6.0
+
+cellname create lna_core
+load lna_core
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc vias {x1 y1 x2 y2 cuts} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    foreach cut $cuts { paint $cut }
+}
+
+# Cuts with their metals grown past the cut area, which Magic's rules ask
+# for. Pass gx 0 where a neighbour leaves no room across the stack.
+proc stack {x1 y1 x2 y2 cuts {gx 0.05}} {
+    set gy 0.05
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+    foreach cut $cuts {
+        foreach metal [dict get $metals $cut] {
+            rect $metal [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+        }
+    }
+    vias $x1 $y1 $x2 $y2 $cuts
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+proc place {x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+}
+
+# Join one generated row: both gate straps, a met2 stub on every strip (even
+# strips down to y_down, odd strips up to y_up), and met3 bars that tie the
+# bottom straps to the top ones.
+proc strap_fet {x0 y0 fingers y_down y_up} {
+    global pitch strip_x bar_step
+    set width [fet_width $fingers]
+
+    # gate straps over the poly contact rows
+    rect m1 [expr {$x0 + 0.1}] [expr {$y0 - 0.45}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 0.28}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$y0 + 2.6}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 3.33}]
+
+    # source and drain stubs
+    for {set j 0} {$j <= $fingers} {incr j} {
+        set cx [expr {$x0 + $strip_x + $pitch * $j}]
+        if {$j % 2 == 0} {
+            rect m2 [expr {$cx - 0.13}] $y_down [expr {$cx + 0.13}] [expr {$y0 + 2.44}]
+        } else {
+            rect m2 [expr {$cx - 0.13}] [expr {$y0 + 0.44}] [expr {$cx + 0.13}] $y_up
+        }
+        rect m1 [expr {$cx - 0.13}] [expr {$y0 + 0.44}] [expr {$cx + 0.13}] [expr {$y0 + 2.44}]
+        vias [expr {$cx - 0.13}] [expr {$y0 + 0.5}] [expr {$cx + 0.13}] [expr {$y0 + 2.38}] via1
+    }
+
+    # gate bars, bottom via on an odd strip and top via on the next even one
+    for {set i 0} {2 * $i + 2 <= $fingers} {incr i $bar_step} {
+        set xb [expr {$x0 + $strip_x + $pitch * (2 * $i + 1)}]
+        set xt [expr {$xb + $pitch}]
+        rect m3 [expr {$xb - 0.25}] [expr {$y0 - 0.33}] [expr {$xt + 0.25}] [expr {$y0 + 3.22}]
+        stack [expr {$xb - 0.185}] [expr {$y0 - 0.26}] [expr {$xb + 0.185}] [expr {$y0 + 0.11}] {via1 via2} 0
+        stack [expr {$xt - 0.185}] [expr {$y0 + 2.78}] [expr {$xt + 0.185}] [expr {$y0 + 3.15}] {via1 via2} 0
+    }
+}
+
+# x positions along both rows
+set w1 [fet_width $m1_fingers]
+set wb [fet_width $mb_fingers]
+set wd [fet_width $dummy_fingers]
+set x_dummy_left 0
+set x_mb_left [expr {$x_dummy_left + $wd + $gap}]
+set x_dummy_left_in [expr {$x_mb_left + $wb + $gap}]
+set x_m1 [expr {$x_dummy_left_in + $wd + $gap}]
+set x_dummy_right_in [expr {$x_m1 + $w1 + $gap}]
+set x_mb_right [expr {$x_dummy_right_in + $wd + $gap}]
+set x_dummy_right [expr {$x_mb_right + $wb + $gap}]
+set x_right_end [expr {$x_dummy_right + $wd}]
+set xc [expr {$x_m1 + $w1 / 2.0}]
+set dummies [list $x_dummy_left $x_dummy_left_in $x_dummy_right_in $x_dummy_right]
+
+# horizontal bands, um
+set src_bottom -4.5
+set src_top -1.0
+set mid_bottom 3.5
+set mid_top 5.5
+set tank_bottom 9.5
+set tank_top 11.5
+set vbias_bottom 12.0
+set vbias_top 12.6
+set ring_bottom -6.0
+set ring_top 14.0
+set ring_left -2.0
+set ring_right [expr {$x_right_end + 2.0}]
+
+# place the transistors
+foreach {name x fingers} [list \
+        xm1 $x_m1 $m1_fingers \
+        xmb_left $x_mb_left $mb_fingers \
+        xmb_right $x_mb_right $mb_fingers \
+        xdummy1 $x_dummy_left $dummy_fingers \
+        xdummy2 $x_dummy_left_in $dummy_fingers \
+        xdummy3 $x_dummy_right_in $dummy_fingers \
+        xdummy4 $x_dummy_right $dummy_fingers] {
+    place $x $row1
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $finger_w l $finger_l nf $fingers guard 0
+}
+foreach {name x fingers} [list \
+        xm2 $x_m1 $m1_fingers \
+        xmbc_left $x_mb_left $mb_fingers \
+        xmbc_right $x_mb_right $mb_fingers \
+        xdummy5 $x_dummy_left $dummy_fingers \
+        xdummy6 $x_dummy_left_in $dummy_fingers \
+        xdummy7 $x_dummy_right_in $dummy_fingers \
+        xdummy8 $x_dummy_right $dummy_fingers] {
+    place $x $row2
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $finger_w l $finger_l nf $fingers guard 0
+}
+
+# strap M1 and M2
+strap_fet $x_m1 $row1 $m1_fingers $src_bottom $mid_top
+strap_fet $x_m1 $row2 $m1_fingers $mid_bottom $tank_top
+
+# strap the replica halves
+foreach x [list $x_mb_left $x_mb_right] {
+    strap_fet $x $row1 $mb_fingers $src_bottom $mid_top
+    strap_fet $x $row2 $mb_fingers $mid_bottom $vbias_top
+}
+
+# tie every dummy to vss with a met1 column from ring to ring
+foreach x $dummies {
+    rect m1 [expr {$x + 0.03}] $ring_bottom [expr {$x + $wd - 0.03}] $ring_top
+}
+
+# substrate tap ring
+foreach {x1 y1 x2 y2} [list \
+        $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.8}] \
+        $ring_left [expr {$ring_top - 0.8}] $ring_right $ring_top \
+        $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top \
+        [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top] {
+    rect psd $x1 $y1 $x2 $y2
+    rect li [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list \
+        $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.8}] \
+        $ring_left [expr {$ring_top - 0.8}] $ring_right $ring_top \
+        $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top \
+        [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top] {
+    vias [expr {$x1 + 0.23}] [expr {$y1 + 0.23}] [expr {$x2 - 0.23}] [expr {$y2 - 0.23}] {psc mcon}
+}
+
+# src bus under M1, met3 split where the gate leaves
+set x_src_left [expr {$x_m1 + 0.1}]
+set x_src_right [expr {$x_m1 + $w1 - 0.1}]
+rect m2 $x_src_left $src_bottom $x_src_right $src_top
+rect m3 $x_src_left $src_bottom [expr {$xc - 2.5}] -1.75
+rect m3 [expr {$xc + 2.5}] $src_bottom $x_src_right -1.75
+vias [expr {$x_src_left + 0.1}] [expr {$src_bottom + 0.1}] [expr {$xc - 2.6}] -1.85 via2
+vias [expr {$xc + 2.6}] [expr {$src_bottom + 0.1}] [expr {$x_src_right - 0.1}] -1.85 via2
+
+# gate bus over the bottom gate strap of M1
+rect m3 $x_src_left -1.25 $x_src_right 0.1
+
+# mid bus between M1 and M2, tank bus above M2
+rect m2 $x_src_left $mid_bottom $x_src_right $mid_top
+rect m2 $x_src_left $tank_bottom $x_src_right $tank_top
+
+# vss under each Mb half, joined to the dummies beside it
+foreach {x_from x_to} [list $x_dummy_left $x_dummy_left_in $x_dummy_right_in $x_dummy_right] {
+    rect m2 [expr {$x_from + 0.3}] $src_bottom [expr {$x_to + $wd - 0.3}] -3.0
+    vias [expr {$x_from + 0.3}] [expr {$src_bottom + 0.1}] [expr {$x_from + 0.95}] -3.1 via1
+    vias [expr {$x_to + 0.3}] [expr {$src_bottom + 0.1}] [expr {$x_to + 0.95}] -3.1 via1
+}
+
+# xb between Mb and Mbc, one met4 line joining both halves
+foreach x [list $x_mb_left $x_mb_right] {
+    rect m2 [expr {$x + 0.1}] $mid_bottom [expr {$x + $wb - 0.1}] $mid_top
+    stack [expr {$x + 0.3}] 4.0 [expr {$x + 0.95}] 5.0 {via2 via3}
+}
+rect m4 [expr {$x_mb_left + 0.3}] 4.0 [expr {$x_mb_right + 0.95}] 5.0
+
+# ibias bus over the top gate straps of M2 and Mbc, out to Rc and Ccas
+set x_ibias_left -12.0
+rect m3 $x_ibias_left 8.6 [expr {$x_mb_right + $wb}] 9.5
+
+# vbias line above the tank, fed by the Mbc drains
+rect m3 [expr {$x_dummy_left + 0.3}] $vbias_bottom [expr {$x_dummy_right + 0.95}] $vbias_top
+foreach x [list $x_mb_left $x_mb_right] {
+    set cx [expr {$x + $strip_x + $pitch}]
+    stack [expr {$cx - 0.185}] [expr {$vbias_bottom + 0.1}] [expr {$cx + 0.185}] [expr {$vbias_top - 0.1}] via2 0
+}
+
+# Mb gates to vbias, through met4 risers over the outer dummies
+set riser_left [expr {$x_dummy_left + 0.3}]
+set riser_right [expr {$x_dummy_right + 0.3}]
+set bar_left [expr {$x_mb_left + $strip_x + $pitch - 0.2}]
+set bar_right [expr {$x_mb_right + $strip_x + 2 * $pitch + 0.2}]
+rect m3 $riser_left 1.2 $bar_left 1.8
+rect m3 $bar_right 1.2 [expr {$riser_right + 0.65}] 1.8
+foreach x [list $riser_left $riser_right] {
+    rect m4 $x 1.2 [expr {$x + 0.65}] $vbias_top
+    stack $x 1.25 [expr {$x + 0.65}] 1.75 via3
+    stack $x [expr {$vbias_bottom + 0.05}] [expr {$x + 0.65}] [expr {$vbias_top - 0.05}] via3
+}
+
+# gate leaves downward in met4, clear of the src met3
+set gate_bottom -9.5
+rect m4 [expr {$xc - 1.0}] $gate_bottom [expr {$xc + 1.0}] 0.0
+stack [expr {$xc - 0.9}] -1.1 [expr {$xc + 0.9}] -0.05 via3
+
+# src leaves downward beside it
+rect m3 [expr {$xc + 3.0}] $gate_bottom [expr {$xc + 13.0}] $src_bottom
+
+# tank riser to the C1 top plate
+set cap_bottom 16.0
+rect m4 [expr {$xc - 1.0}] 9.9 [expr {$xc + 1.0}] [expr {$cap_bottom + 0.6}]
+stack [expr {$xc - 0.9}] 9.95 [expr {$xc + 0.9}] 11.4 {via2 via3}
+
+# Rfeed and Rc, left of the ring
+set x_rfeed -4.0
+set y_rfeed -9.8
+set x_rc -7.0
+set y_rc 2.6
+set rfeed_height [expr {$rfeed_length + 4.16}]
+set rc_height [expr {$rc_length + 4.16}]
+place $x_rfeed $y_rfeed
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrfeed w $res_width l $rfeed_length guard 0
+place $x_rc $y_rc
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrc w $res_width l $rc_length guard 0
+
+# gate to the bottom of Rfeed
+rect m4 [expr {$x_rfeed - 0.2}] $gate_bottom $xc [expr {$gate_bottom + 0.8}]
+stack [expr {$x_rfeed - 0.025}] [expr {$gate_bottom + 0.1}] [expr {$x_rfeed + 0.375}] [expr {$gate_bottom + 0.7}] {via1 via2 via3}
+
+# vbias from the left riser to the top of Rfeed and the bottom of Rc
+set y_vbias_branch 3.9
+set rfeed_top [expr {$y_rfeed + $rfeed_height}]
+rect m4 [expr {$x_rc - 0.2}] $y_vbias_branch [expr {$riser_left + 0.65}] [expr {$y_vbias_branch + 0.8}]
+stack [expr {$x_rfeed - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rfeed + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
+stack [expr {$x_rc - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rc + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
+
+# ibias to the top of Rc
+stack [expr {$x_rc - 0.025}] 8.6 [expr {$x_rc + 0.375}] 9.1 {via1 via2}
+
+# bypass and divider capacitors above the ring
+set x_ccas [expr {$ring_left - $ccas_size - 1.86 + 1.0}]
+set x_c1 [expr {$xc - 13.5}]
+set x_cb [expr {$x_right_end - 22.0}]
+place $x_ccas $cap_bottom
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccas w $ccas_size l $ccas_size wmax $ccas_size lmax $ccas_size
+place $x_c1 $cap_bottom
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1 w $c1_size l $c1_size
+place $x_cb $cap_bottom
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcb w $cb_size l $cb_size wmax $cb_size lmax $cb_size
+select cell xcb
+sideways
+set y_c2 [expr {$cap_bottom + $c1_size + 3.0}]
+set x_c2 [expr {$x_c1 - 1.5}]
+place $x_c2 $y_c2
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc2 w $c2_size l $c2_size
+select cell xc2
+sideways
+select clear
+
+# R2 beside C2
+set x_r2 [expr {$x_c2 + $c2_size + 1.86 + 3.0}]
+set y_r2 [expr {$y_c2 + 0.5}]
+place $x_r2 $y_r2
+magic::gencell sky130::sky130_fd_pr__res_generic_po xr2 w $r2_width l $r2_length lmin $r2_length guard 0
+set r2_height [expr {$r2_length + 4.3}]
+
+# bottom plates of Ccas, Cb and C2 down to the ring
+set x_ccas_strip [expr {$x_ccas + $ccas_size + 1.36}]
+set x_cb_strip [expr {$x_cb + 0.02}]
+set x_c2_strip [expr {$x_c2 + 0.02}]
+foreach {x y_top} [list \
+        $x_ccas_strip [expr {$cap_bottom + 1.0}] \
+        $x_cb_strip [expr {$cap_bottom + 1.0}] \
+        $x_c2_strip [expr {$y_c2 + 1.0}]] {
+    rect m4 $x [expr {$ring_top - 0.7}] [expr {$x + 0.48}] $y_top
+    stack [expr {$x - 0.1}] [expr {$ring_top - 0.7}] [expr {$x + 0.58}] [expr {$ring_top - 0.1}] {via1 via2 via3}
+}
+
+# ibias up to the Ccas top plate
+rect m4 $x_ibias_left 8.6 [expr {$x_ibias_left + 1.5}] [expr {$cap_bottom + 0.6}]
+stack [expr {$x_ibias_left + 0.1}] 8.7 [expr {$x_ibias_left + 1.4}] 9.4 via3
+
+# vbias up to the Cb top plate
+set x_cb_feed [expr {$x_cb + 5.0}]
+rect m4 $x_cb_feed $vbias_bottom [expr {$x_cb_feed + 1.5}] [expr {$cap_bottom + 0.6}]
+stack [expr {$x_cb_feed + 0.1}] [expr {$vbias_bottom + 0.05}] [expr {$x_cb_feed + 1.4}] [expr {$vbias_top - 0.05}] via3
+
+# out from the C1 bottom plate to R2, c2_mid from R2 to the C2 top plate
+set x_c1_strip [expr {$x_c1 + $c1_size + 1.36}]
+set y_out [expr {$y_r2 + 0.6}]
+rect m4 $x_c1_strip [expr {$cap_bottom + $c1_size}] [expr {$x_c1_strip + 0.48}] [expr {$y_out + 0.8}]
+rect m4 [expr {$x_r2 + 0.2}] $y_out [expr {$x_c1_strip + 0.48}] [expr {$y_out + 0.8}]
+stack [expr {$x_r2 + 0.3}] [expr {$y_out + 0.1}] [expr {$x_r2 + 1.9}] [expr {$y_out + 0.7}] {via1 via2 via3}
+set y_c2_mid [expr {$y_r2 + $r2_height - 1.4}]
+rect m4 [expr {$x_c2 + $c2_size}] $y_c2_mid [expr {$x_r2 + 2.0}] [expr {$y_c2_mid + 0.8}]
+stack [expr {$x_r2 + 0.3}] [expr {$y_c2_mid + 0.1}] [expr {$x_r2 + 1.9}] [expr {$y_c2_mid + 0.7}] {via1 via2 via3}
+
+# port labels
+tag gate m4 [expr {$xc - 1.0}] $gate_bottom [expr {$xc + 1.0}] [expr {$gate_bottom + 1.0}]
+tag src m3 [expr {$xc + 3.0}] $gate_bottom [expr {$xc + 13.0}] [expr {$gate_bottom + 1.0}]
+tag tank m2 [expr {$xc - 1.0}] $tank_bottom [expr {$xc + 1.0}] $tank_top
+tag out m4 $x_c1_strip [expr {$cap_bottom + 1.0}] [expr {$x_c1_strip + 0.48}] [expr {$cap_bottom + 2.0}]
+tag ibias m3 $x_ibias_left 8.6 [expr {$x_ibias_left + 1.5}] 9.5
+tag vss m1 $ring_left $ring_bottom [expr {$ring_left + 0.8}] [expr {$ring_bottom + 0.8}]
+
+# write the GDS
+select top cell
+puts "lna_core: [box size] internal units, [llength [cellname list children]] generated cells"
+gds write build/layout/lna_core.gds
+puts "lna_core: wrote build/layout/lna_core.gds"
+quit -noprompt
