@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: venv layout signoff test unit cpu pending sweeps crossings
+.PHONY: venv layout plot signoff test unit cpu pending sweeps crossings
 
 venv: $(STAMP)
 
@@ -30,6 +30,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
 	@test -f build/layout/lna_core.gds || { cat build/layout/lna_core.log; echo "make: layout/lna_core.tcl wrote no GDS"; exit 1; }
 	@grep '^lna_core:' build/layout/lna_core.log
+
+# picture of the core layout for the documents
+plot: layout
+	klayout -zz -r layout/plot.py
 
 # whole sign-off of each configuration; the verdicts are collected so one failure does not hide the next
 signoff: $(STAMP) layout
