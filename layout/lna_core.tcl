@@ -22,7 +22,6 @@ set bar_step 2
 # generator geometry of an nfet_01v8 finger row at w = 2, l = 0.15
 set pitch 0.48
 set strip_x 0.145
-set fet_height 2.88
 proc fet_width {fingers} { expr {0.29 + 0.48 * $fingers} }
 
 # row origins and gaps
@@ -128,6 +127,7 @@ set ring_left -2.0
 set ring_right [expr {$x_right_end + 2.0}]
 
 # place the transistors
+puts "lna_core: placing [expr {2 * ($m1_fingers + 2 * $mb_fingers + 4 * $dummy_fingers)}] fingers"
 foreach {name x fingers} [list \
         xm1 $x_m1 $m1_fingers \
         xmb_left $x_mb_left $mb_fingers \
@@ -152,6 +152,7 @@ foreach {name x fingers} [list \
 }
 
 # strap M1 and M2
+puts "lna_core: strapping the rows"
 strap_fet $x_m1 $row1 $m1_fingers $src_bottom $mid_top
 strap_fet $x_m1 $row2 $m1_fingers $mid_bottom $tank_top
 
@@ -167,20 +168,17 @@ foreach x $dummies {
 }
 
 # substrate tap ring
-foreach {x1 y1 x2 y2} [list \
+set ring_sides [list \
         $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.8}] \
         $ring_left [expr {$ring_top - 0.8}] $ring_right $ring_top \
         $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top \
-        [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top] {
+        [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top]
+foreach {x1 y1 x2 y2} $ring_sides {
     rect psd $x1 $y1 $x2 $y2
     rect li [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
     rect m1 $x1 $y1 $x2 $y2
 }
-foreach {x1 y1 x2 y2} [list \
-        $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.8}] \
-        $ring_left [expr {$ring_top - 0.8}] $ring_right $ring_top \
-        $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top \
-        [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top] {
+foreach {x1 y1 x2 y2} $ring_sides {
     vias [expr {$x1 + 0.23}] [expr {$y1 + 0.23}] [expr {$x2 - 0.23}] [expr {$y2 - 0.23}] {psc mcon}
 }
 
@@ -252,12 +250,11 @@ rect m4 [expr {$xc - 1.0}] 9.9 [expr {$xc + 1.0}] [expr {$cap_bottom + 0.6}]
 stack [expr {$xc - 0.9}] 9.95 [expr {$xc + 0.9}] 11.4 {via2 via3}
 
 # Rfeed and Rc, left of the ring
+puts "lna_core: placing the passives"
 set x_rfeed -4.0
 set y_rfeed -9.8
 set x_rc -7.0
 set y_rc 2.6
-set rfeed_height [expr {$rfeed_length + 4.16}]
-set rc_height [expr {$rc_length + 4.16}]
 place $x_rfeed $y_rfeed
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrfeed w $res_width l $rfeed_length guard 0
 place $x_rc $y_rc
@@ -269,7 +266,6 @@ stack [expr {$x_rfeed - 0.025}] [expr {$gate_bottom + 0.1}] [expr {$x_rfeed + 0.
 
 # vbias from the left riser to the top of Rfeed and the bottom of Rc
 set y_vbias_branch 3.9
-set rfeed_top [expr {$y_rfeed + $rfeed_height}]
 rect m4 [expr {$x_rc - 0.2}] $y_vbias_branch [expr {$riser_left + 0.65}] [expr {$y_vbias_branch + 0.8}]
 stack [expr {$x_rfeed - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rfeed + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
 stack [expr {$x_rc - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rc + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
@@ -279,7 +275,7 @@ stack [expr {$x_rc - 0.025}] 8.6 [expr {$x_rc + 0.375}] 9.1 {via1 via2}
 
 # bypass and divider capacitors above the ring
 set x_ccas [expr {$ring_left - $ccas_size - 1.86 + 1.0}]
-set x_c1 [expr {$xc - 13.5}]
+set x_c1 [expr {$xc - ($c1_size + 1.86) / 2.0}]
 set x_cb [expr {$x_right_end - 22.0}]
 place $x_ccas $cap_bottom
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccas w $ccas_size l $ccas_size wmax $ccas_size lmax $ccas_size
@@ -287,6 +283,9 @@ place $x_c1 $cap_bottom
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1 w $c1_size l $c1_size
 place $x_cb $cap_bottom
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcb w $cb_size l $cb_size wmax $cb_size lmax $cb_size
+
+# Mirror Cb and C2 so that their bottom-plate strips face the ring and stay
+# clear of the C1 top plate.
 select cell xcb
 sideways
 set y_c2 [expr {$cap_bottom + $c1_size + 3.0}]
@@ -345,7 +344,9 @@ tag vss m1 $ring_left $ring_bottom [expr {$ring_left + 0.8}] [expr {$ring_bottom
 
 # write the GDS
 select top cell
-puts "lna_core: [box size] internal units, [llength [cellname list children]] generated cells"
+units microns
+lassign [box values] x1 y1 x2 y2
+puts [format "lna_core: %.1f x %.1f um, %d generated cells" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [llength [cellname list children]]]
 gds write build/layout/lna_core.gds
 puts "lna_core: wrote build/layout/lna_core.gds"
 quit -noprompt
