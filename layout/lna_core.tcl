@@ -17,7 +17,7 @@ set finger_l 0.15
 set m1_fingers 136
 set mb_fingers 2
 set dummy_fingers 2
-set bar_step 2
+set bar_step 8
 
 # generator geometry of an nfet_01v8 finger row at w = 2, l = 0.15
 set pitch 0.48
