@@ -65,15 +65,15 @@ proc place {x y} {
 }
 
 # Join one generated row: both gate straps, a met2 stub on every strip (even
-# strips down to y_down, odd strips up to y_up), and met3 bars that tie the
-# bottom straps to the top ones.
+# strips down to y_down, odd strips up to y_up), a met3 bus over the bottom
+# strap, and met3 bars from that bus to the top strap.
 proc strap_fet {x0 y0 fingers y_down y_up} {
     global pitch strip_x bar_step
     set width [fet_width $fingers]
 
     # gate straps over the poly contact rows
     rect m1 [expr {$x0 + 0.1}] [expr {$y0 - 0.45}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 0.28}]
-    rect m1 [expr {$x0 + 0.1}] [expr {$y0 + 2.6}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 3.33}]
+    rect m1 [expr {$x0 + 0.1}] [expr {$y0 + 2.6}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 3.5}]
 
     # source and drain stubs
     for {set j 0} {$j <= $fingers} {incr j} {
@@ -87,13 +87,19 @@ proc strap_fet {x0 y0 fingers y_down y_up} {
         vias [expr {$cx - 0.13}] [expr {$y0 + 0.5}] [expr {$cx + 0.13}] [expr {$y0 + 2.38}] via1
     }
 
-    # gate bars, bottom via on an odd strip and top via on the next even one
+    # bottom strap up to its bus, through every odd strip
+    rect m3 [expr {$x0 + 0.1}] [expr {$y0 - 0.45}] [expr {$x0 + $width - 0.1}] [expr {$y0 + 0.2}]
+    for {set j 1} {$j < $fingers} {incr j 2} {
+        set cx [expr {$x0 + $strip_x + $pitch * $j}]
+        stack [expr {$cx - 0.185}] [expr {$y0 - 0.26}] [expr {$cx + 0.185}] [expr {$y0 + 0.11}] {via1 via2} 0
+    }
+
+    # Keep the gate bars few, with two cuts in each top stack. Every bar over
+    # the row adds about 0.3 fF from the gate to the drain stubs beside it.
     for {set i 0} {2 * $i + 2 <= $fingers} {incr i $bar_step} {
-        set xb [expr {$x0 + $strip_x + $pitch * (2 * $i + 1)}]
-        set xt [expr {$xb + $pitch}]
-        rect m3 [expr {$xb - 0.25}] [expr {$y0 - 0.33}] [expr {$xt + 0.25}] [expr {$y0 + 3.22}]
-        stack [expr {$xb - 0.185}] [expr {$y0 - 0.26}] [expr {$xb + 0.185}] [expr {$y0 + 0.11}] {via1 via2} 0
-        stack [expr {$xt - 0.185}] [expr {$y0 + 2.78}] [expr {$xt + 0.185}] [expr {$y0 + 3.15}] {via1 via2} 0
+        set cx [expr {$x0 + $strip_x + $pitch * (2 * $i + 2)}]
+        rect m3 [expr {$cx - 0.25}] [expr {$y0 + 0.1}] [expr {$cx + 0.25}] [expr {$y0 + 3.47}]
+        stack [expr {$cx - 0.185}] [expr {$y0 + 2.72}] [expr {$cx + 0.185}] [expr {$y0 + 3.4}] {via1 via2} 0
     }
 }
 
@@ -115,9 +121,9 @@ set dummies [list $x_dummy_left $x_dummy_left_in $x_dummy_right_in $x_dummy_righ
 # horizontal bands, um
 set src_bottom -4.5
 set src_top -1.0
-set mid_bottom 3.5
+set mid_bottom 3.6
 set mid_top 5.5
-set tank_bottom 9.5
+set tank_bottom 9.6
 set tank_top 11.5
 set vbias_bottom 12.0
 set vbias_top 12.6
@@ -186,13 +192,15 @@ foreach {x1 y1 x2 y2} $ring_sides {
 set x_src_left [expr {$x_m1 + 0.1}]
 set x_src_right [expr {$x_m1 + $w1 - 0.1}]
 rect m2 $x_src_left $src_bottom $x_src_right $src_top
-rect m3 $x_src_left $src_bottom [expr {$xc - 2.5}] -1.75
-rect m3 [expr {$xc + 2.5}] $src_bottom $x_src_right -1.75
-vias [expr {$x_src_left + 0.1}] [expr {$src_bottom + 0.1}] [expr {$xc - 2.6}] -1.85 via2
-vias [expr {$xc + 2.6}] [expr {$src_bottom + 0.1}] [expr {$x_src_right - 0.1}] -1.85 via2
+rect m3 $x_src_left $src_bottom [expr {$xc - 3.0}] -1.75
+rect m3 [expr {$xc + 3.0}] $src_bottom $x_src_right -1.75
+vias [expr {$x_src_left + 0.1}] [expr {$src_bottom + 0.1}] [expr {$xc - 3.1}] -1.85 via2
+vias [expr {$xc + 3.1}] [expr {$src_bottom + 0.1}] [expr {$x_src_right - 0.1}] -1.85 via2
 
-# gate bus over the bottom gate strap of M1
+# gate bus of M1, met3 and met4 over its bottom strap
 rect m3 $x_src_left -1.25 $x_src_right 0.1
+rect m4 $x_src_left -1.25 $x_src_right 0.1
+vias [expr {$x_src_left + 0.1}] -1.15 [expr {$x_src_right - 0.1}] 0.0 via3
 
 # mid bus between M1 and M2, tank bus above M2
 rect m2 $x_src_left $mid_bottom $x_src_right $mid_top
@@ -226,8 +234,8 @@ foreach x [list $x_mb_left $x_mb_right] {
 # Mb gates to vbias, through met4 risers over the outer dummies
 set riser_left [expr {$x_dummy_left + 0.3}]
 set riser_right [expr {$x_dummy_right + 0.3}]
-set bar_left [expr {$x_mb_left + $strip_x + $pitch - 0.2}]
-set bar_right [expr {$x_mb_right + $strip_x + 2 * $pitch + 0.2}]
+set bar_left [expr {$x_mb_left + $strip_x + 2 * $pitch - 0.25}]
+set bar_right [expr {$x_mb_right + $strip_x + 2 * $pitch + 0.25}]
 rect m3 $riser_left 1.2 $bar_left 1.8
 rect m3 $bar_right 1.2 [expr {$riser_right + 0.65}] 1.8
 foreach x [list $riser_left $riser_right] {
@@ -238,11 +246,10 @@ foreach x [list $riser_left $riser_right] {
 
 # gate leaves downward in met4, clear of the src met3
 set gate_bottom -9.5
-rect m4 [expr {$xc - 1.0}] $gate_bottom [expr {$xc + 1.0}] 0.0
-stack [expr {$xc - 0.9}] -1.1 [expr {$xc + 0.9}] -0.05 via3
+rect m4 [expr {$xc - 2.0}] $gate_bottom [expr {$xc + 2.0}] 0.0
 
 # src leaves downward beside it
-rect m3 [expr {$xc + 3.0}] $gate_bottom [expr {$xc + 13.0}] $src_bottom
+rect m3 [expr {$xc + 4.0}] $gate_bottom [expr {$xc + 14.0}] $src_bottom
 
 # tank riser to the C1 top plate
 set cap_bottom 16.0
@@ -335,8 +342,8 @@ rect m4 [expr {$x_c2 + $c2_size}] $y_c2_mid [expr {$x_r2 + 2.0}] [expr {$y_c2_mi
 stack [expr {$x_r2 + 0.3}] [expr {$y_c2_mid + 0.1}] [expr {$x_r2 + 1.9}] [expr {$y_c2_mid + 0.7}] {via1 via2 via3}
 
 # port labels
-tag gate m4 [expr {$xc - 1.0}] $gate_bottom [expr {$xc + 1.0}] [expr {$gate_bottom + 1.0}]
-tag src m3 [expr {$xc + 3.0}] $gate_bottom [expr {$xc + 13.0}] [expr {$gate_bottom + 1.0}]
+tag gate m4 [expr {$xc - 2.0}] $gate_bottom [expr {$xc + 2.0}] [expr {$gate_bottom + 1.0}]
+tag src m3 [expr {$xc + 4.0}] $gate_bottom [expr {$xc + 14.0}] [expr {$gate_bottom + 1.0}]
 tag tank m2 [expr {$xc - 1.0}] $tank_bottom [expr {$xc + 1.0}] $tank_top
 tag out m4 $x_c1_strip [expr {$cap_bottom + 1.0}] [expr {$x_c1_strip + 0.48}] [expr {$cap_bottom + 2.0}]
 tag ibias m3 $x_ibias_left 8.6 [expr {$x_ibias_left + 1.5}] 9.5
