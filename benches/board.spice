@@ -6,18 +6,21 @@
 * each of the two input ground bondwires, either side of the rfin wire
 .param lgnd=1n
 
+* gate coil and source bondwire
+.param lg=8.2n ls=1.2n
+
 * board between the 50 ohm connectors, chip included
 .subckt board rf_in rf_out supply en
 
-* input network, one stock 0402 Lg at every corner
+* input network, one stock 0402 Lg at every corner, Q of 30 at 2.44 GHz
 Rcblk rf_in cblk_mid 0.3
 Cblk cblk_mid lg_in 3.3p
-Lg lg_in lg_mid 10n
-Rlg lg_mid rfin 5.1
+Lg lg_in lg_mid {lg}
+Rlg lg_mid rfin {2 * 3.14159 * 2.44e9 * lg / 30}
 
 * source degeneration, the bondwire included, Q of 15
-Ls rfsrc ls_mid 1.2n
-Rls ls_mid 0 1.2
+Ls rfsrc ls_mid {ls}
+Rls ls_mid 0 {2 * 3.14159 * 2.44e9 * ls / 15}
 
 * supply bondwire
 Lvdd supply vdd_mid 1n

@@ -3,12 +3,13 @@
 .subckt lna rfin rfsrc rfout rfgnd en vdd vss
 
 * core and bias
-xcore gate rfsrc tank out ibias vss lna_core
+xcore gate rfsrc tank out ibias vss rfgnd lna_core
 xbias en ibias vddl vss lna_bias
 
-* gate resistance of M1, not simulated by the kit model
-* 136 fingers of 2 um, each contacted at one end by one contact: (48.2 x 2/0.15 / 3 + 145) / 136 ohm
-Rg rfin gate 2.64
+* gate resistance of M1, not simulated by the kit model or the capacitance extraction
+* 136 drawn fingers of 2 um, each contacted at one end: poly 214 ohm and contact 161 ohm a finger in parallel,
+* plus 0.3 ohm of straps and vias
+Rg rfin gate 3.05
 
 * drain coil, on chip, Q of 8 at 2.44 GHz
 Ld tank ld_mid 6n
@@ -39,10 +40,11 @@ Cpad_vdd vdd vss 150f
 * rfout pad to divider tap
 Rout out rfout 0.5
 
-* wire loads until the blocks are drawn
-Cw_gate gate vss 20f
-Cw_tank tank vss 30f
-Cw_out out vss 20f
+* substrate between the core's tap ring on rfgnd and the vss taps of the rest of the chip
+* The estimate is low on purpose. S12 and K hold from 30 ohm up in the sweep of doc/sweeps.rst.
+Rsub rfgnd vss 200
+
+* wire loads between the blocks, outside the drawn core
 Cw_ibias ibias vss 10f
 Cw_en en vss 5f
 

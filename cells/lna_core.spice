@@ -1,17 +1,20 @@
 * lovage-lna amplifier core
 
-.subckt lna_core gate src tank out ibias vss
+.subckt lna_core gate src tank out ibias vss sub
+
+* The substrate under the core is tied to sub, the input's quiet ground, and not to vss. Chip vss carries the
+* tank's return current, and its bounce reached the gate through the body of M1.
 
 * input device and cascode
 * Fingers are 2 um wide at L = 0.15 um, because the drawn gates are contacted at one end only.
 * The even count puts sources on both outer strips.
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
-xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
+xm1 mid gate src sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
+xm2 tank ibias mid sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
 
 * bias replica, N = 34
 * Keep Mb and Mbc in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
-xmb xb vbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, 13 uA/um at 108 uA
-xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
+xmb xb vbias vss sub sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, 13 uA/um at 108 uA
+xmbc vbias ibias xb sub sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
 
 * cascode gate drop
 * Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.
@@ -25,9 +28,10 @@ xcb vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
 xccas ibias vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, a larger one gives better S12
 
 * output divider
-* With Rpar across Ld the tank's own loss is near 280 ohm, and the tap ratio of about 5.5 matches it to the 50 ohm mixer input.
-xc1 tank out sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, series arm of the match
-xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3 $ 0.36 pF, beside the 0.17 pF of the rfout pad and wire
+* With Rpar across Ld the tank's own loss is near 280 ohm. The sizes were set on the extracted core, where the
+* drawn wiring adds to both plates.
+xc1 tank out sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ 0.70 pF, series arm of the match
+xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.55 pF, beside the 0.15 pF of the rfout pad
 
 * divider damping
 * R2 gives the output port loss near 5 GHz. Without it K falls to 0.64 there with 2 nH vss bondwires.

@@ -3,8 +3,8 @@
 # passive sizes, um
 set cb_size 50
 set ccas_size 70
-set c1_size 25
-set c2_size 19
+set c1_size 18.5
+set c2_size 16.5
 set res_width 0.35
 set rc_length 2.4
 set rfeed_length 10.8
@@ -168,12 +168,12 @@ foreach x [list $x_mb_left $x_mb_right] {
     strap_fet $x $row2 $mb_fingers $mid_bottom $vbias_top
 }
 
-# tie every dummy to vss with a met1 column from ring to ring
+# tie every dummy to the substrate with a met1 column from ring to ring
 foreach x $dummies {
     rect m1 [expr {$x + 0.03}] $ring_bottom [expr {$x + $wd - 0.03}] $ring_top
 }
 
-# substrate tap ring
+# substrate tap ring, the sub port
 set ring_sides [list \
         $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.8}] \
         $ring_left [expr {$ring_top - 0.8}] $ring_right $ring_top \
@@ -206,11 +206,15 @@ vias [expr {$x_src_left + 0.1}] -1.15 [expr {$x_src_right - 0.1}] 0.0 via3
 rect m2 $x_src_left $mid_bottom $x_src_right $mid_top
 rect m2 $x_src_left $tank_bottom $x_src_right $tank_top
 
-# vss under each Mb half, joined to the dummies beside it
+# vss under each Mb half, down to a met2 bus below the ring
+# Mb's source stays off the substrate ring, so vss reaches the core only through its own metal.
+set vss_low_bottom -7.6
+set vss_low_top -7.0
 foreach {x_from x_to} [list $x_dummy_left $x_dummy_left_in $x_dummy_right_in $x_dummy_right] {
     rect m2 [expr {$x_from + 0.3}] $src_bottom [expr {$x_to + $wd - 0.3}] -3.0
-    vias [expr {$x_from + 0.3}] [expr {$src_bottom + 0.1}] [expr {$x_from + 0.95}] -3.1 via1
-    vias [expr {$x_to + 0.3}] [expr {$src_bottom + 0.1}] [expr {$x_to + 0.95}] -3.1 via1
+}
+foreach x [list $x_mb_left $x_mb_right] {
+    rect m2 [expr {$x + 0.1}] $vss_low_bottom [expr {$x + $wb - 0.1}] $src_bottom
 }
 
 # xb between Mb and Mbc, one met4 line joining both halves
@@ -310,16 +314,24 @@ place $x_r2 $y_r2
 magic::gencell sky130::sky130_fd_pr__res_generic_po xr2 w $r2_width l $r2_length lmin $r2_length guard 0
 set r2_height [expr {$r2_length + 4.3}]
 
-# bottom plates of Ccas, Cb and C2 down to the ring
+# vss bus above the ring, joined to the low bus round the right side
+set vss_high_bottom 13.0
+set vss_high_top 13.8
 set x_ccas_strip [expr {$x_ccas + $ccas_size + 1.36}]
+set x_vss_riser [expr {$ring_right + 1.0}]
+rect m2 [expr {$x_mb_left + 0.1}] $vss_low_bottom [expr {$x_vss_riser + 0.6}] $vss_low_top
+rect m2 $x_vss_riser $vss_low_bottom [expr {$x_vss_riser + 0.6}] $vss_high_top
+rect m2 [expr {$x_ccas_strip - 0.2}] $vss_high_bottom [expr {$x_vss_riser + 0.6}] $vss_high_top
+
+# bottom plates of Ccas, Cb and C2 down to the vss bus
 set x_cb_strip [expr {$x_cb + 0.02}]
 set x_c2_strip [expr {$x_c2 + 0.02}]
 foreach {x y_top} [list \
         $x_ccas_strip [expr {$cap_bottom + 1.0}] \
         $x_cb_strip [expr {$cap_bottom + 1.0}] \
         $x_c2_strip [expr {$y_c2 + 1.0}]] {
-    rect m4 $x [expr {$ring_top - 0.7}] [expr {$x + 0.48}] $y_top
-    stack [expr {$x - 0.1}] [expr {$ring_top - 0.7}] [expr {$x + 0.58}] [expr {$ring_top - 0.1}] {via1 via2 via3}
+    rect m4 $x $vss_high_bottom [expr {$x + 0.48}] $y_top
+    stack [expr {$x - 0.1}] [expr {$vss_high_bottom + 0.1}] [expr {$x + 0.58}] [expr {$vss_high_top - 0.1}] {via2 via3}
 }
 
 # ibias up to the Ccas top plate
@@ -347,7 +359,8 @@ tag src m3 [expr {$xc + 4.0}] $gate_bottom [expr {$xc + 14.0}] [expr {$gate_bott
 tag tank m2 [expr {$xc - 1.0}] $tank_bottom [expr {$xc + 1.0}] $tank_top
 tag out m4 $x_c1_strip [expr {$cap_bottom + 1.0}] [expr {$x_c1_strip + 0.48}] [expr {$cap_bottom + 2.0}]
 tag ibias m3 $x_ibias_left 8.6 [expr {$x_ibias_left + 1.5}] 9.5
-tag vss m1 $ring_left $ring_bottom [expr {$ring_left + 0.8}] [expr {$ring_bottom + 0.8}]
+tag vss m2 $x_vss_riser 0.0 [expr {$x_vss_riser + 0.6}] 1.0
+tag sub m1 $ring_left $ring_bottom [expr {$ring_left + 0.8}] [expr {$ring_bottom + 0.8}]
 
 # write the GDS
 select top cell
