@@ -58,7 +58,7 @@ cpu: $(STAMP)
 pending:
 	@cat signoff/pending
 
-# recorded sweeps outside CI: Iref and core current against vdd, and the vss bondwires
+# recorded sweeps outside CI: Iref and core current against vdd, the ground bondwires and the substrate estimate
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
 sweeps: $(STAMP)
 	@for corner in $(CORNERS); do \
@@ -66,6 +66,14 @@ sweeps: $(STAMP)
 	done
 	@for bench in sparam stability; do \
 		signoff sim $(CONFIG) $$bench --corner ff_m20C_1v98 --samples 0 --at kvss=0,0.2,0.3 --at lvss=1n,1.4n,2n,2.5n,3n | grep "^$$bench" || exit 1; \
+	done
+	@for corner in $(CORNERS); do \
+		for bench in sparam stability; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at rsub=30,100,200,1000 --at lvss=1n,2n | grep "^$$bench" || exit 1; \
+		done; \
+	done
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n | grep '^stability' || exit 1; \
 	done
 
 # every bench once at the corner crossings outside CI

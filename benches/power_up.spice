@@ -26,7 +26,7 @@ xload_slow rf_out_slow load50
 .control
 * start-up current: the pull-down that kicks the mirror and the sense branch above it
 save all @m.xfast.xlna.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xfast.xlna.xbias.xsense_enable.msky130_fd_pr__pfet_01v8[id] @m.xslow.xlna.xbias.xstart.msky130_fd_pr__nfet_01v8[id] @m.xslow.xlna.xbias.xsense_enable.msky130_fd_pr__pfet_01v8[id]
-tran 10n 10.012m 0 2u uic
+tran 10n 10.012m 0 5u uic
 
 * write each amplifier under the same vector names
 let supply = v(supply_fast)

@@ -1,5 +1,8 @@
 * lovage-lna upper level
 
+* substrate resistance estimate, swept outside CI
+.param rsub=200
+
 .subckt lna rfin rfsrc rfout rfgnd en vdd vss
 
 * core and bias
@@ -41,8 +44,8 @@ Cpad_vdd vdd vss 150f
 Rout out rfout 0.5
 
 * substrate between the core's tap ring on rfgnd and the vss taps of the rest of the chip
-* The estimate is low on purpose. S12 and K hold from 30 ohm up in the sweep of doc/sweeps.rst.
-Rsub rfgnd vss 200
+* The estimate is low on purpose, because a lower value couples more of the vss bounce into the core.
+Rsub rfgnd vss {rsub}
 
 * wire loads between the blocks, outside the drawn core
 Cw_ibias ibias vss 10f

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A diode-connected mirror device sits 0.4 to 0.9 V below M1's drain voltage. DIBL makes M1 carry 1.3 to 1.4 times N Iref, which moves 9% over the supply range.
      - serious
      - A replica stack (Mb under a diode-connected Mbc) sets both gates, so M1 runs at Mb's Vds.
-     - ``enable`` row ``power`` at tt, and the recorded sweep of I(M1)/(N Iref) against vdd at every corner (``make sweeps``, doc/sweeps.rst), which stays between 0.97 and 1.01.
+     - ``enable`` row ``power`` at tt, and the recorded sweep of I(M1)/(N Iref) against vdd at every corner (``make sweeps``, doc/sweeps.rst), which stays between 0.94 and 0.99 on the extracted core, and the row ``mirror_ratio`` of signoff/lna_core.toml.
    * - 5
      - A beta multiplier stuck at zero current reads 0% settling error and near 0 mW, so it passes the settling and power rows.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - 7
      - With one 1 nH bondwire on chip ground, the divider's C2 current moves ground by a third of the output and S12 is about -26 dB.
      - serious
-     - The board has four vss bondwires in parallel, and the pads and C2 return to chip vss.
-     - ``sparam`` row ``s12`` and ``stability`` row ``k`` at ff_m20C_1v98, and the recorded sweep of each vss wire from 0.3 to 1.5 nH (``make sweeps``, doc/sweeps.rst). Each wire must be at most 1.2 nH.
+     - The board has six coupled vss bondwires in parallel. The input pad and the core's substrate now return to rfgnd instead (rows 18 and 26).
+     - ``sparam`` row ``s12`` and ``stability`` row ``k`` at every corner, the rows ``s12_package`` and ``k_package`` with 2 nH wires, and the recorded grid of each vss wire from 1 to 3 nH (``make sweeps``, doc/sweeps.rst).
    * - 8
      - A DC sweep pins M2's drain at vdd and sees only the transconductor's cubic, so it misses the tank's clipping at the output.
      - serious
@@ -80,15 +80,65 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - 14
      - The board modelled the chip ground as uncoupled bondwires. Parallel bondwires couple, and with a coupling of 0.2 between neighbours K fell to 0.87 and S12 to -29.5 dB at ff_m20C_1v98.
      - serious
-     - The board now returns chip vss through six bondwires with mutual coupling (0.2 between neighbours). The package requirement is the group's effective inductance with coupling, at most the signed-off 0.26 nH. A separate ground return for the output divider would remove the sensitivity and is not done.
-     - ``stability`` row ``k`` and ``sparam`` row ``s12`` at every corner with the coupled wires, and the recorded grid of wire inductance and coupling (``make sweeps``, doc/sweeps.rst).
+     - The board returns chip vss through six bondwires with mutual coupling (0.2 between neighbours). This row first proposed a separate ground return for the output divider. The review of the first landing showed that it misses the cause (S12 -27.6 dB with 1.4 nH wires), which is the rfin pad and the core's substrate referred to chip vss (rows 18 and 26).
+     - ``stability`` row ``k`` and ``sparam`` row ``s12`` at every corner with the coupled wires, the rows ``k_package`` and ``s12_package`` with every wire at 2 nH, and the recorded grid of wire inductance and coupling (``make sweeps``, doc/sweeps.rst).
    * - 15
      - The PMOS mirror of the bias left saturation at the hot 1.62 V corners (Vds - Vdsat of -46 mV at ss_085C_1v62 and -105 mV at ff 85 C 1.62 V with low passives), so the core current moved by up to 29% with the supply.
      - moderate
      - Rc in the replica and in the bias block is 3.4 kOhm instead of 5.9 kOhm, and the PMOS mirror is 240/2 um.
      - Bench ``headroom`` with the project row ``headroom`` (at least 100 mV on every signal-path and bias device) at every corner, the crossings (``make crossings``), and the mirror sweep in doc/sweeps.rst.
    * - 16
-     - With the tap ratio near 3 the divider no longer matches the tank to the 50 ohm mixer input. S22 reads -6.7 to -8.4 dB and Zout is about 120 ohm (reviewer's run), and -6.7 to -7.4 dB after the fixes of findings 14 and 15.
+     - With the tap ratio near 3 the divider no longer matches the tank to the 50 ohm mixer input. S22 read -6.7 to -7.4 dB.
      - minor
-     - None in this cut. The lower tap ratio keeps K above 1 (finding 14 and the note on the output divider), and no row bounds S22.
-     - ``sparam`` prints ``s22_max_db`` at every corner. The departure stands in ``signoff/pending`` as ``output_match``.
+     - Mended with row 19 (Rpar across Ld and a new divider).
+     - Project row ``output_match`` at every corner.
+   * - 17
+     - (L1) On a fresh clone with an empty HOME and no Python packages, ``make signoff`` ended in SIGNOFF FAIL, because every post step stopped on a missing scikit-rf.
+     - serious
+     - The Makefile builds build/venv from the pinned requirements.txt and puts it first on PATH for every target.
+     - ``.ci/run`` on a fresh clone with an empty HOME, which calls ``make test``.
+   * - 18
+     - (L2) The rfin pad's 150 fF was referred to chip vss, which carries the tank's return current, and K read 0.81 at ff_m20C_1v98 with 1.4 nH vss wires.
+     - serious
+     - The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin with their own bondwires. A shield tied to rfsrc put its 100 fF on the source and lowered K near 10 GHz (doc/notes/input_pad_ground.rst).
+     - Project rows ``k_package`` and ``s12_package`` with every vss wire at 2 nH at every corner, on the extracted core: K at least 1.39, S12 at most -35.0 dB.
+   * - 19
+     - (L3) The output was not matched, and a plain match was expected to cost IIP3 through the tank swing and S22 through the MIM corners.
+     - serious
+     - Rpar (700 ohm res_high_po) across Ld lowers the tank's loaded Q near 1.5, and C1 and C2 match it. R2 stays, because without it K fell to 0.64 near 5 GHz with 2 nH vss wires. In the two-tone runs IIP3 moved by less than 0.2 dB between the old divider and the match (doc/notes/output_match.rst).
+     - Project row ``output_match`` (S22 at most -10 dB) at every corner, -12.4 dB at worst on the extracted core. The sweep of tap ratio and loading (``make output_sweep``) and the two-tone runs (``make two_tone``) in doc/sweeps.rst.
+   * - 20
+     - (L4) At fs, 85 C, 1.62 V with passives low, the bias block's PMOS mirror sat under 100 mV over Vdsat, and the off current read 0.53 uA. No mixed-process corner had been run.
+     - serious
+     - The mirror is 1200/2 um with switched sources (doc/notes/mirror_mixed_corner.rst).
+     - The fs and sf crossings at 85 C and 1.62 V with passives low and high in ``make crossings``, recorded in doc/sweeps.rst, and the rows ``headroom`` and ``off_current`` at every corner.
+   * - 21
+     - (L5) The noise bench set the source's dtemp from a temperature query that reads -273.15 before an analysis, so the source's 290 K rested on the order of two lines.
+     - moderate
+     - The noise bench writes the source temperature that its noise run used, and its post step refuses any value but 290 K.
+     - The 3 dB pad case runs the noise bench's own lines behind board.spice's source50 at -20, 27 and 85 C and reads NF 3.00 dB at each, and the same lines without op fail at each temperature (tests/test_rf.py).
+   * - 22
+     - (L6) A few fF from gate to tank in the layout would use up the S12 margin.
+     - serious
+     - The tank leaves the core at the top and the gate and src at the bottom, so their wires never pass each other.
+     - Extracted gate-to-tank capacitance 0.033 fF, and the row ``s12`` on the extracted core (-37.3 dB at worst).
+   * - 23
+     - (L7) The headroom bench read the core's devices by name, and extraction renumbers them. ``make signoff`` ran only the models configuration.
+     - serious
+     - The headroom bench copies M1, M2, Mb and Mbc as probe devices outside the core and biases them from the core's nets. ``make signoff`` runs every configuration in signoff/.
+     - Row ``headroom`` on the extracted core at every corner, and the ``signoff run`` of signoff/lna_core.toml with its DRC, LVS and layout fault in CI.
+   * - 24
+     - (L8) A planted fault that changes no connection, or a slip in cells/lna_core.spice that the extraction replaces, is caught by nothing.
+     - serious
+     - The layout fault drops the only gate bar of each Mb and Mbc half, which cuts their top gate straps off.
+     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. The two circuit faults are not built yet (pending ``faults``).
+   * - 25
+     - (L10) The kit's generator contacts each 0.15 um gate at one end only, which with 4 um fingers would put M1's gate resistance near 8.4 ohm.
+     - moderate
+     - M1 and M2 are 136 fingers of 2 um, and the replica and bias block follow. Rg is worked from the drawn fingers, contacts and straps: 3.05 ohm.
+     - Row ``nf`` on the extracted core (2.12 dB at worst, ss_085C_1v62). The model's ``model_nf`` with the same Rg is not built yet.
+   * - 26
+     - On the extracted core the substrate under M1 followed chip vss, and S12 read -28.8 dB at ff_m20C_1v98 with 2 nH vss wires, against -30 dB. M1's body and the cascode gate's bypass carried the bounce into the input.
+     - serious
+     - The core's substrate ring is its own port, sub, tied to rfgnd, and vss reaches the core through metal only. The substrate between the core and the rest of the chip is estimated at 200 ohm (doc/notes/core_substrate.rst).
+     - Project row ``s12_package`` on the extracted core, and the recorded sweep of the substrate estimate from 30 to 1000 ohm (``make sweeps``, doc/sweeps.rst).

@@ -1,180 +1,108 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI. You can repeat the first two with ``make sweeps`` and the last with ``make crossings``, each of which runs ``signoff sim`` on the schematic. The first two tables were copied from their output of 2026-12-23 and the crossings table from that of 2026-12-24, each on the schematic with estimated wire loads.
+These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24, on the tree that carries this file. lna_core is simulated from its capacitance extraction and lna_bias from its schematic, except in the output match sweep, which needs the divider as a parameter and so runs the core's schematic.
 
 Mirror ratio against supply
 ---------------------------
 
-The enable bench prints the core current and Iref (the drain current of the bias block's output PMOS) 10 us after en rises. The ratio I(M1)/(N Iref) with N = 34 stays between 0.97 and 1.01 at every corner and supply, because M1 runs at the Vds of the replica device Mb. Iref moves by about 3% each way between 1.62 and 1.98 V at tt.
+``make sweeps`` runs the enable bench at each corner and supply. It prints the core current and Iref (the drain current of the bias block's output PMOS) 10 us after en rises. The ratio I(M1)/(N Iref) with N = 34 stays between 0.94 and 0.99, because M1 runs at the Vds of the replica device Mb. Iref moves by -3.4% and +3.2% between 1.62 and 1.98 V at tt.
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - vdd (V)
-     - Iref (uA)
-     - core (mA)
-     - I(M1)/(34 Iref)
-   * - tt_027C_1v80
-     - 1.62
-     - 105.4
-     - 3.471
-     - 0.969
-   * - tt_027C_1v80
-     - 1.80
-     - 108.1
-     - 3.576
-     - 0.973
-   * - tt_027C_1v80
-     - 1.98
-     - 110.4
-     - 3.664
-     - 0.977
-   * - ss_085C_1v62
-     - 1.62
-     - 99.8
-     - 3.326
-     - 0.980
-   * - ss_085C_1v62
-     - 1.80
-     - 102.5
-     - 3.420
-     - 0.982
-   * - ss_085C_1v62
-     - 1.98
-     - 104.5
-     - 3.494
-     - 0.984
-   * - ss_m20C_1v62
-     - 1.62
-     - 115.6
-     - 3.810
-     - 0.969
-   * - ss_m20C_1v62
-     - 1.80
-     - 118.9
-     - 3.928
-     - 0.971
-   * - ss_m20C_1v62
-     - 1.98
-     - 121.7
-     - 4.029
-     - 0.974
-   * - ff_m20C_1v98
-     - 1.62
-     - 114.2
-     - 3.776
-     - 0.972
-   * - ff_m20C_1v98
-     - 1.80
-     - 117.2
-     - 3.903
-     - 0.980
-   * - ff_m20C_1v98
-     - 1.98
-     - 119.7
-     - 4.014
-     - 0.986
-   * - ff_m20C_1v62
-     - 1.62
-     - 80.6
-     - 2.708
-     - 0.989
-   * - ff_m20C_1v62
-     - 1.80
-     - 82.6
-     - 2.800
-     - 0.996
-   * - ff_m20C_1v62
-     - 1.98
-     - 84.6
-     - 2.885
-     - 1.003
+============  ========  ==========  =========  ===============
+corner        vdd (V)   Iref (uA)   core (mA)  I(M1)/(34 Iref)
+============  ========  ==========  =========  ===============
+tt_027C_1v80  1.62      108.1       3.503      0.953
+tt_027C_1v80  1.80      111.9       3.641      0.957
+tt_027C_1v80  1.98      115.6       3.771      0.960
+ss_085C_1v62  1.62      103.2       3.348      0.954
+ss_085C_1v62  1.80      106.7       3.472      0.957
+ss_085C_1v62  1.98      109.9       3.585      0.959
+ss_m20C_1v62  1.62      120.6       3.837      0.936
+ss_m20C_1v62  1.80      125.4       4.002      0.938
+ss_m20C_1v62  1.98      130.0       4.158      0.941
+ff_m20C_1v98  1.62      116.8       3.781      0.952
+ff_m20C_1v98  1.80      121.1       3.940      0.957
+ff_m20C_1v98  1.98      125.3       4.092      0.961
+ff_m20C_1v62  1.62      82.9        2.749      0.975
+ff_m20C_1v62  1.80      86.2        2.871      0.980
+ff_m20C_1v62  1.98      89.3        2.990      0.985
+============  ========  ==========  =========  ===============
 
 Chip ground bondwires
 ---------------------
 
-The board returns chip vss to package ground through six bondwires in parallel. Each has the inductance ``lvss``, and neighbouring wires couple by ``kvss`` (wires further apart by ``kvss`` over their distance). Every sign-off run uses 1 nH and 0.2, which gives the group an effective inductance of about 0.26 nH. The sweep runs the sparam and stability benches at ff_m20C_1v98, where S12 and K are the worst. K reaches 1 and S12 reaches -30 dB where the group's effective inductance nears 0.31 nH, so the package must keep the vss group, coupling included, at or below the 0.26 nH that was signed off.
+The board returns chip vss to package ground through six bondwires in parallel. Each has the inductance ``lvss``, and neighbouring wires couple by ``kvss`` (wires further apart by ``kvss`` over their distance). Every sign-off run uses 1 nH and 0.2, and the rows ``s12_package`` and ``k_package`` repeat S12 and K with 2 nH. ``make sweeps`` runs the sparam and stability benches at ff_m20C_1v98, where S12 is the worst, over a grid of both. K and S12 hold with margin up to 3 nH and a coupling of 0.3.
 
-Rollett K, lowest from 0.1 to 10 GHz:
+=========  ==========  ==========  ==========  ===============  ===============  ===============
+lvss (nH)  K, kvss 0   K, kvss 0.2 K, kvss 0.3 S12 (dB), kvss 0 S12 (dB), 0.2    S12 (dB), 0.3
+=========  ==========  ==========  ==========  ===============  ===============  ===============
+1          4.18        2.06        1.80        -38.3            -37.3            -36.9
+1.4        2.34        1.61        1.50        -37.3            -36.1            -35.8
+2          1.71        1.41        1.36        -36.1            -35.0            -34.6
+2.5        1.53        1.35        1.31        -35.4            -34.3            -34.0
+3          1.44        1.31        1.28        -34.8            -33.8            -33.5
+=========  ==========  ==========  ==========  ===============  ===============  ===============
 
-.. list-table::
-   :header-rows: 1
+The same target runs the stability bench with each of the two rfgnd wires at 1, 1.5 and 2 nH. With the vss wires at 1 nH, K is at least 2.06 at 1.5 nH and 1.20 at 2 nH (ss_m20C_1v62), and with the vss wires at 2 nH as well it is at least 1.36 and 1.11.
 
-   * - lvss (nH)
-     - kvss 0
-     - kvss 0.1
-     - kvss 0.2
-     - kvss 0.3
-   * - 0.6
-     - 2.98
-     - 2.64
-     - 2.39
-     - 1.97
-   * - 0.8
-     - 2.59
-     - 2.16
-     - 1.68
-     - 1.37
-   * - 1
-     - 2.24
-     - 1.63
-     - 1.27
-     - 1.02
-   * - 1.2
-     - 1.78
-     - 1.29
-     - 1.00
-     - 0.80
-   * - 1.4
-     - 1.47
-     - 1.06
-     - 0.81
-     - 0.64
+Substrate estimate
+------------------
 
-S12, highest over the band (dB):
+The core's substrate ring is tied to rfgnd, and lna.spice joins rfgnd to vss through Rsub, an estimate of the substrate between the core and the vss taps of the rest of the chip. ``make sweeps`` runs the sparam and stability benches at every corner with Rsub from 30 to 1000 ohm. The worst over the five corners is given, with the vss wires at 1 nH and at 2 nH.
 
-.. list-table::
-   :header-rows: 1
+===========  ===============  ===============  =======  =========
+Rsub (ohm)   S12, 1 nH (dB)   S12, 2 nH (dB)   K, 1 nH  K, 2 nH
+===========  ===============  ===============  =======  =========
+30           -34.7            -32.4            2.37     1.57
+100          -37.0            -34.7            2.22     1.45
+200          -37.3            -35.0            2.05     1.39
+1000         -37.4            -35.0            1.85     1.33
+===========  ===============  ===============  =======  =========
 
-   * - lvss (nH)
-     - kvss 0
-     - kvss 0.1
-     - kvss 0.2
-     - kvss 0.3
-   * - 0.6
-     - -34.8
-     - -33.8
-     - -33.0
-     - -32.3
-   * - 0.8
-     - -33.7
-     - -32.6
-     - -31.8
-     - -31.1
-   * - 1
-     - -32.8
-     - -31.7
-     - -30.8
-     - -30.2
-   * - 1.2
-     - -32.0
-     - -30.9
-     - -30.1
-     - -29.4
-   * - 1.4
-     - -31.3
-     - -30.3
-     - -29.5
-     - -28.8
+Output match
+------------
+
+``make output_sweep`` copies the tree to a scratch folder, lifts C1, C2, R2 and Rpar into the upper level as parameters, and runs the core's schematic with the board of today (Lg 8.2 nH, set for the extracted core). Each point pairs a tank loading with the divider that the lumped model of doc/notes/output_match.rst matches to it, and the first point is the divider of the first cut. The two-tone IIP3 is taken at -30 dBm a tone.
+
+========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
+C1, C2 (um), Rpar         corner     S21 (dB)   S22 (dB)   S12 (dB)   S12, 2 nH K         K, 2 nH    NF (dB)         IIP3 (dBm)
+========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
+25, 19, none              ff -20 C   16.0       -6.4       -41.5      -39.3     3.88      1.85       1.10            -3.2 (ff, 1.62)
+25, 19, none              ss 85 C    12.9       -6.8       -51.1      -47.4     4.76      2.10       1.88            -2.5
+19.5, 23.5, none          ff -20 C   17.0       -9.6       -38.9      -36.3     3.47      1.83       1.09            -3.8 (ff, 1.62)
+19.5, 23.5, none          ss 85 C    14.1       -17.8      -47.2      -43.5     4.33      2.08       1.86            -2.7
+19.2, 17, 1000 ohm        ff -20 C   15.5       -12.6      -40.0      -37.3     4.03      1.85       1.12            -3.6 (ff, 1.62)
+19.2, 17, 1000 ohm        ss 85 C    13.9       -16.0      -46.9      -43.2     4.87      2.08       1.87            -2.5
+19, 13.3, 700 ohm         ff -20 C   15.1       -13.8      -40.4      -37.6     4.64      1.91       1.13            -3.6 (ff, 1.62)
+19, 13.3, 700 ohm         ss 85 C    13.7       -15.1      -46.9      -43.1     6.05      2.14       1.88            -2.5
+18.4, 3, 500 ohm          ff -20 C   14.5       -14.5      -40.8      -38.0     1.88      1.89       1.14            -3.4 (ff, 1.62)
+18.4, 3, 500 ohm          ss 85 C    13.2       -14.5      -46.8      -43.0     2.21      2.25       1.90            -2.7
+========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
+
+In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is taken at ff_m20C_1v62, and "ss 85 C" is ss_085C_1v62. IIP3 moves by at most 0.6 dB across the points, so the tank swing does not set it at these gains. The unloaded match (19.5, 23.5) reaches S22 of only -9.6 dB at ff_m20C_1v98, while every loaded point stays under -12 dB. The design takes Rpar of 700 ohm, and its divider was then resized on the extracted core (C1 18.5 um, C2 16.5 um).
+
+Two-tone intermodulation
+------------------------
+
+``make two_tone`` runs two tones at 2.40 and 2.44 GHz, each at -30 and -25 dBm available, and takes IM3 at 2.36 and 2.48 GHz over 25 ns, which holds whole cycles of all four. IIP3 is the tone power plus half the distance from the fundamental to the worse IM3 product. Relative to the fundamental, IM3 rises by 9.5 to 10.3 dB for the 5 dB step at every corner, against 10 dB for a slope of 3.
+
+=================  ==================  ==================  ==============
+corner             IIP3, -30 dBm       IIP3, -25 dBm       IM3, -30 dBm
+=================  ==================  ==================  ==============
+tt_027C_1v80       -2.8                -2.6                -54.5 dBc
+ss_085C_1v62       -3.3                -3.2                -53.4 dBc
+ss_m20C_1v62       -2.6                -2.8                -54.7 dBc
+ff_m20C_1v98       -2.2                -1.9                -55.6 dBc
+ff_m20C_1v62       -4.3                -4.1                -51.4 dBc
+ss_085C_1v98_low   -0.9                -0.9                -58.2 dBc
+=================  ==================  ==================  ==============
+
+These are transistor runs. The IIP3 row judges the two-port model, which is not built yet, and the model's IIP3 is not beside them.
 
 Corner crossings
 ----------------
 
-Every bench also runs once at seven crossings that the specification's ranges allow beyond the five sign-off corners. Three are ff at 85 C and 1.62 V with passives low and with passives high, and ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current. The other four are fs and sf at 85 C and 1.62 V, each with passives low and with passives high. They are needed because the bias block's output mirror is PMOS while the signal path is NMOS, so a corner that moves the two device types apart can hurt the mirror alone. ``runs/crossings.toml`` adds the seven corners to the sign-off configuration.
-
-The table below is the output of ``make crossings`` at commit ab6fd65, run on the schematic. The amplifier works at all seven crossings, and every figure that the benches print meets its row there (the model rows are not built yet). Settling after enable and after power-up stays under 0.06%.
+Every bench also ran once at seven crossings that the specification's ranges allow beyond the five sign-off corners (``make crossings``, ``runs/crossings.toml``): ff at 85 C and 1.62 V with passives low and high, ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current, and the mixed-process fs and sf at 85 C and 1.62 V with passives low and high. The amplifier works at all seven, and every figure meets its row there (the model rows are not built yet). The fs crossings first missed the headroom row in the bias mirror, on the schematic (doc/notes/mirror_mixed_corner.rst).
 
 .. list-table::
    :header-rows: 1
@@ -188,100 +116,138 @@ The table below is the output of ``make crossings`` at commit ab6fd65, run on th
      - sf_085C_1v62_low
      - sf_085C_1v62_high
    * - NF max (dB)
-     - 1.67
-     - 1.81
-     - 1.75
-     - 1.73
-     - 1.86
-     - 1.75
-     - 1.90
+     - 1.76
+     - 1.92
+     - 1.87
+     - 1.85
+     - 2.02
+     - 1.85
+     - 2.03
    * - S21 min (dB)
-     - 15.0
-     - 13.0
-     - 15.0
-     - 14.9
-     - 12.9
-     - 14.9
-     - 12.8
-   * - S11 max (dB)
-     - -22.6
-     - -20.6
-     - -26.4
-     - -27.4
-     - -23.7
-     - -23.1
-     - -19.8
-   * - S12 max (dB)
-     - -30.8
-     - -33.7
-     - -31.8
-     - -31.6
-     - -34.5
-     - -31.1
-     - -34.0
-   * - K min
-     - 1.74
-     - 2.08
-     - 1.75
-     - 1.73
-     - 1.96
-     - 1.83
-     - 2.12
-   * - tone gain (dB)
-     - 15.2
-     - 13.3
-     - 15.2
-     - 15.1
-     - 13.2
-     - 15.1
+     - 14.0
      - 13.1
-   * - core current (mA)
-     - 4.73
-     - 3.45
-     - 5.19
-     - 5.05
-     - 3.69
-     - 4.45
-     - 3.19
+     - 14.0
+     - 13.9
+     - 12.9
+     - 13.8
+     - 12.9
+   * - S11 max (dB)
+     - -16.5
+     - -16.4
+     - -14.1
+     - -14.8
+     - -15.0
+     - -15.8
+     - -15.7
+   * - S12 max (dB)
+     - -36.4
+     - -37.6
+     - -40.2
+     - -39.6
+     - -41.1
+     - -37.3
+     - -38.3
+   * - S22 max (dB)
+     - -18.0
+     - -14.2
+     - -20.6
+     - -17.0
+     - -11.8
+     - -17.9
+     - -14.9
+   * - S12, 2 nH vss (dB)
+     - -34.4
+     - -35.7
+     - -37.6
+     - -37.1
+     - -38.7
+     - -35.1
+     - -36.3
+   * - K min
+     - 2.11
+     - 2.46
+     - 2.05
+     - 2.06
+     - 2.39
+     - 2.12
+     - 2.49
+   * - K, 2 nH vss
+     - 1.42
+     - 1.56
+     - 1.38
+     - 1.39
+     - 1.51
+     - 1.43
+     - 1.57
+   * - tone gain (dB)
+     - 14.0
+     - 13.3
+     - 14.1
+     - 14.0
+     - 13.2
+     - 13.9
+     - 13.1
+   * - core (mA)
+     - 4.72
+     - 3.46
+     - 5.01
+     - 4.81
+     - 3.52
+     - 4.49
+     - 3.25
    * - Iref (uA)
-     - 146.5
-     - 105.1
+     - 146.6
+     - 105.2
      - 156.9
-     - 151.3
-     - 108.4
-     - 140.0
-     - 99.0
-   * - supply power (mW)
-     - 8.38
-     - 6.10
-     - 11.20
-     - 8.92
-     - 6.50
-     - 7.90
-     - 5.65
-   * - supply current with en low (nA)
-     - 53.7
-     - 53.7
-     - 4.2
-     - 27.0
-     - 27.0
-     - 6.9
-     - 6.9
-   * - smallest saturation margin (mV)
-     - 216
-     - 264
-     - 246
-     - 138
-     - 210
-     - 231
-     - 224
+     - 151.0
+     - 108.3
+     - 140.1
+     - 99.1
+   * - power (mW)
+     - 8.50
+     - 6.20
+     - 11.04
+     - 8.67
+     - 6.31
+     - 8.10
+     - 5.82
+   * - off (nA)
+     - 50.5
+     - 50.4
+     - 3.4
+     - 26.2
+     - 26.2
+     - 4.4
+     - 4.3
+   * - settle after en (%)
+     - 0.0000
+     - 0.0004
+     - 0.0000
+     - 0.0000
+     - 0.0003
+     - 0.0000
+     - 0.0004
+   * - settle after power-up (%)
+     - 0.036
+     - 0.032
+     - 0.029
+     - 0.055
+     - 0.038
+     - 0.032
+     - 0.041
    * - start-up current (uA)
      - 0.014
-     - 0.022
-     - 0.206
+     - 0.021
+     - 0.207
      - 0.009
      - 0.014
      - 0.007
      - 0.010
-
-The saturation margin first read 75 mV at ff_085C_1v62_low, where Iref reaches 144 uA, and a shorter Rc in the replica and in the bias block mended it. The first run of the fs and sf crossings, on the 240/2 um mirror, read 39 mV of margin on the output mirror at fs_085C_1v62_low, with Iref at 145 uA, a core current of 4.86 mA and 0.53 uA of supply current with en low. The wider mirror with switched sources mended both, as ``doc/notes/mirror_mixed_corner.rst`` describes.
+   * - margin (mV)
+     - 216
+     - 264
+     - 244
+     - 130
+     - 202
+     - 231
+     - 224

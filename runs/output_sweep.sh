@@ -18,6 +18,9 @@ xc1 tank out sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}\
 xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}\
 xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1/' "$scratch/cells/lna.spice"
 sed -i '1a .param rp=700 c1=19 c2=13.3' "$scratch/cells/lna.spice"
+
+# simulate the core's schematic, since the divider is no longer the drawn one
+sed -i '/^# the drawn core is simulated/,/^parasitics = "c"$/d' "$scratch/signoff/lovage_lna.toml"
 cd "$scratch"
 
 # print a bench's figures; a missed row is expected here, but a run that prints nothing stops the sweep

@@ -5,85 +5,102 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 ```
   board and package                          |  chip (lna)
                                              |
-  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad -- Rg est -- gate          tank -- Ld (Q 8) -- vddl
-  source                                     |                     lna_core                          |
+  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad -- Rg est -- gate          tank -- Ld (Q 8) || Rpar -- vddl
+  source                                     |  (shield on rfgnd)  lna_core                                 |
   package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src           out --- rfout pad -- 50 ohm load
-                                             |                     ibias   vss                     (mixer input)
-  supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM) |
-  package ground -- 6 vss bondwires ------ vss pad ---------------------------- vss     en -- lna_bias
+  package ground -- 2 bondwires ---------- rfgnd pads ---------- sub           ibias   vss         (mixer input)
+  supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM)  |
+  package ground -- 6 vss bondwires ------ vss pads ---------------------------- vss     en -- lna_bias
 ```
 
 ## Design
 
 | part | value | reason |
 |---|---|---|
-| M1, M2 | 68 fingers of 4 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3 |
-| core current | 3.6 mA at tt (13 uA/um) | 34 times Iref of 108 uA from the beta multiplier |
-| Mb, Mbc | 2 fingers each, N = 34 | same finger and current density as M1 and M2 |
+| M1, M2 | 136 fingers of 2 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3, and 2 um fingers keep the gate resistance near 3 ohm with the kit's one-end gate contacts |
+| core current | 3.6 mA at tt (13 uA/um) | 34 times Iref of 112 uA from the beta multiplier |
+| Mb, Mbc | 4 fingers each, N = 34 | same finger and current density as M1 and M2 |
 | Rc | 3.4 kOhm (res_high_po) | lifts the cascode gate 0.36 V above vbias, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
-| Lg | 10 nH, 0402, Q 30 | one stock value at every corner |
+| Rg | 3.05 ohm estimate | 136 drawn fingers contacted at one end, with their straps |
+| Lg | 8.2 nH, 0402, Q 30 | one stock value at every corner, set on the extracted core |
 | Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
-| Ld | 6 nH on chip, Q 8 | tank at 2.44 GHz with the divider |
-| C1, C2, R2 | 1.27 pF, 0.73 pF, 22 ohm | tap ratio near 3, and R2 damps the output port out of band for K above 1 |
+| Ld, Rpar | 6 nH on chip, Q 8, with 700 ohm (res_high_po) across it | loaded Q near 1.5, so the output match holds over the MIM corners |
+| C1, C2, R2 | 0.70 pF, 0.55 pF, 22 ohm | match the tank to the 50 ohm mixer input, and R2 damps the output port near 5 GHz for K above 1 |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
 | bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 
-The package must return chip vss with an effective inductance of at most 0.26 nH, the mutual coupling of the bondwires included, as six 1 nH wires with a coupling of 0.2 between neighbours give. Near 0.31 nH, S12 misses -30 dB and K falls to 1 at ff_m20C_1v98 (`doc/sweeps.rst`). The output divider trades the 50 ohm output match for stability, so S22 is only -6.7 to -7.4 dB.
+Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of its transistors, is tied to rfgnd too (the core's port sub). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
+
+## Package requirement
+
+| bondwires | signed off | recorded margin |
+|---|---|---|
+| six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package` and `k_package` | at 3 nH with a coupling of 0.3, K is 1.28 and S12 -33.5 dB at ff_m20C_1v98 |
+| two rfgnd wires, each | 1 nH | with the vss wires at 2 nH as well, K is 1.36 or more at 1.5 nH and 1.11 or more at 2 nH |
+| rfsrc wire | the 1.2 nH of Ls, Q 15 | |
+| vdd wire | 1 nH | |
 
 ## Results
 
-The figures below come from the whole sign-off run (`make test` in CI, signoff 1.6c) of 2026-12-23 on the schematic, with estimated wire loads and gate resistance. No layout is drawn yet, so none is extracted. The supply power row applies at the typical corner only. S22 has no row and is printed by the sparam bench.
+The figures below come from the whole sign-off run of lovage_lna (`make signoff`, signoff 1.6c) on 2026-12-24. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.52 | 1.93 | 1.30 | 1.21 | 1.33 |
-| S21 over the band (dB) | at least 10 | 14.2 | 12.9 | 15.1 | 15.5 | 13.1 |
-| S11 over the band (dB) | at most -8 | -26.7 | -24.0 | -26.7 | -26.1 | -19.8 |
-| S12 over the band (dB) | at most -30 | -33.1 | -35.0 | -32.1 | -30.8 | -33.8 |
-| S22 over the band (dB) | none | -6.7 | -6.8 | -6.9 | -7.4 | -6.7 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.86 | 1.95 | 1.60 | 1.27 | 2.07 |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.992 | 0.992 | 0.991 | 0.991 | 0.992 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 14.5 | 13.2 | 15.3 | 15.6 | 13.4 |
-| core current (mA) | at least 1 | 3.58 | 3.33 | 3.81 | 4.01 | 2.71 |
-| settling 1 us after en (%) | at most 2 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| settling 1 us after power-up (%) | at most 2 | 0.023 | 0.029 | 0.029 | 0.027 | 0.081 |
-| supply current with en low (nA) | at most 1000 | 1.69 | 6.12 | 0.07 | 1.15 | 0.71 |
-| smallest margin over Vdsat (mV) | at least 100 | 220 | 210 | 185 | 235 | 215 |
-| supply power (mW) | at most 12 | 7.02 |  |  |  |  |
+| NF over the band (dB) | at most 3.5 | 1.61 | 2.12 | 1.38 | 1.24 | 1.39 |
+| S21 over the band (dB) | at least 10 | 13.8 | 12.8 | 13.9 | 14.3 | 13.2 |
+| S11 over the band (dB) | at most -8 | -15.1 | -14.6 | -14.3 | -15.0 | -15.7 |
+| S12 over the band (dB) | at most -30 | -39.2 | -41.6 | -40.5 | -37.3 | -38.3 |
+| S22 over the band (dB) | at most -10 | -17.3 | -12.4 | -18.9 | -17.1 | -14.4 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.21 | 2.43 | 2.05 | 2.06 | 2.43 |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.994 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -36.9 | -39.3 | -37.9 | -35.0 | -36.2 |
+| K, vss wires at 2 nH | above 1 | 1.46 | 1.53 | 1.39 | 1.41 | 1.55 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 13.0 | 13.9 | 14.4 | 13.4 |
+| core current (mA) | at least 1 | 3.64 | 3.35 | 3.84 | 4.09 | 2.75 |
+| settling 1 us after en (%) | at most 2 | 0.0000 | 0.0004 | 0.0000 | 0.0000 | 0.0003 |
+| settling 1 us after power-up (%) | at most 2 | 0.033 | 0.146 | 0.037 | 0.037 | 0.177 |
+| supply current with en low (nA) | at most 1000 | 1.39 | 2.45 | 0.28 | 1.15 | 0.66 |
+| smallest margin over Vdsat (mV) | at least 100 | 230 | 216 | 197 | 244 | 219 |
+| supply power (mW) | at most 12 | 7.26 |  |  |  |  |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 14.3 and 14.8 dB (at least 10 dB) and S11 between -28.3 and -25.2 dB (at most -8 dB). The IIP3 and model-agreement rows wait for the two-port model, which is not built yet. `signoff/pending` lists them with every other open part.
+In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.67 and 14.00 dB (at least 10 dB) and S11 between -15.25 and -15.10 dB (at most -8 dB). The two-tone IIP3 on the extracted core is -4.3 to -1.9 dBm at the five corners (`make two_tone`, outside CI), but the IIP3 row judges the two-port model, which is not built yet. `signoff/pending` lists it with every other open part.
 
-`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire sweep and the corner crossings.
+The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on the extracted core. Its area is 179.4 by 96.2 um (0.017 mm2).
+
+`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs and the corner crossings.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| lna_core | cells/lna_core.spice | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses |
+| lna_core | cells/lna_core.spice, layout/lna_core.tcl | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses; drawn in Magic |
 | lna_bias | cells/lna_bias.spice | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror |
-| lna | cells/lna.spice | the two blocks, drain coil Ld, pads, Rdamp and local decoupling, gate-resistance and wire-load estimates |
-| board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
+| lna | cells/lna.spice | the two blocks, drain coil Ld with Rpar, pads and the rfin shield, Rdamp and local decoupling, gate-resistance, substrate and wire-load estimates |
+| board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, two input ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
 
 | port | direction | function |
 |---|---|---|
 | rfin | input | RF input pad, to the M1 gate |
 | rfsrc | inout | M1 source pad, returned to package ground through Ls |
 | rfout | output | divider tap pad, into the 50 ohm mixer input |
+| rfgnd | ground | two input ground pads either side of rfin, for the rfin shield and the core's substrate |
 | en | input | 1.8 V CMOS enable, high turns the amplifier on |
 | vdd, vss | supply | 1.62 to 1.98 V and chip ground, each through bondwires |
 
+lna_core has the ports gate, src, tank, out, ibias, vss and sub.
+
 ## Running the sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, the SKY130 PDK under `$PDK_ROOT` and Python 3 with the packages in `requirements.txt`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on the items listed in `signoff/pending`.
 
 | command | what it runs |
 |---|---|
-| `make signoff` | the whole `signoff run signoff/lovage_lna.toml`: every bench at the five corners, with the mismatch samples |
-| `make test` | the measurement-code tests (pytest), then the whole sign-off |
+| `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core alone (DRC, LVS, extraction, its mirror row and its layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples) |
+| `make test` | the layout, the measurement-code tests (pytest), then the whole sign-off |
 
-`make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner, without mismatch samples, and `make sweeps` repeats the recorded sweeps of `doc/sweeps.rst`. CI runs `.ci/run`, which installs the Python packages, prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` writes `build/layout/lna_core.gds` and `make plot` draws `doc/layout.png` from it. `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone` and `make output_sweep` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -98,14 +115,22 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | power_up | transient with en high: a 1 us and a 10 ms supply ramp, the worse figures | settle_error_pct, core_ma, startup_ua |
 | tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
 | headroom | operating point | margin_min_mv, the smallest Vds over Vdsat of M1, M2, the replica and the bias devices |
+| lna_core_mirror | operating point of lna_core alone with 110 uA into ibias | mirror_ratio |
+| two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
 
-The small-signal, tone and headroom benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them. Two rows are the project's own: `off_current` bounds the supply current with en low at 1 uA, and `headroom` asks for 100 mV over Vdsat on every signal-path and bias device at every corner.
+The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers the core's devices, so the headroom bench copies M1, M2, Mb and Mbc outside the core, biases the copies from the core's nets and reads their Vds and Vdsat. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH) and, in `signoff/lna_core.toml`, `mirror_ratio` (0.95 to 1.10).
+
+## Layout
+
+`layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
+
+![lna_core layout](doc/layout.png)
 
 ## Documents
 
 - `doc/design_review.rst` holds the design review's findings, each with its fix and the run that covers it.
 - `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
-- `doc/sweeps.rst` records the sweeps run outside CI.
+- `doc/sweeps.rst` records the runs outside CI.
 
 ## References
 
