@@ -25,10 +25,11 @@ Vcascode_gate cascode_gate 0 0
 Vmb_drain mb_drain 0 0
 Vvbias vbias 0 0
 Vchip_vss chip_vss 0 0
-xprobe_m1 m1_drain m1_gate m1_source chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_m2 m2_drain cascode_gate m1_drain chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_mb mb_drain vbias chip_vss chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_mbc vbias cascode_gate mb_drain chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Vbody body 0 0
+xprobe_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_m2 m2_drain cascode_gate m1_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_mb mb_drain vbias chip_vss body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_mbc vbias cascode_gate mb_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .control
 op
@@ -44,6 +45,7 @@ alter vcascode_gate dc = v(xboard.xlna.ibias)
 alter vmb_drain dc = v(xboard.xlna.xcore.xb)
 alter vvbias dc = v(xboard.xlna.xcore.vbias)
 alter vchip_vss dc = v(xboard.vss)
+alter vbody dc = v(xboard.rfgnd)
 op
 
 * Vds over Vdsat of each device, in magnitude for the PMOS
