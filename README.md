@@ -44,7 +44,7 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 
 ## Results
 
-The figures below come from the whole sign-off run of lovage_lna (`make signoff`, signoff 1.6c) on 2026-12-24. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
+The figures below come from the CI run (`.ci/run`, which calls `make test`, signoff 1.6c) on a fresh clone of commit 12dcd8b with an empty HOME, on 2026-12-24. The whole run took 2 min 40 s on 8 cores, and one run of each bench at tt took 3.8 to 18.5 s of CPU (the tone bench the longest). lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
