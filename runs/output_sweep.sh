@@ -25,7 +25,7 @@ cd "$scratch"
 
 # print a bench's figures; a missed row is expected here, but a run that prints nothing stops the sweep
 sim() {
-    { signoff sim "$1" "$2" "${@:3}" --samples 0 || true; } | grep "^$2 "
+    { signoff sim "$@" --samples 0 || true; } | grep "^$2 "
 }
 
 # each point: C1 and C2 side in um, Rpar in ohm (1e9 for none)

@@ -26,16 +26,21 @@ def say(message):
     print(f"  {message}", file=sys.stderr, flush=True)
 
 
-def run_deck(deck, folder):
-    """Run a deck from tests/cases with ngspice -b inside folder."""
+def run_ngspice(deck, folder):
+    """Run a deck already in folder with ngspice -b."""
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on PATH")
-    shutil.copy(CASES / deck, folder / deck)
     say(f"ngspice -b {deck}")
     result = subprocess.run([ngspice, "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, f"ngspice failed on {deck}:\n{result.stdout}\n{result.stderr}"
     return result
+
+
+def run_deck(deck, folder):
+    """Run a deck from tests/cases with ngspice -b inside folder."""
+    shutil.copy(CASES / deck, folder / deck)
+    return run_ngspice(deck, folder)
 
 
 SMALL_SIGNAL = ("noise", "sparam", "stability", "tone", "headroom", "two_tone")

@@ -2,13 +2,12 @@
 
 import math
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 from scipy.constants import k as BOLTZMANN
 
-from conftest import ROOT, CASES, assert_fails, noise_bench_lines, run_deck, run_post, say
+from conftest import ROOT, CASES, assert_fails, noise_bench_lines, run_deck, run_ngspice, run_post, say
 from lovage import rawfile, rf
 
 Z0 = 50.0
@@ -40,11 +39,9 @@ def run_pad_noise(folder, temperature, operating_point=True):
         lines.append("op")
     lines += noise_bench_lines()
     lines += ["set filetype=ascii", "write noise_ascii.raw", ".endc", ".end"]
-    deck = folder / "pad_noise.spice"
-    deck.write_text("\n".join(lines) + "\n")
-    say(f"ngspice -b {deck.name} at {temperature} C")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, f"ngspice failed:\n{result.stdout}\n{result.stderr}"
+    (folder / "pad_noise.spice").write_text("\n".join(lines) + "\n")
+    say(f"pad at {temperature} C")
+    run_ngspice("pad_noise.spice", folder)
 
 
 def test_dead_bias_fails(tmp_path):
