@@ -1,0 +1,240 @@
+"""Model bench: block runs, the two-port model and its agreement with the transistors"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from lovage import MeasureError
+from lovage import model, netlist, post, rawfile, rf
+from lovage.band import worst_in_band
+from lovage.transient import check_time
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("lna_core", "lna_bias")
+CORE_DECK = "benches/model_core.spice"
+NOISE_DECK = "benches/noise.spice"
+SWEEP_DECK = "benches/model_sweep.spice"
+UPPER = "cells/lna.spice"
+BOARD = "benches/board.spice"
+PORTS = ("vgate", "vsrc", "vmid", "vtank", "vout")
+CURRENTS = ("i_gate", "i_src", "i_mid", "i_tank", "i_out")
+TONE_HZ = 2.44e9
+TONE_PERIODS = 10
+NGSPICE_SECONDS = 600
+
+
+def say(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def compose(deck, header, cells, folder, extra=None):
+    """Deck text with the corner's header and cells in place of its own cell includes."""
+    text = (ROOT / deck).read_text().splitlines()
+    body = [text[0], f".include {header}", f".include {cells}"]
+    for line in text[1:]:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include and Path(include.group(1)).stem in CELLS:
+            continue
+        if include:
+            line = f".include {ROOT / include.group(1)}"
+        body.append(line)
+        if extra and line.strip() == extra[0]:
+            body.append(extra[1])
+    path = folder / Path(deck).name
+    path.write_text("\n".join(body) + "\n")
+    return path
+
+
+def run(deck, folder):
+    say(f"ngspice -b {deck.name} in {folder.name}/")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=NGSPICE_SECONDS)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {folder / 'run.log'}")
+
+
+def passives(folder):
+    """Board and upper-level values read from their files, Rpar from its copy in the core run."""
+    board = netlist.elements(ROOT / BOARD, ["Rcblk", "Cblk", "Lg", "Rlg", "Ls", "Rls"])
+    upper = netlist.elements(ROOT / UPPER, ["Rg", "Ld", "Rld", "Cpad_rfin", "Cpad_rfsrc", "Cpad_rfout", "Rout"])
+    operating = rawfile.read_plot(folder / "op.raw", ["i_rpar"])
+    rpar_current = float(np.real(operating.vector("i_rpar"))[0])
+    if not rpar_current > 0:
+        raise MeasureError(f"Rpar copy draws {rpar_current:.4g} A at 1 V")
+    return model.Passives(
+        r_cblk=board["Rcblk"], cblk=board["Cblk"], lg=board["Lg"], r_lg=board["Rlg"], ls=board["Ls"], r_ls=board["Rls"],
+        rg=upper["Rg"], c_pad_in=upper["Cpad_rfin"], c_pad_source=upper["Cpad_rfsrc"], ld=upper["Ld"], r_ld=upper["Rld"],
+        r_par=1 / rpar_current, c_pad_out=upper["Cpad_rfout"], r_out=upper["Rout"],
+    )
+
+
+def core_y(folder):
+    """Short-circuit Y of the core's five ports, and the frequency nearest 2.44 GHz."""
+    frequency = None
+    columns = []
+    for port in PORTS:
+        plot = rawfile.read_plot(folder / f"y_{port}.raw", ["frequency", *CURRENTS])
+        frequency = np.real(plot.vector("frequency"))
+        columns.append(np.stack([plot.vector(name) for name in CURRENTS], axis=-1))
+    y = np.stack(columns, axis=-1)
+    index = int(np.argmin(np.abs(frequency - TONE_HZ)))
+    return frequency[index], y[index]
+
+
+def noise_density(path, hertz):
+    plot = rawfile.read_plot(path, ["frequency", "onoise_spectrum"])
+    frequency = np.real(plot.vector("frequency"))
+    index = int(np.argmin(np.abs(frequency - hertz)))
+    return float(np.abs(plot.vector("onoise_spectrum")[index]) ** 2)
+
+
+def phasor(time, signal, frequency, periods):
+    """Complex amplitude over the last whole periods of the record."""
+    window = periods / frequency
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
+    count = 64 * periods
+    uniform = start + np.arange(count) * (window / count)
+    samples = np.interp(uniform, time, signal)
+    return np.sum(samples * np.exp(-2j * np.pi * frequency * uniform)) * 2 / count
+
+
+def sweep_levels(deck):
+    """The emf amplitudes that the sweep deck steps through."""
+    for line in (ROOT / deck).read_text().splitlines():
+        match = re.match(r"\s*foreach\s+volts\s+(.+)$", line)
+        if match:
+            return match.group(1).split()
+    raise MeasureError(f"{deck} has no 'foreach volts' line")
+
+
+def sweep(folder, levels):
+    """Emf and output phasors at each level of the sweep."""
+    emf, output = [], []
+    for level in levels:
+        path = folder / f"sweep_{level}.raw"
+        plot = rawfile.read_plot(path, ["time", "emf", "vout"])
+        time = np.real(plot.vector("time"))
+        check_time(time)
+        emf.append(phasor(time, np.real(plot.vector("emf")), TONE_HZ, TONE_PERIODS))
+        output.append(phasor(time, np.real(plot.vector("vout")), TONE_HZ, TONE_PERIODS))
+    return np.array(emf), np.array(output)
+
+
+def dbm(volts, resistance):
+    return 10 * np.log10(np.abs(volts) ** 2 / (2 * resistance) / 1e-3)
+
+
+def linearity(emf, output):
+    """IIP3 and the sweep in dBm, from the cubic fit to the fundamental."""
+    c1, c3 = model.fit_cubic(emf, output)
+    intercept = model.iip3_dbm(c1, c3)
+    gain = 20 * math.log10(2 * abs(c1))
+    return {
+        "tone_dbm": [float(value) for value in dbm(emf / 2, rf.Z0)],
+        "output_dbm": [float(value) for value in dbm(output, rf.Z0)],
+        "gain_db": gain,
+        "iip3_dbm": float(intercept),
+        "oip3_dbm": float(intercept + gain),
+        "expansion": bool(np.real(c3 / c1) > 0),
+    }
+
+
+def measure(directory, header, cells, celsius):
+    kelvin = celsius + model.CELSIUS
+    folders = {name: directory / name for name in ("core", "noise", "sweep")}
+    for folder in folders.values():
+        folder.mkdir(exist_ok=True)
+
+    # block runs and the whole amplifier
+    rpar = netlist.instance(ROOT / UPPER, "xrpar")
+    rpar_line = f"xrpar_probe rpar_probe 0 0 {rpar[1]} " + " ".join(f"{key}={value:g}" for key, value in rpar[2].items())
+    run(compose(CORE_DECK, header, cells, folders["core"], ("Vrpar rpar_probe 0 dc 1", rpar_line)), folders["core"])
+    run(compose(NOISE_DECK, header, cells, folders["noise"]), folders["noise"])
+    run(compose(SWEEP_DECK, header, cells, folders["sweep"]), folders["sweep"])
+
+    # core parameters at 2.44 GHz
+    post.check_bias(folders["core"])
+    hertz, y = core_y(folders["core"])
+    core = model.core_from_y(2 * np.pi * hertz, y, noise_density(folders["core"] / "noise_mid.raw", hertz),
+                             noise_density(folders["core"] / "noise_tank.raw", hertz), kelvin)
+    board = passives(folders["core"])
+
+    # transistor NF over the band, from the noise bench's own lines
+    post.check_bias(folders["noise"])
+    frequency, transistor_nf = rf.read_noise(folders["noise"] / "noise.raw")
+    post.check_source_temperature(folders["noise"])
+
+    # model over the same points
+    network = model.amplifier(skrf.Frequency.from_f(frequency, unit="hz"), core, board, kelvin)
+    model_nf = model.noise_figure_db(network)
+    error = np.abs(model_nf - transistor_nf)
+    figures = {
+        "iip3_dbm": None,
+        "nf_error_db": worst_in_band(frequency, error, post.BLUETOOTH, "max"),
+        "nf_max_db": worst_in_band(frequency, model_nf, post.BLUETOOTH, "max"),
+        "s21_min_db": worst_in_band(frequency, rf.s_db(network, 2, 1), post.BLUETOOTH, "min"),
+        "s11_max_db": worst_in_band(frequency, rf.s_db(network, 1, 1), post.BLUETOOTH, "max"),
+        "transistor_nf_max_db": worst_in_band(frequency, transistor_nf, post.BLUETOOTH, "max"),
+    }
+
+    # IIP3 from the level sweep
+    emf, output = sweep(folders["sweep"], sweep_levels(SWEEP_DECK))
+    fit = linearity(emf, output)
+    figures["iip3_dbm"] = fit["iip3_dbm"]
+    figures["gain_db"] = fit["gain_db"]
+
+    # extracted values for the record
+    figures.update({
+        "gm_ms": core.device.gm * 1e3,
+        "cgs_ff": core.device.cgs * 1e15,
+        "cgd_ff": core.device.cgd * 1e15,
+        "gds_ms": core.device.gds * 1e3,
+        "gamma": core.device.gamma,
+        "cascode_gamma": core.cascode.gamma,
+        "rfeed_kohm": 1 / core.gate_shunt.real / 1e3,
+        "c1_ff": core.c1 * 1e15,
+        "c2_ff": core.c2 * 1e15,
+        "rpar_ohm": board.r_par,
+    })
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {value}")
+
+    # keep the fit and the parameters beside the run for the datasheet
+    (directory / "iip3_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    record = {"frequency_hz": frequency.tolist(), "model_nf_db": model_nf.tolist(),
+              "transistor_nf_db": transistor_nf.tolist(), "figures": figures}
+    (directory / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    return figures
+
+
+def main():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        say(f"{', '.join(missing)} not set; run me as a signoff command bench")
+        return 2
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        figures = measure(directory, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          float(os.environ["SIGNOFF_TEMP"]))
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as error:
+        say(str(error))
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
