@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom
 
-.PHONY: venv layout plot signoff test unit cpu pending sweeps crossings two_tone output_sweep
+.PHONY: venv layout plot datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep
 
 venv: $(STAMP)
 
@@ -34,6 +34,10 @@ layout:
 # picture of the core layout for the documents
 plot: layout
 	klayout -zz -r layout/plot.py
+
+# datasheet plots from the last sign-off run, drawn without running it again
+datasheet: $(STAMP)
+	$(PYTHON) -m lovage.datasheet build/signoff/lovage_lna doc/plots
 
 # whole sign-off of each configuration; the verdicts are collected so one failure does not hide the next
 signoff: $(STAMP) layout
