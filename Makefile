@@ -62,7 +62,8 @@ cpu: $(STAMP)
 pending:
 	@cat signoff/pending
 
-# recorded sweeps outside CI: Iref and core current against vdd, the ground bondwires and the substrate estimate
+# recorded sweeps outside CI: Iref and core current against vdd, the ground bondwires, the substrate estimate
+# and the settling against Cblk
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
 sweeps: $(STAMP)
 	@for corner in $(CORNERS); do \
@@ -79,6 +80,9 @@ sweeps: $(STAMP)
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n | grep '^stability' || exit 1; \
 	done
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at cblk=3.3p,4.7p,5.6p,6.8p,8.2p,10p,22p | grep '^enable' || exit 1; \
+	done
 
 # every bench once at the corner crossings outside CI
 CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low fs_085C_1v62_low fs_085C_1v62_high sf_085C_1v62_low sf_085C_1v62_high
@@ -89,12 +93,10 @@ crossings: $(STAMP)
 		done; \
 	done
 
-# two-tone intermodulation outside CI at -30 and -25 dBm a tone, every corner and the highest-overdrive crossing
-TWO_TONE_CORNERS = $(CORNERS) ss_085C_1v98_low
+# two-tone intermodulation outside CI at -30, -25 and -20 dBm a tone, every corner and the highest-overdrive
+# crossing, beside the model's IIP3 at the same corners
 two_tone: $(STAMP)
-	@for corner in $(TWO_TONE_CORNERS); do \
-		signoff sim runs/two_tone.toml two_tone --corner $$corner --samples 0 --at tone_volts=20m,35.57m | grep '^two_tone' || exit 1; \
-	done
+	$(PYTHON) runs/two_tone_record.py
 
 # output match against tap ratio and tank loading outside CI
 output_sweep: $(STAMP)

@@ -9,12 +9,15 @@
 * gate coil and source bondwire
 .param lg=8.2n ls=1.2n
 
+* dc block, a 0402 part, swept outside CI for the largest value that still settles
+.param cblk=3.3p
+
 * board between the 50 ohm connectors, chip included
 .subckt board rf_in rf_out supply en
 
 * input network, one stock 0402 Lg at every corner, Q of 30 at 2.44 GHz
 Rcblk rf_in cblk_mid 0.3
-Cblk cblk_mid lg_in 3.3p
+Cblk cblk_mid lg_in {cblk}
 Lg lg_in lg_mid {lg}
 Rlg lg_mid rfin {2 * 3.14159 * 2.44e9 * lg / 30}
 

@@ -60,12 +60,29 @@ def band_axes(axes, ylabel):
     corner_legend(axes)
 
 
+def read_model_nf(path):
+    try:
+        record = json.loads(path.read_text())
+        frequency = np.asarray(record["frequency_hz"], dtype=float)
+        nf_db = np.asarray(record["model_nf_db"], dtype=float)
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, ValueError, TypeError, KeyError) as error:
+        raise MeasureError(f"{path}: unreadable, {error}") from None
+    if frequency.ndim != 1 or frequency.size == 0 or frequency.shape != nf_db.shape or not np.all(np.isfinite(nf_db)):
+        raise MeasureError(f"{path}: frequency_hz and model_nf_db must be finite lists of the same length")
+    return frequency, nf_db
+
+
 def nf(run, out):
     curves = {corner: rf.read_noise(bench_file(run, "noise", corner, "noise.raw")) for corner in CORNERS}
+    models = {corner: read_model_nf(bench_file(run, "model", corner, "model.json")) for corner in CORNERS}
 
-    fig, axes = figure("Noise figure")
+    # draw the transistors solid and the two-port model dashed
+    fig, axes = figure("Noise figure, transistors (solid) and model (dashed)")
     for corner, (frequency, nf_db) in curves.items():
         axes.plot(frequency / GHZ, nf_db, color=COLORS[corner], label=corner)
+        axes.plot(models[corner][0] / GHZ, models[corner][1], color=COLORS[corner], linestyle="--", linewidth=1)
     band_axes(axes, "NF (dB)")
     return save(fig, out / "nf.png")
 

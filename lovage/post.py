@@ -186,6 +186,17 @@ def two_tone(folder):
     return worst
 
 
+def intercept_lines(tone_dbm, fundamental_dbm, intermod_dbm):
+    """IIP3 from the slope-1 and slope-3 lines through two-tone levels, and the IM3 slope as measured."""
+    tone = np.asarray(tone_dbm, dtype=float)
+    if tone.size < 2 or np.ptp(tone) == 0:
+        raise MeasureError(f"two-tone lines need two or more distinct levels, got {tone.size}")
+    gain = np.mean(np.asarray(fundamental_dbm) - tone)
+    offset = np.mean(np.asarray(intermod_dbm) - 3 * tone)
+    slope = np.polyfit(tone, intermod_dbm, 1)[0]
+    return {"iip3_dbm": float((gain - offset) / 2), "im3_slope": float(slope)}
+
+
 BENCHES = {
     "noise": noise,
     "sparam": sparam,

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from conftest import assert_fails, run_post, say
-from lovage import rawfile
+from lovage import MeasureError, rawfile
+from lovage.post import intercept_lines
 
 LOW, HIGH = 2.40e9, 2.44e9
 
@@ -62,3 +63,26 @@ def test_missing_rawfile_fails(tmp_path):
 def test_dead_bias_fails(tmp_path):
     write_two_tone(tmp_path, 5.0, -40.0, emf_volts=0.02)
     assert_fails(run_post("two_tone", tmp_path, core=0.1e-3), "under 1 mA")
+
+
+def test_intercept_lines_of_a_cubic():
+    a1, a3 = 5.0, -40.0
+    tone_dbm = np.array([-30.0, -25.0, -20.0])
+    gain = 20 * math.log10(a1)
+    expected = cubic_iip3_dbm(a1, a3)
+    fundamental = tone_dbm + gain
+    intermod = fundamental - 2 * (expected - tone_dbm)
+    lines = intercept_lines(tone_dbm[::-1], fundamental[::-1], intermod[::-1])
+    assert lines["iip3_dbm"] == pytest.approx(expected, abs=1e-9)
+    assert lines["im3_slope"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_intercept_lines_see_a_slope_of_two():
+    tone_dbm = np.array([-30.0, -20.0])
+    lines = intercept_lines(tone_dbm, tone_dbm + 10, 2 * tone_dbm - 20)
+    assert lines["im3_slope"] == pytest.approx(2.0)
+
+
+def test_intercept_lines_need_two_levels():
+    with pytest.raises(MeasureError):
+        intercept_lines([-30.0], [-20.0], [-70.0])
