@@ -84,25 +84,45 @@ In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is tak
 Two-tone intermodulation
 ------------------------
 
-``make two_tone`` runs two tones at 2.40 and 2.44 GHz, each at -30 and -25 dBm available, and takes IM3 at 2.36 and 2.48 GHz over 25 ns, which holds whole cycles of all four. IIP3 is the tone power plus half the distance from the fundamental to the worse IM3 product. Relative to the fundamental, IM3 rises by 9.5 to 10.3 dB for the 5 dB step at every corner, against 10 dB for a slope of 3.
+``make two_tone`` runs two tones at 2.40 and 2.44 GHz, each at -30, -25 and -20 dBm available, and takes IM3 at 2.36 and 2.48 GHz over 25 ns, which holds whole cycles of all four. At each level, IIP3 is the tone power plus half the distance from the fundamental to the worse IM3 product. The slope-1 line of the fundamentals and the slope-3 line of IM3 are fitted through the three levels, and their crossing gives the IIP3 from lines. The IM3 slope is a free straight-line fit of IM3 output power against input power. The same target runs the model bench at each corner, and its IIP3 (the cubic fit to the single-tone sweep) stands in the last column.
 
-=================  ==================  ==================  ==============
-corner             IIP3, -30 dBm       IIP3, -25 dBm       IM3, -30 dBm
-=================  ==================  ==================  ==============
-tt_027C_1v80       -2.8                -2.6                -54.5 dBc
-ss_085C_1v62       -3.3                -3.2                -53.4 dBc
-ss_m20C_1v62       -2.6                -2.8                -54.7 dBc
-ff_m20C_1v98       -2.2                -1.9                -55.6 dBc
-ff_m20C_1v62       -4.3                -4.1                -51.4 dBc
-ss_085C_1v98_low   -0.9                -0.9                -58.2 dBc
-=================  ==================  ==================  ==============
+=================  =======================  =====================  =========  ==============  ==============
+corner             IM3 at -30/-25/-20 dBm   IIP3 at each level     IM3 slope  IIP3, lines     IIP3, model
+                   (dBc)                    (dBm)                             (dBm)           (dBm)
+=================  =======================  =====================  =========  ==============  ==============
+tt_027C_1v80       -54.5 / -44.8 / -34.6    -2.8 / -2.6 / -2.7     2.95       -2.7            -2.3
+ss_085C_1v62       -53.4 / -43.6 / -33.8    -3.3 / -3.2 / -3.1     2.91       -3.2            -2.8
+ss_m20C_1v62       -54.7 / -44.5 / -33.4    -2.6 / -2.8 / -3.3     3.09       -2.9            -2.7
+ff_m20C_1v98       -55.6 / -46.1 / -35.7    -2.2 / -1.9 / -2.1     2.96       -2.1            -1.6
+ff_m20C_1v62       -51.4 / -41.7 / -33.5    -4.3 / -4.1 / -3.2     2.74       -3.9            -3.2
+ss_085C_1v98_low   -58.2 / -48.3 / -37.5    -0.9 / -0.9 / -1.2     3.05       -1.0            -0.8
+=================  =======================  =====================  =========  ==============  ==============
 
-These are transistor runs. The IIP3 row judges the two-port model, which is not built yet, and the model's IIP3 is not beside them.
+Every run is on the transistors, with the extracted core. The model reads 0.2 to 0.7 dB above the two-tone lines, and is highest against them at ff_m20C_1v62, the lowest overdrive, where the IM3 slope is also furthest from 3 (2.74). All six corners clear the IIP3 row of -12 dBm by more than 8 dB on both methods.
+
+Settling against Cblk
+---------------------
+
+The gate settles through Rfeed against Cblk after en rises, so a larger dc block slows the enable. ``make sweeps`` runs the enable bench with Cblk from 3.3 to 22 pF at the five corners. The table gives the settling error 1 us after the edge (the row ``settle`` allows 2%).
+
+==========  ============  ============  ============  ============  ============
+Cblk (pF)   tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
+==========  ============  ============  ============  ============  ============
+3.3         0.0000        0.0004        0.0000        0.0000        0.0003
+4.7         0.0011        0.012         0.0001        0.0001        0.014
+5.6         0.0084        0.056         0.0007        0.0007        0.069
+6.8         0.056         0.26          0.0077        0.0080        0.32
+8.2         0.26          0.92          0.052         0.053         1.15
+10          1.04          2.86          0.28                        3.57
+22          33.1          47.3          20.2                        55.6
+==========  ============  ============  ============  ============  ============
+
+ff_m20C_1v98 was not run at 10 and 22 pF. The largest stock value that meets the row at every corner is 8.2 pF, and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62. Lg was tuned with 3.3 pF, so a larger Cblk needs Lg retuned for S11, and that retuning was not run.
 
 Corner crossings
 ----------------
 
-Every bench also ran once at seven crossings that the specification's ranges allow beyond the five sign-off corners (``make crossings``, ``runs/crossings.toml``): ff at 85 C and 1.62 V with passives low and high, ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current, and the mixed-process fs and sf at 85 C and 1.62 V with passives low and high. The amplifier works at all seven, and every figure meets its row there (the model rows are not built yet). The fs crossings first missed the headroom row in the bias mirror, on the schematic (doc/notes/mirror_mixed_corner.rst).
+Every bench also ran once at seven crossings that the specification's ranges allow beyond the five sign-off corners (``make crossings``, ``runs/crossings.toml``): ff at 85 C and 1.62 V with passives low and high, ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current, and the mixed-process fs and sf at 85 C and 1.62 V with passives low and high. The amplifier works at all seven, and every figure meets its row there, the model's included. The fs crossings first missed the headroom row in the bias mirror, on the schematic (doc/notes/mirror_mixed_corner.rst).
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +271,19 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - 202
      - 231
      - 224
+   * - model IIP3 (dBm)
+     - -0.6
+     - -1.6
+     - -0.8
+     - -1.2
+     - -2.3
+     - -1.3
+     - -2.3
+   * - model NF error (dB)
+     - 0.053
+     - 0.055
+     - 0.052
+     - 0.059
+     - 0.062
+     - 0.053
+     - 0.054
