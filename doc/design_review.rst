@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The overlap terms add 0.15 pF (cgso) and 0.30 pF (cgdo with the Miller factor) to 0.45 pF of intrinsic Cgs at 620 um. Qs drops to 1.44 and S21 at ss_085C_1v62 falls to 10 dB.
      - serious
      - M1 is sized so that the whole gate capacitance gives an effective Qs between 2 and 3.
-     - ``sparam`` row ``s21`` at ss_085C_1v62. The model bench's Cgs and Cgd from Y-parameters is not built yet (pending ``model``).
+     - ``sparam`` row ``s21`` at ss_085C_1v62. The model bench takes Cgs and Cgd of M1 from the extracted core's Y-parameters at every corner: 253 to 265 fF and 94 to 99 fF, near the 0.57 pF of the whole gate with pad and Miller term.
    * - 3
      - Damping the supply bondwire puts 5 to 8.5 ohm in series with vdd at 2.44 GHz. Ld's current then moves the cascode gate, S12 reaches -27 to -29 dB and the tank Q halves.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A beta multiplier stuck at zero current reads 0% settling error and near 0 mW, so it passes the settling and power rows.
      - serious
      - ``enable`` and ``power_up`` print the core current 10 us after the edge, held to a 1 mA floor. The small-signal benches refuse an operating point under 1 mA.
-     - Rows ``enable_current`` and ``startup_current`` at every corner. The planted fault that disables the start-up is not built yet (pending ``faults``).
+     - Rows ``enable_current`` and ``startup_current`` at every corner. Fault ``startup_swapped`` (xstart with drain and gate swapped) fails ``startup_current``, reading 0 mA at ss_m20C_1v62.
    * - 6
      - Pairing ss with high resistance and ff with low resistance cancels the constant-gm effects, and the lowest overdrive (ff, high resistance, cold) is never simulated.
      - serious
@@ -51,17 +51,17 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A DC sweep pins M2's drain at vdd and sees only the transconductor's cubic, so it misses the tank's clipping at the output.
      - serious
      - IIP3 comes from a transient input sweep at 2.44 GHz on the whole amplifier, with the cascode gate from the replica stack.
-     - Not built yet (pending ``model`` and ``two_tone``).
+     - ``model`` row ``iip3`` at every corner, -3.2 to -1.6 dBm, and the two-tone record at every corner and ss_085C_1v98_low (``make two_tone``, doc/sweeps.rst), which reads 0.2 to 0.7 dB below the model.
    * - 9
      - 2% of drain current is 1.2 to 1.7 mV of gate step, which takes 6.2 time constants of Rfeed against the gate capacitance, not 4.
      - moderate
      - Rfeed 10 to 12 kOhm drawn, Cblk 3.3 pF, Cb and Ccas at most 10 pF.
-     - ``enable`` row ``settle`` and ``power_up`` row ``startup`` at every corner. The largest supported Cblk goes in the datasheet (pending ``datasheet``).
+     - ``enable`` row ``settle`` and ``power_up`` row ``startup`` at every corner. The recorded Cblk sweep (``make sweeps``) gives 8.2 pF as the largest stock value that settles at every corner, and the datasheet states it.
    * - 10
      - Passive noise was counted at 290 K and the gate contacts were left out of Rg.
      - moderate
      - Every passive sits at the corner temperature, only the source resistor is held at 290 K, and Rg includes the poly contacts.
-     - ``noise`` row ``nf`` at ss_085C_1v62. The model's ``model_nf`` with the same Rg is not built yet (pending ``model``).
+     - ``noise`` row ``nf`` at ss_085C_1v62, and ``model`` row ``model_nf``, whose model takes its passives at the corner's temperature and reads the same Rg.
    * - 11
      - At the plan's first time ceilings, CI would need about 3,300 CPU seconds.
      - moderate
@@ -131,14 +131,19 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (L8) A planted fault that changes no connection, or a slip in cells/lna_core.spice that the extraction replaces, is caught by nothing.
      - serious
      - The layout fault drops the only gate bar of each Mb and Mbc half, which cuts their top gate straps off.
-     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. The two circuit faults are not built yet (pending ``faults``).
+     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. Faults ``startup_swapped`` and ``drain_coil_resistance`` in signoff/lovage_lna.toml, each tried on a copy first. The second reads S21 of 8.0 dB on the transistors and 8.3 dB in the model at ff_m20C_1v98, against 14.4 dB, and fails ``s21``.
    * - 25
      - (L10) The kit's generator contacts each 0.15 um gate at one end only, which with 4 um fingers would put M1's gate resistance near 8.4 ohm.
      - moderate
      - M1 and M2 are 136 fingers of 2 um, and the replica and bias block follow. Rg is worked from the drawn fingers, contacts and straps: 3.05 ohm.
-     - Row ``nf`` on the extracted core (2.12 dB at worst, ss_085C_1v62). The model's ``model_nf`` with the same Rg is not built yet.
+     - Row ``nf`` on the extracted core (2.12 dB at worst, ss_085C_1v62). The model reads the same Rg from cells/lna.spice, and ``model_nf`` stays within 0.06 dB at every corner.
    * - 26
      - On the extracted core the substrate under M1 followed chip vss, and S12 read -28.8 dB at ff_m20C_1v98 with 2 nH vss wires, against -30 dB. M1's body and the cascode gate's bypass carried the bounce into the input.
      - serious
      - The core's substrate ring is its own port, sub, tied to rfgnd, and vss reaches the core through metal only. The substrate between the core and the rest of the chip is estimated at 200 ohm (doc/notes/core_substrate.rst).
      - Project row ``s12_package`` on the extracted core, and the recorded sweep of the substrate estimate from 30 to 1000 ohm (``make sweeps``, doc/sweeps.rst).
+   * - 27
+     - (L9) The fundamental of a1 x + a3 x^3 is a1 A + (3/4) a3 A^3, so a fit to the fundamental read as a3 puts IIP3 1.25 dB high, and a test that feeds a1 and a3 straight to the formula never sees it. The two-tone record skipped ff_m20C_1v62 and the highest-overdrive crossing.
+     - serious
+     - The model takes the intercept amplitude as the square root of c1 over c3 of the fit, which is the (4/3) a1/a3 of the cubic. The two-tone record runs at all five corners and ss_085C_1v98_low.
+     - tests/test_model.py: a memoryless cubic synthesised at the sweep deck's own levels goes through the phasor, fit and intercept steps and gives its IIP3 within 0.1 dB, and twice its cubic term reads 3 dB lower. ``make two_tone`` (doc/sweeps.rst).

@@ -64,12 +64,14 @@ The figures below come from the CI run (`.ci/run`, which calls `make test`, sign
 | supply current with en low (nA) | at most 1000 | 1.39 | 2.45 | 0.28 | 1.15 | 0.66 |
 | smallest margin over Vdsat (mV) | at least 100 | 230 | 216 | 197 | 244 | 219 |
 | supply power (mW) | at most 12 | 7.26 |  |  |  |  |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.3 | -2.8 | -2.7 | -1.6 | -3.2 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.048 | 0.060 | 0.044 | 0.036 | 0.041 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.67 and 14.00 dB (at least 10 dB) and S11 between -15.25 and -15.10 dB (at most -8 dB). The two-tone IIP3 on the extracted core is -4.3 to -1.9 dBm at the five corners (`make two_tone`, outside CI), but the IIP3 row judges the two-port model, which is not built yet. `signoff/pending` lists it with every other open part.
+In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.67 and 14.00 dB (at least 10 dB) and S11 between -15.25 and -15.10 dB (at most -8 dB). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.2 to -1.6 dBm. Two-tone runs on the extracted core read -3.9 to -2.1 dBm from their slope-1 and slope-3 lines at the five corners (`make two_tone`, outside CI). The two circuit faults (`startup_swapped`, `drain_coil_resistance`) and the layout fault (`replica_gate_bars`) are each caught. `doc/datasheet.rst` gives every row with its view, the model's values, the design choices and the plots.
 
 The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on the extracted core. Its area is 179.4 by 96.2 um (0.017 mm2).
 
-`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs and the corner crossings.
+`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
 ## Blocks
 
@@ -116,6 +118,7 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
 | headroom | operating point | margin_min_mv, the smallest Vds over Vdsat of M1, M2, the replica and the bias devices |
 | lna_core_mirror | operating point of lna_core alone with 110 uA into ibias | mirror_ratio |
+| model | command bench `python3 -m lovage.model_bench`: the extracted core as a five-port (`benches/model_core.spice`), the noise deck, and a single-tone level sweep (`benches/model_sweep.spice`), with the two-port model of `lovage/model.py` | iip3_dbm, nf_error_db, nf_max_db, s21_min_db, s11_max_db and the extracted device values |
 | two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
 
 The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers the core's devices, so the headroom bench copies M1, M2, Mb and Mbc outside the core, biases the copies from the core's nets and reads their Vds and Vdsat. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH) and, in `signoff/lna_core.toml`, `mirror_ratio` (0.95 to 1.10).
@@ -128,6 +131,7 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet: pins, operating conditions, every row at every corner, the model and the design choices. `make datasheet` redraws its plots in `doc/plots/` from the last sign-off run.
 - `doc/design_review.rst` holds the design review's findings, each with its fix and the run that covers it.
 - `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
 - `doc/sweeps.rst` records the runs outside CI.
