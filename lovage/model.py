@@ -84,26 +84,23 @@ def two_port(frequency, abcd, noise):
     return network
 
 
-def series(frequency, impedance, kelvin):
-    """Series impedance, its real part thermal at kelvin."""
+def element(frequency, value, kelvin, row):
+    """Series impedance (row 0) or shunt admittance (row 1), its real part thermal at kelvin."""
     count = len(frequency.f)
     abcd = np.zeros((count, 2, 2), dtype=complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 0, 1] = impedance
+    abcd[:, row, 1 - row] = value
     noise = np.zeros((count, 2, 2), dtype=complex)
-    noise[:, 0, 0] = 4 * BOLTZMANN * kelvin * np.real(impedance)
+    noise[:, row, row] = 4 * BOLTZMANN * kelvin * np.real(value)
     return two_port(frequency, abcd, noise)
+
+
+def series(frequency, impedance, kelvin):
+    return element(frequency, impedance, kelvin, 0)
 
 
 def shunt(frequency, admittance, kelvin):
-    """Shunt admittance to ground, its real part thermal at kelvin."""
-    count = len(frequency.f)
-    abcd = np.zeros((count, 2, 2), dtype=complex)
-    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 1, 0] = admittance
-    noise = np.zeros((count, 2, 2), dtype=complex)
-    noise[:, 1, 1] = 4 * BOLTZMANN * kelvin * np.real(admittance)
-    return two_port(frequency, abcd, noise)
+    return element(frequency, admittance, kelvin, 1)
 
 
 def from_y(frequency, y, noise_y):

@@ -14,7 +14,7 @@ import skrf
 from lovage import MeasureError
 from lovage import model, netlist, post, rawfile, rf
 from lovage.band import worst_in_band
-from lovage.transient import check_time
+from lovage.transient import check_time, tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_core", "lna_bias")
@@ -26,7 +26,7 @@ BOARD = "benches/board.spice"
 PORTS = ("vgate", "vsrc", "vmid", "vtank", "vout")
 CURRENTS = ("i_gate", "i_src", "i_mid", "i_tank", "i_out")
 TONE_HZ = 2.44e9
-TONE_PERIODS = 10
+TONE_SPAN = 10 / 2.44e9
 NGSPICE_SECONDS = 600
 
 
@@ -96,18 +96,6 @@ def noise_density(path, hertz):
     return float(np.abs(plot.vector("onoise_spectrum")[index]) ** 2)
 
 
-def phasor(time, signal, frequency, periods):
-    """Complex amplitude over the last whole periods of the record."""
-    window = periods / frequency
-    start = time[-1] - window
-    if start < time[0]:
-        raise MeasureError(f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods")
-    count = 64 * periods
-    uniform = start + np.arange(count) * (window / count)
-    samples = np.interp(uniform, time, signal)
-    return np.sum(samples * np.exp(-2j * np.pi * frequency * uniform)) * 2 / count
-
-
 def sweep_levels(deck):
     """The emf amplitudes that the sweep deck steps through."""
     for line in (ROOT / deck).read_text().splitlines():
@@ -125,8 +113,8 @@ def sweep(folder, levels):
         plot = rawfile.read_plot(path, ["time", "emf", "vout"])
         time = np.real(plot.vector("time"))
         check_time(time)
-        emf.append(phasor(time, np.real(plot.vector("emf")), TONE_HZ, TONE_PERIODS))
-        output.append(phasor(time, np.real(plot.vector("vout")), TONE_HZ, TONE_PERIODS))
+        emf.append(tone_phasor(time, np.real(plot.vector("emf")), TONE_HZ, TONE_SPAN))
+        output.append(tone_phasor(time, np.real(plot.vector("vout")), TONE_HZ, TONE_SPAN))
     return np.array(emf), np.array(output)
 
 

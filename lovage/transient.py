@@ -62,8 +62,8 @@ def settle_error_pct(time, current, start):
     return abs(early - final) / abs(final) * 100
 
 
-def tone_amplitude(time, signal, frequency, span):
-    """Amplitude at one frequency by a single-bin DFT over the end of the record."""
+def tone_phasor(time, signal, frequency, span):
+    """Complex amplitude at one frequency by a single-bin DFT over the end of the record."""
     periods = int(np.floor(span * frequency + 1e-9))
     if periods < 1:
         raise MeasureError(f"span {span:.4g} s holds no whole period at {frequency:.6g} Hz")
@@ -78,5 +78,9 @@ def tone_amplitude(time, signal, frequency, span):
     samples = np.interp(uniform, time, signal)
 
     # take one DFT bin
-    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * uniform)) * 2 / count
-    return float(np.abs(phasor))
+    return complex(np.sum(samples * np.exp(-2j * np.pi * frequency * uniform)) * 2 / count)
+
+
+def tone_amplitude(time, signal, frequency, span):
+    """Amplitude at one frequency over the whole periods at the end of the record."""
+    return abs(tone_phasor(time, signal, frequency, span))
