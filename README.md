@@ -44,7 +44,7 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`, signoff 1.6c) on a fresh clone of commit 12dcd8b with an empty HOME, on 2026-12-24. The whole run took 2 min 40 s on 8 cores, and one run of each bench at tt took 3.8 to 18.5 s of CPU (the tone bench the longest). lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on commit 112ebf1, on 2026-12-24, which took 1 min 33 s on 8 cores. The same figures came out of the earlier whole runs of this tree, and the CI run of `.ci/run` is recorded under Release. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
@@ -128,6 +128,17 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 `layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
 
 ![lna_core layout](doc/layout.png)
+
+## Release
+
+Both configurations were run with `signoff run --release` on commit 112ebf1, on 2026-12-24, with `signoff/pending` empty.
+
+| configuration | verdict | what it ran |
+|---|---|---|
+| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 11 s |
+| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 21 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, and the faults `startup_swapped` (fails `startup_current`) and `drain_coil_resistance` (fails `s21`) caught; 1 min 33 s |
+
+No row stands on an out-of-reach record. lna_bias is not drawn, so every lovage_lna row is met on its schematic with the extracted core.
 
 ## Documents
 
