@@ -44,7 +44,7 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 
 ## Results
 
-The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on commit 112ebf1, on 2026-12-24, which took 1 min 33 s on 8 cores. The same figures came out of the earlier whole runs of this tree, and the CI run of `.ci/run` is recorded under Release. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on commit 112ebf1, on 2026-12-24, which took 1 min 33 s on 8 cores. The CI run below gave the same figures. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
@@ -137,6 +137,8 @@ Both configurations were run with `signoff run --release` on commit 112ebf1, on 
 |---|---|---|
 | signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 11 s |
 | signoff/lovage_lna.toml | SIGNOFF PASS | lock, 21 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, and the faults `startup_swapped` (fails `startup_current`) and `drain_coil_resistance` (fails `s21`) caught; 1 min 33 s |
+
+`.ci/run` then ran on a fresh clone of commit 6630e1d with an empty HOME and exited 0 after 3 min 36 s on 8 cores: 73 tests passed, both configurations ended in SIGNOFF PASS with their faults caught, and every figure equals the release run's. `make cpu` there took 3.6 to 17.0 s of user CPU for one run of each bench at tt, the model bench 17.0 s and the tone bench 16.8 s.
 
 No row stands on an out-of-reach record. lna_bias is not drawn, so every lovage_lna row is met on its schematic with the extracted core.
 
