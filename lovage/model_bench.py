@@ -14,7 +14,7 @@ import skrf
 from lovage import MeasureError
 from lovage import model, netlist, post, rawfile, rf
 from lovage.band import worst_in_band
-from lovage.transient import check_time, tone_phasor
+from lovage.transient import tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("lna_core", "lna_bias")
@@ -25,8 +25,7 @@ UPPER = "cells/lna.spice"
 BOARD = "benches/board.spice"
 PORTS = ("vgate", "vsrc", "vmid", "vtank", "vout")
 CURRENTS = ("i_gate", "i_src", "i_mid", "i_tank", "i_out")
-TONE_HZ = 2.44e9
-TONE_SPAN = 10 / 2.44e9
+TONE_SPAN = 10 / post.TONE_HZ
 NGSPICE_SECONDS = 600
 
 
@@ -85,7 +84,7 @@ def core_y(folder):
         frequency = np.real(plot.vector("frequency"))
         columns.append(np.stack([plot.vector(name) for name in CURRENTS], axis=-1))
     y = np.stack(columns, axis=-1)
-    index = int(np.argmin(np.abs(frequency - TONE_HZ)))
+    index = int(np.argmin(np.abs(frequency - post.TONE_HZ)))
     return frequency[index], y[index]
 
 
@@ -109,12 +108,9 @@ def sweep(folder, levels):
     """Emf and output phasors at each level of the sweep."""
     emf, output = [], []
     for level in levels:
-        path = folder / f"sweep_{level}.raw"
-        plot = rawfile.read_plot(path, ["time", "emf", "vout"])
-        time = np.real(plot.vector("time"))
-        check_time(time)
-        emf.append(tone_phasor(time, np.real(plot.vector("emf")), TONE_HZ, TONE_SPAN))
-        output.append(tone_phasor(time, np.real(plot.vector("vout")), TONE_HZ, TONE_SPAN))
+        time, wave = post.read_transient(folder / f"sweep_{level}.raw", ["emf", "vout"])
+        emf.append(tone_phasor(time, wave["emf"], post.TONE_HZ, TONE_SPAN))
+        output.append(tone_phasor(time, wave["vout"], post.TONE_HZ, TONE_SPAN))
     return np.array(emf), np.array(output)
 
 
@@ -166,20 +162,19 @@ def measure(directory, header, cells, celsius):
     network = model.amplifier(skrf.Frequency.from_f(frequency, unit="hz"), core, board, kelvin)
     model_nf = model.noise_figure_db(network)
     error = np.abs(model_nf - transistor_nf)
+
+    # IIP3 from the level sweep
+    emf, output = sweep(folders["sweep"], sweep_levels(SWEEP_DECK))
+    fit = linearity(emf, output)
     figures = {
-        "iip3_dbm": None,
+        "iip3_dbm": fit["iip3_dbm"],
         "nf_error_db": worst_in_band(frequency, error, post.BLUETOOTH, "max"),
         "nf_max_db": worst_in_band(frequency, model_nf, post.BLUETOOTH, "max"),
         "s21_min_db": worst_in_band(frequency, rf.s_db(network, 2, 1), post.BLUETOOTH, "min"),
         "s11_max_db": worst_in_band(frequency, rf.s_db(network, 1, 1), post.BLUETOOTH, "max"),
         "transistor_nf_max_db": worst_in_band(frequency, transistor_nf, post.BLUETOOTH, "max"),
+        "gain_db": fit["gain_db"],
     }
-
-    # IIP3 from the level sweep
-    emf, output = sweep(folders["sweep"], sweep_levels(SWEEP_DECK))
-    fit = linearity(emf, output)
-    figures["iip3_dbm"] = fit["iip3_dbm"]
-    figures["gain_db"] = fit["gain_db"]
 
     # extracted values for the record
     figures.update({
