@@ -9,7 +9,7 @@ PYTHON = $(CURDIR)/$(VENV)/bin/python3
 # every configuration in signoff/, the included limits files aside
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
-BENCHES = noise sparam stability enable power_up tone headroom model
+BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
 
 .PHONY: venv layout plot datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep
 

@@ -7,13 +7,13 @@
 .param lgnd=1n
 
 * gate coil and source bondwire
-.param lg=8.2n ls=1.2n
+.param lg=7.5n ls=1.2n
 
 * dc block, a 0402 part, swept outside CI for the largest value that still settles
 .param cblk=3.3p
 
 * board between the 50 ohm connectors, chip included
-.subckt board rf_in rf_out supply en
+.subckt board rf_in rf_out supply en bypass
 
 * input network, one stock 0402 Lg at every corner, Q of 30 at 2.44 GHz
 Rcblk rf_in cblk_mid 0.3
@@ -68,7 +68,7 @@ Lgnd2 rfgnd gnd2 {lgnd}
 Rgnd2 gnd2 0 0.1
 Kgnd Lgnd1 Lgnd2 {kvss/2}
 
-xlna rfin rfsrc rf_out rfgnd en vdd vss lna
+xlna rfin rfsrc rf_out rfgnd en bypass vdd vss lna
 
 .ends board
 

@@ -1,6 +1,7 @@
 lovage-lna enable, disable and enable again
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
@@ -8,19 +9,26 @@ lovage-lna enable, disable and enable again
 Vsup supply 0 pwl(0 0 1u {vdd})
 Ven en_drive 0 pwl(0 0 2.5u 0 2.502u {vdd} 14.5u {vdd} 14.502u 0 26.5u 0 26.502u {vdd})
 Ren en_drive en 1k
-xboard rf_in rf_out supply en board
+Rbypass bypass 0 1k
+xboard rf_in rf_out supply en bypass board
 
 * quiet 50 ohm source and load
 Vsrc emf 0 dc 0
 xsrc emf rf_in source50
 xload rf_out load50
 
+* a copy of the core's Rc at 1 V
+* Iref flows from the ibias net to vbias through Rc alone, so it is read as their difference over this copy's
+* resistance at the corner.
+Vrc_probe rc_probe 0 dc 1
+xrc_probe rc_probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.4
+
 * damp the trapezoidal ringing of the bondwires against the decoupling
 .options method=gear
 
 .control
-* Iref is the drain current of the bias block's output PMOS, positive as ngspice reports it here
-save all @m.xboard.xlna.xbias.xpmos_out.msky130_fd_pr__pfet_01v8_lvt[id]
+set num_threads=1
+save en supply vsup#branch l.xboard.xlna.ld#branch xboard.xlna.ibias xboard.xlna.xcore.vbias vrc_probe#branch
 
 * start from the zero state, with every supply at 0 V
 tran 1n 38u 0 20n uic
@@ -28,7 +36,7 @@ let en = v(en)
 let supply = v(supply)
 let i_supply = -vsup#branch
 let i_core = -l.xboard.xlna.ld#branch
-let i_ref = @m.xboard.xlna.xbias.xpmos_out.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_ref = (v(xboard.xlna.ibias) - v(xboard.xlna.xcore.vbias)) * (-vrc_probe#branch)
 write enable.raw en supply i_supply i_core i_ref
 .endc
 .end

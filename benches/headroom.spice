@@ -1,13 +1,15 @@
 lovage-lna saturation margin of the signal-path and bias devices
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
-* supply and enable
+* supply and enable, bypass low
 Vsup supply 0 {vdd}
 Ren supply en 1k
-xboard rf_in rf_out supply en board
+Rbypass bypass 0 1k
+xboard rf_in rf_out supply en bypass board
 
 * quiet 50 ohm source and load
 Vsrc emf 0 dc 0

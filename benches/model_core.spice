@@ -1,11 +1,15 @@
 lovage-lna model: the biased core as a five-port
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 
-* supply and enable
+* supply and enable, bypass low
+* The bypass block sits on the gate and tank as in the amplifier, so their rows carry its off-state loading.
 Vsup vdd 0 {vdd}
 Ren vdd en 1k
-xbias en ibias vdd 0 lna_bias
+Rbypass bypass 0 1k
+xbypass gate tank rpar_return en bypass en_core vdd 0 0 lna_bypass
+xbias en_core ibias vdd 0 lna_bias
 xcore gate src tank out ibias 0 0 lna_core
 
 * ports held at AC ground by their sources
@@ -18,9 +22,9 @@ Vmid mid_port 0 dc 0 ac 0
 Vtank tank 0 dc {vdd} ac 0
 Vout out 0 dc 0 ac 0
 
-* Rpar of the upper level, for its value at the corner
-* The model bench copies the xrpar line of cells/lna.spice onto rpar_probe below this source.
-Vrpar rpar_probe 0 dc 1
+* Rpar of the upper level with the bypass block's return switch, 10 mV across both
+* The model bench copies the xrpar line of cells/lna.spice from rpar_probe to rpar_return below this source.
+Vrpar rpar_probe 0 dc {vdd + 0.01}
 
 * short-circuit noise currents of mid and tank
 Hmid mid_noise 0 Vmid 1

@@ -1,16 +1,18 @@
 lovage-lna model: single-tone level sweep of the whole amplifier
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
 * emf amplitude of the tone, stepped by the control lines
 .param tone_volts=20m
 
-* supply and enable
+* supply and enable, bypass low
 Vsup supply 0 {vdd}
 Ren supply en 1k
-xboard rf_in rf_out supply en board
+Rbypass bypass 0 1k
+xboard rf_in rf_out supply en bypass board
 
 * 2.44 GHz tone from 50 ohm
 Vsrc emf 0 dc 0 sin(0 {tone_volts} 2.44g 0 0 0)

@@ -1,13 +1,15 @@
 lovage-lna start-up with en high, fast and slow supply ramps
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
 * two amplifiers, one per ramp, with en tied to their own supply
 Vfast supply_fast 0 pwl(0 0 1u {vdd})
 Ren_fast supply_fast en_fast 1k
-xfast rf_in_fast rf_out_fast supply_fast en_fast board
+Rbypass_fast bypass_fast 0 1k
+xfast rf_in_fast rf_out_fast supply_fast en_fast bypass_fast board
 Vsrc_fast emf_fast 0 dc 0
 xsrc_fast emf_fast rf_in_fast source50
 xload_fast rf_out_fast load50
@@ -15,7 +17,8 @@ xload_fast rf_out_fast load50
 * a 10 ms ramp, as from a slow regulator
 Vslow supply_slow 0 pwl(0 0 10m {vdd})
 Ren_slow supply_slow en_slow 1k
-xslow rf_in_slow rf_out_slow supply_slow en_slow board
+Rbypass_slow bypass_slow 0 1k
+xslow rf_in_slow rf_out_slow supply_slow en_slow bypass_slow board
 Vsrc_slow emf_slow 0 dc 0
 xsrc_slow emf_slow rf_in_slow source50
 xload_slow rf_out_slow load50

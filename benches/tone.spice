@@ -1,13 +1,15 @@
 lovage-lna gain of a -30 dBm tone in a transient
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
-* supply and enable
+* supply and enable, bypass low
 Vsup supply 0 {vdd}
 Ren supply en 1k
-xboard rf_in rf_out supply en board
+Rbypass bypass 0 1k
+xboard rf_in rf_out supply en bypass board
 
 * -30 dBm available at 2.44 GHz from 50 ohm
 Vsrc emf 0 dc 0 sin(0 20m 2.44g 0 0 0)

@@ -1,16 +1,18 @@
 lovage-lna two-tone intermodulation
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
+.include cells/lna_bypass.spice
 .include cells/lna.spice
 .include benches/board.spice
 
 * emf amplitude of each tone, 20 mV for -30 dBm available, swept outside CI
 .param tone_volts=20m
 
-* supply and enable
+* supply and enable, bypass low
 Vsup supply 0 {vdd}
 Ren supply en 1k
-xboard rf_in rf_out supply en board
+Rbypass bypass 0 1k
+xboard rf_in rf_out supply en bypass board
 
 * tones at 2.40 and 2.44 GHz from one 50 ohm source, IM3 at 2.36 and 2.48 GHz
 Vtone1 emf tone_mid dc 0 sin(0 {tone_volts} 2.40g 0 0 0)

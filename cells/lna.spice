@@ -3,11 +3,14 @@
 * substrate resistance estimate, swept outside CI
 .param rsub=200
 
-.subckt lna rfin rfsrc rfout rfgnd en vdd vss
+.subckt lna rfin rfsrc rfout rfgnd en bypass vdd vss
 
 * core and bias
 xcore gate rfsrc tank out ibias vss rfgnd lna_core
-xbias en ibias vddl vss lna_bias
+xbias en_core ibias vddl vss lna_bias
+
+* bypass path and mode decode
+xbypass gate tank rpar_return en bypass en_core vddl vss rfgnd lna_bypass
 
 * gate resistance of M1, not simulated by the kit model or the capacitance extraction
 * 136 drawn fingers of 2 um, each contacted at one end: poly 214 ohm and contact 161 ohm a finger in parallel,
@@ -15,12 +18,13 @@ xbias en ibias vddl vss lna_bias
 Rg rfin gate 3.05
 
 * drain coil, on chip, Q of 8 at 2.44 GHz
-Ld tank ld_mid 6n
-Rld ld_mid vddl 11.5
+* 5.6 nH centres the tank with the bypass path's off capacitance on it.
+Ld tank ld_mid 5.6n
+Rld ld_mid vddl 10.7
 
 * tank loading
 * Rpar brings the tank's loaded Q near 1.5, so the output match holds over the MIM corners and the band.
-xrpar tank vddl vss sky130_fd_pr__res_high_po w=2.85 l=4.9 $ 700 ohm
+xrpar tank rpar_return vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ 542 ohm, 700 ohm with the bypass block's return switch
 
 * supply damping and local decoupling
 * Rdamp damps the 1 nH bondwire against the MIM, so Ld returns through the MIM alone
@@ -50,5 +54,7 @@ Rsub rfgnd vss {rsub}
 * wire loads between the blocks, outside the drawn core
 Cw_ibias ibias vss 10f
 Cw_en en vss 5f
+Cw_bypass bypass vss 5f
+Cw_en_core en_core vss 5f
 
 .ends lna

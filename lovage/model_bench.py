@@ -17,7 +17,7 @@ from lovage.band import worst_in_band
 from lovage.transient import tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("lna_core", "lna_bias")
+CELLS = ("lna_core", "lna_bias", "lna_bypass")
 CORE_DECK = "benches/model_core.spice"
 NOISE_DECK = "benches/noise.spice"
 SWEEP_DECK = "benches/model_sweep.spice"
@@ -27,6 +27,7 @@ PORTS = ("vgate", "vsrc", "vmid", "vtank", "vout")
 CURRENTS = ("i_gate", "i_src", "i_mid", "i_tank", "i_out")
 TONE_SPAN = 10 / post.TONE_HZ
 NGSPICE_SECONDS = 600
+RPAR_PROBE_VOLTS = 0.01
 
 
 def say(message):
@@ -67,11 +68,11 @@ def passives(folder):
     operating = rawfile.read_plot(folder / "op.raw", ["i_rpar"])
     rpar_current = float(np.real(operating.vector("i_rpar"))[0])
     if not rpar_current > 0:
-        raise MeasureError(f"Rpar copy draws {rpar_current:.4g} A at 1 V")
+        raise MeasureError(f"Rpar copy draws {rpar_current:.4g} A at {RPAR_PROBE_VOLTS:g} V")
     return model.Passives(
         r_cblk=board["Rcblk"], cblk=board["Cblk"], lg=board["Lg"], r_lg=board["Rlg"], ls=board["Ls"], r_ls=board["Rls"],
         rg=upper["Rg"], c_pad_in=upper["Cpad_rfin"], c_pad_source=upper["Cpad_rfsrc"], ld=upper["Ld"], r_ld=upper["Rld"],
-        r_par=1 / rpar_current, c_pad_out=upper["Cpad_rfout"], r_out=upper["Rout"],
+        r_par=RPAR_PROBE_VOLTS / rpar_current, c_pad_out=upper["Cpad_rfout"], r_out=upper["Rout"],
     )
 
 
@@ -114,18 +115,14 @@ def sweep(folder, levels):
     return np.array(emf), np.array(output)
 
 
-def dbm(volts, resistance):
-    return 10 * np.log10(np.abs(volts) ** 2 / (2 * resistance) / 1e-3)
-
-
 def linearity(emf, output):
     """IIP3 and the sweep in dBm, from the cubic fit to the fundamental."""
     c1, c3 = model.fit_cubic(emf, output)
     intercept = model.iip3_dbm(c1, c3)
     gain = 20 * math.log10(2 * abs(c1))
     return {
-        "tone_dbm": [float(value) for value in dbm(emf / 2, rf.Z0)],
-        "output_dbm": [float(value) for value in dbm(output, rf.Z0)],
+        "tone_dbm": [float(value) for value in rf.available_dbm(emf)],
+        "output_dbm": [float(value) for value in rf.dbm(output)],
         "gain_db": gain,
         "iip3_dbm": float(intercept),
         "oip3_dbm": float(intercept + gain),
@@ -141,8 +138,9 @@ def measure(directory, header, cells, celsius):
 
     # block runs and the whole amplifier
     rpar = netlist.instance(ROOT / UPPER, "xrpar")
-    rpar_line = f"xrpar_probe rpar_probe 0 0 {rpar[1]} " + " ".join(f"{key}={value:g}" for key, value in rpar[2].items())
-    run(compose(CORE_DECK, header, cells, folders["core"], ("Vrpar rpar_probe 0 dc 1", rpar_line)), folders["core"])
+    rpar_line = f"xrpar_probe rpar_probe rpar_return 0 {rpar[1]} " + " ".join(f"{key}={value:g}" for key, value in rpar[2].items())
+    probe = f"Vrpar rpar_probe 0 dc {{vdd + {RPAR_PROBE_VOLTS:g}}}"
+    run(compose(CORE_DECK, header, cells, folders["core"], (probe, rpar_line)), folders["core"])
     run(compose(NOISE_DECK, header, cells, folders["noise"]), folders["noise"])
     run(compose(SWEEP_DECK, header, cells, folders["sweep"]), folders["sweep"])
 

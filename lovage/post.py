@@ -8,18 +8,23 @@ from pathlib import Path
 import numpy as np
 
 from lovage import MeasureError
-from lovage import rawfile, rf
+from lovage import model, rawfile, rf
 from lovage.band import worst_in_band
 from lovage.transient import (US, check_time, crossings, first_reach, settle_error_pct, tone_amplitude,
-                              value_at, window_mean)
+                              tone_phasor, value_at, window_mean)
 
 BLUETOOTH = (2.40e9, 2.48e9)
 STABILITY_BAND = (0.1e9, 10e9)
 TONE_HZ = 2.44e9
 TONE_SPAN = 10e-9
+STEP_SPAN = 8 / TONE_HZ
+STEP_REFERENCE_DBM = -30
+STEP_STRONG_DBM = -10
+STEP_LEVEL_TOLERANCE = 0.05
 TWO_TONES = (2.40e9, 2.44e9)
 TWO_TONE_SPAN = 25e-9
 CORE_FLOOR = 1e-3
+CORE_OFF = 10e-6
 OFF_GUARD = 20e-9
 SOURCE_KELVIN_TOLERANCE = 0.01
 
@@ -31,6 +36,15 @@ def check_bias(folder):
     core = float(np.real(plot.vector("i_core"))[0])
     if not core >= CORE_FLOOR:
         raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA at the operating point, under {CORE_FLOOR * 1e3:g} mA")
+
+
+def check_core_off(folder):
+    """Refuse bypass figures taken with the core still drawing its bias current."""
+    path = folder / "op.raw"
+    plot = rawfile.read_plot(path, ["i_core"])
+    core = float(np.real(plot.vector("i_core"))[0])
+    if not abs(core) <= CORE_OFF:
+        raise MeasureError(f"{path}: core current {core * 1e6:.4g} uA in bypass, over {CORE_OFF * 1e6:g} uA")
 
 
 def check_source_temperature(folder):
@@ -49,9 +63,7 @@ def noise(folder):
     return {"nf_max_db": worst_in_band(frequency, nf_db, BLUETOOTH, "max")}
 
 
-def sparam(folder):
-    check_bias(folder)
-    network = rf.read_network(folder / "sparam.raw")
+def band_sparameters(network):
     frequency = network.f
     return {
         "s21_min_db": worst_in_band(frequency, rf.s_db(network, 2, 1), BLUETOOTH, "min"),
@@ -59,6 +71,20 @@ def sparam(folder):
         "s12_max_db": worst_in_band(frequency, rf.s_db(network, 1, 2), BLUETOOTH, "max"),
         "s22_max_db": worst_in_band(frequency, rf.s_db(network, 2, 2), BLUETOOTH, "max"),
     }
+
+
+def sparam(folder):
+    check_bias(folder)
+    return band_sparameters(rf.read_network(folder / "sparam.raw"))
+
+
+def bypass_sparam(folder):
+    check_core_off(folder)
+    figures = band_sparameters(rf.read_network(folder / "bypass_sparam.raw"))
+    frequency, nf_db = rf.read_noise(folder / "noise.raw")
+    check_source_temperature(folder)
+    figures["nf_max_db"] = worst_in_band(frequency, nf_db, BLUETOOTH, "max")
+    return figures
 
 
 def stability(folder):
@@ -78,49 +104,91 @@ def read_transient(path, names):
     return time, {name: np.real(plot.vector(name)) for name in names}
 
 
+def final_supply(path, wave):
+    final = wave["supply"][-1]
+    if final <= 0:
+        raise MeasureError(f"{path}: supply ends at {final:.4g} V")
+    return final
+
+
+def off_current(path, time, wave, edges):
+    """Worst supply current over the half microsecond before each edge, kept clear of the supply ramp."""
+    ramp_end = first_reach(time, wave["supply"], 0.999 * wave["supply"][-1])
+    first = min(edges)
+    if first - 0.5 * US - OFF_GUARD < ramp_end + 0.5 * US:
+        needed = (1 * US + OFF_GUARD) / US
+        raise MeasureError(f"{path}: the first edge comes {(first - ramp_end) / US:.3g} us after the supply ramp, needs {needed:.3g} us")
+
+    # end each off window before the edge starts to move
+    return max(window_mean(time, wave["i_supply"], edge - 0.5 * US - OFF_GUARD, edge - OFF_GUARD) for edge in edges)
+
+
 def enable(folder):
     path = folder / "enable.raw"
     time, wave = read_transient(path, ["en", "supply", "i_supply", "i_core", "i_ref"])
 
     # find the en edges at half the final supply
-    final = wave["supply"][-1]
-    if final <= 0:
-        raise MeasureError(f"{path}: supply ends at {final:.4g} V")
-    rises = crossings(time, wave["en"], final / 2, rising=True)
-    falls = crossings(time, wave["en"], final / 2, rising=False)
+    level = final_supply(path, wave) / 2
+    rises = crossings(time, wave["en"], level, rising=True)
+    falls = crossings(time, wave["en"], level, rising=False)
     if len(rises) < 2 or len(falls) < 1:
         raise MeasureError(f"{path}: en has {len(rises)} rising and {len(falls)} falling edges, needs 2 and 1")
     first, second = rises[:2]
     if not np.any((falls > first) & (falls < second)):
         raise MeasureError(f"{path}: en does not fall between its two rising edges")
 
-    # keep the off windows clear of the supply ramp
-    ramp_end = first_reach(time, wave["supply"], 0.999 * final)
-    if first - 0.5 * US - OFF_GUARD < ramp_end + 0.5 * US:
-        needed = (1 * US + OFF_GUARD) / US
-        raise MeasureError(f"{path}: en rises {(first - ramp_end) / US:.3g} us after the supply ramp, needs {needed:.3g} us")
-
     # compute the figures
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in (first, second))
     core = value_at(time, wave["i_core"], first + 10 * US)
     reference = value_at(time, wave["i_ref"], first + 10 * US)
     power = window_mean(time, wave["supply"] * wave["i_supply"], first + 9 * US, first + 10 * US)
-    # end each off window before en starts to move
-    off = max(window_mean(time, wave["i_supply"], edge - 0.5 * US - OFF_GUARD, edge - OFF_GUARD) for edge in (first, second))
     return {
         "settle_error_pct": settle,
         "core_ma": core * 1e3,
         "power_mw": power * 1e3,
-        "off_ua": off * 1e6,
+        "off_ua": off_current(path, time, wave, (first, second)) * 1e6,
         "iref_ua": reference * 1e6,
+    }
+
+
+def mode(folder):
+    path = folder / "mode.raw"
+    time, wave = read_transient(path, ["en", "bypass", "supply", "i_supply", "i_core"])
+
+    # en rises once in bypass, then bypass falls, rises and falls again
+    level = final_supply(path, wave) / 2
+    enables = crossings(time, wave["en"], level, rising=True)
+    if len(enables) != 1:
+        raise MeasureError(f"{path}: en rises {len(enables)} times, needs 1")
+    enable_edge = enables[0]
+    if not value_at(time, wave["bypass"], enable_edge) > level:
+        raise MeasureError(f"{path}: bypass is low when en rises")
+    falls = crossings(time, wave["bypass"], level, rising=False)
+    rises = crossings(time, wave["bypass"], level, rising=True)
+    falls = falls[falls > enable_edge]
+    rises = rises[rises > enable_edge]
+    if len(falls) != 2 or len(rises) != 1 or not falls[0] < rises[0] < falls[1]:
+        raise MeasureError(f"{path}: after en rises, bypass must fall, rise and fall, not {len(falls)} falls and {len(rises)} rises")
+
+    # high gain after each fall, held to the core current floor so a bias left off cannot pass
+    cores = [value_at(time, wave["i_core"], edge + 10 * US) for edge in falls]
+    if not min(cores) >= CORE_FLOOR:
+        raise MeasureError(f"{path}: core current {min(cores) * 1e3:.4g} mA 10 us after bypass falls, under {CORE_FLOOR * 1e3:g} mA")
+    settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in falls)
+
+    # bypass current over the half microsecond that ends 10 us after bypass rises
+    bypass = window_mean(time, wave["i_supply"], rises[0] + 9.5 * US, rises[0] + 10 * US)
+    return {
+        "settle_error_pct": settle,
+        "core_ma": min(cores) * 1e3,
+        "bypass_ua": bypass * 1e6,
+        "off_ua": off_current(path, time, wave, (enable_edge,)) * 1e6,
     }
 
 
 def power_up_file(path):
     time, wave = read_transient(path, ["supply", "i_core", "i_startup"])
-    final = wave["supply"][-1]
-    if final <= 0:
-        raise MeasureError(f"{path}: supply ends at {final:.4g} V")
+    final = final_supply(path, wave)
     ramp_end = first_reach(time, wave["supply"], 0.999 * final)
     return {
         "settle_error_pct": settle_error_pct(time, wave["i_core"], ramp_end),
@@ -160,6 +228,65 @@ def tone(folder):
     return {"gain_db": 20 * math.log10(2 * out / emf)}
 
 
+def level_steps(folder, mode):
+    """Emf and output phasors of each level step of one mode, in rising order, with the core checked."""
+    paths = sorted(folder.glob(f"{mode}_*.raw"))
+    if not paths:
+        raise MeasureError(f"{folder}: no {mode}_*.raw level steps")
+    steps = []
+    for path in paths:
+        time, wave = read_transient(path, ["emf", "vout", "i_core"])
+        core = wave["i_core"][0]
+        if mode == "bypass" and not abs(core) <= CORE_OFF:
+            raise MeasureError(f"{path}: core current {core * 1e6:.4g} uA in bypass, over {CORE_OFF * 1e6:g} uA")
+        if mode != "bypass" and not core >= CORE_FLOOR:
+            raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA, under {CORE_FLOOR * 1e3:g} mA")
+        steps.append((tone_phasor(time, wave["emf"], TONE_HZ, STEP_SPAN), tone_phasor(time, wave["vout"], TONE_HZ, STEP_SPAN)))
+    steps.sort(key=lambda step: abs(step[0]))
+    emf, output = (np.array(values) for values in zip(*steps))
+    return emf, output
+
+
+def gain_at(emf, output, level_dbm):
+    """Transducer gain in dB of the step whose available power is the given level."""
+    levels = rf.available_dbm(emf)
+    index = int(np.argmin(np.abs(levels - level_dbm)))
+    if not abs(levels[index] - level_dbm) <= STEP_LEVEL_TOLERANCE:
+        raise MeasureError(f"no level step at {level_dbm:g} dBm, nearest {levels[index]:.4g} dBm")
+    return 20 * math.log10(2 * abs(output[index]) / abs(emf[index]))
+
+
+def cubic_fit(emf, output):
+    """IIP3 from the cubic fit, the fit's worst residual, and the cubic term's share at the strongest step."""
+    c1, c3 = model.fit_cubic(emf, output)
+    fitted = c1 * emf + c3 * np.abs(emf) ** 2 * emf
+    residual = np.max(np.abs(output - fitted) / np.abs(output))
+    strongest = emf[-1]
+    share = abs(c3) * abs(strongest) ** 2 / abs(c1)
+    return {
+        "iip3_dbm": float(model.iip3_dbm(c1, c3)),
+        "fit_residual_db": 20 * math.log10(1 + residual),
+        "cubic_share_db": 20 * math.log10(1 + share),
+    }
+
+
+def bypass_tone(folder):
+    emf, output = level_steps(folder, "bypass")
+    gain = gain_at(emf, output, STEP_REFERENCE_DBM)
+    figures = {
+        "gain_db": gain,
+        "compression_db": gain - gain_at(emf, output, STEP_STRONG_DBM),
+        **cubic_fit(emf, output),
+    }
+
+    # high gain through the same steps, for the datasheet
+    emf, output = level_steps(folder, "gain")
+    high_gain = gain_at(emf, output, STEP_REFERENCE_DBM)
+    figures["high_gain_db"] = high_gain
+    figures["high_gain_compression_db"] = high_gain - gain_at(emf, output, STEP_STRONG_DBM)
+    return figures
+
+
 def two_tone(folder):
     check_bias(folder)
     path = folder / "two_tone.raw"
@@ -174,7 +301,7 @@ def two_tone(folder):
         intermod = tone_amplitude(time, wave["vout"], product, TWO_TONE_SPAN)
         if emf == 0 or fundamental == 0 or intermod == 0:
             raise MeasureError(f"{path}: no tone at {tone / 1e9:g} GHz or no product at {product / 1e9:g} GHz")
-        tone_dbm = 10 * math.log10(emf**2 / (8 * rf.Z0) / 1e-3)
+        tone_dbm = float(rf.available_dbm(emf))
         figures = {
             "iip3_dbm": tone_dbm + 10 * math.log10(fundamental / intermod),
             "im3_dbc": 20 * math.log10(intermod / fundamental),
@@ -200,8 +327,11 @@ def intercept_lines(tone_dbm, fundamental_dbm, intermod_dbm):
 BENCHES = {
     "noise": noise,
     "sparam": sparam,
+    "bypass_sparam": bypass_sparam,
+    "bypass_tone": bypass_tone,
     "stability": stability,
     "enable": enable,
+    "mode": mode,
     "power_up": power_up,
     "tone": tone,
     "headroom": headroom,

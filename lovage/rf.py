@@ -17,6 +17,16 @@ def noise_figure_db(inoise, source_resistance=Z0):
     return 10 * np.log10(inoise**2 / (4 * BOLTZMANN * T0 * source_resistance))
 
 
+def dbm(volts, resistance=Z0):
+    """Power in dBm of a sinusoid of amplitude volts across a resistance."""
+    return 10 * np.log10(np.abs(volts) ** 2 / (2 * resistance) / 1e-3)
+
+
+def available_dbm(emf):
+    """Available power in dBm of a 50 ohm source whose emf has this amplitude."""
+    return dbm(np.abs(emf) / 2)
+
+
 def read_noise(path):
     """Frequency and NF in dB from a .noise rawfile."""
     plot = rawfile.read_plot(path, ["frequency", "inoise_spectrum"])
