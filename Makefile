@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
 
-.PHONY: venv layout plot datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep
+.PHONY: venv layout plot datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep
 
 venv: $(STAMP)
 
@@ -101,3 +101,7 @@ two_tone: $(STAMP)
 # output match against tap ratio and tank loading outside CI
 output_sweep: $(STAMP)
 	runs/output_sweep.sh
+
+# bypass path outside CI: series and Rpar switch widths, Ld and Lg against both modes, and high-gain NF before the path
+bypass_sweep: $(STAMP) layout
+	runs/bypass_sweep.sh

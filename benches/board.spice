@@ -7,7 +7,7 @@
 .param lgnd=1n
 
 * gate coil and source bondwire
-.param lg=7.5n ls=1.2n
+.param lg=8.2n ls=1.2n
 
 * dc block, a 0402 part, swept outside CI for the largest value that still settles
 .param cblk=3.3p

@@ -13,12 +13,12 @@ import numpy as np
 
 from lovage import MeasureError
 from lovage import rf
-from lovage.post import BLUETOOTH, STABILITY_BAND, read_transient
+from lovage.post import BLUETOOTH, STABILITY_BAND, level_steps, read_transient
 from lovage.transient import US, crossings, value_at
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 COLORS = dict(zip(CORNERS, ["black", "tab:blue", "tab:green", "tab:red", "tab:orange"]))
-SOURCE = "signoff run signoff/lovage_lna.toml, extracted core"
+SOURCE = "signoff run signoff/lovage_lna.toml, extracted core with the bias and bypass schematics"
 SIZE = (6.4, 4.2)
 DPI = 100
 GHZ = 1e9
@@ -170,6 +170,45 @@ def enable(run, out):
     return save(fig, out / "enable.png")
 
 
+def bypass_sparam(run, out):
+    networks = {corner: rf.read_network(bench_file(run, "bypass_sparam", corner, "bypass_sparam.raw")) for corner in CORNERS}
+
+    fig, (gain_axes, match_axes) = figure("Bypass, S21 and S11", rows=2)
+    for corner, network in networks.items():
+        gain_axes.plot(network.f / GHZ, rf.s_db(network, 2, 1), color=COLORS[corner], label=corner)
+        match_axes.plot(network.f / GHZ, rf.s_db(network, 1, 1), color=COLORS[corner])
+    gain_axes.set_ylabel("S21 (dB)")
+    match_axes.set_ylabel("S11 (dB)")
+    match_axes.set_xlim(BLUETOOTH[0] / GHZ, BLUETOOTH[1] / GHZ)
+    match_axes.set_xlabel("frequency (GHz)")
+    for axes in (gain_axes, match_axes):
+        axes.grid(True, alpha=0.3)
+    corner_legend(gain_axes)
+    return save(fig, out / "bypass_sparam.png")
+
+
+def gain_steps(run, out):
+    steps = {}
+    for corner in CORNERS:
+        folder = bench_file(run, "bypass_tone", corner, "")
+        steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "bypass")}
+
+    # high gain solid, bypass dashed
+    fig, axes = figure("Gain against input level at 2.44 GHz, high gain (solid) and bypass (dashed)")
+    for corner, modes in steps.items():
+        for mode, style in (("gain", "-"), ("bypass", "--")):
+            emf, output = modes[mode]
+            gain = 20 * np.log10(2 * np.abs(output) / np.abs(emf))
+            axes.plot(rf.available_dbm(emf), gain, style, marker="o", markersize=3, color=COLORS[corner],
+                      label=corner if mode == "gain" else None)
+    axes.axvline(-10, color="gray", linestyle=":", linewidth=1)
+    axes.set_xlabel("available input power (dBm)")
+    axes.set_ylabel("transducer gain (dB)")
+    axes.grid(True, alpha=0.3)
+    corner_legend(axes)
+    return save(fig, out / "gain_steps.png")
+
+
 def read_iip3_fit(path):
     try:
         fit = json.loads(path.read_text())
@@ -231,6 +270,8 @@ PLOTS = {
     "stability": stability,
     "enable": enable,
     "iip3": iip3,
+    "bypass_sparam": bypass_sparam,
+    "gain_steps": gain_steps,
 }
 
 

@@ -49,7 +49,7 @@ def test_missing_rawfile_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "noise.raw" in result.stderr
-    assert "no plot for nf, sparam, stability, enable, iip3" in result.stderr
+    assert "no plot for nf, sparam, stability, enable, iip3, bypass_sparam, gain_steps" in result.stderr
 
 
 def test_iip3_fit_draws(tmp_path):
@@ -71,3 +71,21 @@ def test_iip3_fit_missing_key_fails(tmp_path):
 
     with pytest.raises(MeasureError, match="oip3_dbm"):
         datasheet.iip3(run, tmp_path)
+
+
+def test_gain_steps_draw(tmp_path):
+    from test_bypass import write_both_modes
+
+    run = tmp_path / "run"
+    for corner in datasheet.CORNERS:
+        folder = run / "spec" / "bypass_tone" / corner
+        folder.mkdir(parents=True)
+        write_both_modes(folder)
+    [path] = datasheet.gain_steps(run, tmp_path)
+    assert png_size(path) == (640, 420)
+
+    # one corner without its high-gain steps
+    for step in (run / "spec" / "bypass_tone" / datasheet.CORNERS[3]).glob("gain_*.raw"):
+        step.unlink()
+    with pytest.raises(MeasureError, match="no gain_"):
+        datasheet.gain_steps(run, tmp_path)
