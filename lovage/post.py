@@ -142,10 +142,12 @@ def enable(folder):
     core = value_at(time, wave["i_core"], first + 10 * US)
     reference = value_at(time, wave["i_ref"], first + 10 * US)
     power = window_mean(time, wave["supply"] * wave["i_supply"], first + 9 * US, first + 10 * US)
+    supply = window_mean(time, wave["i_supply"], first + 9 * US, first + 10 * US)
     return {
         "settle_error_pct": settle,
         "core_ma": core * 1e3,
         "power_mw": power * 1e3,
+        "supply_ma": supply * 1e3,
         "off_ua": off_current(path, time, wave, (first, second)) * 1e6,
         "iref_ua": reference * 1e6,
     }

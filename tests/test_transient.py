@@ -72,6 +72,7 @@ def test_enable_figures(tmp_path):
     assert post.figures["settle_error_pct"] == pytest.approx(0.2 / 4.9 * 100, abs=1e-6)
     assert post.figures["core_ma"] == pytest.approx(5.0, abs=1e-6)
     assert post.figures["power_mw"] == pytest.approx(1.8 * 6.0, abs=1e-6)
+    assert post.figures["supply_ma"] == pytest.approx(6.0, abs=1e-6)
     assert post.figures["off_ua"] == pytest.approx(3.0, abs=1e-6)
     assert post.figures["iref_ua"] == pytest.approx(5.0e3 / 34, rel=1e-7)
 
