@@ -10,8 +10,8 @@ import numpy as np
 from lovage import MeasureError
 from lovage import model, rawfile, rf
 from lovage.band import worst_in_band
-from lovage.transient import (US, check_time, crossings, first_reach, settle_error_pct, tone_amplitude,
-                              tone_phasor, value_at, window_mean)
+from lovage.transient import (US, check_time, crossings, fall_time, first_reach, settle_error_pct, settling_time,
+                              tone_amplitude, tone_phasor, value_at, window_mean)
 
 BLUETOOTH = (2.40e9, 2.48e9)
 STABILITY_BAND = (0.1e9, 10e9)
@@ -25,6 +25,8 @@ TWO_TONES = (2.40e9, 2.44e9)
 TWO_TONE_SPAN = 25e-9
 CORE_FLOOR = 1e-3
 CORE_OFF = 10e-6
+SETTLE_BAND = 0.02
+OFF_SHARE = 0.01
 OFF_GUARD = 20e-9
 SOURCE_KELVIN_TOLERANCE = 0.01
 
@@ -177,12 +179,19 @@ def mode(folder):
     if not min(cores) >= CORE_FLOOR:
         raise MeasureError(f"{path}: core current {min(cores) * 1e3:.4g} mA 10 us after bypass falls, under {CORE_FLOOR * 1e3:g} mA")
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in falls)
+    leave = max(settling_time(time, wave["i_core"], edge, SETTLE_BAND) for edge in falls)
+
+    # into bypass, the core current falls under 1% of its high-gain value
+    high_gain = value_at(time, wave["i_core"], rises[0])
+    enter = fall_time(time, wave["i_core"], rises[0], OFF_SHARE * high_gain)
 
     # bypass current over the half microsecond that ends 10 us after bypass rises
     bypass = window_mean(time, wave["i_supply"], rises[0] + 9.5 * US, rises[0] + 10 * US)
     return {
         "settle_error_pct": settle,
         "core_ma": min(cores) * 1e3,
+        "leave_bypass_us": leave / US,
+        "enter_bypass_us": enter / US,
         "bypass_ua": bypass * 1e6,
         "off_ua": off_current(path, time, wave, (enable_edge,)) * 1e6,
     }

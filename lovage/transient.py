@@ -62,6 +62,37 @@ def settle_error_pct(time, current, start):
     return abs(early - final) / abs(final) * 100
 
 
+def settling_time(time, signal, start, band):
+    """Time after start from which the signal stays within band (a fraction) of its value 10 us after start."""
+    final = value_at(time, signal, start + 10 * US)
+    if final == 0:
+        raise MeasureError(f"signal is zero {start + 10 * US:.6g} s, so it has no settling band")
+    window = (time > start) & (time <= start + 10 * US)
+    outside = np.flatnonzero(window & (np.abs(signal - final) > band * abs(final)))
+    if outside.size == 0:
+        return 0.0
+
+    # the last sample outside the band, interpolated to the band's edge
+    index = outside[-1]
+    edge = final + np.sign(signal[index] - final) * band * abs(final)
+    fraction = (edge - signal[index]) / (signal[index + 1] - signal[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
+def fall_time(time, signal, start, level):
+    """Time after start at which the signal first falls under level, within 10 us."""
+    value_at(time, signal, start + 10 * US)
+    window = (time >= start) & (time <= start + 10 * US)
+    under = np.flatnonzero(window & (signal < level))
+    if under.size == 0:
+        raise MeasureError(f"signal never falls under {level:.6g} within 10 us of {start:.6g} s")
+    index = under[0]
+    if time[index - 1] < start:
+        return 0.0
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
+
+
 def tone_phasor(time, signal, frequency, span):
     """Complex amplitude at one frequency by a single-bin DFT over the end of the record."""
     periods = int(np.floor(span * frequency + 1e-9))

@@ -180,7 +180,8 @@ def test_truncated_step_fails(tmp_path):
 
 # Mode changes
 
-def mode_waves(end=39 * US, bypass_edges=(4.5 * US, 16.5 * US, 28.5 * US), first_core=3.6e-3, second_core=3.5e-3):
+def mode_waves(end=39 * US, bypass_edges=(4.5 * US, 16.5 * US, 28.5 * US), first_core=3.6e-3, second_core=3.5e-3,
+               overshoot=1.02):
     """Supply ramp with bypass high, en at 2.5 us, then bypass low, high and low again."""
     supply = [(0, 0), (1 * US, 1.8), (end, 1.8)]
     en = [(0, 0), (2.5 * US, 0), (2.502 * US, 1.8), (end, 1.8)]
@@ -195,7 +196,7 @@ def mode_waves(end=39 * US, bypass_edges=(4.5 * US, 16.5 * US, 28.5 * US), first
     fall, rise, fall_again = (edge + 0.001 * US for edge in bypass_edges)
 
     # 2% above its final value 1 us after the first fall, 0.5% under it after the second
-    core = [(0, 0), (fall, 0), (fall + 0.5 * US, 1.02 * first_core), (fall + 1 * US, 1.02 * first_core),
+    core = [(0, 0), (fall, 0), (fall + 0.5 * US, overshoot * first_core), (fall + 1 * US, overshoot * first_core),
             (fall + 3 * US, first_core), (rise, first_core), (rise + 0.2 * US, 0), (fall_again, 0),
             (fall_again + 0.5 * US, 0.995 * second_core), (fall_again + 1 * US, 0.995 * second_core),
             (fall_again + 3 * US, second_core), (end, second_core)]
@@ -222,6 +223,19 @@ def test_mode_figures(tmp_path):
     assert post.figures["off_ua"] == pytest.approx(0.4, abs=1e-6)
 
 
+def test_mode_change_times(tmp_path):
+    # 3% over after the first fall decays to 2% at 1 + 2/3 us; the second enters the band at 0.98/0.995 of 0.5 us
+    time, waves = mode_waves(overshoot=1.03)
+    write_transient(tmp_path / "mode.raw", time, waves)
+    post = run_post("mode", tmp_path)
+    assert post.returncode == 0, post.stderr
+    assert post.figures["settle_error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert post.figures["leave_bypass_us"] == pytest.approx(1 + 2 / 3, abs=1e-3)
+
+    # the core current falls linearly to zero over 0.2 us after bypass rises, under 1% at 0.198 us
+    assert post.figures["enter_bypass_us"] == pytest.approx(0.198, abs=1e-4)
+
+
 def test_mode_worst_settling_in_either_order(tmp_path):
     # the larger error after the second fall this time
     time, waves = mode_waves(first_core=3.5e-3, second_core=3.6e-3)
@@ -233,6 +247,7 @@ def test_mode_worst_settling_in_either_order(tmp_path):
     post = run_post("mode", tmp_path)
     assert post.returncode == 0, post.stderr
     assert post.figures["settle_error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert post.figures["leave_bypass_us"] == pytest.approx(1 + 2 / 3, abs=1e-3)
 
 
 def test_mode_with_dead_bias_fails(tmp_path):
@@ -262,3 +277,11 @@ def test_mode_record_too_short_fails(tmp_path):
 
 def test_mode_missing_rawfile_fails(tmp_path):
     assert_fails(run_post("mode", tmp_path), "mode.raw")
+
+
+def test_mode_core_left_on_in_bypass_fails(tmp_path):
+    time, waves = mode_waves()
+    rise = 16.501 * US
+    waves["i_core"] = np.where((time > rise) & (time < 28.5 * US), 3.6e-3, waves["i_core"])
+    write_transient(tmp_path / "mode.raw", time, waves)
+    assert_fails(run_post("mode", tmp_path), "never falls under")
