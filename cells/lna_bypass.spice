@@ -3,26 +3,27 @@
 .subckt lna_bypass gate tank rpar_return en bypass en_core vdd vss sub
 
 * mode decode
-* en_core = en and not bypass enables the bias; through = en and bypass closes the path.
-xbypass_inv_n bypass_n bypass vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, minimum length
+* en_core (en and not bypass) enables the bias, and through (en and bypass) closes the path. Every nfet body
+* here sits on sub, the block's own ring.
+xbypass_inv_n bypass_n bypass vss sub sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, minimum length
 xbypass_inv_p bypass_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for a centred threshold
-xcore_nand_na core_n en core_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
-xcore_nand_nb core_stack bypass_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
+xcore_nand_na core_n en core_stack sub sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
+xcore_nand_nb core_stack bypass_n vss sub sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
 xcore_nand_pa core_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
 xcore_nand_pb core_n bypass_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
-xcore_inv_n en_core core_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the bias block's enable inverter
+xcore_inv_n en_core core_n vss sub sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the bias block's enable inverter
 xcore_inv_p en_core core_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the bias block's enable inverter
-xthrough_nand_na through_n en through_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
-xthrough_nand_nb through_stack bypass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
+xthrough_nand_na through_n en through_stack sub sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
+xthrough_nand_nb through_stack bypass vss sub sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair at twice the inverter
 xthrough_nand_pa through_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
 xthrough_nand_pb through_n bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
-xthrough_inv_n through through_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
+xthrough_inv_n through through_n vss sub sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic
 xthrough_inv_p through through_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic
 
 * T switch
 * No dc block on the gate side: the series switch's channel sits at the gate's own level, so leaving bypass
 * recharges nothing through Rfeed.
-xseries_gate gate series_gate_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 33 ohm on at tt, and its 20 fF or so off cost 0.04 dB of high-gain NF; drain strips on the gate
+xseries_gate gate series_gate_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 33 ohm on at tt; wider parts add gate capacitance that Lg does not resonate in bypass; drain strips on the gate
 xseries_tank block series_tank_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same as the gate side
 xshunt middle shunt_g sub sub sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ a few hundred ohm grounds the middle against 15 fF of off switch, and a small drain loads the path little in bypass
 xseries_gate_r through series_gate_g sub sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kOhm, the gate follows the signal
