@@ -1,9 +1,9 @@
 lovage-lna datasheet
 ====================
 
-lovage-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band (Bluetooth and 802.11b) on SKY130, for the receiver of a wearable health monitor. It runs from 1.8 V and drives the 50 ohm input of the following mixer. An nfet_01v8 input device with inductive source degeneration drives an nfet_01v8 cascode, whose drain tank is matched to 50 ohm by a MIM capacitor divider. A constant-gm beta multiplier with start-up biases the core through a replica stack, and an enable pin powers the whole amplifier down.
+lovage-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band (Bluetooth and 802.11b) on SKY130, for the receiver of a wearable health monitor. It runs from 1.8 V and drives the 50 ohm input of the following mixer. An nfet_01v8 input device with inductive source degeneration drives an nfet_01v8 cascode, whose drain tank is matched to 50 ohm by a MIM capacitor divider. A constant-gm beta multiplier with start-up biases the core through a replica stack, and an enable pin powers the whole amplifier down. A bypass pin selects a gain step for strong signals: the core and its bias turn off, and a switch path carries the signal from the gate to the tank.
 
-Across the band and the five sign-off corners, NF is 1.20 to 2.12 dB, S21 is 12.8 to 14.4 dB and S11 is -14.3 dB or better, and the amplifier takes 7.26 mW from 1.8 V at the typical corner.
+In high gain, across the band and the five sign-off corners, NF is 2.17 dB or less, S21 is 12.9 to 14.2 dB and S11 is -14.1 dB or better, and the amplifier takes 7.26 mW from 1.8 V at the typical corner. In bypass, S21 is -5.1 to -3.7 dB, S11 is -10.9 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, and the supply current is under 10 nA.
 
 Pins
 ----
@@ -14,8 +14,9 @@ pin       direction  function
 rfin      input      RF input, to the gate of the input device through the on-chip gate resistance
 rfsrc     inout      source of the input device, returned to package ground through Ls
 rfout     output     divider tap, into the 50 ohm mixer input
-rfgnd     ground     two input ground pads either side of rfin, for the rfin shield and the core's substrate
+rfgnd     ground     two input ground pads either side of rfin, for the rfin shield, the core's substrate and the bypass block
 en        input      1.8 V CMOS enable, high turns the amplifier on
+bypass    input      1.8 V CMOS gain step, high selects the bypass path
 vdd       supply     1.62 to 1.98 V
 vss       ground     chip ground, through six bondwires
 ========  =========  ==============================================================================
@@ -32,30 +33,31 @@ band                        2.40 to 2.48 GHz
 source                      50 ohm, through Cblk (3.3 pF 0402) and Lg (8.2 nH 0402, Q 30)
 source degeneration Ls      1.2 nH with Q 15 at 2.44 GHz, the rfsrc bondwire included
 load                        50 ohm mixer input
-en                          0 V off, vdd on
+en, bypass                  0 V low, vdd high
 ==========================  =========================================================
 
-Lg and Ls are one value each at every corner. Cblk may be raised to 8.2 pF for the settling row (see the application notes), but Lg was tuned with 3.3 pF.
+Lg, Ls and Cblk are one value each at every corner and in both modes. Cblk may be raised to 8.2 pF for the settling row (see the application notes), but Lg was tuned with 3.3 pF.
 
 Package requirement
 -------------------
 
-Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K.
+Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K. Each rfgnd wire must stay at or under 1.5 nH, because in high gain the bypass block's shunt holds the path on rfgnd, and the off switch couples the tank onto it.
 
-===================  =================================================================  ===============================================================================
+===================  =================================================================  =====================================================================================
 bondwires            signed off                                                         recorded margin
-===================  =================================================================  ===============================================================================
-six vss wires, each  1 nH with a coupling of 0.2 between neighbours, and 2 nH in the     at 3 nH with a coupling of 0.3, K is 1.28 and S12 -33.5 dB at ff_m20C_1v98
+===================  =================================================================  =====================================================================================
+six vss wires, each  1 nH with a coupling of 0.2 between neighbours, and 2 nH in the     at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98
                      rows ``s12_package`` and ``k_package``
-two rfgnd wires      1 nH each                                                          with the vss wires at 2 nH, K is 1.36 or more at 1.5 nH and 1.11 or more at 2 nH
+two rfgnd wires      1 nH each, at most 1.5 nH                                          K is 1.53 or more at 1.5 nH, and 1.38 or more with the vss wires at 2 nH as well.
+                                                                                        At 2 nH it falls to 0.77 at ss_m20C_1v62.
 rfsrc wire           the 1.2 nH of Ls, Q 15
 vdd wire             1 nH
-===================  =================================================================  ===============================================================================
+===================  =================================================================  =====================================================================================
 
 Performance
 -----------
 
-The figures come from ``signoff run signoff/lovage_lna.toml`` as ``.ci/run`` runs it (signoff 1.6c, 2026-12-24, on the commit that carries this table). The view column says what was simulated. "Extracted core" means lna_core from its capacitance extraction (``build/layout/lna_core.gds``) with lna_bias from its schematic, on the board of ``benches/board.spice``. signoff labels these rows "met on the schematic", because lna_bias is not drawn. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner.
+The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff 1.6c, 2026-12-24), run on the commit named in the README's release table. The view column says what was simulated. "Extracted core" means lna_core from its capacitance extraction (``build/layout/lna_core.gds``) with lna_bias and lna_bypass from their schematics, on the board of ``benches/board.spice``. signoff labels these rows "met on the schematic", because lna_bias and lna_bypass are not drawn. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner. The rows below are in high gain, with bypass low.
 
 .. list-table::
    :header-rows: 1
@@ -71,58 +73,58 @@ The figures come from ``signoff run signoff/lovage_lna.toml`` as ``.ci/run`` run
    * - NF over the band (dB)
      - at most 3.5
      - extracted core, .noise
-     - 1.61
-     - 2.12
-     - 1.38
-     - 1.24
-     - 1.39
+     - 1.65
+     - 2.17
+     - 1.41
+     - 1.27
+     - 1.42
    * - S21 over the band (dB)
      - at least 10
      - extracted core
      - 13.8
-     - 12.8
-     - 13.9
-     - 14.3
+     - 12.9
+     - 14.1
+     - 14.2
      - 13.2
    * - S11 over the band (dB)
      - at most -8
      - extracted core
-     - -15.1
+     - -14.7
+     - -14.1
+     - -14.1
      - -14.6
-     - -14.3
-     - -15.0
-     - -15.7
+     - -14.9
    * - S12 over the band (dB)
      - at most -30
      - extracted core
-     - -39.2
-     - -41.6
-     - -40.5
-     - -37.3
-     - -38.3
+     - -40.0
+     - -42.6
+     - -41.5
+     - -37.9
+     - -38.8
    * - IIP3 at 2.44 GHz (dBm)
      - at least -12
      - model, fit to transistor runs
      - -2.3
-     - -2.8
-     - -2.7
+     - -2.9
+     - -2.6
      - -1.6
      - -3.2
    * - model NF error over the band (dB)
      - at most 0.5
      - model against extracted core
+     - 0.053
+     - 0.068
      - 0.048
-     - 0.060
-     - 0.044
-     - 0.036
-     - 0.041
+     - 0.040
+     - 0.045
    * - Rollett K, 0.1 to 10 GHz
      - above 1
      - extracted core
-     - 2.21
-     - 2.43
-     - 2.05
+     - 2.22
+     - 2.44
      - 2.06
+     - 2.08
      - 2.43
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
@@ -135,75 +137,75 @@ The figures come from ``signoff run signoff/lovage_lna.toml`` as ``.ci/run`` run
    * - S22 over the band (dB)
      - at most -10
      - extracted core
-     - -17.3
-     - -12.4
-     - -18.9
-     - -17.1
-     - -14.4
+     - -24.6
+     - -14.6
+     - -18.2
+     - -13.9
+     - -18.3
    * - S12, vss wires at 2 nH (dB)
      - at most -30
      - extracted core
-     - -36.9
-     - -39.3
-     - -37.9
-     - -35.0
-     - -36.2
+     - -37.4
+     - -40.0
+     - -38.5
+     - -35.3
+     - -36.5
    * - K, vss wires at 2 nH
      - above 1
      - extracted core
-     - 1.46
-     - 1.53
-     - 1.39
+     - 1.48
+     - 1.56
      - 1.41
-     - 1.55
+     - 1.43
+     - 1.57
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
      - extracted core, transient
      - 13.9
-     - 13.0
-     - 13.9
-     - 14.4
+     - 13.1
+     - 14.1
+     - 14.2
      - 13.4
    * - settling 1 us after en (%)
      - at most 2
      - extracted core, transient
-     - 0.0000
-     - 0.0004
-     - 0.0000
-     - 0.0000
      - 0.0003
+     - 0.0013
+     - 0.0001
+     - 0.0001
+     - 0.0013
    * - core current 10 us after en (mA)
      - at least 1
      - extracted core, transient
-     - 3.64
+     - 3.65
      - 3.35
-     - 3.84
-     - 4.09
+     - 3.85
+     - 4.10
      - 2.75
    * - settling 1 us after power-up (%)
      - at most 2
      - extracted core, transient
-     - 0.033
-     - 0.146
-     - 0.037
-     - 0.037
-     - 0.177
+     - 0.032
+     - 0.168
+     - 0.036
+     - 0.036
+     - 0.127
    * - core current 10 us after power-up (mA)
      - at least 1
      - extracted core, transient
-     - 3.64
+     - 3.65
      - 3.35
-     - 3.84
-     - 4.09
+     - 3.85
+     - 4.10
      - 2.75
    * - supply current with en low (nA)
      - at most 1000
      - extracted core, transient
-     - 1.39
-     - 2.45
-     - 0.28
-     - 1.15
-     - 0.66
+     - 2.25
+     - 4.39
+     - 0.29
+     - 2.16
+     - 1.00
    * - smallest margin over Vdsat (mV)
      - at least 100
      - extracted core, operating point
@@ -226,17 +228,221 @@ The rows S22, the 2 nH rows, the off current and the margin over Vdsat are the p
 Stretch rows
 ~~~~~~~~~~~~
 
-Both stretch rows are met. NF at the typical corner is 1.61 dB against 2.5 dB, and S11 is -14.3 dB or better at every corner against -10 dB.
+Both stretch rows are met. NF at the typical corner is 1.65 dB against 2.5 dB, and S11 is -14.1 dB or better at every corner against -10 dB.
 
 Mismatch
 ~~~~~~~~
 
-Ten fixed-seed mismatch samples run at tt_027C_1v80. The tone gain lies between 13.67 and 14.00 dB (row: at least 10 dB in every sample) and S11 between -15.25 and -15.10 dB (at most -8 dB in every sample). The drawn core alone (``signoff/lna_core.toml``) holds the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on its extraction.
+Ten fixed-seed mismatch samples run at tt_027C_1v80. The tone gain lies between 13.66 and 13.98 dB (row: at least 10 dB in every sample) and S11 between -14.77 and -14.60 dB (at most -8 dB in every sample). The drawn core alone (``signoff/lna_core.toml``) holds the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on its extraction.
+
+Supply
+~~~~~~
+
+The constant-gm bias raises the core current where mobility falls and the resistors drift low. The highest supply power and current over the five corners are 9.00 mW and 4.54 mA at ff_m20C_1v98. Over the corner crossings run outside CI (doc/sweeps.rst) they are 11.04 mW and 5.58 mA at ss, 85 C and 1.98 V with passives low (ss_085C_1v98_low), with a core current of 5.02 mA. The specification bounds supply power at the typical corner only, where it is 7.26 mW.
+
+Modes
+-----
+
+======  ======  =========  =================================================
+en      bypass  mode       what runs
+======  ======  =========  =================================================
+low     any     off        nothing, the supply draws leakage only
+high    low     high gain  the bias, the core and the tank, with Rpar
+high    high    bypass     the switch path from the gate to the tank
+======  ======  =========  =================================================
+
+In bypass the decode in lna_bypass disables the bias, so vbias and the cascode gate fall to vss and both core devices turn off. The gate-side switch closes onto the gate node at 0 V, and the tank-side switch reaches the tank through a 3.2 pF MIM block. The signal then passes from rfin through the same Cblk, Lg and gate resistance as in high gain, through the two series switches into the tank, and out through the divider. A pfet_01v8 in series with Rpar opens in bypass, so the tank presents the resistance that Cblk and Lg match and less of the signal is lost in Rpar. In high gain the series switches are off and the shunt switch returns the path's middle node to rfgnd, so the tank's feedthrough to the gate goes to ground.
+
+The figures below come from the same sign-off run. S-parameters and NF are the worst over the band. IIP3 in high gain is the model's, and in bypass it comes from a cubic fitted to the level steps of the ``bypass_tone`` bench, the same fit that the model uses. The compression is the tone gain at -10 dBm of available input below its value at -30 dBm, from that bench in both modes. NF in bypass is printed for information and has no limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode and figure
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+     - ff_m20C_1v62
+   * - high gain: S21 (dB)
+     - 13.8
+     - 12.9
+     - 14.1
+     - 14.2
+     - 13.2
+   * - high gain: NF (dB)
+     - 1.65
+     - 2.17
+     - 1.41
+     - 1.27
+     - 1.42
+   * - high gain: S11 (dB)
+     - -14.7
+     - -14.1
+     - -14.1
+     - -14.6
+     - -14.9
+   * - high gain: S22 (dB)
+     - -24.6
+     - -14.6
+     - -18.2
+     - -13.9
+     - -18.3
+   * - high gain: IIP3, model (dBm)
+     - -2.3
+     - -2.9
+     - -2.6
+     - -1.6
+     - -3.2
+   * - high gain: compression at -10 dBm (dB)
+     - 1.37
+     - 1.51
+     - 1.76
+     - 1.22
+     - 1.36
+   * - high gain: supply current (mA)
+     - 4.04
+     - 3.71
+     - 4.28
+     - 4.54
+     - 3.04
+   * - bypass: S21 (dB)
+     - -4.32
+     - -5.11
+     - -4.37
+     - -3.75
+     - -4.08
+   * - bypass: NF (dB)
+     - 3.86
+     - 5.16
+     - 3.37
+     - 2.84
+     - 3.22
+   * - bypass: S11 (dB)
+     - -12.5
+     - -10.9
+     - -13.3
+     - -15.8
+     - -11.0
+   * - bypass: S22 (dB)
+     - -10.1
+     - -9.8
+     - -9.2
+     - -10.0
+     - -10.5
+   * - bypass: IIP3 (dBm)
+     - 15.4
+     - 14.8
+     - 15.8
+     - 15.9
+     - 16.9
+   * - bypass: compression at -10 dBm (dB)
+     - 0.011
+     - 0.017
+     - 0.012
+     - 0.006
+     - 0.009
+   * - bypass: supply current (nA)
+     - 3.1
+     - 6.3
+     - 0.3
+     - 3.1
+     - 1.3
+   * - off: supply current, bypass high (nA)
+     - 2.48
+     - 5.25
+     - 0.29
+     - 2.36
+     - 0.96
+
+The bypass rows, the project's own, hold at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - view
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ss_m20C_1v62
+     - ff_m20C_1v98
+     - ff_m20C_1v62
+   * - bypass S21 over the band (dB)
+     - at least -6
+     - bypass, extracted core
+     - -4.32
+     - -5.11
+     - -4.37
+     - -3.75
+     - -4.08
+   * - bypass S11 over the band (dB)
+     - at most -8
+     - bypass, extracted core
+     - -12.5
+     - -10.9
+     - -13.3
+     - -15.8
+     - -11.0
+   * - bypass compression at -10 dBm (dB)
+     - at most 0.5
+     - bypass, extracted core, transient
+     - 0.011
+     - 0.017
+     - 0.012
+     - 0.006
+     - 0.009
+   * - bypass IIP3 at 2.44 GHz (dBm)
+     - at least +5
+     - bypass, extracted core, transient
+     - 15.4
+     - 14.8
+     - 15.8
+     - 15.9
+     - 16.9
+   * - supply current in bypass (nA)
+     - at most 10000
+     - extracted core, transient
+     - 3.13
+     - 6.26
+     - 0.27
+     - 3.12
+     - 1.34
+   * - settling 1 us after bypass falls (%)
+     - at most 2
+     - extracted core, transient
+     - 0.0039
+     - 0.0115
+     - 0.0006
+     - 0.0008
+     - 0.0140
+   * - supply current, en low, bypass high (nA)
+     - at most 1000
+     - extracted core, transient
+     - 2.48
+     - 5.25
+     - 0.29
+     - 2.36
+     - 0.96
+
+Bypass S22 is -9.2 to -10.5 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.004 dB or less, against a cubic term of 0.06 to 0.09 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor.
+
+Mode changes
+~~~~~~~~~~~~
+
+The ``mode`` bench ramps the supply with en low and bypass high, raises en, and steps bypass low, high and low again. Leaving bypass is an enable of the bias: the core current is within 2% of its final value 0.33 to 0.51 us after bypass falls, and within 0.014% or better at 1 us (row: 2%). Entering bypass, the core current falls under 1% of its high-gain value 19 to 77 ns after bypass rises. The switch gates follow through 20 kOhm against about 60 fF, a time constant near 1.2 ns, so the path itself settles well within that time. en itself behaves as before: with bypass low, the core current settles as in the performance table.
+
+======================================  ============  ============  ============  ============  ============
+figure                                  tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
+======================================  ============  ============  ============  ============  ============
+leave bypass, within 2% (us)            0.41          0.51          0.37          0.33          0.51        
+enter bypass, core under 1% (ns)        46            77            19            23            72          
+======================================  ============  ============  ============  ============  ============
 
 Model
 -----
 
-The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, Rpar from a copy of its kit resistor at the corner, and every passive sits at the corner's temperature. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 1.5 to 2.5 dB better than the transistors'.
+The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring and the open bypass path), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, and every passive sits at the corner's temperature. Rpar is read at the corner as a copy of its kit resistor in series with the bypass block's return switch, with 10 mV across both. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. lna_bypass sits on the gate and tank in that run with bypass low, so the shunts of those two ports carry the open path's loading. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 1.4 to 3.1 dB better than the transistors'.
 
 =========================  =============  =============  =============  =============  =============
 value, model bench         tt_027C_1v80   ss_085C_1v62   ss_m20C_1v62   ff_m20C_1v98   ff_m20C_1v62
@@ -246,13 +452,14 @@ Cgs (fF)                   256            254            265            257     
 Cgd (fF)                   96.8           94.6           95.0           99.3           99.4
 gds (mS)                   3.41           2.56           3.60           4.68           3.67
 gamma of M1                1.67           1.78           1.68           1.56           1.52
-Rfeed (kOhm)               11.8           13.4           9.57           10.2           13.5
-model NF, worst (dB)       1.56           2.06           1.34           1.20           1.35
-model S21, worst (dB)      13.8           12.7           13.8           14.4           13.3
-model S11, worst (dB)      -17.1          -17.3          -16.4          -15.9          -17.6
+gate shunt (kOhm)          11.2           12.7           9.12           9.69           12.8
+Rpar with switch (ohm)     707            838            663            595            775
+model NF, worst (dB)       1.59           2.10           1.36           1.23           1.38
+model S21, worst (dB)      13.7           12.8           13.9           14.2           13.2
+model S11, worst (dB)      -17.1          -17.2          -16.8          -16.0          -17.1
 =========================  =============  =============  =============  =============  =============
 
-IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.2 to 0.7 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst).
+IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst).
 
 Plots
 -----
@@ -267,6 +474,8 @@ Plots
 .. image:: plots/stability.png
 .. image:: plots/enable.png
 .. image:: plots/iip3.png
+.. image:: plots/bypass_sparam.png
+.. image:: plots/gain_steps.png
 .. image:: layout.png
 
 The layout plot is drawn by ``make plot`` from ``build/layout/lna_core.gds``.
@@ -278,19 +487,22 @@ Input device width
    The input device is sized by power-constrained noise optimization, with Qs = 1/(omega Cgs Rs) taken between 2 and 3. A larger Qs would need a larger gate coil with more loss. The hand equation W = 3/(2 omega L Cox Rs Qs) gives about 620 um at Qs of 2.5, but it leaves out the overlap capacitances and the Miller term of Cgd. With those counted, M1 is 272 um (136 fingers of 2 um at L = 0.15 um) and the whole gate, pad included, is near 0.57 pF, for an effective Qs of 2.3. The 2 um fingers keep the gate resistance at 3.05 ohm with the kit's one-end gate contacts.
 
 Input match
-   The textbook real part gm Ls/Cgs would be 50 ohm with Ls near 0.27 nH at the model's tt values. The rfin pad, the Miller part of Cgd and the gate's wiring shunt the gate outside that branch, so Ls and Lg come from the full gate admittance and Ls is 1.2 nH. Lg is one stock 0402 value (8.2 nH) at every corner.
+   The textbook real part gm Ls/Cgs would be 50 ohm with Ls near 0.27 nH at the model's tt values. The rfin pad, the Miller part of Cgd and the gate's wiring shunt the gate outside that branch, so Ls and Lg come from the full gate admittance and Ls is 1.2 nH. Lg is one stock 0402 value (8.2 nH) at every corner. It was chosen again with the bypass path on the gate. 7.5 nH lowers NF by 0.05 dB at ss_085C_1v62 but leaves S11 near -11.2 dB, within 1.2 dB of the stretch row and the spread of a stock 0402 part, and 8.7 nH costs 0.07 dB of NF (doc/sweeps.rst).
 
 Coils
-   Lg is off chip, a 0402 inductor modelled with Q 30, because its loss adds straight to the noise figure and an on-chip coil is modelled here with Q 8. Ls is the rfsrc bondwire with Q 15. The drain coil Ld is on chip (6 nH, Q 8), since its loss sits after the gain of M1.
+   Lg is off chip, a 0402 inductor modelled with Q 30, because its loss adds straight to the noise figure and an on-chip coil is modelled here with Q 8. Ls is the rfsrc bondwire with Q 15. The drain coil Ld is on chip (5.6 nH, Q 8), since its loss sits after the gain of M1. 5.6 nH centres the tank with the bypass path's off capacitance on it.
 
 Divider
-   C1 (0.70 pF) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar (700 ohm) across Ld lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -12.4 dB), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
+   C1 (0.70 pF) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -13.9 dB), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
 
 Bias
    A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 1.4 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. The start-up pulls the mirror gates only while the bias sits at zero current and draws 0.17 uA or less afterwards at the five corners (0.21 uA at the ss_085C_1v98_low crossing).
 
 Enable
-   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 2.5 nA or less. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0004% of its final value 1 us later.
+   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 4.4 nA or less. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0013% of its final value 1 us later.
+
+Bypass path
+   The path is a T switch of nfet_01v8: 32 um series switches at each end and a 6 um shunt from the middle to rfgnd, with every gate fed through 20 kOhm of res_high_po so that it follows the signal. With the path open the pad already shows about 515 fF at ss_085C_1v62 (the pad, the off M1 and the wiring), which is what Cblk and Lg resonate, so the path must look resistive from the gate. Narrower switches match better but lose more in their on-resistance, and 32 um balances the two. Only the tank side has a dc block (3.2 pF), because a block on the gate side would be recharged through Rfeed at every return to high gain. Its bias resistor holds the block side at vdd in high gain, which reverse-biases the off switch's junction on the tank, and at 0 V in bypass. The shunt, the nfet bodies and the resistor bodies of the block return to rfgnd, since chip vss carries the tank's return current. Rpar opens in bypass, and without that bypass S21 falls to -6.3 dB at ss_085C_1v62. The off path costs 0.053 dB of high-gain NF at ss_085C_1v62.
 
 Band
    The amplifier covers the 2.4 GHz band only. nfet_01v8 has too little gain in the higher WLAN bands for this topology, and nothing above 2.48 GHz was simulated except stability up to 10 GHz.
@@ -298,13 +510,13 @@ Band
 Application notes
 -----------------
 
-Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.15% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
+Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
 
 The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 4.0 mA from 1.8 V at tt (core 3.64 mA and bias).
 
-Later work could add a bypass gain step for strong signals.
+Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.45 dB at -15 dBm of input at tt and by 1.2 to 1.8 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm and by under 0.1 dB at -5 dBm. The gain step is about 18 dB, and NF in bypass is 2.8 to 5.2 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.51 us, and en low overrides bypass.
 
 Limits of this sheet
 --------------------
 
-lna_bias is simulated from its schematic and is not drawn. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst.
+lna_bias and lna_bypass are simulated from their schematics and are not drawn, with estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A DC sweep pins M2's drain at vdd and sees only the transconductor's cubic, so it misses the tank's clipping at the output.
      - serious
      - IIP3 comes from a transient input sweep at 2.44 GHz on the whole amplifier, with the cascode gate from the replica stack.
-     - ``model`` row ``iip3`` at every corner, -3.2 to -1.6 dBm, and the two-tone record at every corner and ss_085C_1v98_low (``make two_tone``, doc/sweeps.rst), which reads 0.2 to 0.7 dB below the model.
+     - ``model`` row ``iip3`` at every corner, -3.2 to -1.6 dBm, and the two-tone record at every corner and ss_085C_1v98_low (``make two_tone``, doc/sweeps.rst), which reads 0.1 to 0.6 dB below the model.
    * - 9
      - 2% of drain current is 1.2 to 1.7 mV of gate step, which takes 6.2 time constants of Rfeed against the gate capacitance, not 4.
      - moderate
@@ -101,12 +101,12 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (L2) The rfin pad's 150 fF was referred to chip vss, which carries the tank's return current, and K read 0.81 at ff_m20C_1v98 with 1.4 nH vss wires.
      - serious
      - The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin with their own bondwires. A shield tied to rfsrc put its 100 fF on the source and lowered K near 10 GHz (doc/notes/input_pad_ground.rst).
-     - Project rows ``k_package`` and ``s12_package`` with every vss wire at 2 nH at every corner, on the extracted core: K at least 1.39, S12 at most -35.0 dB.
+     - Project rows ``k_package`` and ``s12_package`` with every vss wire at 2 nH at every corner, on the extracted core: K at least 1.41, S12 at most -35.3 dB.
    * - 19
      - (L3) The output was not matched, and a plain match was expected to cost IIP3 through the tank swing and S22 through the MIM corners.
      - serious
      - Rpar (700 ohm res_high_po) across Ld lowers the tank's loaded Q near 1.5, and C1 and C2 match it. R2 stays, because without it K fell to 0.64 near 5 GHz with 2 nH vss wires. In the two-tone runs IIP3 moved by less than 0.2 dB between the old divider and the match (doc/notes/output_match.rst).
-     - Project row ``output_match`` (S22 at most -10 dB) at every corner, -12.4 dB at worst on the extracted core. The sweep of tap ratio and loading (``make output_sweep``) and the two-tone runs (``make two_tone``) in doc/sweeps.rst.
+     - Project row ``output_match`` (S22 at most -10 dB) at every corner, -13.9 dB at worst on the extracted core with the bypass path in place. The sweep of tap ratio and loading (``make output_sweep``) and the two-tone runs (``make two_tone``) in doc/sweeps.rst.
    * - 20
      - (L4) At fs, 85 C, 1.62 V with passives low, the bias block's PMOS mirror sat under 100 mV over Vdsat, and the off current read 0.53 uA. No mixed-process corner had been run.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (L6) A few fF from gate to tank in the layout would use up the S12 margin.
      - serious
      - The tank leaves the core at the top and the gate and src at the bottom, so their wires never pass each other.
-     - Extracted gate-to-tank capacitance 0.033 fF, and the row ``s12`` on the extracted core (-37.3 dB at worst).
+     - Extracted gate-to-tank capacitance 0.033 fF, and the row ``s12`` on the extracted core (-37.9 dB at worst).
    * - 23
      - (L7) The headroom bench read the core's devices by name, and extraction renumbers them. ``make signoff`` ran only the models configuration.
      - serious
@@ -131,12 +131,12 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (L8) A planted fault that changes no connection, or a slip in cells/lna_core.spice that the extraction replaces, is caught by nothing.
      - serious
      - The layout fault drops the only gate bar of each Mb and Mbc half, which cuts their top gate straps off.
-     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. Faults ``startup_swapped`` and ``drain_coil_resistance`` in signoff/lovage_lna.toml, each tried on a copy first. The second reads S21 of 8.0 dB on the transistors and 8.3 dB in the model at ff_m20C_1v98, against 14.4 dB, and fails ``s21``.
+     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. Faults ``startup_swapped`` and ``drain_coil_resistance`` in signoff/lovage_lna.toml, each tried on a copy first. The second reads S21 of 6.1 to 7.8 dB on the transistors at the five corners, and 8.1 dB in the model at ff_m20C_1v98 against 14.2 dB, and fails ``s21``. Fault ``bypass_shunt_phase`` fails ``bypass_s21`` (rows 32 to 35).
    * - 25
      - (L10) The kit's generator contacts each 0.15 um gate at one end only, which with 4 um fingers would put M1's gate resistance near 8.4 ohm.
      - moderate
      - M1 and M2 are 136 fingers of 2 um, and the replica and bias block follow. Rg is worked from the drawn fingers, contacts and straps: 3.05 ohm.
-     - Row ``nf`` on the extracted core (2.12 dB at worst, ss_085C_1v62). The model reads the same Rg from cells/lna.spice, and ``model_nf`` stays within 0.06 dB at every corner.
+     - Row ``nf`` on the extracted core (2.17 dB at worst, ss_085C_1v62). The model reads the same Rg from cells/lna.spice, and ``model_nf`` stays within 0.07 dB at every corner.
    * - 26
      - On the extracted core the substrate under M1 followed chip vss, and S12 read -28.8 dB at ff_m20C_1v98 with 2 nH vss wires, against -30 dB. M1's body and the cascode gate's bypass carried the bounce into the input.
      - serious
@@ -147,3 +147,43 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - The model takes the intercept amplitude as the square root of c1 over c3 of the fit, which is the (4/3) a1/a3 of the cubic. The two-tone record runs at all five corners and ss_085C_1v98_low.
      - tests/test_model.py: a memoryless cubic synthesised at the sweep deck's own levels goes through the phasor, fit and intercept steps and gives its IIP3 within 0.1 dB, and twice its cubic term reads 3 dB lower. ``make two_tone`` (doc/sweeps.rst).
+   * - 28
+     - (R1) The high-gain path compresses by 1 dB near -11 dBm of available input at tt and by 1.3 dB at -10 dBm, while an 802.11b receiver must take -10 dBm.
+     - serious
+     - A bypass gain step: the bypass pin turns the core and its bias off and passes the signal through lna_bypass, a T switch from the gate to the tank. Its compression at -10 dBm is a row, and the high-gain compression is printed for the datasheet.
+     - Rows ``bypass_compression`` (at most 0.017 dB at the five corners) and ``bypass_iip3`` (+14.8 dBm or more) on the ``bypass_tone`` bench, which also prints the high-gain compression at -10 dBm (1.22 to 1.76 dB).
+   * - 29
+     - (R2) The enable bench read Iref as the drain current of the bias block's output PMOS, by device name, which vanishes once lna_bias is drawn.
+     - serious
+     - Iref is read through nets: the voltage from the ibias net to vbias across the core's Rc, which carries Iref alone, over the resistance of a copy of Rc in the bench at 1 V.
+     - ``enable`` bench, ``iref_ua``: 111.94 uA at tt_027C_1v80, the value that the device-name reading gave (111.9 uA in the mirror sweep of doc/sweeps.rst).
+   * - 30
+     - (R3) The datasheet gave supply power at the typical corner only, while the crossings record read 11.04 mW at ss, 85 C, 1.98 V with passives low.
+     - moderate
+     - The enable bench prints the supply current beside the power, and the datasheet states the highest of both over the corners and the crossings, with the corner.
+     - ``make crossings`` and the sign-off run, recorded in doc/sweeps.rst and the datasheet: 11.04 mW and 5.58 mA at ss_085C_1v98_low.
+   * - 31
+     - (R4) The enable bench saved every node of a 38 us transient.
+     - minor
+     - The enable bench saves only the seven vectors that its five written ones are worked from, and the mode bench does the same.
+     - ``make cpu`` in CI prints the CPU seconds of each bench.
+   * - 32
+     - (B1) A plain T switch presents about 196 ohm in parallel with 0.74 pF at the pad, where Cblk and Lg match about 275 ohm in parallel with 0.50 pF, so bypass S11 read -6.6 to -8.7 dB and S21 -5.8 to -6.5 dB.
+     - serious
+     - With the path open the pad already shows about 515 fF, so the path must look resistive. The series switches are 32 um, the shunt 6 um and the tank-side block 3.2 pF, and a 20 um pfet_01v8 opens Rpar in bypass as the bypass-only tuning element. Without that switch bypass S21 is -6.3 dB at ss_085C_1v62 (doc/notes/bypass_first_cut.rst).
+     - Rows ``bypass_s21`` (-5.11 dB at worst, ss_085C_1v62) and ``bypass_s11`` (-10.9 dB at worst) at every corner, the crossings (-5.18 dB at fs_085C_1v62_high), the fault ``bypass_shunt_phase`` (the shunt driven with the series switches' phase, -9.8 to -11.9 dB, fails ``bypass_s21``), and the sweep of switch widths, Ld and Lg (``make bypass_sweep``, doc/sweeps.rst).
+   * - 33
+     - (B2) A gate-side dc block is recharged through Rfeed at every return to high gain, and the core current is 21% low 1 us after en_core rises.
+     - serious
+     - No block on the gate side. The gate-side switch's channel sits at the gate's own level, 0 V in bypass, and only the tank side has a MIM block.
+     - Row ``mode_settle`` at every corner (0.014% at worst, ff_m20C_1v62), and the core current at the fs crossings, 4.82 and 3.52 mA with the path against 4.81 and 3.52 mA before it, so the switch's leakage through Rfeed moves the gate by well under the 1.6 mV that 2% of current takes.
+   * - 34
+     - (B3) The off path adds junction and off capacitance to the gate that Lg was tuned without, and cost 0.24 dB of high-gain NF at ss_085C_1v62 in the stand-in.
+     - serious
+     - The series switches are 32 um, with their smaller drain strips on the gate. Lg was chosen again with the path in place and stays 8.2 nH, since 7.5 nH saves 0.05 dB of NF but leaves high-gain S11 near -11.2 dB, against -14.1 dB. The tank-side switch detuned the tank, so the block's side is held at vdd in high gain and Ld is 5.6 nH (doc/notes/bypass_tank_detuning.rst).
+     - Row ``nf`` at ss_085C_1v62: 2.172 dB with the path against 2.119 dB before it, 0.053 dB within the 0.1 dB budget (``make bypass_sweep``, doc/sweeps.rst), and ``output_match`` (-13.9 dB at worst).
+   * - 35
+     - (B4) A shunt and switch bodies returned to chip vss carry the vss bounce into the path, and S12 at tt moved from -36.9 to -34.6 dB with 2 nH vss wires in the stand-in.
+     - serious
+     - lna_bypass has a port sub, tied to rfgnd, for the shunt, every nfet body and its resistors' bodies.
+     - Rows ``s12_package`` (-35.3 dB at worst, ff_m20C_1v98) and ``k_package`` (1.41 at least) at every corner with lna_bypass in place. The rfgnd return costs margin on the rfgnd bondwires instead: K falls to 0.77 at 2 nH a wire, so the package requirement limits them to 1.5 nH (doc/notes/rfgnd_wire_margin.rst, ``make sweeps``).

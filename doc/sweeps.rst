@@ -1,31 +1,96 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24, on the tree that carries this file. lna_core is simulated from its capacitance extraction and lna_bias from its schematic, except in the output match sweep, which needs the divider as a parameter and so runs the core's schematic.
+These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24, on the tree that carries this file, with the bypass path in place. lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics, except in the output match sweep, which needs the divider as a parameter and so runs the core's schematic. The bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+
+Bypass path
+-----------
+
+``make bypass_sweep`` makes the bypass block's switch widths and the drain coil parameters in a scratch copy of the tree, and runs both modes at three corners. The first table gives high-gain NF at ss_085C_1v62 and tt_027C_1v80 on the tree before the path (commit 1b82867, Ld 6 nH, Rpar of 700 ohm to vddl) and with the path as built.
+
+==============================  ================  ================
+tree                            NF, ss_085C_1v62  NF, tt_027C_1v80
+==============================  ================  ================
+before the path                 2.119 dB          1.607 dB
+with the path, Lg 8.2 nH        2.172 dB          1.647 dB
+==============================  ================  ================
+
+The path costs 0.053 dB at ss_085C_1v62, against a budget of 0.1 dB.
+
+The series switches set the trade between the bypass match and the loss in their on-resistance. Each cell gives bypass S21 and S11 (dB) and high-gain NF (dB), with the Rpar switch at 20 um and Ld at 5.6 nH.
+
+=========  ========================  ========================  ========================
+series     tt_027C_1v80              ss_085C_1v62              ff_m20C_1v98
+(um)       S21 / S11 / NF            S21 / S11 / NF            S21 / S11 / NF
+=========  ========================  ========================  ========================
+16         -4.79 / -18.0 / 1.627     -5.79 / -16.3 / 2.143     -4.24 / -23.5 / 1.255
+24         -4.43 / -14.6 / 1.637     -5.27 / -12.9 / 2.158     -3.80 / -18.1 / 1.261
+32         -4.32 / -12.5 / 1.647     -5.11 / -10.9 / 2.172     -3.75 / -15.7 / 1.268
+40         -4.33 / -11.0 / 1.658     -5.10 / -9.4 / 2.188      -3.76 / -13.9 / 1.275
+60         -4.58 / -8.5 / 1.686      -5.37 / -7.2 / 2.229      -3.96 / -10.9 / 1.293
+=========  ========================  ========================  ========================
+
+The design takes 32 um. Above it the gate capacitance costs more match than the lower on-resistance gains, and at 24 um bypass S21 at ss_085C_1v62 is 0.16 dB lower.
+
+The Rpar return switch opens Rpar in bypass. The resistor stays at 542 ohm in this sweep, so the high-gain columns show the branch changing with the switch's on-resistance, and 400 um stands in for no switch at all. Each cell gives bypass S21 and S11, then high-gain S21 and S22 (dB).
+
+=========  ===============================  ===============================
+switch     tt_027C_1v80                     ss_085C_1v62
+(um)       bypass S21 / S11, S21 / S22      bypass S21 / S11, S21 / S22
+=========  ===============================  ===============================
+5          -4.27 / -12.7, 14.7 / -17.1      -5.04 / -11.0, 13.6 / -11.5
+10         -4.29 / -12.7, 14.2 / -21.1      -5.06 / -11.0, 13.2 / -13.1
+20         -4.32 / -12.5, 13.8 / -24.6      -5.11 / -10.9, 12.9 / -14.6
+40         -4.40 / -12.2, 13.5 / -24.9      -5.22 / -10.7, 12.7 / -15.6
+400        -5.70 / -10.8, 13.2 / -22.0      -6.31 / -10.3, 12.4 / -16.6
+=========  ===============================  ===============================
+
+Without the switch, bypass S21 at ss_085C_1v62 misses the -6 dB row. A wider switch loads the tank through its off capacitance in bypass, and a narrower one adds more of its own on-resistance, which varies over the corners, to Rpar. 20 um keeps that part between 163 and 206 ohm.
+
+The drain coil and Lg were chosen again with the path in place. Each row gives high-gain NF, S11 and S22, then bypass S21 and S11 (dB).
+
+============  =====  =====  ==========  ==========  ==========  ==========  ==========
+corner        Ld     Lg     NF          S11         S22         bypass S21  bypass S11
+============  =====  =====  ==========  ==========  ==========  ==========  ==========
+tt_027C_1v80  5.6n   7.5n   1.602       -11.4       -24.9       -4.12       -16.7
+tt_027C_1v80  5.6n   8.2n   1.647       -14.7       -24.6       -4.32       -12.5
+tt_027C_1v80  5.6n   8.7n   1.710       -15.4       -24.6       -4.53       -10.3
+tt_027C_1v80  6n     8.2n   1.648       -14.8       -15.3       -4.54       -10.8
+ss_085C_1v62  5.6n   7.5n   2.126       -11.2       -14.6       -4.86       -14.2
+ss_085C_1v62  5.6n   8.2n   2.172       -14.1       -14.6       -5.11       -10.9
+ss_085C_1v62  5.6n   8.7n   2.246       -14.2       -14.6       -5.35       -9.0
+ss_085C_1v62  6n     8.2n   2.175       -14.2       -11.2       -5.39       -9.8
+ff_m20C_1v98  5.6n   7.5n   1.225       -11.2       -13.8       -3.63       -23.3
+ff_m20C_1v98  5.6n   8.2n   1.268       -14.6       -13.9       -3.75       -15.7
+ff_m20C_1v98  5.6n   8.7n   1.321       -16.2       -13.8       -3.91       -12.5
+ff_m20C_1v98  6n     8.2n   1.267       -14.9       -18.0       -3.90       -13.1
+============  =====  =====  ==========  ==========  ==========  ==========  ==========
+
+Ld of 5.6 nH brings high-gain S22 at ss_085C_1v62 back from -11.2 to -14.6 dB, and helps bypass too (doc/notes/bypass_tank_detuning.rst). Lg of 7.5 nH lowers high-gain NF by 0.05 dB and improves the bypass match, but leaves high-gain S11 near -11.2 dB, within 1.2 dB of the stretch row and the spread of a stock 0402 part, so Lg stays 8.2 nH. The script prints every combination, and the table leaves out Ld of 6 nH with Lg of 7.5 and 8.7 nH.
 
 Mirror ratio against supply
 ---------------------------
 
-``make sweeps`` runs the enable bench at each corner and supply. It prints the core current and Iref (the drain current of the bias block's output PMOS) 10 us after en rises. The ratio I(M1)/(N Iref) with N = 34 stays between 0.94 and 0.99, because M1 runs at the Vds of the replica device Mb. Iref moves by -3.4% and +3.2% between 1.62 and 1.98 V at tt.
+``make sweeps`` runs the enable bench at each corner and supply. It prints the core current and Iref 10 us after en rises. Iref is read through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The ratio I(M1)/(N Iref) with N = 34 stays between 0.94 and 0.99, because M1 runs at the Vds of the replica device Mb. Iref moves by -3.4% and +3.2% between 1.62 and 1.98 V at tt.
 
 ============  ========  ==========  =========  ===============
 corner        vdd (V)   Iref (uA)   core (mA)  I(M1)/(34 Iref)
 ============  ========  ==========  =========  ===============
-tt_027C_1v80  1.62      108.1       3.503      0.953
-tt_027C_1v80  1.80      111.9       3.641      0.957
-tt_027C_1v80  1.98      115.6       3.771      0.960
-ss_085C_1v62  1.62      103.2       3.348      0.954
-ss_085C_1v62  1.80      106.7       3.472      0.957
-ss_085C_1v62  1.98      109.9       3.585      0.959
-ss_m20C_1v62  1.62      120.6       3.837      0.936
-ss_m20C_1v62  1.80      125.4       4.002      0.938
-ss_m20C_1v62  1.98      130.0       4.158      0.941
-ff_m20C_1v98  1.62      116.8       3.781      0.952
-ff_m20C_1v98  1.80      121.1       3.940      0.957
-ff_m20C_1v98  1.98      125.3       4.092      0.961
-ff_m20C_1v62  1.62      82.9        2.749      0.975
-ff_m20C_1v62  1.80      86.2        2.871      0.980
-ff_m20C_1v62  1.98      89.3        2.990      0.985
+tt_027C_1v80  1.62      108.1       3.510      0.955
+tt_027C_1v80  1.80      111.9       3.646      0.958
+tt_027C_1v80  1.98      115.5       3.775      0.961
+ss_085C_1v62  1.62      103.2       3.353      0.956
+ss_085C_1v62  1.80      106.7       3.475      0.958
+ss_085C_1v62  1.98      109.9       3.588      0.960
+ss_m20C_1v62  1.62      120.6       3.851      0.939
+ss_m20C_1v62  1.80      125.4       4.013      0.941
+ss_m20C_1v62  1.98      130.0       4.167      0.943
+ff_m20C_1v98  1.62      116.8       3.790      0.954
+ff_m20C_1v98  1.80      121.1       3.947      0.958
+ff_m20C_1v98  1.98      125.3       4.099      0.962
+ff_m20C_1v62  1.62      82.9        2.751      0.976
+ff_m20C_1v62  1.80      86.2        2.873      0.980
+ff_m20C_1v62  1.98      89.3        2.991      0.985
 ============  ========  ==========  =========  ===============
 
 Chip ground bondwires
@@ -36,14 +101,14 @@ The board returns chip vss to package ground through six bondwires in parallel. 
 =========  ==========  ==========  ==========  ===============  ===============  ===============
 lvss (nH)  K, kvss 0   K, kvss 0.2 K, kvss 0.3 S12 (dB), kvss 0 S12 (dB), 0.2    S12 (dB), 0.3
 =========  ==========  ==========  ==========  ===============  ===============  ===============
-1          4.18        2.06        1.80        -38.3            -37.3            -36.9
-1.4        2.34        1.61        1.50        -37.3            -36.1            -35.8
-2          1.71        1.41        1.36        -36.1            -35.0            -34.6
-2.5        1.53        1.35        1.31        -35.4            -34.3            -34.0
-3          1.44        1.31        1.28        -34.8            -33.8            -33.5
+1          4.12        2.08        1.81        -39.0            -37.9            -37.5
+1.4        2.34        1.63        1.52        -37.8            -36.6            -36.2
+2          1.72        1.43        1.37        -36.5            -35.3            -34.9
+2.5        1.55        1.36        1.32        -35.7            -34.5            -34.2
+3          1.46        1.33        1.30        -35.0            -34.0            -33.7
 =========  ==========  ==========  ==========  ===============  ===============  ===============
 
-The same target runs the stability bench with each of the two rfgnd wires at 1, 1.5 and 2 nH. With the vss wires at 1 nH, K is at least 2.06 at 1.5 nH and 1.20 at 2 nH (ss_m20C_1v62), and with the vss wires at 2 nH as well it is at least 1.36 and 1.11.
+The same target runs the stability bench with each of the two rfgnd wires at 1, 1.5 and 2 nH. With the vss wires at 1 nH, K is at least 2.06 at 1 nH, 1.53 at 1.5 nH and 0.77 at 2 nH (ss_m20C_1v62), and with the vss wires at 2 nH as well it is at least 1.41, 1.38 and 0.72. Before the bypass path it was 1.20 and 1.11 at 2 nH. The package requirement therefore limits each rfgnd wire to 1.5 nH (doc/notes/rfgnd_wire_margin.rst).
 
 Substrate estimate
 ------------------
@@ -53,33 +118,33 @@ The core's substrate ring is tied to rfgnd, and lna.spice joins rfgnd to vss thr
 ===========  ===============  ===============  =======  =========
 Rsub (ohm)   S12, 1 nH (dB)   S12, 2 nH (dB)   K, 1 nH  K, 2 nH
 ===========  ===============  ===============  =======  =========
-30           -34.7            -32.4            2.37     1.57
-100          -37.0            -34.7            2.22     1.45
-200          -37.3            -35.0            2.05     1.39
-1000         -37.4            -35.0            1.85     1.33
+30           -34.4            -31.9            2.39     1.59
+100          -37.4            -34.9            2.23     1.47
+200          -37.9            -35.3            2.06     1.41
+1000         -38.1            -35.4            1.88     1.35
 ===========  ===============  ===============  =======  =========
 
 Output match
 ------------
 
-``make output_sweep`` copies the tree to a scratch folder, lifts C1, C2, R2 and Rpar into the upper level as parameters, and runs the core's schematic with the board of today (Lg 8.2 nH, set for the extracted core). Each point pairs a tank loading with the divider that the lumped model of doc/notes/output_match.rst matches to it, and the first point is the divider of the first cut. The two-tone IIP3 is taken at -30 dBm a tone.
+``make output_sweep`` copies the tree to a scratch folder, lifts C1, C2, R2 and the whole Rpar branch into the upper level as parameters, and runs the core's schematic with the board and drain coil of today (Lg 8.2 nH, set for the extracted core, and Ld 5.6 nH, set with the bypass path on the tank). S11 reads -8.6 to -9.0 dB at every point here, against -14 dB or better on the extracted core, for which Lg was set. Each point pairs a tank loading with the divider that the lumped model of doc/notes/output_match.rst matches to it, and the first point is the divider of the first cut. The two-tone IIP3 is taken at -30 dBm a tone.
 
 ========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
 C1, C2 (um), Rpar         corner     S21 (dB)   S22 (dB)   S12 (dB)   S12, 2 nH K         K, 2 nH    NF (dB)         IIP3 (dBm)
 ========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
-25, 19, none              ff -20 C   16.0       -6.4       -41.5      -39.3     3.88      1.85       1.10            -3.2 (ff, 1.62)
-25, 19, none              ss 85 C    12.9       -6.8       -51.1      -47.4     4.76      2.10       1.88            -2.5
-19.5, 23.5, none          ff -20 C   17.0       -9.6       -38.9      -36.3     3.47      1.83       1.09            -3.8 (ff, 1.62)
-19.5, 23.5, none          ss 85 C    14.1       -17.8      -47.2      -43.5     4.33      2.08       1.86            -2.7
-19.2, 17, 1000 ohm        ff -20 C   15.5       -12.6      -40.0      -37.3     4.03      1.85       1.12            -3.6 (ff, 1.62)
-19.2, 17, 1000 ohm        ss 85 C    13.9       -16.0      -46.9      -43.2     4.87      2.08       1.87            -2.5
-19, 13.3, 700 ohm         ff -20 C   15.1       -13.8      -40.4      -37.6     4.64      1.91       1.13            -3.6 (ff, 1.62)
-19, 13.3, 700 ohm         ss 85 C    13.7       -15.1      -46.9      -43.1     6.05      2.14       1.88            -2.5
-18.4, 3, 500 ohm          ff -20 C   14.5       -14.5      -40.8      -38.0     1.88      1.89       1.14            -3.4 (ff, 1.62)
-18.4, 3, 500 ohm          ss 85 C    13.2       -14.5      -46.8      -43.0     2.21      2.25       1.90            -2.7
+25, 19, none              ff -20 C   16.1       -7.1       -42.3      -39.6     3.67      1.82       1.11            -3.5 (ff, 1.62)
+25, 19, none              ss 85 C    13.1       -7.2       -51.1      -48.2     4.46      2.06       1.88            -2.6
+19.5, 23.5, none          ff -20 C   16.5       -7.4       -40.0      -36.9     3.30      1.81       1.10            -4.1 (ff, 1.62)
+19.5, 23.5, none          ss 85 C    14.4       -14.8      -48.4      -44.3     4.08      2.04       1.86            -3.0
+19.2, 17, 1000 ohm        ff -20 C   15.2       -9.8       -41.0      -37.8     3.80      1.82       1.13            -3.8 (ff, 1.62)
+19.2, 17, 1000 ohm        ss 85 C    13.9       -16.8      -48.8      -44.4     4.56      2.05       1.88            -2.8
+19, 13.3, 700 ohm         ff -20 C   14.8       -10.8      -41.4      -38.2     3.61      1.88       1.14            -3.8 (ff, 1.62)
+19, 13.3, 700 ohm         ss 85 C    13.7       -16.6      -48.9      -44.4     5.22      2.10       1.90            -2.8
+18.4, 3, 500 ohm          ff -20 C   14.2       -11.6      -42.0      -38.7     2.06      1.99       1.15            -3.6 (ff, 1.62)
+18.4, 3, 500 ohm          ss 85 C    13.2       -16.0      -49.3      -44.6     2.40      2.34       1.91            -2.9
 ========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
 
-In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is taken at ff_m20C_1v62, and "ss 85 C" is ss_085C_1v62. IIP3 moves by at most 0.6 dB across the points, so the tank swing does not set it at these gains. The unloaded match (19.5, 23.5) reaches S22 of only -9.6 dB at ff_m20C_1v98, while every loaded point stays under -12 dB. The design takes Rpar of 700 ohm, and its divider was then resized on the extracted core (C1 18.5 um, C2 16.5 um).
+In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is taken at ff_m20C_1v62, and "ss 85 C" is ss_085C_1v62. IIP3 moves by at most 0.6 dB across the points, so the tank swing does not set it at these gains. The points were chosen for the 6 nH coil of the first sweep, and with 5.6 nH and the bypass path on the tank the unloaded match (19.5, 23.5) reads S22 of only -7.4 dB at ff_m20C_1v98 and the loaded points -9.8 to -11.6 dB there. The design takes Rpar of about 700 ohm, and its divider was resized on the extracted core (C1 18.5 um, C2 16.5 um), where S22 is -13.9 dB at worst with the bypass path in place.
 
 Two-tone intermodulation
 ------------------------
@@ -90,15 +155,15 @@ Two-tone intermodulation
 corner             IM3 at -30/-25/-20 dBm   IIP3 at each level     IM3 slope  IIP3, lines     IIP3, model
                    (dBc)                    (dBm)                             (dBm)           (dBm)
 =================  =======================  =====================  =========  ==============  ==============
-tt_027C_1v80       -54.5 / -44.8 / -34.6    -2.8 / -2.6 / -2.7     2.95       -2.7            -2.3
-ss_085C_1v62       -53.4 / -43.6 / -33.8    -3.3 / -3.2 / -3.1     2.91       -3.2            -2.8
-ss_m20C_1v62       -54.7 / -44.5 / -33.4    -2.6 / -2.8 / -3.3     3.09       -2.9            -2.7
-ff_m20C_1v98       -55.6 / -46.1 / -35.7    -2.2 / -1.9 / -2.1     2.96       -2.1            -1.6
-ff_m20C_1v62       -51.4 / -41.7 / -33.5    -4.3 / -4.1 / -3.2     2.74       -3.9            -3.2
-ss_085C_1v98_low   -58.2 / -48.3 / -37.5    -0.9 / -0.9 / -1.2     3.05       -1.0            -0.8
+tt_027C_1v80       -55.1 / -44.9 / -34.6    -2.5 / -2.5 / -2.7     3.01       -2.6            -2.3
+ss_085C_1v62       -53.5 / -43.6 / -33.7    -3.2 / -3.2 / -3.2     2.94       -3.2            -2.9
+ss_m20C_1v62       -55.3 / -44.7 / -33.4    -2.4 / -2.7 / -3.3     3.15       -2.8            -2.6
+ff_m20C_1v98       -56.7 / -46.6 / -35.9    -1.6 / -1.7 / -2.0     3.05       -1.8            -1.6
+ff_m20C_1v62       -51.6 / -42.1 / -33.6    -4.2 / -4.0 / -3.2     2.76       -3.8            -3.2
+ss_085C_1v98_low   -59.1 / -48.5 / -37.5    -0.5 / -0.7 / -1.2     3.13       -0.8            -0.7
 =================  =======================  =====================  =========  ==============  ==============
 
-Every run is on the transistors, with the extracted core. The model reads 0.2 to 0.7 dB above the two-tone lines, and is highest against them at ff_m20C_1v62, the lowest overdrive, where the IM3 slope is also furthest from 3 (2.74). All six corners clear the IIP3 row of -12 dBm by more than 8 dB on both methods.
+Every run is on the transistors, with the extracted core and the bypass path open. The model reads 0.1 to 0.6 dB above the two-tone lines, and is highest against them at ff_m20C_1v62, the lowest overdrive, where the IM3 slope is also furthest from 3 (2.76). All six corners clear the IIP3 row of -12 dBm by more than 8 dB on both methods.
 
 Settling against Cblk
 ---------------------
@@ -108,21 +173,21 @@ The gate settles through Rfeed against Cblk after en rises, so a larger dc block
 ==========  ============  ============  ============  ============  ============
 Cblk (pF)   tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
 ==========  ============  ============  ============  ============  ============
-3.3         0.0000        0.0004        0.0000        0.0000        0.0003
-4.7         0.0011        0.012         0.0001        0.0001        0.014
-5.6         0.0084        0.056         0.0007        0.0007        0.069
-6.8         0.056         0.26          0.0077        0.0080        0.32
-8.2         0.26          0.92          0.052         0.053         1.15
-10          1.04          2.86          0.28                        3.57
-22          33.1          47.3          20.2                        55.6
+3.3         0.0003        0.0013        0.0001        0.0001        0.0013
+4.7         0.0017        0.013         0.0002        0.0002        0.016
+5.6         0.0093        0.059         0.0009        0.0009        0.072
+6.8         0.058         0.27          0.0081        0.0083        0.33
+8.2         0.27          0.93          0.053         0.054         1.2
+10          1.1           2.9           0.28          0.29          3.6
+22          33            47            20            20            56
 ==========  ============  ============  ============  ============  ============
 
-ff_m20C_1v98 was not run at 10 and 22 pF. The largest stock value that meets the row at every corner is 8.2 pF, and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62. Lg was tuned with 3.3 pF, so a larger Cblk needs Lg retuned for S11, and that retuning was not run.
+The largest stock value that meets the row at every corner is 8.2 pF, and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62. Lg was tuned with 3.3 pF, so a larger Cblk needs Lg retuned for S11, and that retuning was not run.
 
 Corner crossings
 ----------------
 
-Every bench also ran once at seven crossings that the specification's ranges allow beyond the five sign-off corners (``make crossings``, ``runs/crossings.toml``): ff at 85 C and 1.62 V with passives low and high, ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current, and the mixed-process fs and sf at 85 C and 1.62 V with passives low and high. The amplifier works at all seven, and every figure meets its row there, the model's included. The fs crossings first missed the headroom row in the bias mirror, on the schematic (doc/notes/mirror_mixed_corner.rst).
+Every bench also ran once at seven crossings that the specification's ranges allow beyond the five sign-off corners (``make crossings``, ``runs/crossings.toml``): ff at 85 C and 1.62 V with passives low and high, ss at 85 C and 1.98 V with passives low, which gives the highest overdrive and current, and the mixed-process fs and sf at 85 C and 1.62 V with passives low and high. The amplifier works in both modes at all seven, and every figure meets its row there, the model's included. The fs crossings first missed the headroom row in the bias mirror, on the schematic (doc/notes/mirror_mixed_corner.rst). The bypass block's decode and switches leak at ff and 85 C, which lifts the off current there from 50 nA before the path to 143 nA, a seventh of its row. The highest supply power is 11.04 mW, with 5.58 mA, at ss_085C_1v98_low. The core current at the fs crossings is within 0.01 mA of its value before the path, so the gate-side switch's leakage through Rfeed does not move the gate measurably.
 
 .. list-table::
    :header-rows: 1
@@ -136,84 +201,84 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - sf_085C_1v62_low
      - sf_085C_1v62_high
    * - NF max (dB)
-     - 1.76
+     - 1.80
+     - 1.96
      - 1.92
-     - 1.87
-     - 1.85
-     - 2.02
-     - 1.85
-     - 2.03
+     - 1.89
+     - 2.07
+     - 1.88
+     - 2.07
    * - S21 min (dB)
      - 14.0
      - 13.1
+     - 14.1
      - 14.0
+     - 13.0
      - 13.9
-     - 12.9
-     - 13.8
-     - 12.9
+     - 13.0
    * - S11 max (dB)
-     - -16.5
-     - -16.4
-     - -14.1
-     - -14.8
-     - -15.0
      - -15.8
-     - -15.7
-   * - S12 max (dB)
-     - -36.4
-     - -37.6
-     - -40.2
-     - -39.6
-     - -41.1
-     - -37.3
-     - -38.3
-   * - S22 max (dB)
-     - -18.0
-     - -14.2
-     - -20.6
-     - -17.0
-     - -11.8
-     - -17.9
+     - -15.5
+     - -13.9
+     - -14.4
+     - -14.4
+     - -15.3
      - -14.9
+   * - S12 max (dB)
+     - -36.9
+     - -38.1
+     - -41.2
+     - -40.7
+     - -42.1
+     - -37.7
+     - -38.8
+   * - S22 max (dB)
+     - -15.2
+     - -18.0
+     - -17.1
+     - -19.5
+     - -14.1
+     - -14.6
+     - -18.4
    * - S12, 2 nH vss (dB)
-     - -34.4
-     - -35.7
-     - -37.6
-     - -37.1
-     - -38.7
-     - -35.1
-     - -36.3
+     - -34.7
+     - -36.0
+     - -38.3
+     - -37.8
+     - -39.5
+     - -35.4
+     - -36.6
    * - K min
-     - 2.11
-     - 2.46
-     - 2.05
-     - 2.06
-     - 2.39
      - 2.12
+     - 2.47
+     - 2.07
+     - 2.08
+     - 2.41
+     - 2.14
      - 2.49
    * - K, 2 nH vss
-     - 1.42
-     - 1.56
-     - 1.38
-     - 1.39
-     - 1.51
-     - 1.43
-     - 1.57
+     - 1.44
+     - 1.58
+     - 1.41
+     - 1.41
+     - 1.54
+     - 1.45
+     - 1.59
    * - tone gain (dB)
      - 14.0
      - 13.3
      - 14.1
-     - 14.0
+     - 14.1
      - 13.2
      - 13.9
-     - 13.1
+     - 13.2
    * - core (mA)
-     - 4.72
-     - 3.46
-     - 5.01
-     - 4.81
+     - 4.73
+     - 3.47
+     - 5.02
+     - 4.82
      - 3.52
-     - 4.49
+     - 4.51
      - 3.25
    * - Iref (uA)
      - 146.6
@@ -231,30 +296,38 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - 6.31
      - 8.10
      - 5.82
+   * - supply (mA)
+     - 5.25
+     - 3.83
+     - 5.58
+     - 5.35
+     - 3.89
+     - 5.00
+     - 3.59
    * - off (nA)
-     - 50.5
-     - 50.4
-     - 3.4
-     - 26.2
-     - 26.2
-     - 4.4
-     - 4.3
+     - 143.4
+     - 143.4
+     - 6.8
+     - 69.6
+     - 69.6
+     - 8.3
+     - 8.2
    * - settle after en (%)
-     - 0.0000
-     - 0.0004
-     - 0.0000
-     - 0.0000
-     - 0.0003
-     - 0.0000
-     - 0.0004
+     - 0.0001
+     - 0.0013
+     - 0.0001
+     - 0.0001
+     - 0.0012
+     - 0.0001
+     - 0.0013
    * - settle after power-up (%)
      - 0.036
      - 0.032
      - 0.029
-     - 0.055
+     - 0.054
      - 0.038
-     - 0.032
-     - 0.041
+     - 0.031
+     - 0.040
    * - start-up current (uA)
      - 0.014
      - 0.021
@@ -272,18 +345,82 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - 231
      - 224
    * - model IIP3 (dBm)
-     - -0.6
+     - -0.5
      - -1.6
-     - -0.8
+     - -0.7
      - -1.2
      - -2.3
-     - -1.3
+     - -1.2
      - -2.3
    * - model NF error (dB)
-     - 0.053
-     - 0.055
-     - 0.052
+     - 0.057
+     - 0.060
      - 0.059
-     - 0.062
-     - 0.053
-     - 0.054
+     - 0.066
+     - 0.070
+     - 0.057
+     - 0.059
+   * - bypass S21 min (dB)
+     - -4.28
+     - -4.65
+     - -4.48
+     - -4.74
+     - -5.18
+     - -4.19
+     - -4.52
+   * - bypass S11 max (dB)
+     - -16.3
+     - -12.1
+     - -13.7
+     - -12.5
+     - -10.1
+     - -18.2
+     - -12.9
+   * - bypass compression at -10 dBm (dB)
+     - 0.013
+     - 0.014
+     - 0.012
+     - 0.015
+     - 0.016
+     - 0.012
+     - 0.014
+   * - bypass IIP3 (dBm)
+     - 13.0
+     - 14.1
+     - 14.1
+     - 13.8
+     - 14.9
+     - 12.9
+     - 13.9
+   * - high-gain compression at -10 dBm (dB)
+     - 1.19
+     - 1.05
+     - 1.17
+     - 1.39
+     - 1.26
+     - 1.38
+     - 1.33
+   * - supply in bypass (nA)
+     - 236.3
+     - 236.3
+     - 10.1
+     - 113.1
+     - 113.1
+     - 11.8
+     - 11.7
+   * - off, bypass high (nA)
+     - 188.9
+     - 188.9
+     - 8.4
+     - 91.0
+     - 91.0
+     - 9.3
+     - 9.3
+   * - settle after bypass falls (%)
+     - 0.0008
+     - 0.0132
+     - 0.0007
+     - 0.0007
+     - 0.0118
+     - 0.0008
+     - 0.0130

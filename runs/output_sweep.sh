@@ -13,11 +13,16 @@ cp -r cells benches lovage signoff runs "$scratch"
 mkdir -p "$scratch/build"
 ln -s "$PWD/build/venv" "$scratch/build/venv"
 sed -i '/^xc1 \|^xc2 \|^xr2 /d' "$scratch/cells/lna_core.spice"
-sed -i 's/^xrpar tank vddl .*/Rpar tank vddl {rp}\
+# rp stands for the whole Rpar branch, so the bypass block's return switch drives nothing here
+sed -i 's/^xrpar tank rpar_return .*/Rpar tank vddl {rp}\
 xc1 tank out sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}\
 xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}\
 xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1/' "$scratch/cells/lna.spice"
 sed -i '1a .param rp=700 c1=19 c2=13.3' "$scratch/cells/lna.spice"
+if ! grep -q '{rp}' "$scratch/cells/lna.spice" || grep -q '^xc1 ' "$scratch/cells/lna_core.spice"; then
+    echo "output_sweep: the cells no longer hold the lines this script lifts"
+    exit 1
+fi
 
 # simulate the core's schematic, since the divider is no longer the drawn one
 sed -i '/^# the drawn core is simulated/,/^parasitics = "c"$/d' "$scratch/signoff/lovage_lna.toml"

@@ -1,16 +1,16 @@
 # lovage-lna
 
-lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 802.11b receiver of a wearable health monitor. It runs from 1.8 V (1.62 to 1.98 V) over -20 to 85 C and covers 2.40 to 2.48 GHz. The amplifier is an nfet_01v8 cascode with inductive source degeneration, and its input device is sized by power-constrained noise optimization with an effective Qs between 2 and 3, the overlap and Miller capacitances counted. A constant-gm beta multiplier sets the input device's gm through a replica stack, so the input match holds over process, supply and temperature.
+lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 802.11b receiver of a wearable health monitor. It runs from 1.8 V (1.62 to 1.98 V) over -20 to 85 C and covers 2.40 to 2.48 GHz. The amplifier is an nfet_01v8 cascode with inductive source degeneration, and its input device is sized by power-constrained noise optimization with an effective Qs between 2 and 3, the overlap and Miller capacitances counted. A constant-gm beta multiplier sets the input device's gm through a replica stack, so the input match holds over process, supply and temperature. A bypass pin selects a gain step for strong signals, about 18 dB below high gain, in which the core is off and a switch path carries the signal from the gate to the tank.
 
 ```
   board and package                          |  chip (lna)
                                              |
-  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad -- Rg est -- gate          tank -- Ld (Q 8) || Rpar -- vddl
-  source                                     |  (shield on rfgnd)  lna_core                                 |
-  package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src           out --- rfout pad -- 50 ohm load
-  package ground -- 2 bondwires ---------- rfgnd pads ---------- sub           ibias   vss         (mixer input)
-  supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM)  |
-  package ground -- 6 vss bondwires ------ vss pads ---------------------------- vss     en -- lna_bias
+  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad -- Rg est -- gate --------+-- lna_bypass --+-- tank -- Ld (Q 8) -- vddl
+  source                                     |  (shield on rfgnd)  lna_core   |  (T switch)    |         \ Rpar -- return switch
+  package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src          |                +-- out --- rfout pad -- 50 ohm load
+  package ground -- 2 bondwires ---------- rfgnd pads ---------- sub, bypass block's sub                       (mixer input)
+  supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM)
+  package ground -- 6 vss bondwires ------ vss pads ----------------------------- vss     en, bypass -- decode -- en_core -- lna_bias
 ```
 
 ## Design
@@ -23,13 +23,17 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Rc | 3.4 kOhm (res_high_po) | lifts the cascode gate 0.36 V above vbias, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
 | Rg | 3.05 ohm estimate | 136 drawn fingers contacted at one end, with their straps |
-| Lg | 8.2 nH, 0402, Q 30 | one stock value at every corner, set on the extracted core |
+| Lg | 8.2 nH, 0402, Q 30 | one stock value at every corner, set on the extracted core and chosen again with the bypass path on the gate |
 | Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
-| Ld, Rpar | 6 nH on chip, Q 8, with 700 ohm (res_high_po) across it | loaded Q near 1.5, so the output match holds over the MIM corners |
+| Ld, Rpar | 5.6 nH on chip, Q 8, with 542 ohm (res_high_po) and the bypass block's return switch, about 700 ohm, across it | loaded Q near 1.5, so the output match holds over the MIM corners; 5.6 nH centres the tank with the bypass path on it |
 | C1, C2, R2 | 0.70 pF, 0.55 pF, 22 ohm | match the tank to the 50 ohm mixer input, and R2 damps the output port near 5 GHz for K above 1 |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
 | bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
+| bypass series switches | nfet_01v8, 32 um each, gates through 20 kOhm | about 33 ohm on at tt; narrower switches match better and lose more |
+| bypass shunt | nfet_01v8, 6 um, to rfgnd | grounds the path's middle in high gain, so the tank's feedthrough does not reach the gate |
+| bypass block | 3.2 pF (cap_mim_m3_1), tank side only, held at vdd in high gain | no block on the gate side, so leaving bypass recharges nothing through Rfeed |
+| Rpar return switch | pfet_01v8, 20 um, 163 to 206 ohm on | opens Rpar in bypass, which the bypass match and gain need |
 
 Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of its transistors, is tied to rfgnd too (the core's port sub). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
 
@@ -37,41 +41,48 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 
 | bondwires | signed off | recorded margin |
 |---|---|---|
-| six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package` and `k_package` | at 3 nH with a coupling of 0.3, K is 1.28 and S12 -33.5 dB at ff_m20C_1v98 |
-| two rfgnd wires, each | 1 nH | with the vss wires at 2 nH as well, K is 1.36 or more at 1.5 nH and 1.11 or more at 2 nH |
+| six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package` and `k_package` | at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98 |
+| two rfgnd wires, each | 1 nH, at most 1.5 nH | K is 1.53 or more at 1.5 nH, and 1.38 or more with the vss wires at 2 nH as well; at 2 nH it falls to 0.77 at ss_m20C_1v62 (doc/notes/rfgnd_wire_margin.rst) |
 | rfsrc wire | the 1.2 nH of Ls, Q 15 | |
 | vdd wire | 1 nH | |
 
 ## Results
 
-The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on commit 112ebf1, on 2026-12-24, which took 1 min 33 s on 8 cores. The CI run below gave the same figures. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring) and lna_bias from its schematic. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias is not drawn. The supply power row applies at the typical corner only.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on the commit named in the release table below, on 2026-12-24. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring), and lna_bias and lna_bypass from their schematics. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias and lna_bypass are not drawn. The supply power row applies at the typical corner only. The high-gain rows run with bypass low, and the last seven rows are the bypass mode's own.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.61 | 2.12 | 1.38 | 1.24 | 1.39 |
-| S21 over the band (dB) | at least 10 | 13.8 | 12.8 | 13.9 | 14.3 | 13.2 |
-| S11 over the band (dB) | at most -8 | -15.1 | -14.6 | -14.3 | -15.0 | -15.7 |
-| S12 over the band (dB) | at most -30 | -39.2 | -41.6 | -40.5 | -37.3 | -38.3 |
-| S22 over the band (dB) | at most -10 | -17.3 | -12.4 | -18.9 | -17.1 | -14.4 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 2.21 | 2.43 | 2.05 | 2.06 | 2.43 |
+| NF over the band (dB) | at most 3.5 | 1.65 | 2.17 | 1.41 | 1.27 | 1.42 |
+| S21 over the band (dB) | at least 10 | 13.8 | 12.9 | 14.1 | 14.2 | 13.2 |
+| S11 over the band (dB) | at most -8 | -14.7 | -14.1 | -14.1 | -14.6 | -14.9 |
+| S12 over the band (dB) | at most -30 | -40.0 | -42.6 | -41.5 | -37.9 | -38.8 |
+| S22 over the band (dB) | at most -10 | -24.6 | -14.6 | -18.2 | -13.9 | -18.3 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.22 | 2.44 | 2.06 | 2.08 | 2.43 |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.994 |
-| S12, vss wires at 2 nH (dB) | at most -30 | -36.9 | -39.3 | -37.9 | -35.0 | -36.2 |
-| K, vss wires at 2 nH | above 1 | 1.46 | 1.53 | 1.39 | 1.41 | 1.55 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 13.0 | 13.9 | 14.4 | 13.4 |
-| core current (mA) | at least 1 | 3.64 | 3.35 | 3.84 | 4.09 | 2.75 |
-| settling 1 us after en (%) | at most 2 | 0.0000 | 0.0004 | 0.0000 | 0.0000 | 0.0003 |
-| settling 1 us after power-up (%) | at most 2 | 0.033 | 0.146 | 0.037 | 0.037 | 0.177 |
-| supply current with en low (nA) | at most 1000 | 1.39 | 2.45 | 0.28 | 1.15 | 0.66 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -37.4 | -40.0 | -38.5 | -35.3 | -36.5 |
+| K, vss wires at 2 nH | above 1 | 1.48 | 1.56 | 1.41 | 1.43 | 1.57 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 13.1 | 14.1 | 14.2 | 13.4 |
+| core current (mA) | at least 1 | 3.65 | 3.35 | 3.85 | 4.10 | 2.75 |
+| settling 1 us after en (%) | at most 2 | 0.0003 | 0.0013 | 0.0001 | 0.0001 | 0.0013 |
+| settling 1 us after power-up (%) | at most 2 | 0.032 | 0.168 | 0.036 | 0.036 | 0.127 |
+| supply current with en low (nA) | at most 1000 | 2.25 | 4.39 | 0.29 | 2.16 | 1.00 |
 | smallest margin over Vdsat (mV) | at least 100 | 230 | 216 | 197 | 244 | 219 |
 | supply power (mW) | at most 12 | 7.26 |  |  |  |  |
-| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.3 | -2.8 | -2.7 | -1.6 | -3.2 |
-| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.048 | 0.060 | 0.044 | 0.036 | 0.041 |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.3 | -2.9 | -2.6 | -1.6 | -3.2 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.053 | 0.068 | 0.048 | 0.040 | 0.045 |
+| bypass S21 over the band (dB) | at least -6 | -4.32 | -5.11 | -4.37 | -3.75 | -4.08 |
+| bypass S11 over the band (dB) | at most -8 | -12.5 | -10.9 | -13.3 | -15.8 | -11.0 |
+| bypass compression at -10 dBm (dB) | at most 0.5 | 0.011 | 0.017 | 0.012 | 0.006 | 0.009 |
+| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.4 | 14.8 | 15.8 | 15.9 | 16.9 |
+| supply current in bypass (nA) | at most 10000 | 3.1 | 6.3 | 0.3 | 3.1 | 1.3 |
+| settling 1 us after bypass falls (%) | at most 2 | 0.0039 | 0.0115 | 0.0006 | 0.0008 | 0.0140 |
+| supply current, en low and bypass high (nA) | at most 1000 | 2.48 | 5.25 | 0.29 | 2.36 | 0.96 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.67 and 14.00 dB (at least 10 dB) and S11 between -15.25 and -15.10 dB (at most -8 dB). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.2 to -1.6 dBm. Two-tone runs on the extracted core read -3.9 to -2.1 dBm from their slope-1 and slope-3 lines at the five corners (`make two_tone`, outside CI). The two circuit faults (`startup_swapped`, `drain_coil_resistance`) and the layout fault (`replica_gate_bars`) are each caught. `doc/datasheet.rst` gives every row with its view, the model's values, the design choices and the plots.
+In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.66 and 13.98 dB (at least 10 dB) and S11 between -14.77 and -14.60 dB (at most -8 dB). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.2 to -1.6 dBm. In high gain the tone gain falls by 1.2 to 1.8 dB at -10 dBm of input, while bypass falls by 0.017 dB or less. The highest supply power over the corners and the crossings is 11.04 mW, with 5.58 mA, at ss_085C_1v98_low (`make crossings`). The three circuit faults (`startup_swapped`, `drain_coil_resistance`, `bypass_shunt_phase`) and the layout fault (`replica_gate_bars`) are each caught. `doc/datasheet.rst` gives every row with its view, both modes, the model's values, the design choices and the plots.
 
 The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on the extracted core. Its area is 179.4 by 96.2 um (0.017 mm2).
 
-`doc/sweeps.rst` records the runs outside CI: the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
+`doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
 ## Blocks
 
@@ -79,7 +90,8 @@ The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with
 |---|---|---|
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses; drawn in Magic |
 | lna_bias | cells/lna_bias.spice | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror |
-| lna | cells/lna.spice | the two blocks, drain coil Ld with Rpar, pads and the rfin shield, Rdamp and local decoupling, gate-resistance, substrate and wire-load estimates |
+| lna_bypass | cells/lna_bypass.spice | mode decode, T switch from the gate to the tank with its tank-side block, Rpar return switch |
+| lna | cells/lna.spice | the three blocks, drain coil Ld with Rpar, pads and the rfin shield, Rdamp and local decoupling, gate-resistance, substrate and wire-load estimates |
 | board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, two input ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
 
 | port | direction | function |
@@ -87,11 +99,18 @@ The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with
 | rfin | input | RF input pad, to the M1 gate |
 | rfsrc | inout | M1 source pad, returned to package ground through Ls |
 | rfout | output | divider tap pad, into the 50 ohm mixer input |
-| rfgnd | ground | two input ground pads either side of rfin, for the rfin shield and the core's substrate |
+| rfgnd | ground | two input ground pads either side of rfin, for the rfin shield, the core's substrate and the bypass block |
 | en | input | 1.8 V CMOS enable, high turns the amplifier on |
+| bypass | input | 1.8 V CMOS gain step, high selects the bypass path while en is high |
 | vdd, vss | supply | 1.62 to 1.98 V and chip ground, each through bondwires |
 
-lna_core has the ports gate, src, tank, out, ibias, vss and sub.
+lna_core has the ports gate, src, tank, out, ibias, vss and sub. lna_bypass has gate, tank, rpar_return, en, bypass, en_core, vdd, vss and sub, and its en_core (en and not bypass) enables lna_bias.
+
+| en | bypass | mode | supply current |
+|---|---|---|---|
+| low | any | off | 5.3 nA or less |
+| high | low | high gain | 4.04 mA at tt |
+| high | high | bypass | 6.3 nA or less |
 
 ## Running the sign-off
 
@@ -102,7 +121,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core alone (DRC, LVS, extraction, its mirror row and its layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples) |
 | `make test` | the layout, the measurement-code tests (pytest), then the whole sign-off |
 
-Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` writes `build/layout/lna_core.gds` and `make plot` draws `doc/layout.png` from it. `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone` and `make output_sweep` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` writes `build/layout/lna_core.gds` and `make plot` draws `doc/layout.png` from it. `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make output_sweep` and `make bypass_sweep` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -113,15 +132,18 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | noise | .noise over 2.40 to 2.48 GHz, source resistor held at 290 K, noiseless load | nf_max_db |
 | sparam | .sp over 2.40 to 2.48 GHz | s21_min_db, s11_max_db, s12_max_db, s22_max_db |
 | stability | .sp from 0.1 to 10 GHz | k_min, delta_max |
-| enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, core_ma, off_ua, iref_ua |
+| enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, supply_ma, core_ma, off_ua, iref_ua |
 | power_up | transient with en high: a 1 us and a 10 ms supply ramp, the worse figures | settle_error_pct, core_ma, startup_ua |
 | tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
 | headroom | operating point | margin_min_mv, the smallest Vds over Vdsat of M1, M2, the replica and the bias devices |
 | lna_core_mirror | operating point of lna_core alone with 110 uA into ibias | mirror_ratio |
 | model | command bench `python3 -m lovage.model_bench`: the extracted core as a five-port (`benches/model_core.spice`), the noise deck, and a single-tone level sweep (`benches/model_sweep.spice`), with the two-port model of `lovage/model.py` | iip3_dbm, nf_error_db, nf_max_db, s21_min_db, s11_max_db and the extracted device values |
+| bypass_sparam | .sp over 2.40 to 2.48 GHz and .noise, bypass high | s21_min_db, s11_max_db, s12_max_db, s22_max_db, nf_max_db |
+| bypass_tone | transient level steps at 2.44 GHz, -30 to -5 dBm in bypass and -30 to -10 dBm in high gain, each from its own operating point | gain_db, compression_db, iip3_dbm, fit_residual_db, cubic_share_db, high_gain_db, high_gain_compression_db |
+| mode | transient: supply ramp with en low and bypass high, then en high, and bypass low, high and low again | settle_error_pct, core_ma, leave_bypass_us, enter_bypass_us, bypass_ua, off_ua |
 | two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
 
-The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers the core's devices, so the headroom bench copies M1, M2, Mb and Mbc outside the core, biases the copies from the core's nets and reads their Vds and Vdsat. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH) and, in `signoff/lna_core.toml`, `mirror_ratio` (0.95 to 1.10).
+The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers the core's devices, so the headroom bench copies M1, M2, Mb and Mbc outside the core, biases the copies from the core's nets and reads their Vds and Vdsat. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and, in `signoff/lna_core.toml`, `mirror_ratio` (0.95 to 1.10).
 
 ## Layout
 
