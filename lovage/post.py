@@ -31,22 +31,30 @@ OFF_GUARD = 20e-9
 SOURCE_KELVIN_TOLERANCE = 0.01
 
 
-def check_bias(folder):
-    """Refuse small-signal figures taken with the bias in its zero-current state."""
+def check_core(path, core, on, where=""):
+    """Refuse a core current that does not fit its mode: over the floor when on, near zero in bypass."""
+    if on and not core >= CORE_FLOOR:
+        raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA{where}, under {CORE_FLOOR * 1e3:g} mA")
+    if not on and not abs(core) <= CORE_OFF:
+        raise MeasureError(f"{path}: core current {core * 1e6:.4g} uA in bypass, over {CORE_OFF * 1e6:g} uA")
+
+
+def operating_core(folder):
     path = folder / "op.raw"
     plot = rawfile.read_plot(path, ["i_core"])
-    core = float(np.real(plot.vector("i_core"))[0])
-    if not core >= CORE_FLOOR:
-        raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA at the operating point, under {CORE_FLOOR * 1e3:g} mA")
+    return path, float(np.real(plot.vector("i_core"))[0])
+
+
+def check_bias(folder):
+    """Refuse small-signal figures taken with the bias in its zero-current state."""
+    path, core = operating_core(folder)
+    check_core(path, core, on=True, where=" at the operating point")
 
 
 def check_core_off(folder):
     """Refuse bypass figures taken with the core still drawing its bias current."""
-    path = folder / "op.raw"
-    plot = rawfile.read_plot(path, ["i_core"])
-    core = float(np.real(plot.vector("i_core"))[0])
-    if not abs(core) <= CORE_OFF:
-        raise MeasureError(f"{path}: core current {core * 1e6:.4g} uA in bypass, over {CORE_OFF * 1e6:g} uA")
+    path, core = operating_core(folder)
+    check_core(path, core, on=False)
 
 
 def check_source_temperature(folder):
@@ -247,11 +255,7 @@ def level_steps(folder, mode):
     steps = []
     for path in paths:
         time, wave = read_transient(path, ["emf", "vout", "i_core"])
-        core = wave["i_core"][0]
-        if mode == "bypass" and not abs(core) <= CORE_OFF:
-            raise MeasureError(f"{path}: core current {core * 1e6:.4g} uA in bypass, over {CORE_OFF * 1e6:g} uA")
-        if mode != "bypass" and not core >= CORE_FLOOR:
-            raise MeasureError(f"{path}: core current {core * 1e3:.4g} mA, under {CORE_FLOOR * 1e3:g} mA")
+        check_core(path, wave["i_core"][0], on=mode != "bypass")
         steps.append((tone_phasor(time, wave["emf"], TONE_HZ, STEP_SPAN), tone_phasor(time, wave["vout"], TONE_HZ, STEP_SPAN)))
     steps.sort(key=lambda step: abs(step[0]))
     emf, output = (np.array(values) for values in zip(*steps))
