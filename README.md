@@ -153,16 +153,16 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 
 ## Release
 
-Both configurations were run with `signoff run --release` on commit 112ebf1, on 2026-12-24, with `signoff/pending` empty.
+Both configurations were run with `signoff run --release` on commit 5296fed, on 2026-12-24, with `signoff/pending` empty.
 
 | configuration | verdict | what it ran |
 |---|---|---|
-| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 11 s |
-| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 21 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, and the faults `startup_swapped` (fails `startup_current`) and `drain_coil_resistance` (fails `s21`) caught; 1 min 33 s |
+| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 14 s |
+| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 2 min 53 s |
 
-`.ci/run` then ran on a fresh clone of commit 6630e1d with an empty HOME and exited 0 after 3 min 36 s on 8 cores: 73 tests passed, both configurations ended in SIGNOFF PASS with their faults caught, and every figure equals the release run's. `make cpu` there took 3.6 to 17.0 s of user CPU for one run of each bench at tt, the model bench 17.0 s and the tone bench 16.8 s.
+Its values.csv is identical to that of the whole `signoff run` on commit 6a0c36a, from which the tables of this file and of the datasheet were written. The commits between them changed documents and the structure of the measurement code, not the circuits or benches.
 
-No row stands on an out-of-reach record. lna_bias is not drawn, so every lovage_lna row is met on its schematic with the extracted core.
+No row stands on an out-of-reach record. lna_bias and lna_bypass are not drawn, so every lovage_lna row is met on their schematics with the extracted core.
 
 ## Documents
 
