@@ -23,7 +23,7 @@ xthrough_inv_p through through_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1
 * T switch
 * No dc block on the gate side: the series switch's channel sits at the gate's own level, so leaving bypass
 * recharges nothing through Rfeed.
-xseries_gate gate series_gate_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 33 ohm on at tt; wider parts add gate capacitance that Lg does not resonate in bypass; drain strips on the gate
+xseries_gate gate series_gate_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 24 ohm on at tt and 33 ohm at ss_085C_1v62; wider parts add gate capacitance that Lg does not resonate in bypass; drain strips on the gate
 xseries_tank block series_tank_g middle sub sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ same as the gate side
 xshunt middle shunt_g sub sub sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ a few hundred ohm grounds the middle against 15 fF of off switch, and a small drain loads the path little in bypass
 xseries_gate_r through series_gate_g sub sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kOhm, the gate follows the signal

@@ -30,7 +30,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
 | bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
-| bypass series switches | nfet_01v8, 32 um each, gates through 20 kOhm | about 33 ohm on at tt; narrower switches match better and lose more |
+| bypass series switches | nfet_01v8, 32 um each, gates through 20 kOhm | 24 ohm on at tt and 33 ohm at ss_085C_1v62; narrower switches match better and lose more |
 | bypass shunt | nfet_01v8, 6 um, to rfgnd | grounds the path's middle in high gain, so the tank's feedthrough does not reach the gate |
 | bypass block | 3.2 pF (cap_mim_m3_1), tank side only, held at vdd in high gain | no block on the gate side, so leaving bypass recharges nothing through Rfeed |
 | Rpar return switch | pfet_01v8, 20 um, 163 to 206 ohm on | opens Rpar in bypass, which the bypass match and gain need |
@@ -161,6 +161,8 @@ Both configurations were run with `signoff run --release` on commit 5296fed, on 
 | signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 2 min 53 s |
 
 Its values.csv is identical to that of the whole `signoff run` on commit 6a0c36a, from which the tables of this file and of the datasheet were written. The commits between them changed documents and the structure of the measurement code, not the circuits or benches.
+
+`.ci/run` then ran on a fresh clone of commit 1490a0d with an empty HOME and a read-only copy of shared beside it, and exited 0 after 8 min 8 s on 8 cores. 95 tests passed, both configurations ended in SIGNOFF PASS with their faults caught, and its values.csv equals the release run's. `make cpu` there took 4.8 to 41.0 s of user CPU for one run of each bench at tt. Four benches are over the plan's budget of 20 s a bench and 40 s a tone run: power_up (26.2 s), tone (24.7 s), model (24.6 s) and bypass_tone (41.0 s, 34 s on an idle machine). On this machine, two back-to-back runs of power_up took 22.3 and 28.3 s with the bypass path and 21.6 and 18.6 s on the tree before it, and the deck alone takes about 15% longer in ngspice with the path.
 
 No row stands on an out-of-reach record. lna_bias and lna_bypass are not drawn, so every lovage_lna row is met on their schematics with the extracted core.
 
