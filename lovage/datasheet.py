@@ -198,8 +198,7 @@ def gain_steps(run, out):
     for corner, modes in steps.items():
         for mode, style in (("gain", "-"), ("bypass", "--")):
             emf, output = modes[mode]
-            gain = 20 * np.log10(2 * np.abs(output) / np.abs(emf))
-            axes.plot(rf.available_dbm(emf), gain, style, marker="o", markersize=3, color=COLORS[corner],
+            axes.plot(rf.available_dbm(emf), rf.transducer_gain_db(emf, output), style, marker="o", markersize=3, color=COLORS[corner],
                       label=corner if mode == "gain" else None)
     axes.axvline(-10, color="gray", linestyle=":", linewidth=1)
     axes.set_xlabel("available input power (dBm)")

@@ -244,7 +244,7 @@ def tone(folder):
     out = tone_amplitude(time, wave["vout"], TONE_HZ, TONE_SPAN)
     if emf == 0 or out == 0:
         raise MeasureError(f"{path}: no tone at {TONE_HZ / 1e9:g} GHz in emf or vout")
-    return {"gain_db": 20 * math.log10(2 * out / emf)}
+    return {"gain_db": float(rf.transducer_gain_db(emf, out))}
 
 
 def level_steps(folder, mode):
@@ -268,7 +268,7 @@ def gain_at(emf, output, level_dbm):
     index = int(np.argmin(np.abs(levels - level_dbm)))
     if not abs(levels[index] - level_dbm) <= STEP_LEVEL_TOLERANCE:
         raise MeasureError(f"no level step at {level_dbm:g} dBm, nearest {levels[index]:.4g} dBm")
-    return 20 * math.log10(2 * abs(output[index]) / abs(emf[index]))
+    return float(rf.transducer_gain_db(emf[index], output[index]))
 
 
 def cubic_fit(emf, output):
@@ -320,7 +320,7 @@ def two_tone(folder):
         figures = {
             "iip3_dbm": tone_dbm + 10 * math.log10(fundamental / intermod),
             "im3_dbc": 20 * math.log10(intermod / fundamental),
-            "gain_db": 20 * math.log10(2 * fundamental / emf),
+            "gain_db": float(rf.transducer_gain_db(emf, fundamental)),
             "tone_dbm": tone_dbm,
         }
         if worst is None or figures["iip3_dbm"] < worst["iip3_dbm"]:

@@ -22,6 +22,11 @@ def dbm(volts, resistance=Z0):
     return 10 * np.log10(np.abs(volts) ** 2 / (2 * resistance) / 1e-3)
 
 
+def transducer_gain_db(emf, output):
+    """Gain into the load from a 50 ohm source, from the amplitudes of its emf and the load voltage."""
+    return 20 * np.log10(2 * np.abs(output) / np.abs(emf))
+
+
 def available_dbm(emf):
     """Available power in dBm of a 50 ohm source whose emf has this amplitude."""
     return dbm(np.abs(emf) / 2)

@@ -81,13 +81,14 @@ def settling_time(time, signal, start, band):
 
 def fall_time(time, signal, start, level):
     """Time after start at which the signal first falls under level, within 10 us."""
+    # check that the record reaches 10 us after start
     value_at(time, signal, start + 10 * US)
     window = (time >= start) & (time <= start + 10 * US)
     under = np.flatnonzero(window & (signal < level))
     if under.size == 0:
         raise MeasureError(f"signal never falls under {level:.6g} within 10 us of {start:.6g} s")
     index = under[0]
-    if time[index - 1] < start:
+    if index == 0 or time[index - 1] < start:
         return 0.0
     fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)

@@ -183,3 +183,16 @@ def test_tone_gain_from_ngspice(tmp_path):
     post = run_post("tone", tmp_path)
     assert post.returncode == 0, post.stderr
     assert post.figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
+
+
+def test_fall_time_when_the_record_starts_under_the_level():
+    from lovage.transient import fall_time
+
+    # under the level from the first sample on, so the fall is at the start, not wrapped to the record's end
+    time = np.linspace(0, 12 * US, 1201)
+    signal = np.where(time < 11 * US, 0.0, 5e-3)
+    assert fall_time(time, signal, 0.0, 1e-3) == 0.0
+
+    # a linear fall from 5 mA to 0 over 1 us crosses 1 mA at 0.8 us
+    signal = np.interp(time, [0, 1 * US, 12 * US], [5e-3, 0, 0])
+    assert fall_time(time, signal, 0.0, 1e-3) == pytest.approx(0.8 * US, rel=1e-9)
