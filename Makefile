@@ -20,16 +20,19 @@ $(STAMP): requirements.txt
 	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-# core layout from the Magic script; always rerun, since a planted fault patches the script in a copy
+# every drawn block from its Magic script; always rerun, since a planted fault patches a script in a copy
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS = $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/lna_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/lna_core.log 2>&1
-	@test -f build/layout/lna_core.gds || { cat build/layout/lna_core.log; echo "make: layout/lna_core.tcl wrote no GDS"; exit 1; }
-	@grep '^lna_core:' build/layout/lna_core.log
+	@for cell in $(LAYOUTS); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -f build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "make: layout/$$cell.tcl wrote no GDS"; exit 1; }; \
+		grep "^$$cell:" build/layout/$$cell.log; \
+	done
 
 # picture of the core layout for the documents
 plot: layout
