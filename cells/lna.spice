@@ -51,7 +51,7 @@ Rout out rfout 0.5
 * The estimate is low on purpose, because a lower value couples more of the vss bounce into the core.
 Rsub rfgnd vss {rsub}
 
-* wire loads between the blocks, outside the drawn core
+* wire loads between the blocks, whose top-level wiring is not drawn
 Cw_ibias ibias vss 10f
 Cw_en en vss 5f
 Cw_bypass bypass vss 5f

@@ -1,4 +1,4 @@
-"""Generates doc/layout.png from build/layout/lna_core.gds"""
+"""Layout pictures of the drawn blocks"""
 
 import os
 import sys
@@ -8,20 +8,20 @@ try:
 except ImportError:
     import pya as lay
 
-GDS = "build/layout/lna_core.gds"
-PNG = "doc/layout.png"
+CELLS = ["lna_core", "lna_bias", "lna_bypass"]
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1100
-HEIGHT = 620
 
 # metal, poly, diffusion and port labels only, so the straps stay readable
 SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),
          (68, 5), (69, 5), (70, 5), (71, 5)}
 
 
-def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"plot: {GDS} is missing, run make layout first")
+def draw(cell):
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/layout_{cell}.png"
+    if not os.path.exists(gds):
+        sys.exit(f"plot: {gds} is missing, run make layout first")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -29,7 +29,7 @@ def main():
     view.set_config("text-visible", "true")
     view.set_config("default-text-size", "4")
     view.set_config("text-font", "1")
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
 
@@ -41,9 +41,17 @@ def main():
         view.set_layer_properties(props, node)
         props.next()
 
+    # keep the block's own aspect, with a small margin
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, int(WIDTH * box.height() / box.width() * 1.05))
     view.zoom_fit()
-    view.save_image(PNG, WIDTH, HEIGHT)
-    print(f"plot: wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    view.save_image(png, WIDTH, height)
+    print(f"plot: wrote {png} ({os.path.getsize(png) // 1024} kB)")
+
+
+def main():
+    for cell in CELLS:
+        draw(cell)
 
 
 if __name__ == "__main__":

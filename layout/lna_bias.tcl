@@ -1,0 +1,518 @@
+# lovage-lna bias block layout
+
+# mirror array: six rows of six 10-finger segments, each device twice in every row
+set mirror_rows {
+    {unit diode out out diode unit}
+    {diode out unit unit out diode}
+    {out unit diode diode unit out}
+    {out unit diode diode unit out}
+    {diode out unit unit out diode}
+    {unit diode out out diode unit}
+}
+set mirror_fingers 10
+set mirror_pitch 2.29
+set segment_width [expr {0.65 + $mirror_pitch * $mirror_fingers}]
+set dummy_width [expr {0.65 + $mirror_pitch * 2}]
+set segment_gap 1.4
+set row_pitch 11.4
+
+# beta multiplier row: 2-finger segments, the unit device at a quarter from each end
+set beta_row {wide wide wide wide unit wide wide wide wide wide wide wide wide unit wide wide wide wide}
+set beta_pitch 0.48
+set beta_width [expr {0.29 + 2 * $beta_pitch}]
+set beta_gap 0.8
+
+# outline and rings
+set ring_width 0.8
+set ring_left 0.25
+set x_array [expr {$ring_left + $ring_width + 1.0}]
+set array_width [expr {2 * $dummy_width + 6 * $segment_width + 7 * $segment_gap}]
+set ring_right [expr {$x_array + $array_width + 1.0 + $ring_width}]
+set cell_width [expr {$ring_right + 0.25}]
+
+# heights, um
+set n_ring_bottom 0.25
+set n_ring_top 11.0
+set degen_y 2.0
+set y_beta 3.2
+set unit_drain_y 7.2
+set wide_drain_y 8.2
+set p_ring_bottom 21.6
+set y_switch 23.8
+set y_mirror [expr {$y_switch + 12.6}]
+set y_top_row [expr {$y_mirror + 5 * $row_pitch}]
+set p_ring_top [expr {$y_top_row + 11.0 + 2.0}]
+
+# channel tracks between the blocks, 0.6 um wide
+set channel {en 11.9 en_buf 13.0 en_n 14.1 kick 15.2 gate_n 16.3 cascode_gate 17.4 gate_p 18.5 ibias 19.6 mirror_source 20.7}
+
+# met3 tracks over each mirror row and over the switch row, offset from the row origin
+set row_tracks {mirror_source 1.5 diode_source 3.3 ibias 5.1 cascode_gate 6.9 gate_p 8.7}
+set switch_tracks {mirror_source 1.5 diode_source 3.3 vdd 8.7}
+
+cellname create lna_bias
+load lna_bias
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc vias {x1 y1 x2 y2 cuts} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    foreach cut $cuts { paint $cut }
+}
+
+# Cuts with their metals grown past the cut area, which Magic's rules ask
+# for. Pass gx 0 where a neighbour leaves no room across the stack.
+proc stack {x1 y1 x2 y2 cuts {gx 0.05}} {
+    set gy 0.05
+    set metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+    foreach cut $cuts {
+        foreach metal [dict get $metals $cut] {
+            rect $metal [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
+        }
+    }
+    vias $x1 $y1 $x2 $y2 $cuts
+}
+
+proc tag {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+
+proc place {x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+}
+
+proc fet {kind name x y w l nf} {
+    place $x $y
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf guard 0
+}
+
+# via stack from a strip up to the met3 track that crosses it
+proc tap_track {cx y} {
+    stack [expr {$cx - 0.2}] [expr {$y - 0.2}] [expr {$cx + 0.2}] [expr {$y + 0.2}] {via1 via2}
+}
+
+# met2 stub from a strip (y1 to y2) to the height y_to
+proc stub {cx y1 y2 y_to} {
+    rect m1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
+    vias [expr {$cx - 0.13}] [expr {$y1 + 0.06}] [expr {$cx + 0.13}] [expr {$y2 - 0.06}] via1
+    rect m2 [expr {$cx - 0.13}] [expr {min($y1, $y_to)}] [expr {$cx + 0.13}] [expr {max($y2, $y_to)}]
+}
+
+# via2 from the end of a stub onto a met3 track
+proc drop {cx y} {
+    stack [expr {$cx - 0.185}] [expr {$y - 0.185}] [expr {$cx + 0.185}] [expr {$y + 0.185}] via2 0
+}
+
+# via1 from a met2 line onto met1 at (cx, y), with pads on both metals
+proc land {cx y} {
+    rect m1 [expr {$cx - 0.23}] [expr {$y - 0.23}] [expr {$cx + 0.23}] [expr {$y + 0.23}]
+    rect m2 [expr {$cx - 0.23}] [expr {$y - 0.23}] [expr {$cx + 0.23}] [expr {$y + 0.23}]
+    vias [expr {$cx - 0.13}] [expr {$y - 0.13}] [expr {$cx + 0.13}] [expr {$y + 0.13}] via1
+}
+
+proc channel_y {net} {
+    global channel
+    dict get $channel $net
+}
+
+# tap ring of one diffusion type, with its contacts, local interconnect and met1
+proc ring {diffusion contact x1 y1 x2 y2} {
+    global ring_width
+    set sides [list \
+            $x1 $y1 $x2 [expr {$y1 + $ring_width}] \
+            $x1 [expr {$y2 - $ring_width}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $ring_width}] $y2 \
+            [expr {$x2 - $ring_width}] $y1 $x2 $y2]
+    foreach {sx1 sy1 sx2 sy2} $sides {
+        rect $diffusion $sx1 $sy1 $sx2 $sy2
+        rect li [expr {$sx1 + 0.15}] [expr {$sy1 + 0.15}] [expr {$sx2 - 0.15}] [expr {$sy2 - 0.15}]
+        rect m1 $sx1 $sy1 $sx2 $sy2
+    }
+    foreach {sx1 sy1 sx2 sy2} $sides {
+        vias [expr {$sx1 + 0.23}] [expr {$sy1 + 0.23}] [expr {$sx2 - 0.23}] [expr {$sy2 - 0.23}] [list $contact mcon]
+    }
+}
+
+# x positions of the mirror row
+set x_dummy_left $x_array
+set x_segments {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend x_segments [expr {$x_array + $dummy_width + $segment_gap + $k * ($segment_width + $segment_gap)}]
+}
+set x_active_right [expr {[lindex $x_segments end] + $segment_width}]
+set x_dummy_right [expr {$x_active_right + $segment_gap}]
+set x_array_right [expr {$x_dummy_right + $dummy_width}]
+set xc [expr {($x_array + $x_array_right) / 2.0}]
+
+# place the mirror array
+puts "lna_bias: placing the mirror array"
+set drains {unit cascode_gate diode gate_p out ibias}
+set sources {unit mirror_source diode diode_source out mirror_source}
+for {set r 0} {$r < 6} {incr r} {
+    set y [expr {$y_mirror + $r * $row_pitch}]
+    fet pfet_01v8_lvt xdummy_p[expr {2 * $r}] $x_dummy_left $y 10 2 2
+    fet pfet_01v8_lvt xdummy_p[expr {2 * $r + 1}] $x_dummy_right $y 10 2 2
+    foreach device [lindex $mirror_rows $r] x $x_segments k {0 1 2 3 4 5} {
+        fet pfet_01v8_lvt xpmos_${device}_$r$k $x $y 10 2 $mirror_fingers
+    }
+}
+
+# join every strip to its track, sources on even strips and drains on odd
+for {set r 0} {$r < 6} {incr r} {
+    set y [expr {$y_mirror + $r * $row_pitch}]
+    foreach {net offset} $row_tracks {
+        rect m3 [lindex $x_segments 0] [expr {$y + $offset - 0.5}] $x_active_right [expr {$y + $offset + 0.5}]
+    }
+    foreach device [lindex $mirror_rows $r] x $x_segments {
+        for {set j 0} {$j <= $mirror_fingers} {incr j} {
+            set net [dict get [expr {$j % 2 ? $drains : $sources}] $device]
+            tap_track [expr {$x + 0.325 + $mirror_pitch * $j}] [expr {$y + [dict get $row_tracks $net]}]
+        }
+    }
+}
+
+# gate bands between the rows, one above the top row and one below the bottom row
+set x_band_left [expr {[lindex $x_segments 0] + 0.3}]
+set x_band_right [expr {$x_active_right - 0.3}]
+set bands [list [expr {$y_mirror - 0.3}] [expr {$y_mirror + 0.295}]]
+for {set r 0} {$r < 5} {incr r} {
+    set y [expr {$y_mirror + $r * $row_pitch}]
+    lappend bands [expr {$y + 10.705}] [expr {$y + $row_pitch + 0.295}]
+}
+lappend bands [expr {$y_top_row + 10.705}] [expr {$y_top_row + 11.3}]
+foreach {y1 y2} $bands {
+    rect m1 $x_band_left $y1 $x_band_right $y2
+}
+
+# tie the dummies to the ring with a met1 column on each side
+rect m1 $ring_left [expr {$y_mirror - 0.3}] [expr {$x_dummy_left + 5.02}] [expr {$y_top_row + 11.3}]
+rect m1 [expr {$x_dummy_right + 0.21}] [expr {$y_mirror - 0.3}] $ring_right [expr {$y_top_row + 11.3}]
+
+# n-well tap columns in the segment gaps, so that no p-diffusion lies 15 um or more from a tap
+foreach x [concat $x_segments [list $x_dummy_right]] {
+    set cx [expr {$x - $segment_gap / 2.0}]
+    rect nsd [expr {$cx - 0.35}] [expr {$y_mirror - 0.5}] [expr {$cx + 0.35}] $p_ring_top
+    rect li [expr {$cx - 0.2}] [expr {$y_mirror - 0.35}] [expr {$cx + 0.2}] $p_ring_top
+    vias [expr {$cx - 0.13}] [expr {$y_mirror - 0.27}] [expr {$cx + 0.13}] [expr {$p_ring_top - 0.23}] nsc
+}
+
+# met4 risers from the rows down to the switch row and the channel
+set riser_list {gate_p 1.0 cascode_gate 1.0 mirror_source 2.0 diode_source 2.0 ibias 1.0}
+set group_width -0.6
+foreach {net width} $riser_list { set group_width [expr {$group_width + $width + 0.6}] }
+set x [expr {$xc - $group_width / 2.0}]
+foreach {net width} $riser_list {
+    dict set risers $net [list $x [expr {$x + $width}]]
+    set x [expr {$x + $width + 0.6}]
+}
+foreach {net bottom} [list \
+        gate_p [expr {[channel_y gate_p] - 0.3}] \
+        cascode_gate [expr {[channel_y cascode_gate] - 0.3}] \
+        mirror_source [expr {[channel_y mirror_source] - 0.3}] \
+        diode_source [expr {$y_switch + 2.8}] \
+        ibias [expr {[channel_y ibias] - 0.3}]] {
+    lassign [dict get $risers $net] x1 x2
+    set top [expr {$y_top_row + [dict get $row_tracks $net] + 0.5}]
+    if {$net eq "gate_p"} { set top [expr {$y_top_row + 11.3}] }
+    rect m4 $x1 $bottom $x2 $top
+    for {set r 0} {$r < 6} {incr r} {
+        set ty [expr {$y_mirror + $r * $row_pitch + [dict get $row_tracks $net]}]
+        vias [expr {$x1 + 0.1}] [expr {$ty - 0.4}] [expr {$x2 - 0.1}] [expr {$ty + 0.4}] via3
+    }
+}
+
+# gate bands up to the gate_p riser
+lassign [dict get $risers gate_p] x1 x2
+foreach {y1 y2} $bands {
+    set ym [expr {round(($y1 + $y2) * 50) / 100.0}]
+    stack [expr {$x1 + 0.2}] [expr {$ym - 0.2}] [expr {$x2 - 0.2}] [expr {$ym + 0.2}] {via1 via2 via3}
+}
+
+# switch row: enable logic PMOS, the replica and the source switch
+puts "lna_bias: placing the switch row"
+set x_logic_p {3.0 5.5 8.0 10.5 13.0}
+foreach {name w l} {xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xsense_enable 0.42 0.15 xsense_pullup 0.42 4} x $x_logic_p {
+    fet pfet_01v8 $name $x $y_switch $w $l 1
+    dict set logic_p $name [list $x $w $l]
+}
+set x_replica 20.5
+set x_switch 35.7
+set replica_fingers 24
+set switch_fingers 48
+set switch_pitch 0.54
+fet pfet_01v8 xsource_replica $x_replica $y_switch 10 0.25 $replica_fingers
+fet pfet_01v8 xsource_switch $x_switch $y_switch 10 0.25 $switch_fingers
+set replica_right [expr {$x_replica + 0.65 + $switch_pitch * $replica_fingers}]
+set switch_right [expr {$x_switch + 0.65 + $switch_pitch * $switch_fingers}]
+
+# switch row tracks
+set vdd_y [expr {$y_switch + [dict get $switch_tracks vdd]}]
+set mirror_source_y [expr {$y_switch + [dict get $switch_tracks mirror_source]}]
+set diode_source_y [expr {$y_switch + [dict get $switch_tracks diode_source]}]
+rect m3 $ring_left [expr {$vdd_y - 0.5}] $ring_right [expr {$vdd_y + 0.5}]
+foreach x [list [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]] {
+    tap_track $x $vdd_y
+}
+rect m3 [expr {$x_switch + 0.5}] [expr {$mirror_source_y - 0.5}] [lindex [dict get $risers mirror_source] 1] [expr {$mirror_source_y + 0.5}]
+rect m3 [expr {$x_replica + 0.5}] [expr {$diode_source_y - 0.5}] [lindex [dict get $risers diode_source] 1] [expr {$diode_source_y + 0.5}]
+foreach net {mirror_source diode_source} {
+    lassign [dict get $risers $net] x1 x2
+    set ty [expr {$y_switch + [dict get $switch_tracks $net]}]
+    vias [expr {$x1 + 0.1}] [expr {$ty - 0.4}] [expr {$x2 - 0.1}] [expr {$ty + 0.4}] via3
+}
+for {set j 0} {$j <= $replica_fingers} {incr j} {
+    tap_track [expr {$x_replica + 0.325 + $switch_pitch * $j}] [expr {$j % 2 ? $diode_source_y : $vdd_y}]
+}
+for {set j 0} {$j <= $switch_fingers} {incr j} {
+    tap_track [expr {$x_switch + 0.325 + $switch_pitch * $j}] [expr {$j % 2 ? $mirror_source_y : $vdd_y}]
+}
+
+# gate straps of the replica and the switch, joined at their left ends
+set strap_low [list [expr {$y_switch - 0.35}] [expr {$y_switch + 0.295}]]
+set strap_high [list [expr {$y_switch + 10.705}] [expr {$y_switch + 11.3}]]
+foreach {x_left x_right} [list $x_replica $replica_right $x_switch $switch_right] {
+    foreach strap [list $strap_low $strap_high] {
+        rect m1 [expr {$x_left - 1.4}] [lindex $strap 0] [expr {$x_right - 0.3}] [lindex $strap 1]
+    }
+}
+
+# Tie the replica gate to vss on the lower ring. Only its own met2 line
+# crosses the channel, so it needs no track there.
+set x_vss_line [expr {$x_replica - 1.1}]
+rect m2 [expr {$x_vss_line - 0.2}] [expr {$n_ring_top - 0.7}] [expr {$x_vss_line + 0.2}] [expr {[lindex $strap_high 1] - 0.05}]
+land $x_vss_line [expr {$n_ring_top - 0.4}]
+land $x_vss_line [expr {$y_switch - 0.03}]
+land $x_vss_line [expr {$y_switch + 11.0}]
+
+# switch gate down to en_n
+set x_en_line [expr {$x_switch - 1.1}]
+rect m2 [expr {$x_en_line - 0.2}] [expr {[channel_y en_n] - 0.3}] [expr {$x_en_line + 0.2}] [expr {[lindex $strap_high 1] - 0.05}]
+land $x_en_line [expr {$y_switch - 0.03}]
+land $x_en_line [expr {$y_switch + 11.0}]
+drop $x_en_line [channel_y en_n]
+
+# Enable logic PMOS: source up to vdd, drain down to its track, gate taken
+# from the lower pad to a met2 line on the left of the device.
+set pfet_nets {
+    xinv_p {vdd en_n en}
+    xbuf_p {vdd en_buf en_n}
+    xoff_gate_p {vdd gate_p en_buf}
+    xsense_enable {vdd {} en_n}
+    xsense_pullup {{} kick gate_n}
+}
+dict for {name nets} $pfet_nets {
+    lassign [dict get $logic_p $name] x w l
+    lassign $nets source drain gate
+    set strip_low [expr {$y_switch + 0.5}]
+    set strip_high [expr {$y_switch + 0.5 + $w}]
+    set x_source [expr {$x + 0.325}]
+    set x_drain [expr {$x + 0.325 + $l + 0.29}]
+    set x_pad [expr {$x + 0.325 + ($l + 0.29) / 2.0}]
+    if {$source ne ""} {
+        stub $x_source $strip_low $strip_high $vdd_y
+        drop $x_source $vdd_y
+    }
+    if {$drain ne ""} {
+        stub $x_drain $strip_low $strip_high [expr {[channel_y $drain] - 0.2}]
+        drop $x_drain [channel_y $drain]
+    }
+    set x_gate [expr {$x - 0.57}]
+    rect m1 [expr {$x_gate - 0.23}] [expr {$y_switch - 0.2}] [expr {$x_pad + 0.145}] [expr {$y_switch + 0.295}]
+    rect m1 [expr {$x_pad - 0.145}] [expr {$strip_high + 0.205}] [expr {$x_pad + 0.145}] [expr {$strip_high + 0.75}]
+    rect m2 [expr {$x_gate - 0.13}] [expr {[channel_y $gate] - 0.2}] [expr {$x_gate + 0.13}] [expr {$y_switch + 0.2}]
+    land $x_gate [expr {$y_switch + 0.05}]
+    drop $x_gate [channel_y $gate]
+}
+
+# sense_mid between the sense devices
+lassign [dict get $logic_p xsense_enable] x_enable
+lassign [dict get $logic_p xsense_pullup] x_pullup
+rect m1 [expr {$x_enable + 0.65}] [expr {$y_switch + 0.55}] [expr {$x_pullup + 0.44}] [expr {$y_switch + 0.87}]
+
+# n-well over the PMOS block, tapped to vdd by its ring
+rect nwell 0 [expr {$p_ring_bottom - 0.25}] $cell_width [expr {$p_ring_top + 0.25}]
+ring nsd nsc $ring_left $p_ring_bottom $ring_right $p_ring_top
+
+# substrate tap ring around the NMOS block, the vss port
+ring psd psc $ring_left $n_ring_bottom $ring_right $n_ring_top
+
+# channel tracks
+foreach {net y} $channel {
+    rect m3 1.5 [expr {$y - 0.3}] [expr {$cell_width - 1.5}] [expr {$y + 0.3}]
+}
+foreach net {gate_p cascode_gate mirror_source ibias} {
+    lassign [dict get $risers $net] x1 x2
+    set ty [channel_y $net]
+    vias [expr {$x1 + 0.1}] [expr {$ty - 0.2}] [expr {$x2 - 0.1}] [expr {$ty + 0.2}] via3
+}
+
+# beta multiplier row between its dummies, then the cascodes
+puts "lna_bias: placing the NMOS block"
+set x_beta 53.0
+fet nfet_01v8 xdummy_n0 $x_beta $y_beta 2 0.15 2
+set x_beta_segments {}
+set k 0
+foreach device $beta_row {
+    set x [expr {$x_beta + ($k + 1) * ($beta_width + $beta_gap)}]
+    lappend x_beta_segments $x
+    fet nfet_01v8 xnmos_${device}_$k $x $y_beta 2 0.15 2
+    incr k
+}
+set x_beta_right [expr {[lindex $x_beta_segments end] + $beta_width}]
+fet nfet_01v8 xdummy_n1 [expr {$x_beta_right + $beta_gap}] $y_beta 2 0.15 2
+
+set x_cascode_unit [expr {$x_beta_right + 2 * $beta_gap + $beta_width + 1.5}]
+set x_cascode_wide [expr {$x_cascode_unit + 0.29 + 4 * $beta_pitch + 1.6}]
+set cascode_pitch 0.79
+fet nfet_01v8 xcascode_unit $x_cascode_unit $y_beta 2 0.15 4
+fet nfet_01v8 xcascode_wide $x_cascode_wide $y_beta 5 0.5 16
+set cascode_wide_right [expr {$x_cascode_wide + 0.29 + 16 * $cascode_pitch}]
+
+# beta row strips: unit sources to the ring, wide sources to degen, drains up
+set strip_low [expr {$y_beta + 0.44}]
+set strip_high [expr {$y_beta + 2.44}]
+foreach device $beta_row x $x_beta_segments {
+    foreach j {0 2} {
+        set cx [expr {$x + 0.145 + $beta_pitch * $j}]
+        if {$device eq "unit"} {
+            stub $cx $strip_low $strip_high [expr {$n_ring_bottom + 0.2}]
+            land $cx [expr {$n_ring_bottom + 0.4}]
+        } else {
+            stub $cx $strip_low $strip_high $degen_y
+            drop $cx $degen_y
+        }
+    }
+    set cx [expr {$x + 0.145 + $beta_pitch}]
+    set ty [expr {$device eq "unit" ? $unit_drain_y : $wide_drain_y}]
+    stub $cx $strip_low $strip_high [expr {$ty + 0.3}]
+    drop $cx $ty
+}
+
+# beta row gate straps, joined in the centre gap and led up to gate_n
+set x1 [expr {[lindex $x_beta_segments 0] + 0.1}]
+set x2 [expr {$x_beta_right - 0.1}]
+rect m1 $x1 [expr {$y_beta - 0.35}] $x2 [expr {$y_beta + 0.28}]
+rect m1 $x1 [expr {$y_beta + 2.6}] $x2 [expr {$y_beta + 3.23}]
+set x_gate_n_line [expr {[lindex $x_beta_segments 8] + $beta_width + $beta_gap / 2.0}]
+rect m2 [expr {$x_gate_n_line - 0.15}] [expr {$y_beta - 0.3}] [expr {$x_gate_n_line + 0.15}] [expr {[channel_y gate_n] + 0.2}]
+land $x_gate_n_line [expr {$y_beta - 0.04}]
+land $x_gate_n_line [expr {$y_beta + 2.9}]
+drop $x_gate_n_line [channel_y gate_n]
+
+# tie the beta dummies to the lower ring
+foreach x [list $x_beta [expr {$x_beta_right + $beta_gap}]] {
+    rect m1 [expr {$x + 0.03}] $n_ring_bottom [expr {$x + $beta_width - 0.03}] [expr {$y_beta + 2.83}]
+}
+
+# degen, unit_drain and wide_drain tracks
+set x_rset 50.0
+rect m3 [expr {$x_rset + 0.2}] [expr {$degen_y - 0.3}] [expr {$x_beta_right - 0.1}] [expr {$degen_y + 0.3}]
+rect m3 [lindex $x_beta_segments 4] [expr {$unit_drain_y - 0.3}] [expr {$x_cascode_unit + 2.21}] [expr {$unit_drain_y + 0.3}]
+rect m3 [lindex $x_beta_segments 0] [expr {$wide_drain_y - 0.3}] $cascode_wide_right [expr {$wide_drain_y + 0.3}]
+
+# cascode strips: sources to their drain tracks, drains up to the channel
+for {set j 0} {$j <= 4} {incr j} {
+    set cx [expr {$x_cascode_unit + 0.145 + $beta_pitch * $j}]
+    if {$j % 2} {
+        stub $cx $strip_low $strip_high [expr {[channel_y gate_n] + 0.2}]
+        drop $cx [channel_y gate_n]
+    } else {
+        stub $cx $strip_low $strip_high [expr {$unit_drain_y + 0.3}]
+        drop $cx $unit_drain_y
+    }
+}
+for {set j 0} {$j <= 16} {incr j} {
+    set cx [expr {$x_cascode_wide + 0.145 + $cascode_pitch * $j}]
+    if {$j % 2} {
+        stub $cx $strip_low [expr {$y_beta + 5.44}] [expr {[channel_y gate_p] + 0.2}]
+        drop $cx [channel_y gate_p]
+    } else {
+        tap_track $cx $wide_drain_y
+    }
+}
+
+# cascode gate straps, joined in the gap between the two and led up to cascode_gate
+set x_cascode_line [expr {$x_cascode_wide - 0.8}]
+rect m1 [expr {$x_cascode_unit + 0.1}] [expr {$y_beta - 0.35}] [expr {$cascode_wide_right - 0.1}] [expr {$y_beta + 0.28}]
+rect m1 [expr {$x_cascode_unit + 0.1}] [expr {$y_beta + 2.6}] [expr {$x_cascode_line + 0.25}] [expr {$y_beta + 3.23}]
+rect m1 [expr {$x_cascode_line - 0.25}] [expr {$y_beta + 5.6}] [expr {$cascode_wide_right - 0.1}] [expr {$y_beta + 6.23}]
+rect m2 [expr {$x_cascode_line - 0.175}] [expr {$y_beta - 0.3}] [expr {$x_cascode_line + 0.175}] [expr {[channel_y cascode_gate] + 0.2}]
+foreach y [list [expr {$y_beta - 0.04}] [expr {$y_beta + 2.9}] [expr {$y_beta + 5.9}]] {
+    land $x_cascode_line $y
+}
+drop $x_cascode_line [channel_y cascode_gate]
+
+# Rset from degen to the upper ring, Rdrop from gate_n to cascode_gate
+puts "lna_bias: placing the resistors and the enable logic NMOS"
+set y_rset 1.6
+place $x_rset $y_rset
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrset w 1.41 l 3.28 guard 0
+stack [expr {$x_rset + 0.4}] [expr {$degen_y - 0.2}] [expr {$x_rset + 1.0}] [expr {$degen_y + 0.2}] {via1 via2}
+rect m1 [expr {$x_rset + 0.05}] [expr {$y_rset + 6.0}] [expr {$x_rset + 1.36}] $n_ring_top
+
+set x_rdrop [expr {$cascode_wide_right + 1.6}]
+set y_rdrop 2.6
+place $x_rdrop $y_rdrop
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrdrop w 0.35 l 2.4 guard 0
+set x_rdrop_top [expr {$x_rdrop + 0.175}]
+stack [expr {$x_rdrop_top - 0.13}] [expr {$y_rdrop + 5.5}] [expr {$x_rdrop_top + 0.13}] [expr {$y_rdrop + 5.9}] via1 0
+rect m2 [expr {$x_rdrop_top - 0.13}] [expr {$y_rdrop + 5.45}] [expr {$x_rdrop_top + 0.13}] [expr {[channel_y cascode_gate] + 0.2}]
+drop $x_rdrop_top [channel_y cascode_gate]
+set x_rdrop_side [expr {$x_rdrop + 1.2}]
+rect m1 [expr {$x_rdrop + 0.05}] [expr {$y_rdrop + 0.6}] [expr {$x_rdrop_side + 0.2}] [expr {$y_rdrop + 1.1}]
+rect m2 [expr {$x_rdrop_side - 0.13}] [expr {$y_rdrop + 0.6}] [expr {$x_rdrop_side + 0.13}] [expr {[channel_y gate_n] + 0.2}]
+land $x_rdrop_side [expr {$y_rdrop + 0.85}]
+drop $x_rdrop_side [channel_y gate_n]
+
+# Enable logic and start-up NMOS: source down to the ring, drain up to its
+# track, gate taken from the upper pad to a met2 line on the left.
+set nfet_nets {
+    xinv_n {1 en_n en}
+    xbuf_n {1 en_buf en_n}
+    xsense_pulldown {1 kick gate_n}
+    xsense_off {1 kick en_n}
+    xstart {1 gate_p kick}
+    xoff_source {1 mirror_source en_n}
+    xoff_gate_n {1 gate_n en_n}
+    xoff_out {2 ibias en_n}
+}
+set x [expr {$x_rdrop + 4.0}]
+dict for {name nets} $nfet_nets {
+    lassign $nets w drain gate
+    fet nfet_01v8 $name $x $y_beta $w 0.15 1
+    set strip_high [expr {$y_beta + 0.44 + $w}]
+    set x_source [expr {$x + 0.145}]
+    set x_drain [expr {$x + 0.585}]
+    stub $x_source $strip_low $strip_high [expr {$n_ring_bottom + 0.2}]
+    land $x_source [expr {$n_ring_bottom + 0.4}]
+    stub $x_drain $strip_low $strip_high [expr {[channel_y $drain] + 0.2}]
+    drop $x_drain [channel_y $drain]
+    set x_gate [expr {$x - 0.57}]
+    rect m1 [expr {$x_gate - 0.23}] [expr {$strip_high + 0.16}] [expr {$x + 0.51}] [expr {$strip_high + 0.49}]
+    rect m1 [expr {$x + 0.22}] [expr {$y_beta - 0.2}] [expr {$x + 0.51}] [expr {$y_beta + 0.28}]
+    rect m2 [expr {$x_gate - 0.13}] [expr {$strip_high + 0.16}] [expr {$x_gate + 0.13}] [expr {[channel_y $gate] + 0.2}]
+    land $x_gate [expr {$strip_high + 0.325}]
+    drop $x_gate [channel_y $gate]
+    set x [expr {$x + 2.4}]
+}
+
+# port labels
+tag vdd m1 $ring_left [expr {$p_ring_top - 0.8}] [expr {$ring_left + 0.8}] $p_ring_top
+tag vss m1 $ring_left $n_ring_bottom [expr {$ring_left + 0.8}] [expr {$n_ring_bottom + 0.8}]
+tag en m3 1.5 [expr {[channel_y en] - 0.3}] 2.5 [expr {[channel_y en] + 0.3}]
+tag ibias m3 1.5 [expr {[channel_y ibias] - 0.3}] 2.5 [expr {[channel_y ibias] + 0.3}]
+
+# write the GDS
+select top cell
+units microns
+lassign [box values] x1 y1 x2 y2
+set width [expr {$x2 - $x1}]
+set height [expr {$y2 - $y1}]
+puts [format "lna_bias: %.1f x %.1f um, %.0f um2, %d generated cells" $width $height [expr {$width * $height}] [llength [cellname list children]]]
+gds write build/layout/lna_bias.gds
+puts "lna_bias: wrote build/layout/lna_bias.gds"
+quit -noprompt
