@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
 
-.PHONY: venv layout plot datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep
+.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep
 
 venv: $(STAMP)
 
@@ -34,9 +34,13 @@ layout:
 		grep "^$$cell:" build/layout/$$cell.log; \
 	done
 
-# picture of the core layout for the documents
+# pictures of the drawn blocks for the documents
 plot: layout
 	klayout -zz -r layout/plot.py
+
+# Touchstone views of both modes at every corner, from the extracted blocks
+views: $(STAMP) layout
+	$(PYTHON) -m lovage.views
 
 # datasheet plots from the last sign-off run, drawn without running it again
 datasheet: $(STAMP)

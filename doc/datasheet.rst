@@ -476,7 +476,7 @@ Plots
 .. image:: plots/iip3.png
 .. image:: plots/bypass_sparam.png
 .. image:: plots/gain_steps.png
-.. image:: layout.png
+.. image:: layout_lna_core.png
 
 The layout plot is drawn by ``make plot`` from ``build/layout/lna_core.gds``.
 

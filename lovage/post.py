@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lovage import MeasureError
-from lovage import model, rawfile, rf
+from lovage import model, rawfile, rf, views as touchstone
 from lovage.band import worst_in_band
 from lovage.transient import (US, check_time, crossings, fall_time, first_reach, settle_error_pct, settling_time,
                               tone_amplitude, tone_phasor, value_at, window_mean)
@@ -57,9 +57,9 @@ def check_core_off(folder):
     check_core(path, core, on=False)
 
 
-def check_source_temperature(folder):
+def check_source_temperature(folder, name="source.raw"):
     """Refuse a noise run whose source resistor was not at 290 K."""
-    path = folder / "source.raw"
+    path = folder / name
     plot = rawfile.read_plot(path, ["source_kelvin"])
     kelvin = float(np.real(plot.vector("source_kelvin"))[0])
     if not abs(kelvin - rf.T0) <= SOURCE_KELVIN_TOLERANCE:
@@ -104,6 +104,54 @@ def stability(folder):
     return {
         "k_min": worst_in_band(frequency, rf.rollett_k(network), STABILITY_BAND, "min"),
         "delta_max": worst_in_band(frequency, rf.delta(network), STABILITY_BAND, "max"),
+    }
+
+
+def view(folder):
+    """Two-port view with noise parameters, written to view.s2p beside the runs, and its figures at 2.44 GHz."""
+    path, core = operating_core(folder)
+    share = float(np.real(rawfile.read_plot(path, ["bypass_share"]).vector("bypass_share"))[0])
+    bypass = share > 0.5
+    check_core(path, core, on=not bypass)
+    network = rf.read_network(folder / "views_sparam.raw")
+
+    # noise factor of every run at its own source admittance
+    runs = sorted(folder.glob("noise_*.raw"))
+    if not runs:
+        raise MeasureError(f"{folder}: no noise_*.raw runs")
+    admittances, factors = [], []
+    for run in runs:
+        source_name = run.name.replace("noise_", "source_")
+        check_source_temperature(folder, source_name)
+        names = ["r_source", "l_source", "c_source", "l_feed"]
+        source = rawfile.read_plot(folder / source_name, names)
+        ohm, henry, farad, feed = (float(np.real(source.vector(name))[0]) for name in names)
+        frequency, nf_db = rf.read_noise(run, source_resistance=ohm)
+        if frequency.shape != network.f.shape or not np.allclose(frequency, network.f, rtol=1e-9):
+            raise MeasureError(f"{run}: its frequencies are not those of views_sparam.raw")
+        admittances.append(touchstone.source_admittance(frequency, ohm, henry, farad, feed))
+        factors.append(10 ** (nf_db / 10))
+    fmin, yopt, rn, residual = touchstone.noise_parameters(np.array(admittances), np.array(factors))
+
+    # write the view
+    result = touchstone.noisy_network(network, fmin, yopt, rn)
+    mode = "bypass" if bypass else "high gain"
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    result.comments = (f"lovage-lna {mode} at {corner}, written by lovage.post view from benches/views.spice\n"
+                       "Reference planes at the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads are inside\n"
+                       "Noise parameters from five .noise runs with the source at 290 K")
+    result.write_touchstone(str(folder / "view.s2p"), skrf_comment=False)
+
+    # figures at the band centre
+    index = int(np.argmin(np.abs(network.f - TONE_HZ)))
+    if abs(network.f[index] - TONE_HZ) > 1e6:
+        raise MeasureError(f"views_sparam.raw has no point within 1 MHz of {TONE_HZ / 1e9:g} GHz")
+    center = np.array([1 / rf.Z0])
+    return {
+        "s21_db": float(rf.s_db(network, 2, 1)[index]),
+        "nf_db": float(touchstone.noise_figure_db(fmin[index], yopt[index], rn[index], center)[0]),
+        "nf_min_db": float(10 * np.log10(fmin[index])),
+        "fit_residual_db": residual,
     }
 
 
@@ -351,6 +399,7 @@ BENCHES = {
     "tone": tone,
     "headroom": headroom,
     "two_tone": two_tone,
+    "view": view,
 }
 
 

@@ -32,11 +32,11 @@ def available_dbm(emf):
     return dbm(np.abs(emf) / 2)
 
 
-def read_noise(path):
+def read_noise(path, source_resistance=Z0):
     """Frequency and NF in dB from a .noise rawfile."""
     plot = rawfile.read_plot(path, ["frequency", "inoise_spectrum"])
     frequency = np.real(plot.vector("frequency"))
-    return frequency, noise_figure_db(plot.vector("inoise_spectrum"))
+    return frequency, noise_figure_db(plot.vector("inoise_spectrum"), source_resistance)
 
 
 def read_network(path):

@@ -1,0 +1,117 @@
+"""Touchstone views with noise parameters"""
+
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from lovage import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "runs/views.toml"
+OUT = ROOT / "build" / "views"
+CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
+MODES = {"high_gain": 0, "bypass": 1}
+Z0 = 50.0
+WORKERS = 2
+FIT_TOLERANCE_DB = 0.05
+
+
+def source_admittance(frequency, ohm, henry, farad, feed_henry=np.inf):
+    """Admittance of a series R, L and C source, with a shunt dc feed inductor, at each frequency."""
+    omega = 2 * np.pi * np.asarray(frequency)
+    return 1 / (ohm + 1j * omega * henry + 1 / (1j * omega * farad)) + 1 / (1j * omega * feed_henry)
+
+
+def noise_parameters(admittance, factor):
+    """Fmin, Yopt, Rn and the worst residual in dB from noise factors at several source admittances.
+
+    Both arrays are [source, frequency]. F = Fmin + Rn / Gs |Ys - Yopt|^2 is linear in A = Fmin - 2 Rn Gopt, Rn,
+    C = Rn |Yopt|^2 and D = -2 Rn Bopt once written as F = A + Rn (Gs + Bs^2 / Gs) + C / Gs + D Bs / Gs, so each
+    frequency is a least-squares solve over the sources, each weighted by 1 / F so that every run counts in
+    relative terms.
+    """
+    admittance = np.asarray(admittance, dtype=complex)
+    factor = np.asarray(factor, dtype=float)
+    if admittance.shape != factor.shape or admittance.ndim != 2:
+        raise MeasureError(f"admittances {admittance.shape} and noise factors {factor.shape} do not pair up")
+    if admittance.shape[0] < 4:
+        raise MeasureError(f"noise parameters need four or more source admittances, got {admittance.shape[0]}")
+    if not np.all(admittance.real > 0):
+        raise MeasureError("a source admittance has no positive conductance")
+
+    count = admittance.shape[1]
+    fmin = np.empty(count)
+    yopt = np.empty(count, dtype=complex)
+    rn = np.empty(count)
+    for index in range(count):
+        gs = admittance[:, index].real
+        bs = admittance[:, index].imag
+        matrix = np.column_stack([np.ones_like(gs), gs + bs**2 / gs, 1 / gs, bs / gs])
+        weight = 1 / factor[:, index]
+        (a, r, c, d), *_ = np.linalg.lstsq(matrix * weight[:, None], np.ones_like(weight), rcond=None)
+        if not r > 0:
+            raise MeasureError(f"noise resistance {r:.4g} ohm at point {index}")
+        b_opt = -d / (2 * r)
+        g_squared = c / r - b_opt**2
+
+        # Near 5.5 GHz, where F at 50 ohm is in the thousands, the optimum is nearly a pure susceptance and the
+        # solve can leave Gopt^2 a little under zero. Hold it at zero, and judge the result by the residual below.
+        g_opt = np.sqrt(max(g_squared, 0.0))
+        fmin[index] = a + 2 * r * g_opt
+        yopt[index] = g_opt + 1j * b_opt
+        rn[index] = r
+    if not np.all(fmin >= 1):
+        raise MeasureError(f"minimum noise factor {fmin.min():.6g} is under 1")
+
+    # worst distance of the parameters from the runs, in dB
+    fitted = fmin + rn / admittance.real * np.abs(admittance - yopt) ** 2
+    residual = float(np.max(np.abs(10 * np.log10(fitted / factor))))
+    if not residual <= FIT_TOLERANCE_DB:
+        raise MeasureError(f"noise parameters miss a run by {residual:.4g} dB, over {FIT_TOLERANCE_DB:g} dB")
+    return fmin, yopt, rn, residual
+
+
+def noise_figure_db(fmin, yopt, rn, source):
+    """NF in dB at source admittance from the noise parameters."""
+    return 10 * np.log10(fmin + rn / source.real * np.abs(source - yopt) ** 2)
+
+
+def noisy_network(network, fmin, yopt, rn):
+    """A copy of network carrying the noise parameters on its own frequencies."""
+    view = network.copy()
+    gamma_opt = (1 / Z0 - yopt) / (1 / Z0 + yopt)
+    view.set_noise_a(network.frequency.copy(), nfmin_db=10 * np.log10(fmin), gamma_opt=gamma_opt, rn=rn)
+    return view
+
+
+def make_view(corner, mode, out):
+    """Run the views bench at one corner and mode, and return the .s2p that its post step wrote."""
+    folder = out / "runs" / f"{mode}_{corner}"
+    command = ["signoff", "sim", CONFIG, "views", "--corner", corner, "--samples", "0",
+               "--at", f"bypass_pin={MODES[mode]}", "--out", str(folder)]
+    print(f"views: {mode} at {corner}", file=sys.stderr, flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    written = sorted(folder.rglob("view.s2p"))
+    if result.returncode != 0 or len(written) != 1:
+        raise RuntimeError(f"views bench at {corner} in {mode} wrote {len(written)} views:\n{result.stdout}\n{result.stderr}")
+    target = out / f"lovage_lna_{mode}_{corner}.s2p"
+    shutil.copyfile(written[0], target)
+    return target
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    jobs = [(corner, mode) for corner in CORNERS for mode in MODES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        targets = list(pool.map(lambda job: make_view(job[0], job[1], OUT), jobs))
+    for target in targets:
+        print(f"views: wrote {target.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

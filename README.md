@@ -149,7 +149,7 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 
 `layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
 
-![lna_core layout](doc/layout.png)
+![lna_core layout](doc/layout_lna_core.png)
 
 ## Release
 
