@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
 
-.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep
+.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep seeds
 
 venv: $(STAMP)
 
@@ -112,3 +112,7 @@ output_sweep: $(STAMP)
 # bypass path outside CI: series and Rpar switch widths, Ld and Lg against both modes, and high-gain NF before the path
 bypass_sweep: $(STAMP) layout
 	runs/bypass_sweep.sh
+
+# thirty fixed-seed mismatch samples at the typical corner on the extracted blocks, outside CI
+seeds: $(STAMP) layout
+	$(PYTHON) runs/seeds_record.py

@@ -33,7 +33,7 @@ xsource_replica diode_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf
 * start-up
 * kick is high only while gate_n sits at the zero-current state, and xstart then pulls gate_p low.
 xsense_enable sense_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
-xsense_pullup kick gate_n sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, under 0.4 uA once running
+xsense_pullup kick gate_n sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, but strong enough to raise kick within 0.5 us of the trip at 1.62 V and -20 C
 xsense_pulldown kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit finger, so kick still rises after a fast ramp with the wide mirror
 xsense_off kick en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xstart gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to overdrive the PMOS gates

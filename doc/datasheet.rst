@@ -57,7 +57,7 @@ vdd wire             1 nH
 Performance
 -----------
 
-The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff 1.6c, 2026-12-24), run on the commit named in the README's release table. The view column says what was simulated. "Extracted core" means lna_core from its capacitance extraction (``build/layout/lna_core.gds``) with lna_bias and lna_bypass from their schematics, on the board of ``benches/board.spice``. signoff labels these rows "met on the schematic", because lna_bias and lna_bypass are not drawn. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner. The rows below are in high gain, with bypass low.
+The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff 1.6c, 2026-12-24), run on the commit named in the README's release table. The view column says what was simulated. "Extracted" means lna_core, lna_bias and lna_bypass all from their capacitance extraction (``build/layout/lna_core.gds``, ``lna_bias.gds`` and ``lna_bypass.gds``), with the wiring between the blocks, which is not drawn, as the wire-load estimates of ``cells/lna.spice``, on the board of ``benches/board.spice``. No block is simulated from its schematic. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner. The rows below are in high gain, with bypass low.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - ff_m20C_1v62
    * - NF over the band (dB)
      - at most 3.5
-     - extracted core, .noise
+     - extracted, .noise
      - 1.65
      - 2.17
      - 1.41
@@ -80,7 +80,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 1.42
    * - S21 over the band (dB)
      - at least 10
-     - extracted core
+     - extracted
      - 13.8
      - 12.9
      - 14.1
@@ -88,7 +88,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 13.2
    * - S11 over the band (dB)
      - at most -8
-     - extracted core
+     - extracted
      - -14.7
      - -14.1
      - -14.1
@@ -96,7 +96,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - -14.9
    * - S12 over the band (dB)
      - at most -30
-     - extracted core
+     - extracted
      - -40.0
      - -42.6
      - -41.5
@@ -112,7 +112,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - -3.2
    * - model NF error over the band (dB)
      - at most 0.5
-     - model against extracted core
+     - model against extracted
      - 0.053
      - 0.068
      - 0.048
@@ -120,7 +120,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 0.045
    * - Rollett K, 0.1 to 10 GHz
      - above 1
-     - extracted core
+     - extracted
      - 2.22
      - 2.44
      - 2.06
@@ -128,7 +128,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 2.43
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
-     - extracted core
+     - extracted
      - 0.993
      - 0.993
      - 0.992
@@ -136,7 +136,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 0.994
    * - S22 over the band (dB)
      - at most -10
-     - extracted core
+     - extracted
      - -24.6
      - -14.6
      - -18.2
@@ -144,7 +144,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - -18.3
    * - S12, vss wires at 2 nH (dB)
      - at most -30
-     - extracted core
+     - extracted
      - -37.4
      - -40.0
      - -38.5
@@ -152,7 +152,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - -36.5
    * - K, vss wires at 2 nH
      - above 1
-     - extracted core
+     - extracted
      - 1.48
      - 1.56
      - 1.41
@@ -160,7 +160,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 1.57
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
-     - extracted core, transient
+     - extracted, transient
      - 13.9
      - 13.1
      - 14.1
@@ -168,7 +168,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 13.4
    * - settling 1 us after en (%)
      - at most 2
-     - extracted core, transient
+     - extracted, transient
      - 0.0003
      - 0.0013
      - 0.0001
@@ -176,7 +176,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 0.0013
    * - core current 10 us after en (mA)
      - at least 1
-     - extracted core, transient
+     - extracted, transient
      - 3.65
      - 3.35
      - 3.85
@@ -184,7 +184,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 2.75
    * - settling 1 us after power-up (%)
      - at most 2
-     - extracted core, transient
+     - extracted, transient
      - 0.032
      - 0.168
      - 0.036
@@ -192,7 +192,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 0.127
    * - core current 10 us after power-up (mA)
      - at least 1
-     - extracted core, transient
+     - extracted, transient
      - 3.65
      - 3.35
      - 3.85
@@ -200,7 +200,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 2.75
    * - supply current with en low (nA)
      - at most 1000
-     - extracted core, transient
+     - extracted, transient
      - 2.25
      - 4.39
      - 0.29
@@ -208,7 +208,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 1.00
    * - smallest margin over Vdsat (mV)
      - at least 100
-     - extracted core, operating point
+     - extracted, operating point
      - 230
      - 216
      - 197
@@ -216,7 +216,7 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 219
    * - supply power (mW)
      - at most 12, typical only
-     - extracted core, transient
+     - extracted, transient
      - 7.26
      -
      -
@@ -370,7 +370,7 @@ The bypass rows, the project's own, hold at every corner:
      - ff_m20C_1v62
    * - bypass S21 over the band (dB)
      - at least -6
-     - bypass, extracted core
+     - bypass, extracted
      - -4.32
      - -5.11
      - -4.37
@@ -378,7 +378,7 @@ The bypass rows, the project's own, hold at every corner:
      - -4.08
    * - bypass S11 over the band (dB)
      - at most -8
-     - bypass, extracted core
+     - bypass, extracted
      - -12.5
      - -10.9
      - -13.3
@@ -386,7 +386,7 @@ The bypass rows, the project's own, hold at every corner:
      - -11.0
    * - bypass compression at -10 dBm (dB)
      - at most 0.5
-     - bypass, extracted core, transient
+     - bypass, extracted, transient
      - 0.011
      - 0.017
      - 0.012
@@ -394,7 +394,7 @@ The bypass rows, the project's own, hold at every corner:
      - 0.009
    * - bypass IIP3 at 2.44 GHz (dBm)
      - at least +5
-     - bypass, extracted core, transient
+     - bypass, extracted, transient
      - 15.4
      - 14.8
      - 15.8
@@ -402,7 +402,7 @@ The bypass rows, the project's own, hold at every corner:
      - 16.9
    * - supply current in bypass (nA)
      - at most 10000
-     - extracted core, transient
+     - extracted, transient
      - 3.13
      - 6.26
      - 0.27
@@ -410,7 +410,7 @@ The bypass rows, the project's own, hold at every corner:
      - 1.34
    * - settling 1 us after bypass falls (%)
      - at most 2
-     - extracted core, transient
+     - extracted, transient
      - 0.0039
      - 0.0115
      - 0.0006
@@ -418,7 +418,7 @@ The bypass rows, the project's own, hold at every corner:
      - 0.0140
    * - supply current, en low, bypass high (nA)
      - at most 1000
-     - extracted core, transient
+     - extracted, transient
      - 2.48
      - 5.25
      - 0.29
@@ -461,6 +461,34 @@ model S11, worst (dB)      -17.1          -17.2          -16.8          -16.0   
 
 IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst).
 
+Two-port views
+--------------
+
+``make views`` writes one Touchstone file with noise parameters for each mode at each of the five corners, ten in all, into ``build/views/`` as ``lovage_lna_MODE_CORNER.s2p`` (MODE is high_gain or bypass). They are generated, not committed. Each runs ``benches/views.spice`` through ``signoff sim runs/views.toml views`` on the extracted lna_core, lna_bias and lna_bypass, and scikit-rf writes the file.
+
+What each view holds
+   The S-parameters from 0.1 to 10 GHz on a 20 MHz grid (496 points, with 2.40, 2.44 and 2.48 GHz among them), in 50 ohm, and on the same points the noise parameters Fmin, the optimum source reflection (in 50 ohm) and Rn. The noise parameters are fitted to five ``.noise`` runs with the source resistor at 290 K, each from a source of another admittance; a view is refused where the fit misses any run by more than 0.05 dB, and the worst miss over the ten views was 0.0063 dB (doc/notes/views_noise_parameters.rst).
+
+Reference planes
+   Port 1 is the board's 50 ohm input connector and port 2 its 50 ohm output connector, where the mixer input sits. Everything between them is inside the view: Cblk (3.3 pF), Lg (8.2 nH, Q 30), Ls (1.2 nH, Q 15), the supply, vss and rfgnd bondwires of ``benches/board.spice``, the pads, and the chip. So the view is the amplifier as the board carries it, not the bare die, and it holds only for that board's parts and bondwires.
+
+Bias
+   vdd at the corner's supply, en high, and bypass low (high_gain) or high (bypass).
+
+At 2.44 GHz the views read as below. ``tests/test_views.py`` reads the tt_027C_1v80 high-gain view back and compares its S21 and NF with the sparam and noise benches' at that corner; the other corners were not compared.
+
+==============  ===============================  ===============================
+corner          high gain S21 / NF (dB)          bypass S21 / NF (dB)
+==============  ===============================  ===============================
+tt_027C_1v80    13.93 / 1.64                     -4.55 / 3.96
+ss_085C_1v62    12.89 / 2.18                     -5.36 / 5.29
+ss_m20C_1v62    14.30 / 1.41                     -4.61 / 3.47
+ff_m20C_1v98    14.52 / 1.26                     -3.94 / 2.90
+ff_m20C_1v62    13.35 / 1.41                     -4.29 / 3.31
+==============  ===============================  ===============================
+
+These come from ``make views`` on 2026-12-24, extracted blocks, and are read at 2.44 GHz, so they are not the band's worst figures of the performance tables.
+
 Plots
 -----
 
@@ -477,8 +505,10 @@ Plots
 .. image:: plots/bypass_sparam.png
 .. image:: plots/gain_steps.png
 .. image:: layout_lna_core.png
+.. image:: layout_lna_bias.png
+.. image:: layout_lna_bypass.png
 
-The layout plot is drawn by ``make plot`` from ``build/layout/lna_core.gds``.
+The layout plots of lna_core, lna_bias and lna_bypass are drawn by ``make plot`` from ``build/layout/``.
 
 Design choices
 --------------
@@ -496,7 +526,7 @@ Divider
    C1 (0.70 pF) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -13.9 dB), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
 
 Bias
-   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 1.4 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. The start-up pulls the mirror gates only while the bias sits at zero current and draws 0.17 uA or less afterwards at the five corners (0.21 uA at the ss_085C_1v98_low crossing).
+   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 1.4 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 0.63 uA or less afterwards at the five corners (0.83 uA at the ss_085C_1v98_low crossing), from ``signoff sim`` of the power_up bench on the extracted blocks. Its pull-up is sized so that the bias starts within 1 us of a fast supply ramp with the drawn block's wiring on kick (doc/notes/bias_startup_drawn.rst).
 
 Enable
    en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 4.4 nA or less. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0013% of its final value 1 us later.
@@ -519,4 +549,4 @@ Drive bypass from the receiver's gain control. In high gain the tone gain falls 
 Limits of this sheet
 --------------------
 
-lna_bias and lna_bypass are simulated from their schematics and are not drawn, with estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst.
+The three blocks are drawn and simulated from their extraction, but the wiring between them is not drawn and stands as estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - lna_bypass has a port sub, tied to rfgnd, for the shunt, every nfet body and its resistors' bodies.
      - Rows ``s12_package`` (-35.3 dB at worst, ff_m20C_1v98) and ``k_package`` (1.41 at least) at every corner with lna_bypass in place. The rfgnd return costs margin on the rfgnd bondwires instead: K falls to 0.77 at 2 nH a wire, so the package requirement limits them to 1.5 nH (doc/notes/rfgnd_wire_margin.rst, ``make sweeps``).
+   * - 36
+     - (L7, drawn bias and bypass) Once lna_bias and lna_bypass are drawn and extracted, their devices are renumbered too, so a bench that reads a bias or switch device by name loses it.
+     - serious
+     - Benches reach the bias and the switches only through ports and labelled nets. The headroom bench copies the bias mirror's and the beta multiplier's devices outside the block and biases the copies from the block's nets, the power_up bench reads the start-up current through copies of the start-up device (``startup_probe``) biased from the block's nets, the enable bench reads Iref as the drop across the core's Rc, and the bypass benches and the block row ``path_resistance`` drive and read the switch path through lna_bypass's ports.
+     - Rows ``headroom``, ``startup_current``, ``settle`` and the bypass rows in ``signoff/lovage_lna.toml`` at every corner with all three blocks extracted, and the block rows ``iref`` (``signoff/lna_bias.toml``) and ``path_resistance`` (``signoff/lna_bypass.toml``) on each extracted block at three corners.

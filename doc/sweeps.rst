@@ -1,7 +1,7 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24, on the tree that carries this file, with the bypass path in place. lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics, except in the output match sweep, which needs the divider as a parameter and so runs the core's schematic. The bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran on the tree that carries this file, with lna_core, lna_bias and lna_bypass all from their capacitance extraction. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
 
 Bypass path
 -----------
@@ -424,3 +424,22 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - 0.0118
      - 0.0008
      - 0.0130
+
+Mismatch at the typical corner
+------------------------------
+
+``make seeds`` (``runs/seeds_record.py``) runs thirty fixed-seed mismatch samples at tt_027C_1v80 with ``signoff sim --samples 30`` and its default seed, on lna_core, lna_bias and lna_bypass all from their capacitance extraction, so every device of the three drawn blocks is drawn again in each sample. It ran on 2026-12-24 in 36 min 42 s on two cores. Each figure is read from the post step of every sample; the nominal column is the run without mismatch.
+
+=========================  ==============  ========  =========  ========  ========  ==============
+figure                     bench           nominal   least      mean      most      sigma
+=========================  ==============  ========  =========  ========  ========  ==============
+Iref (uA)                  enable          111.9     94.03      111.9     121.8     6.49
+core current (mA)          enable          3.646     3.289      3.614     3.928     0.192
+tone gain (dB)             tone            13.92     13.56      13.87     14.16     0.181
+high-gain S21, band (dB)   sparam          13.77     13.40      13.72     14.01     0.184
+high-gain S11, band (dB)   sparam          -13.56    -13.62     -13.55    -13.44    0.040
+bypass S21, band (dB)      bypass_sparam   -4.778    -4.864     -4.772    -4.710    0.032
+bypass S11, band (dB)      bypass_sparam   -10.08    -10.15     -10.08    -10.00    0.030
+=========================  ==============  ========  =========  ========  ========  ==============
+
+The band figures are the worst over 2.40 to 2.48 GHz, as in the rows. Iref spreads by 5.8% (one sigma) and the core current by 5.3%, but the two correlate only by 0.50 over the samples: the ratio I(M1)/(34 Iref) itself ranges from 0.87 to 1.09 (sigma 5.6%), since the replica Mb has 4 fingers against M1's 136. The tone gain and S21 follow the core current (correlation 0.98), by about 0.92 dB per mA, or 0.34 dB for 10% of it. S11 moves by 0.18 dB in all and follows Iref (correlation -0.88) more than the core current. Every sample meets every row that these figures stand for: the tone gain and S11 clear the mismatch rows (at least 10 dB, at most -8 dB) by 3.56 and 5.44 dB, and the lowest core current, 3.29 mA, is well over the 1 mA row. The correlations and the slope were worked from the same post logs.

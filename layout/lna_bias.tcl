@@ -234,8 +234,10 @@ foreach {y1 y2} $bands {
 
 # switch row: enable logic PMOS, the replica and the source switch
 puts "lna_bias: placing the switch row"
-set x_logic_p {3.0 5.5 8.0 10.5 13.0}
-foreach {name w l} {xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xsense_enable 0.42 0.15 xsense_pullup 0.42 4} x $x_logic_p {
+# The sense pair sits at the right end of the row, above the start-up NMOS,
+# so that kick stays short.
+set x_logic_p {3.0 5.5 8.0 137.5 140.0}
+foreach {name w l} {xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xsense_enable 0.42 0.15 xsense_pullup 0.42 1} x $x_logic_p {
     fet pfet_01v8 $name $x $y_switch $w $l 1
     dict set logic_p $name [list $x $w $l]
 }
@@ -341,8 +343,17 @@ ring nsd nsc $ring_left $p_ring_bottom $ring_right $p_ring_top
 ring psd psc $ring_left $n_ring_bottom $ring_right $n_ring_top
 
 # channel tracks
+# kick runs only between the start-up NMOS and the sense pair. Drawn across
+# the cell, it carried 37 fF, half of it coupled to gate_n and en_n, and the
+# weak pull-up then started the bias late at 1.62 V and -20 C.
+set track_span {kick {122.9 144.9}}
 foreach {net y} $channel {
-    rect m3 1.5 [expr {$y - 0.3}] [expr {$cell_width - 1.5}] [expr {$y + 0.3}]
+    set x1 1.5
+    set x2 [expr {$cell_width - 1.5}]
+    if {[dict exists $track_span $net]} {
+        lassign [dict get $track_span $net] x1 x2
+    }
+    rect m3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
 }
 foreach net {gate_p cascode_gate mirror_source ibias} {
     lassign [dict get $risers $net] x1 x2
@@ -505,6 +516,18 @@ tag vdd m1 $ring_left [expr {$p_ring_top - 0.8}] [expr {$ring_left + 0.8}] $p_ri
 tag vss m1 $ring_left $n_ring_bottom [expr {$ring_left + 0.8}] [expr {$n_ring_bottom + 0.8}]
 tag en m3 1.5 [expr {[channel_y en] - 0.3}] 2.5 [expr {[channel_y en] + 0.3}]
 tag ibias m3 1.5 [expr {[channel_y ibias] - 0.3}] 2.5 [expr {[channel_y ibias] + 0.3}]
+
+# labels on the inner nets that the benches' probe copies follow, so that the
+# extraction names them whatever it matches
+foreach net {en_n kick gate_n cascode_gate gate_p mirror_source} {
+    tag $net m3 130.0 [expr {[channel_y $net] - 0.3}] 131.0 [expr {[channel_y $net] + 0.3}]
+}
+tag degen m3 [expr {$x_rset + 0.3}] [expr {$degen_y - 0.3}] [expr {$x_rset + 1.3}] [expr {$degen_y + 0.3}]
+set x_unit_track [lindex $x_beta_segments 4]
+tag unit_drain m3 $x_unit_track [expr {$unit_drain_y - 0.3}] [expr {$x_unit_track + 0.5}] [expr {$unit_drain_y + 0.3}]
+set x_wide_track [lindex $x_beta_segments 0]
+tag wide_drain m3 $x_wide_track [expr {$wide_drain_y - 0.3}] [expr {$x_wide_track + 0.5}] [expr {$wide_drain_y + 0.3}]
+tag sense_mid m1 [expr {$x_enable + 0.7}] [expr {$y_switch + 0.55}] [expr {$x_enable + 1.0}] [expr {$y_switch + 0.87}]
 
 # write the GDS
 select top cell

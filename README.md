@@ -89,8 +89,8 @@ The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with
 | block | file | contents |
 |---|---|---|
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | input device M1, cascode M2, replica stack with Rc, Rfeed, output divider C1, C2 and R2, bias bypasses; drawn in Magic |
-| lna_bias | cells/lna_bias.spice | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror |
-| lna_bypass | cells/lna_bypass.spice | mode decode, T switch from the gate to the tank with its tank-side block, Rpar return switch |
+| lna_bias | cells/lna_bias.spice, layout/lna_bias.tcl | constant-gm beta multiplier with Rset, start-up, enable logic and power-down switches, PMOS output mirror; drawn in Magic |
+| lna_bypass | cells/lna_bypass.spice, layout/lna_bypass.tcl | mode decode, T switch from the gate to the tank with its tank-side block, Rpar return switch; drawn in Magic |
 | lna | cells/lna.spice | the three blocks, drain coil Ld with Rpar, pads and the rfin shield, Rdamp and local decoupling, gate-resistance, substrate and wire-load estimates |
 | board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, two input ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
 
@@ -118,10 +118,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it runs |
 |---|---|
-| `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core alone (DRC, LVS, extraction, its mirror row and its layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples) |
+| `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias and lna_bypass each alone (DRC, LVS, extraction and the block's own row; lna_core and lna_bypass with a layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples, on all three extracted blocks) |
 | `make test` | the layout, the measurement-code tests (pytest), then the whole sign-off |
 
-Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` writes `build/layout/lna_core.gds` and `make plot` draws `doc/layout.png` from it. `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make output_sweep` and `make bypass_sweep` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`, and `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from them. `make views` writes the Touchstone views of both modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -142,14 +142,29 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | bypass_tone | transient level steps at 2.44 GHz, -30 to -5 dBm in bypass and -30 to -10 dBm in high gain, each from its own operating point | gain_db, compression_db, iip3_dbm, fit_residual_db, cubic_share_db, high_gain_db, high_gain_compression_db |
 | mode | transient: supply ramp with en low and bypass high, then en high, and bypass low, high and low again | settle_error_pct, core_ma, leave_bypass_us, enter_bypass_us, bypass_ua, off_ua |
 | two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
+| views | .sp from 0.1 to 10 GHz between the board's 50 ohm connectors, and five .noise runs from sources of other admittances, in either mode, outside CI (`make views`) | s21_db, nf_db and nf_min_db at 2.44 GHz, fit_residual_db, and the Touchstone view with noise parameters (view.s2p) |
+| lna_bias_iref | transient of lna_bias alone: a 1 us supply ramp with en tied high, into a copy of the core's Rc, Mbc and Mb | iref_ua, 20 us after the ramp |
+| lna_bypass_ron | operating point and .ac of lna_bypass alone in bypass, tank held at the supply, Rfeed on the gate and Rpar returned | path_ohm, the real part of the gate node's impedance at 2.44 GHz |
 
-The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers the core's devices, so the headroom bench copies M1, M2, Mb and Mbc outside the core, biases the copies from the core's nets and reads their Vds and Vdsat. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and, in `signoff/lna_core.toml`, `mirror_ratio` (0.95 to 1.10).
+The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and, in the blocks' own configurations, `mirror_ratio` (`signoff/lna_core.toml`, 0.95 to 1.10), `iref` (`signoff/lna_bias.toml`, 95 to 135 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
 
 ## Layout
 
 `layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
 
 ![lna_core layout](doc/layout_lna_core.png)
+
+`layout/lna_bias.tcl` draws the bias block, 165.7 by 106.4 um (0.0176 mm2 of the 0.025 mm2 budget). The PMOS mirror's unit, diode and output devices are an array of six rows of six 10-finger segments, each device twice in every row and placed common-centroid, with dummies at both ends of each row. The beta multiplier's unit and wide NMOS share one row of 2-finger segments, the unit device at a quarter from each end and the wide device interdigitated around it, with dummies at the ends. A switch row with the enable logic's PMOS and the mirror's source switch lies under the mirror array, and the beta multiplier's cascodes, Rset, the drop resistor and the enable logic's and start-up's NMOS sit beside the beta row. The PMOS block's n-well is tapped to vdd by its ring, and a substrate tap ring, the vss port, surrounds the NMOS block.
+
+![lna_bias layout](doc/layout_lna_bias.png)
+
+`layout/lna_bypass.tcl` draws the bypass block, 56.5 by 55.4 um (0.0032 mm2 of the 0.005 mm2 budget), inside a substrate tap ring on its port sub (rfgnd). The two series switches sit in one row either side of the shunt: the gate-side switch's drains go down to the gate bus, which leaves on the left, and the tank-side switch's drains down to the block bus, which runs to the 3.2 pF MIM block and leaves as tank on the right, so the gate-side and tank-side wires meet only end to end, across the shunt's grounded source stubs. The 20 kOhm gate resistors stand above their switches, the 50 kOhm block resistor beside the tank-side switch, and the mode decode and the Rpar return switch below.
+
+![lna_bypass layout](doc/layout_lna_bypass.png)
+
+The extracted gate-to-tank capacitance through the off path, in high gain (en high, bypass low), is 0.056 fF at tt_027C_1v80, 0.10 fF at ss_085C_1v62 and 0.034 fF at ff_m20C_1v98, against 0.025 fF on the schematic at tt. It was read in a scratch .ac run of the extracted lna_bypass alone at 2.44 GHz, as the imaginary part of the tank current over omega times the gate voltage, with the gate at 0.55 V and 1 V of AC, the tank held at the supply, and the block's other ports as in the amplifier. The off path loads the gate with 26.3 fF at tt extracted (15.9 fF on the schematic). The core's own gate-to-tank capacitance, 0.033 fF, is given above.
+
+The outlines are those that the scripts print in `make layout`. The pictures are drawn by `make plot`.
 
 ## Release
 
