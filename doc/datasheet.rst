@@ -73,59 +73,59 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
    * - NF over the band (dB)
      - at most 3.5
      - extracted, .noise
-     - 1.65
-     - 2.17
-     - 1.41
-     - 1.27
-     - 1.42
+     - 1.68
+     - 2.23
+     - 1.45
+     - 1.29
+     - 1.45
    * - S21 over the band (dB)
      - at least 10
      - extracted
      - 13.8
-     - 12.9
-     - 14.1
+     - 12.6
      - 14.2
-     - 13.2
+     - 14.5
+     - 13.1
    * - S11 over the band (dB)
      - at most -8
      - extracted
-     - -14.7
-     - -14.1
-     - -14.1
-     - -14.6
-     - -14.9
+     - -13.6
+     - -13.0
+     - -13.0
+     - -13.7
+     - -13.8
    * - S12 over the band (dB)
      - at most -30
      - extracted
-     - -40.0
-     - -42.6
-     - -41.5
-     - -37.9
-     - -38.8
+     - -41.6
+     - -41.0
+     - -41.4
+     - -40.4
+     - -41.0
    * - IIP3 at 2.44 GHz (dBm)
      - at least -12
      - model, fit to transistor runs
-     - -2.3
-     - -2.9
-     - -2.6
-     - -1.6
+     - -2.8
      - -3.2
+     - -3.2
+     - -2.1
+     - -3.5
    * - model NF error over the band (dB)
      - at most 0.5
      - model against extracted
-     - 0.053
-     - 0.068
-     - 0.048
-     - 0.040
-     - 0.045
+     - 0.058
+     - 0.075
+     - 0.052
+     - 0.042
+     - 0.049
    * - Rollett K, 0.1 to 10 GHz
      - above 1
      - extracted
-     - 2.22
-     - 2.44
-     - 2.06
-     - 2.08
-     - 2.43
+     - 2.13
+     - 2.33
+     - 1.98
+     - 2.00
+     - 2.33
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
      - extracted
@@ -137,83 +137,83 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
    * - S22 over the band (dB)
      - at most -10
      - extracted
-     - -24.6
-     - -14.6
-     - -18.2
-     - -13.9
-     - -18.3
+     - -14.7
+     - -10.7
+     - -16.4
+     - -18.8
+     - -12.9
    * - S12, vss wires at 2 nH (dB)
      - at most -30
      - extracted
-     - -37.4
-     - -40.0
-     - -38.5
-     - -35.3
-     - -36.5
+     - -39.7
+     - -40.5
+     - -40.4
+     - -37.5
+     - -38.7
    * - K, vss wires at 2 nH
      - above 1
      - extracted
-     - 1.48
-     - 1.56
+     - 1.46
+     - 1.54
+     - 1.40
      - 1.41
-     - 1.43
-     - 1.57
+     - 1.55
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
      - extracted, transient
      - 13.9
-     - 13.1
-     - 14.1
-     - 14.2
-     - 13.4
+     - 12.9
+     - 14.3
+     - 14.5
+     - 13.3
    * - settling 1 us after en (%)
      - at most 2
      - extracted, transient
-     - 0.0003
-     - 0.0013
+     - 0.0004
+     - 0.0018
      - 0.0001
      - 0.0001
-     - 0.0013
+     - 0.0016
    * - core current 10 us after en (mA)
      - at least 1
      - extracted, transient
      - 3.65
-     - 3.35
-     - 3.85
-     - 4.10
-     - 2.75
+     - 3.32
+     - 3.81
+     - 4.14
+     - 2.78
    * - settling 1 us after power-up (%)
      - at most 2
      - extracted, transient
      - 0.032
-     - 0.168
+     - 0.042
+     - 0.096
      - 0.036
-     - 0.036
-     - 0.127
+     - 0.135
    * - core current 10 us after power-up (mA)
      - at least 1
      - extracted, transient
      - 3.65
-     - 3.35
-     - 3.85
-     - 4.10
-     - 2.75
+     - 3.32
+     - 3.81
+     - 4.14
+     - 2.78
    * - supply current with en low (nA)
      - at most 1000
      - extracted, transient
-     - 2.25
-     - 4.39
-     - 0.29
-     - 2.16
-     - 1.00
+     - 3.22
+     - 5.29
+     - 1.16
+     - 3.23
+     - 1.88
    * - smallest margin over Vdsat (mV)
      - at least 100
      - extracted, operating point
      - 230
-     - 216
-     - 197
-     - 244
-     - 219
+     - 214
+     - 194
+     - 249
+     - 223
    * - supply power (mW)
      - at most 12, typical only
      - extracted, transient
@@ -228,17 +228,17 @@ The rows S22, the 2 nH rows, the off current and the margin over Vdsat are the p
 Stretch rows
 ~~~~~~~~~~~~
 
-Both stretch rows are met. NF at the typical corner is 1.65 dB against 2.5 dB, and S11 is -14.1 dB or better at every corner against -10 dB.
+Both stretch rows are met. NF at the typical corner is 1.68 dB against 2.5 dB, and S11 is -13.0 dB or better at every corner against -10 dB.
 
 Mismatch
 ~~~~~~~~
 
-Ten fixed-seed mismatch samples run at tt_027C_1v80. The tone gain lies between 13.66 and 13.98 dB (row: at least 10 dB in every sample) and S11 between -14.77 and -14.60 dB (at most -8 dB in every sample). The drawn core alone (``signoff/lna_core.toml``) holds the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on its extraction.
+Ten fixed-seed mismatch samples run at tt_027C_1v80, drawing every device of the three extracted blocks. The tone gain lies between 13.70 and 14.17 dB (row: at least 10 dB in every sample) and S11 between -13.63 and -13.48 dB (at most -8 dB in every sample). A record of thirty samples outside CI (``make seeds``, doc/sweeps.rst) gives the spread of Iref, the core current, the tone gain, S11 and bypass S21. Each drawn block alone holds its own row at three corners on its extraction: the mirror ratio I(M1)/(34 Iref) of lna_core between 1.02 and 1.06, Iref of lna_bias between 102.8 and 127.0 uA (95 to 135 uA), and the on-resistance of lna_bypass's path between 28.7 and 64.1 ohm (at most 75 ohm).
 
 Supply
 ~~~~~~
 
-The constant-gm bias raises the core current where mobility falls and the resistors drift low. The highest supply power and current over the five corners are 9.00 mW and 4.54 mA at ff_m20C_1v98. Over the corner crossings run outside CI (doc/sweeps.rst) they are 11.04 mW and 5.58 mA at ss, 85 C and 1.98 V with passives low (ss_085C_1v98_low), with a core current of 5.02 mA. The specification bounds supply power at the typical corner only, where it is 7.26 mW.
+The constant-gm bias raises the core current where mobility falls and the resistors drift low. The highest supply power and current over the five corners are 9.09 mW and 4.59 mA at ff_m20C_1v98. Over the seven corner crossings, run outside CI with ``signoff sim runs/crossings.toml enable`` on the extracted blocks, they are 10.95 mW and 5.53 mA at ss, 85 C and 1.98 V with passives low (ss_085C_1v98_low), with a core current of 4.98 mA. The specification bounds supply power at the typical corner only, where it is 7.26 mW.
 
 Modes
 -----
@@ -266,94 +266,94 @@ The figures below come from the same sign-off run. S-parameters and NF are the w
      - ff_m20C_1v62
    * - high gain: S21 (dB)
      - 13.8
-     - 12.9
-     - 14.1
+     - 12.6
      - 14.2
-     - 13.2
+     - 14.5
+     - 13.1
    * - high gain: NF (dB)
-     - 1.65
-     - 2.17
-     - 1.41
-     - 1.27
-     - 1.42
+     - 1.68
+     - 2.23
+     - 1.45
+     - 1.29
+     - 1.45
    * - high gain: S11 (dB)
-     - -14.7
-     - -14.1
-     - -14.1
-     - -14.6
-     - -14.9
+     - -13.6
+     - -13.0
+     - -13.0
+     - -13.7
+     - -13.8
    * - high gain: S22 (dB)
-     - -24.6
-     - -14.6
-     - -18.2
-     - -13.9
-     - -18.3
+     - -14.7
+     - -10.7
+     - -16.4
+     - -18.8
+     - -12.9
    * - high gain: IIP3, model (dBm)
-     - -2.3
-     - -2.9
-     - -2.6
-     - -1.6
+     - -2.8
      - -3.2
+     - -3.2
+     - -2.1
+     - -3.5
    * - high gain: compression at -10 dBm (dB)
-     - 1.37
-     - 1.51
-     - 1.76
-     - 1.22
-     - 1.36
+     - 1.48
+     - 1.59
+     - 1.91
+     - 1.35
+     - 1.41
    * - high gain: supply current (mA)
      - 4.04
-     - 3.71
-     - 4.28
-     - 4.54
-     - 3.04
+     - 3.67
+     - 4.23
+     - 4.59
+     - 3.07
    * - bypass: S21 (dB)
-     - -4.32
-     - -5.11
-     - -4.37
-     - -3.75
-     - -4.08
+     - -4.78
+     - -5.64
+     - -4.83
+     - -4.10
+     - -4.53
    * - bypass: NF (dB)
-     - 3.86
-     - 5.16
-     - 3.37
-     - 2.84
-     - 3.22
+     - 4.07
+     - 5.45
+     - 3.55
+     - 2.97
+     - 3.43
    * - bypass: S11 (dB)
-     - -12.5
-     - -10.9
-     - -13.3
-     - -15.8
-     - -11.0
-   * - bypass: S22 (dB)
      - -10.1
-     - -9.8
      - -9.2
-     - -10.0
-     - -10.5
+     - -10.3
+     - -11.9
+     - -9.0
+   * - bypass: S22 (dB)
+     - -8.2
+     - -8.1
+     - -7.6
+     - -8.4
+     - -8.7
    * - bypass: IIP3 (dBm)
-     - 15.4
-     - 14.8
      - 15.8
-     - 15.9
-     - 16.9
+     - 15.2
+     - 16.1
+     - 16.2
+     - 17.3
    * - bypass: compression at -10 dBm (dB)
-     - 0.011
-     - 0.017
-     - 0.012
-     - 0.006
-     - 0.009
+     - 0.013
+     - 0.018
+     - 0.014
+     - 0.008
+     - 0.010
    * - bypass: supply current (nA)
-     - 3.1
-     - 6.3
-     - 0.3
-     - 3.1
-     - 1.3
+     - 4.1
+     - 7.2
+     - 1.1
+     - 4.2
+     - 2.2
    * - off: supply current, bypass high (nA)
-     - 2.48
-     - 5.25
-     - 0.29
-     - 2.36
-     - 0.96
+     - 3.03
+     - 5.37
+     - 1.16
+     - 3.42
+     - 1.84
 
 The bypass rows, the project's own, hold at every corner:
 
@@ -371,95 +371,95 @@ The bypass rows, the project's own, hold at every corner:
    * - bypass S21 over the band (dB)
      - at least -6
      - bypass, extracted
-     - -4.32
-     - -5.11
-     - -4.37
-     - -3.75
-     - -4.08
+     - -4.78
+     - -5.64
+     - -4.83
+     - -4.10
+     - -4.53
    * - bypass S11 over the band (dB)
      - at most -8
      - bypass, extracted
-     - -12.5
-     - -10.9
-     - -13.3
-     - -15.8
-     - -11.0
+     - -10.1
+     - -9.2
+     - -10.3
+     - -11.9
+     - -9.0
    * - bypass compression at -10 dBm (dB)
      - at most 0.5
      - bypass, extracted, transient
-     - 0.011
-     - 0.017
-     - 0.012
-     - 0.006
-     - 0.009
+     - 0.013
+     - 0.018
+     - 0.014
+     - 0.008
+     - 0.010
    * - bypass IIP3 at 2.44 GHz (dBm)
      - at least +5
      - bypass, extracted, transient
-     - 15.4
-     - 14.8
      - 15.8
-     - 15.9
-     - 16.9
+     - 15.2
+     - 16.1
+     - 16.2
+     - 17.3
    * - supply current in bypass (nA)
      - at most 10000
      - extracted, transient
-     - 3.13
-     - 6.26
-     - 0.27
-     - 3.12
-     - 1.34
+     - 4.1
+     - 7.2
+     - 1.1
+     - 4.2
+     - 2.2
    * - settling 1 us after bypass falls (%)
      - at most 2
      - extracted, transient
-     - 0.0039
-     - 0.0115
-     - 0.0006
-     - 0.0008
-     - 0.0140
+     - 0.0056
+     - 0.0150
+     - 0.0010
+     - 0.0013
+     - 0.0177
    * - supply current, en low, bypass high (nA)
      - at most 1000
      - extracted, transient
-     - 2.48
-     - 5.25
-     - 0.29
-     - 2.36
-     - 0.96
+     - 3.03
+     - 5.37
+     - 1.16
+     - 3.42
+     - 1.84
 
-Bypass S22 is -9.2 to -10.5 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.004 dB or less, against a cubic term of 0.06 to 0.09 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor.
+Bypass S22 is -7.6 to -8.7 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.0032 dB or less, against a cubic term of 0.05 to 0.08 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor.
 
 Mode changes
 ~~~~~~~~~~~~
 
-The ``mode`` bench ramps the supply with en low and bypass high, raises en, and steps bypass low, high and low again. Leaving bypass is an enable of the bias: the core current is within 2% of its final value 0.33 to 0.51 us after bypass falls, and within 0.014% or better at 1 us (row: 2%). Entering bypass, the core current falls under 1% of its high-gain value 19 to 77 ns after bypass rises. The switch gates follow through 20 kOhm against about 60 fF, a time constant near 1.2 ns, so the path itself settles well within that time. en itself behaves as before: with bypass low, the core current settles as in the performance table.
+The ``mode`` bench ramps the supply with en low and bypass high, raises en, and steps bypass low, high and low again. Leaving bypass is an enable of the bias: the core current is within 2% of its final value 0.34 to 0.52 us after bypass falls, and within 0.018% or better at 1 us (row: 2%). Entering bypass, the core current falls under 1% of its high-gain value 19 to 81 ns after bypass rises. The switch gates follow through 20 kOhm against about 60 fF, a time constant near 1.2 ns, so the path itself settles well within that time. en itself behaves as before: with bypass low, the core current settles as in the performance table.
 
 ======================================  ============  ============  ============  ============  ============
 figure                                  tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
 ======================================  ============  ============  ============  ============  ============
-leave bypass, within 2% (us)            0.41          0.51          0.37          0.33          0.51        
-enter bypass, core under 1% (ns)        46            77            19            23            72          
+leave bypass, within 2% (us)            0.42          0.52          0.38          0.34          0.52        
+enter bypass, core under 1% (ns)        49            81            19            25            76          
 ======================================  ============  ============  ============  ============  ============
 
 Model
 -----
 
-The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring and the open bypass path), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, and every passive sits at the corner's temperature. Rpar is read at the corner as a copy of its kit resistor in series with the bypass block's return switch, with 10 mV across both. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. lna_bypass sits on the gate and tank in that run with bypass low, so the shunts of those two ports carry the open path's loading. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 1.4 to 3.1 dB better than the transistors'.
+The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring and the open bypass path), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, and every passive sits at the corner's temperature. Rpar is read at the corner as a copy of its kit resistor in series with the bypass block's return switch, with 10 mV across both. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. lna_bypass sits on the gate and tank in that run with bypass low, so the shunts of those two ports carry the open path's loading. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 2.9 to 4.4 dB better than the transistors'.
 
 =========================  =============  =============  =============  =============  =============
 value, model bench         tt_027C_1v80   ss_085C_1v62   ss_m20C_1v62   ff_m20C_1v98   ff_m20C_1v62
 =========================  =============  =============  =============  =============  =============
-gm of M1 (mS)              46.7           39.0           50.7           56.8           42.8
+gm of M1 (mS)              46.7           38.7           50.3           57.2           43.2
 Cgs (fF)                   256            254            265            257            253
 Cgd (fF)                   96.8           94.6           95.0           99.3           99.4
-gds (mS)                   3.41           2.56           3.60           4.68           3.67
+gds (mS)                   3.41           2.55           3.59           4.70           3.69
 gamma of M1                1.67           1.78           1.68           1.56           1.52
-gate shunt (kOhm)          11.2           12.7           9.12           9.69           12.8
-Rpar with switch (ohm)     707            838            663            595            775
-model NF, worst (dB)       1.59           2.10           1.36           1.23           1.38
-model S21, worst (dB)      13.7           12.8           13.9           14.2           13.2
-model S11, worst (dB)      -17.1          -17.2          -16.8          -16.0          -17.1
+gate shunt (kOhm)          10.5           11.5           8.68           9.33           12.0
+Rpar with switch (ohm)     707            838            664            595            775
+model NF, worst (dB)       1.62           2.16           1.39           1.24           1.40
+model S21, worst (dB)      13.5           12.4           13.7           14.2           13.0
+model S11, worst (dB)      -17.5          -17.2          -17.4          -16.6          -17.2
 =========================  =============  =============  =============  =============  =============
 
-IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst).
+IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst). Those runs and the model values that they were compared with were made before lna_bias and lna_bypass were drawn; with the drawn blocks the model's IIP3 is 0.3 to 0.6 dB lower, and the two-tone runs were not repeated.
 
 Two-port views
 --------------
@@ -487,7 +487,7 @@ ff_m20C_1v98    14.52 / 1.26                     -3.94 / 2.90
 ff_m20C_1v62    13.35 / 1.41                     -4.29 / 3.31
 ==============  ===============================  ===============================
 
-These come from ``make views`` on 2026-12-24, extracted blocks, and are read at 2.44 GHz, so they are not the band's worst figures of the performance tables.
+These come from ``make views`` on 2026-12-24 on commit cb33a63, extracted blocks, and are read at 2.44 GHz, so they are not the band's worst figures of the performance tables.
 
 Plots
 -----
@@ -523,16 +523,16 @@ Coils
    Lg is off chip, a 0402 inductor modelled with Q 30, because its loss adds straight to the noise figure and an on-chip coil is modelled here with Q 8. Ls is the rfsrc bondwire with Q 15. The drain coil Ld is on chip (5.6 nH, Q 8), since its loss sits after the gain of M1. 5.6 nH centres the tank with the bypass path's off capacitance on it.
 
 Divider
-   C1 (0.70 pF) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -13.9 dB), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
+   C1 (0.70 pF) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -10.7 dB, at ss_085C_1v62, with the drawn blocks), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
 
 Bias
-   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 1.4 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 0.63 uA or less afterwards at the five corners (0.83 uA at the ss_085C_1v98_low crossing), from ``signoff sim`` of the power_up bench on the extracted blocks. Its pull-up is sized so that the bias starts within 1 us of a fast supply ramp with the drawn block's wiring on kick (doc/notes/bias_startup_drawn.rst).
+   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 0.9 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 0.63 uA or less afterwards at the five corners (0.83 uA at the ss_085C_1v98_low crossing), from ``signoff sim`` of the power_up bench on the extracted blocks. Its pull-up is sized so that the bias starts within 1 us of a fast supply ramp with the drawn block's wiring on kick (doc/notes/bias_startup_drawn.rst).
 
 Enable
-   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 4.4 nA or less. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0013% of its final value 1 us later.
+   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 5.3 nA or less. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0018% of its final value 1 us later.
 
 Bypass path
-   The path is a T switch of nfet_01v8: 32 um series switches at each end and a 6 um shunt from the middle to rfgnd, with every gate fed through 20 kOhm of res_high_po so that it follows the signal. With the path open the pad already shows about 515 fF at ss_085C_1v62 (the pad, the off M1 and the wiring), which is what Cblk and Lg resonate, so the path must look resistive from the gate. Narrower switches match better but lose more in their on-resistance, and 32 um balances the two. Only the tank side has a dc block (3.2 pF), because a block on the gate side would be recharged through Rfeed at every return to high gain. Its bias resistor holds the block side at vdd in high gain, which reverse-biases the off switch's junction on the tank, and at 0 V in bypass. The shunt, the nfet bodies and the resistor bodies of the block return to rfgnd, since chip vss carries the tank's return current. Rpar opens in bypass, and without that bypass S21 falls to -6.3 dB at ss_085C_1v62. The off path costs 0.053 dB of high-gain NF at ss_085C_1v62.
+   The path is a T switch of nfet_01v8: 32 um series switches at each end and a 6 um shunt from the middle to rfgnd, with every gate fed through 20 kOhm of res_high_po so that it follows the signal. With the path open the pad already shows about 515 fF at ss_085C_1v62 (the pad, the off M1 and the wiring), which is what Cblk and Lg resonate, so the path must look resistive from the gate. Narrower switches match better but lose more in their on-resistance, and 32 um balances the two. Only the tank side has a dc block (3.2 pF), because a block on the gate side would be recharged through Rfeed at every return to high gain. Its bias resistor holds the block side at vdd in high gain, which reverse-biases the off switch's junction on the tank, and at 0 V in bypass. The shunt, the nfet bodies and the resistor bodies of the block return to rfgnd, since chip vss carries the tank's return current. Rpar opens in bypass, and without that bypass S21 falls to -6.3 dB at ss_085C_1v62. The off path costs 0.053 dB of high-gain NF at ss_085C_1v62. Both figures come from the bypass sweep on the blocks' schematics (doc/sweeps.rst).
 
 Band
    The amplifier covers the 2.4 GHz band only. nfet_01v8 has too little gain in the higher WLAN bands for this topology, and nothing above 2.48 GHz was simulated except stability up to 10 GHz.
@@ -540,13 +540,13 @@ Band
 Application notes
 -----------------
 
-Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
+Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst, recorded before lna_bias and lna_bypass were drawn). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
 
-The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 4.0 mA from 1.8 V at tt (core 3.64 mA and bias).
+The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 4.0 mA from 1.8 V at tt (core 3.65 mA and bias).
 
-Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.45 dB at -15 dBm of input at tt and by 1.2 to 1.8 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm and by under 0.1 dB at -5 dBm. The gain step is about 18 dB, and NF in bypass is 2.8 to 5.2 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.51 us, and en low overrides bypass.
+Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.51 dB at -15 dBm of input at tt (the model bench's level sweep) and by 1.3 to 1.9 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm and by under 0.1 dB at -5 dBm. The gain step is about 18 dB, and NF in bypass is 3.0 to 5.5 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.52 us, and en low overrides bypass.
 
 Limits of this sheet
 --------------------
 
-The three blocks are drawn and simulated from their extraction, but the wiring between them is not drawn and stands as estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst.
+The three blocks are drawn and simulated from their extraction, but the wiring between them is not drawn and stands as estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst; apart from the mismatch record and the crossings of the enable and power_up benches, they were made before lna_bias and lna_bypass were drawn. Drawing them cost margin in both modes' output match and in bypass: high-gain S22 at ss_085C_1v62 moved from -14.6 to -10.7 dB (limit -10 dB), bypass S21 there from -5.11 to -5.64 dB (limit -6 dB), and bypass S11 at ff_m20C_1v62 from -11.0 to -9.0 dB (limit -8 dB). The drawn bypass block puts about 47 fF more on the tank than its schematic, mostly the dc block's switch-side plate to rfgnd, which lowers the tank's centre by about 3% (doc/notes/drawn_bypass_tank_load.rst); Ld and Lg were not chosen again on the drawn blocks.

@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A beta multiplier stuck at zero current reads 0% settling error and near 0 mW, so it passes the settling and power rows.
      - serious
      - ``enable`` and ``power_up`` print the core current 10 us after the edge, held to a 1 mA floor. The small-signal benches refuse an operating point under 1 mA.
-     - Rows ``enable_current`` and ``startup_current`` at every corner. Fault ``startup_swapped`` (xstart with drain and gate swapped) fails ``startup_current``, reading 0 mA at ss_m20C_1v62.
+     - Rows ``enable_current`` and ``startup_current`` at every corner. Fault ``startup_swapped`` (the drawn xstart with drain and gate swapped) fails ``startup_current``, reading 0 mA at ss_m20C_1v62.
    * - 6
      - Pairing ss with high resistance and ff with low resistance cancels the constant-gm effects, and the lowest overdrive (ff, high resistance, cold) is never simulated.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (L8) A planted fault that changes no connection, or a slip in cells/lna_core.spice that the extraction replaces, is caught by nothing.
      - serious
      - The layout fault drops the only gate bar of each Mb and Mbc half, which cuts their top gate straps off.
-     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. Faults ``startup_swapped`` and ``drain_coil_resistance`` in signoff/lovage_lna.toml, each tried on a copy first. The second reads S21 of 6.1 to 7.8 dB on the transistors at the five corners, and 8.1 dB in the model at ff_m20C_1v98 against 14.2 dB, and fails ``s21``. Fault ``bypass_shunt_phase`` fails ``bypass_s21`` (rows 32 to 35).
+     - Fault ``replica_gate_bars`` in signoff/lna_core.toml, caught by ``lvs``. Faults ``startup_swapped`` and ``drain_coil_resistance`` in signoff/lovage_lna.toml, each tried on a copy first. The second reads S21 of 6.1 to 7.8 dB on the transistors at the five corners, and 8.1 dB in the model at ff_m20C_1v98 against 14.2 dB, and fails ``s21``. Fault ``bypass_shunt_phase`` fails ``bypass_s21`` (rows 32 to 35). Once lna_bias and lna_bypass were drawn, the benches read them from their extraction and in the first sign-off run on the drawn blocks neither of their faults, written as schematic slips, was caught; they are now slips in layout/lna_bias.tcl and layout/lna_bypass.tcl, rebuilt by ``make layout`` in the fault's copy, and each was tried on a copy first.
    * - 25
      - (L10) The kit's generator contacts each 0.15 um gate at one end only, which with 4 um fingers would put M1's gate resistance near 8.4 ohm.
      - moderate
@@ -156,7 +156,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (R2) The enable bench read Iref as the drain current of the bias block's output PMOS, by device name, which vanishes once lna_bias is drawn.
      - serious
      - Iref is read through nets: the voltage from the ibias net to vbias across the core's Rc, which carries Iref alone, over the resistance of a copy of Rc in the bench at 1 V.
-     - ``enable`` bench, ``iref_ua``: 111.94 uA at tt_027C_1v80, the value that the device-name reading gave (111.9 uA in the mirror sweep of doc/sweeps.rst).
+     - ``enable`` bench, ``iref_ua``: 111.94 uA at tt_027C_1v80, the value that the device-name reading gave (111.9 uA in the mirror sweep of doc/sweeps.rst), and the same 111.94 uA with lna_bias drawn and extracted.
    * - 30
      - (R3) The datasheet gave supply power at the typical corner only, while the crossings record read 11.04 mW at ss, 85 C, 1.98 V with passives low.
      - moderate
@@ -171,22 +171,22 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (B1) A plain T switch presents about 196 ohm in parallel with 0.74 pF at the pad, where Cblk and Lg match about 275 ohm in parallel with 0.50 pF, so bypass S11 read -6.6 to -8.7 dB and S21 -5.8 to -6.5 dB.
      - serious
      - With the path open the pad already shows about 515 fF, so the path must look resistive. The series switches are 32 um, the shunt 6 um and the tank-side block 3.2 pF, and a 20 um pfet_01v8 opens Rpar in bypass as the bypass-only tuning element. Without that switch bypass S21 is -6.3 dB at ss_085C_1v62 (doc/notes/bypass_first_cut.rst).
-     - Rows ``bypass_s21`` (-5.11 dB at worst, ss_085C_1v62) and ``bypass_s11`` (-10.9 dB at worst) at every corner, the crossings (-5.18 dB at fs_085C_1v62_high), the fault ``bypass_shunt_phase`` (the shunt driven with the series switches' phase, -9.8 to -11.9 dB, fails ``bypass_s21``), and the sweep of switch widths, Ld and Lg (``make bypass_sweep``, doc/sweeps.rst).
+     - Rows ``bypass_s21`` (-5.64 dB at worst, ss_085C_1v62, on the drawn blocks) and ``bypass_s11`` (-9.2 dB at worst) at every corner, the crossings on the schematics (-5.18 dB at fs_085C_1v62_high), the fault ``bypass_shunt_phase`` (the drawn shunt's gate resistor on the series switches' feed line, -10.1 to -12.1 dB, fails ``bypass_s21``), and the sweep of switch widths, Ld and Lg (``make bypass_sweep``, doc/sweeps.rst).
    * - 33
      - (B2) A gate-side dc block is recharged through Rfeed at every return to high gain, and the core current is 21% low 1 us after en_core rises.
      - serious
      - No block on the gate side. The gate-side switch's channel sits at the gate's own level, 0 V in bypass, and only the tank side has a MIM block.
-     - Row ``mode_settle`` at every corner (0.014% at worst, ff_m20C_1v62), and the core current at the fs crossings, 4.82 and 3.52 mA with the path against 4.81 and 3.52 mA before it, so the switch's leakage through Rfeed moves the gate by well under the 1.6 mV that 2% of current takes.
+     - Row ``mode_settle`` at every corner (0.018% at worst, ff_m20C_1v62, on the drawn blocks), and the core current at the fs crossings, 4.82 and 3.52 mA with the path against 4.81 and 3.52 mA before it, so the switch's leakage through Rfeed moves the gate by well under the 1.6 mV that 2% of current takes.
    * - 34
      - (B3) The off path adds junction and off capacitance to the gate that Lg was tuned without, and cost 0.24 dB of high-gain NF at ss_085C_1v62 in the stand-in.
      - serious
      - The series switches are 32 um, with their smaller drain strips on the gate. Lg was chosen again with the path in place and stays 8.2 nH, since 7.5 nH saves 0.05 dB of NF but leaves high-gain S11 near -11.2 dB, against -14.1 dB. The tank-side switch detuned the tank, so the block's side is held at vdd in high gain and Ld is 5.6 nH (doc/notes/bypass_tank_detuning.rst).
-     - Row ``nf`` at ss_085C_1v62: 2.172 dB with the path against 2.119 dB before it, 0.053 dB within the 0.1 dB budget (``make bypass_sweep``, doc/sweeps.rst), and ``output_match`` (-13.9 dB at worst).
+     - Row ``nf`` at ss_085C_1v62: 2.172 dB with the path against 2.119 dB before it, 0.053 dB within the 0.1 dB budget (``make bypass_sweep``, doc/sweeps.rst), and ``output_match`` (-13.9 dB at worst on the schematics of lna_bias and lna_bypass, -10.7 dB on the drawn blocks, doc/notes/drawn_bypass_tank_load.rst).
    * - 35
      - (B4) A shunt and switch bodies returned to chip vss carry the vss bounce into the path, and S12 at tt moved from -36.9 to -34.6 dB with 2 nH vss wires in the stand-in.
      - serious
      - lna_bypass has a port sub, tied to rfgnd, for the shunt, every nfet body and its resistors' bodies.
-     - Rows ``s12_package`` (-35.3 dB at worst, ff_m20C_1v98) and ``k_package`` (1.41 at least) at every corner with lna_bypass in place. The rfgnd return costs margin on the rfgnd bondwires instead: K falls to 0.77 at 2 nH a wire, so the package requirement limits them to 1.5 nH (doc/notes/rfgnd_wire_margin.rst, ``make sweeps``).
+     - Rows ``s12_package`` (-37.5 dB at worst, ff_m20C_1v98) and ``k_package`` (1.40 at least) at every corner with the drawn lna_bypass in place. The rfgnd return costs margin on the rfgnd bondwires instead: K falls to 0.77 at 2 nH a wire, so the package requirement limits them to 1.5 nH (doc/notes/rfgnd_wire_margin.rst, ``make sweeps``).
    * - 36
      - (L7, drawn bias and bypass) Once lna_bias and lna_bypass are drawn and extracted, their devices are renumbered too, so a bench that reads a bias or switch device by name loses it.
      - serious

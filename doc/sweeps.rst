@@ -428,18 +428,18 @@ Every bench also ran once at seven crossings that the specification's ranges all
 Mismatch at the typical corner
 ------------------------------
 
-``make seeds`` (``runs/seeds_record.py``) runs thirty fixed-seed mismatch samples at tt_027C_1v80 with ``signoff sim --samples 30`` and its default seed, on lna_core, lna_bias and lna_bypass all from their capacitance extraction, so every device of the three drawn blocks is drawn again in each sample. It ran on 2026-12-24 in 36 min 42 s on two cores. Each figure is read from the post step of every sample; the nominal column is the run without mismatch.
+``make seeds`` (``runs/seeds_record.py``) runs thirty fixed-seed mismatch samples at tt_027C_1v80 with ``signoff sim --samples 30`` and its default seed, on lna_core, lna_bias and lna_bypass all from their capacitance extraction, so every device of the three drawn blocks is drawn again in each sample. It ran on 2026-12-24 on commit cb33a63 in 28 min 42 s on two cores. Each figure is read from the post step of every sample; the nominal column is the run without mismatch. The draw follows the extracted netlist's device order, so a change to any drawn block gives other samples: a run on the tree before the bias block's start-up fix read Iref from 94.0 to 121.8 uA with the same nominal value.
 
 =========================  ==============  ========  =========  ========  ========  ==============
 figure                     bench           nominal   least      mean      most      sigma
 =========================  ==============  ========  =========  ========  ========  ==============
-Iref (uA)                  enable          111.9     94.03      111.9     121.8     6.49
-core current (mA)          enable          3.646     3.289      3.614     3.928     0.192
-tone gain (dB)             tone            13.92     13.56      13.87     14.16     0.181
-high-gain S21, band (dB)   sparam          13.77     13.40      13.72     14.01     0.184
-high-gain S11, band (dB)   sparam          -13.56    -13.62     -13.55    -13.44    0.040
+Iref (uA)                  enable          111.9     96.99      113.0     131.6     7.72
+core current (mA)          enable          3.646     3.203      3.646     4.130     0.242
+tone gain (dB)             tone            13.92     13.47      13.89     14.22     0.213
+high-gain S21, band (dB)   sparam          13.77     13.31      13.74     14.07     0.216
+high-gain S11, band (dB)   sparam          -13.56    -13.63     -13.55    -13.47    0.039
 bypass S21, band (dB)      bypass_sparam   -4.778    -4.864     -4.772    -4.710    0.032
 bypass S11, band (dB)      bypass_sparam   -10.08    -10.15     -10.08    -10.00    0.030
 =========================  ==============  ========  =========  ========  ========  ==============
 
-The band figures are the worst over 2.40 to 2.48 GHz, as in the rows. Iref spreads by 5.8% (one sigma) and the core current by 5.3%, but the two correlate only by 0.50 over the samples: the ratio I(M1)/(34 Iref) itself ranges from 0.87 to 1.09 (sigma 5.6%), since the replica Mb has 4 fingers against M1's 136. The tone gain and S21 follow the core current (correlation 0.98), by about 0.92 dB per mA, or 0.34 dB for 10% of it. S11 moves by 0.18 dB in all and follows Iref (correlation -0.88) more than the core current. Every sample meets every row that these figures stand for: the tone gain and S11 clear the mismatch rows (at least 10 dB, at most -8 dB) by 3.56 and 5.44 dB, and the lowest core current, 3.29 mA, is well over the 1 mA row. The correlations and the slope were worked from the same post logs.
+The band figures are the worst over 2.40 to 2.48 GHz, as in the rows. Iref spreads by 6.8% (one sigma) and the core current by 6.6%, but the two correlate only by 0.65 over the samples: the ratio I(M1)/(34 Iref) itself ranges from 0.87 to 1.08 (sigma 5.6%), since the replica Mb has 4 fingers against M1's 136. The tone gain and S21 follow the core current (correlation 0.98), by about 0.86 dB per mA, or 0.31 dB for 10% of it. S11 moves by 0.16 dB in all and follows Iref (correlation -0.72) more than the core current. In bypass the bias is off, so only the switches' mismatch moves bypass S21 and S11, by under 0.16 dB. Every sample meets every row that these figures stand for: the tone gain and S11 clear the mismatch rows (at least 10 dB, at most -8 dB) by 3.47 and 5.47 dB, and the lowest core current, 3.20 mA, is well over the 1 mA row. The correlations and the slope were worked from the same post logs.

@@ -18,7 +18,7 @@ from lovage.transient import US, crossings, value_at
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 COLORS = dict(zip(CORNERS, ["black", "tab:blue", "tab:green", "tab:red", "tab:orange"]))
-SOURCE = "signoff run signoff/lovage_lna.toml, extracted core with the bias and bypass schematics"
+SOURCE = "signoff run signoff/lovage_lna.toml, lna_core, lna_bias and lna_bypass extracted"
 SIZE = (6.4, 4.2)
 DPI = 100
 GHZ = 1e9

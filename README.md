@@ -48,39 +48,47 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 
 ## Results
 
-The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on the commit named in the release table below, on 2026-12-24. lna_core is simulated from its capacitance extraction (`build/layout/lna_core.gds`, 303 devices and 1.2 pF of wiring), and lna_bias and lna_bypass from their schematics. The coils, pads, Rg and Rsub are the estimates of `cells/lna.spice`. signoff marks the rows "met on the schematic" because lna_bias and lna_bypass are not drawn. The supply power row applies at the typical corner only. The high-gain rows run with bypass low, and the last seven rows are the bypass mode's own.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on the commit named in the release table below, on 2026-12-24. lna_core, lna_bias and lna_bypass are all simulated from their capacitance extraction (`build/layout/*.gds`), and `signoff sim` and `signoff run` print no "Schematic of" for any cell. The wiring between the blocks is not drawn and stands as the wire-load estimates of `cells/lna.spice`, and the coils, pads, Rg and Rsub are its estimates too. The supply power row applies at the typical corner only. The high-gain rows run with bypass low, and the last seven rows are the bypass mode's own.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.65 | 2.17 | 1.41 | 1.27 | 1.42 |
-| S21 over the band (dB) | at least 10 | 13.8 | 12.9 | 14.1 | 14.2 | 13.2 |
-| S11 over the band (dB) | at most -8 | -14.7 | -14.1 | -14.1 | -14.6 | -14.9 |
-| S12 over the band (dB) | at most -30 | -40.0 | -42.6 | -41.5 | -37.9 | -38.8 |
-| S22 over the band (dB) | at most -10 | -24.6 | -14.6 | -18.2 | -13.9 | -18.3 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 2.22 | 2.44 | 2.06 | 2.08 | 2.43 |
+| NF over the band (dB) | at most 3.5 | 1.68 | 2.23 | 1.45 | 1.29 | 1.45 |
+| S21 over the band (dB) | at least 10 | 13.8 | 12.6 | 14.2 | 14.5 | 13.1 |
+| S11 over the band (dB) | at most -8 | -13.6 | -13.0 | -13.0 | -13.7 | -13.8 |
+| S12 over the band (dB) | at most -30 | -41.6 | -41.0 | -41.4 | -40.4 | -41.0 |
+| S22 over the band (dB) | at most -10 | -14.7 | -10.7 | -16.4 | -18.8 | -12.9 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.13 | 2.33 | 1.98 | 2.00 | 2.33 |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.994 |
-| S12, vss wires at 2 nH (dB) | at most -30 | -37.4 | -40.0 | -38.5 | -35.3 | -36.5 |
-| K, vss wires at 2 nH | above 1 | 1.48 | 1.56 | 1.41 | 1.43 | 1.57 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 13.1 | 14.1 | 14.2 | 13.4 |
-| core current (mA) | at least 1 | 3.65 | 3.35 | 3.85 | 4.10 | 2.75 |
-| settling 1 us after en (%) | at most 2 | 0.0003 | 0.0013 | 0.0001 | 0.0001 | 0.0013 |
-| settling 1 us after power-up (%) | at most 2 | 0.032 | 0.168 | 0.036 | 0.036 | 0.127 |
-| supply current with en low (nA) | at most 1000 | 2.25 | 4.39 | 0.29 | 2.16 | 1.00 |
-| smallest margin over Vdsat (mV) | at least 100 | 230 | 216 | 197 | 244 | 219 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -39.7 | -40.5 | -40.4 | -37.5 | -38.7 |
+| K, vss wires at 2 nH | above 1 | 1.46 | 1.54 | 1.40 | 1.41 | 1.55 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 12.9 | 14.3 | 14.5 | 13.3 |
+| core current (mA) | at least 1 | 3.65 | 3.32 | 3.81 | 4.14 | 2.78 |
+| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0018 | 0.0001 | 0.0001 | 0.0016 |
+| settling 1 us after power-up (%) | at most 2 | 0.032 | 0.042 | 0.096 | 0.036 | 0.135 |
+| supply current with en low (nA) | at most 1000 | 3.22 | 5.29 | 1.16 | 3.23 | 1.88 |
+| smallest margin over Vdsat (mV) | at least 100 | 230 | 214 | 194 | 249 | 223 |
 | supply power (mW) | at most 12 | 7.26 |  |  |  |  |
-| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.3 | -2.9 | -2.6 | -1.6 | -3.2 |
-| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.053 | 0.068 | 0.048 | 0.040 | 0.045 |
-| bypass S21 over the band (dB) | at least -6 | -4.32 | -5.11 | -4.37 | -3.75 | -4.08 |
-| bypass S11 over the band (dB) | at most -8 | -12.5 | -10.9 | -13.3 | -15.8 | -11.0 |
-| bypass compression at -10 dBm (dB) | at most 0.5 | 0.011 | 0.017 | 0.012 | 0.006 | 0.009 |
-| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.4 | 14.8 | 15.8 | 15.9 | 16.9 |
-| supply current in bypass (nA) | at most 10000 | 3.1 | 6.3 | 0.3 | 3.1 | 1.3 |
-| settling 1 us after bypass falls (%) | at most 2 | 0.0039 | 0.0115 | 0.0006 | 0.0008 | 0.0140 |
-| supply current, en low and bypass high (nA) | at most 1000 | 2.48 | 5.25 | 0.29 | 2.36 | 0.96 |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.8 | -3.2 | -3.2 | -2.1 | -3.5 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.058 | 0.075 | 0.052 | 0.042 | 0.049 |
+| bypass S21 over the band (dB) | at least -6 | -4.78 | -5.64 | -4.83 | -4.10 | -4.53 |
+| bypass S11 over the band (dB) | at most -8 | -10.1 | -9.2 | -10.3 | -11.9 | -9.0 |
+| bypass compression at -10 dBm (dB) | at most 0.5 | 0.013 | 0.018 | 0.014 | 0.008 | 0.010 |
+| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.8 | 15.2 | 16.1 | 16.2 | 17.3 |
+| supply current in bypass (nA) | at most 10000 | 4.1 | 7.2 | 1.1 | 4.2 | 2.2 |
+| settling 1 us after bypass falls (%) | at most 2 | 0.0056 | 0.0150 | 0.0010 | 0.0013 | 0.0177 |
+| supply current, en low and bypass high (nA) | at most 1000 | 3.03 | 5.37 | 1.16 | 3.42 | 1.84 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, the tone gain lies between 13.66 and 13.98 dB (at least 10 dB) and S11 between -14.77 and -14.60 dB (at most -8 dB). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.2 to -1.6 dBm. In high gain the tone gain falls by 1.2 to 1.8 dB at -10 dBm of input, while bypass falls by 0.017 dB or less. The highest supply power over the corners and the crossings is 11.04 mW, with 5.58 mA, at ss_085C_1v98_low (`make crossings`). The three circuit faults (`startup_swapped`, `drain_coil_resistance`, `bypass_shunt_phase`) and the layout fault (`replica_gate_bars`) are each caught. `doc/datasheet.rst` gives every row with its view, both modes, the model's values, the design choices and the plots.
+In ten fixed-seed mismatch samples at tt_027C_1v80, drawing every device of the three extracted blocks, the tone gain lies between 13.70 and 14.17 dB (at least 10 dB) and S11 between -13.63 and -13.48 dB (at most -8 dB); thirty samples outside CI give the spread of Iref, the core current, the tone gain, S11 and bypass S21 (`make seeds`, `doc/sweeps.rst`). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.5 to -2.1 dBm. In high gain the tone gain falls by 1.3 to 1.9 dB at -10 dBm of input, while bypass falls by 0.018 dB or less. The highest supply power over the corners and the seven crossings is 10.95 mW, with 5.53 mA, at ss_085C_1v98_low (`signoff sim runs/crossings.toml enable` on the extracted blocks). The faults of this configuration are each caught: `startup_swapped` (the drawn start-up device's drain and gate swapped in `layout/lna_bias.tcl`, fails `startup_current` at ss_m20C_1v62), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (the drawn shunt's gate resistor on the series switches' feed line in `layout/lna_bypass.tcl`, fails `bypass_s21`). Drawing the blocks cost margin in the output match (S22 -10.7 dB at ss_085C_1v62) and in bypass (S21 -5.64 dB, S11 -9.0 dB), because the drawn bypass block puts about 47 fF more on the tank (`doc/notes/drawn_bypass_tank_load.rst`). `doc/datasheet.rst` gives every row with its view, both modes, the model's values, the design choices and the plots.
 
-The drawn core alone passes its own configuration, `signoff/lna_core.toml`, with SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, and the mirror ratio I(M1)/(34 Iref) between 1.02 and 1.06 at three corners on the extracted core. Its area is 179.4 by 96.2 um (0.017 mm2).
+Each drawn block also passes a configuration of its own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, its extraction, and one row on the extracted block alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98.
+
+| block | configuration | row | limit | tt_027C_1v80 | ss_085C_1v62 | ff_m20C_1v98 | area (signoff) |
+|---|---|---|---|---|---|---|---|
+| lna_core | signoff/lna_core.toml | mirror ratio I(M1)/(34 Iref) | 0.95 to 1.10 | 1.039 | 1.023 | 1.061 | 17,293 um2 (0.017 mm2) |
+| lna_bias | signoff/lna_bias.toml | Iref into a copy of the core's replica stack (uA) | 95 to 135 | 112.3 | 102.8 | 127.0 | 17,647 um2 (0.018 mm2, budget 0.025) |
+| lna_bypass | signoff/lna_bypass.toml | on-resistance of the path in bypass (ohm) | at most 75 | 45.8 | 64.1 | 28.7 | 3,158 um2 (0.0032 mm2, budget 0.005) |
+
+The planted layout faults `replica_gate_bars` (lna_core) and `bypass_shunt_open` (lna_bypass, the shunt's source cuts to the ring removed) are each caught by LVS.
 
 `doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
@@ -108,9 +116,9 @@ lna_core has the ports gate, src, tank, out, ibias, vss and sub. lna_bypass has 
 
 | en | bypass | mode | supply current |
 |---|---|---|---|
-| low | any | off | 5.3 nA or less |
+| low | any | off | 5.4 nA or less |
 | high | low | high gain | 4.04 mA at tt |
-| high | high | bypass | 6.3 nA or less |
+| high | high | bypass | 7.2 nA or less |
 
 ## Running the sign-off
 
@@ -148,6 +156,10 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 
 The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and, in the blocks' own configurations, `mirror_ratio` (`signoff/lna_core.toml`, 0.95 to 1.10), `iref` (`signoff/lna_bias.toml`, 95 to 135 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
 
+## Views
+
+`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`) at each of the five corners, and writes ten Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner (13.9320 and 1.6438 dB in both). The run of 2026-12-24 on commit cb33a63 took 3 min 50 s on two cores, and its fits missed their noise runs by 0.0063 dB at most; the datasheet gives each view's S21 and NF at 2.44 GHz.
+
 ## Layout
 
 `layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
@@ -168,18 +180,18 @@ The outlines are those that the scripts print in `make layout`. The pictures are
 
 ## Release
 
-Both configurations were run with `signoff run --release` on commit 5296fed, on 2026-12-24, with `signoff/pending` empty.
+All four configurations were run with `signoff run --release` on commit cb33a63, on 2026-12-24, with `signoff/pending` empty, on this machine's two cores.
 
 | configuration | verdict | what it ran |
 |---|---|---|
-| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 14 s |
-| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 2 min 53 s |
+| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 20 s |
+| signoff/lna_bias.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction and the `iref` row at three corners; it has no fault of its own, and its layout fault `startup_swapped` runs in signoff/lovage_lna.toml; 12 s |
+| signoff/lna_bypass.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the `path_resistance` row at three corners, and the layout fault `bypass_shunt_open`, caught by LVS; 13 s |
+| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, every block from its extraction (no "Schematic of" printed), and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 9 min 41 s |
 
-Its values.csv is identical to that of the whole `signoff run` on commit 6a0c36a, from which the tables of this file and of the datasheet were written. The commits between them changed documents and the structure of the measurement code, not the circuits or benches.
+The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `make datasheet` drew the datasheet's plots from it. The commits after it change documents only.
 
-`.ci/run` then ran on a fresh clone of commit 1490a0d with an empty HOME and a read-only copy of shared beside it, and exited 0 after 8 min 8 s on 8 cores. 95 tests passed, both configurations ended in SIGNOFF PASS with their faults caught, and its values.csv equals the release run's. `make cpu` there took 4.8 to 41.0 s of user CPU for one run of each bench at tt. Four benches are over the plan's budget of 20 s a bench and 40 s a tone run: power_up (26.2 s), tone (24.7 s), model (24.6 s) and bypass_tone (41.0 s, 34 s on an idle machine). On this machine, two back-to-back runs of power_up took 22.3 and 28.3 s with the bypass path and 21.6 and 18.6 s on the tree before it, and the deck alone takes about 15% longer in ngspice with the path.
-
-No row stands on an out-of-reach record. lna_bias and lna_bypass are not drawn, so every lovage_lna row is met on their schematics with the extracted core.
+No row stands on an out-of-reach record, and no block of the amplifier is simulated from its schematic.
 
 ## Documents
 
