@@ -344,7 +344,7 @@ ring psd psc $ring_left $n_ring_bottom $ring_right $n_ring_top
 
 # channel tracks
 # kick runs only between the start-up NMOS and the sense pair. Drawn across
-# the cell, it carried 37 fF, half of it coupled to gate_n and en_n, and the
+# the cell, it carried 37 fF, 29 fF of it coupled to gate_n and en_n, and the
 # weak pull-up then started the bias late at 1.62 V and -20 C.
 set track_span {kick {122.9 144.9}}
 foreach {net y} $channel {
