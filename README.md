@@ -189,7 +189,7 @@ All four configurations were run with `signoff run --release` on commit cb33a63,
 | signoff/lna_bypass.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the `path_resistance` row at three corners, and the layout fault `bypass_shunt_open`, caught by LVS; 13 s |
 | signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, every block from its extraction (no "Schematic of" printed), and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 9 min 41 s |
 
-The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `make datasheet` drew the datasheet's plots from it. The commits after it change documents only.
+The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `make datasheet` drew the datasheet's plots from it. The commits after it change documents and one comment in layout/lna_bias.tcl only.
 
 `.ci/run` then ran on a fresh clone of commit 44901c7 with an empty HOME and a read-only copy of shared beside it, and exited 0 after 23 min 5 s on two cores. 107 tests passed, among them the views test, and all four configurations ended in SIGNOFF PASS with their faults caught. `make cpu` there took 15.2 to 143.7 s of user CPU for one run of each bench at tt: noise 15.2, sparam 17.6, stability 18.2, enable 49.2, power_up 90.8, tone 108.8, headroom 15.5, model 84.4, bypass_sparam 18.7, bypass_tone 143.7 and mode 40.4 s. With lna_bias and lna_bypass extracted, the transient benches cost three to four times what they did on the schematics (power_up 26.2, tone 24.7 and bypass_tone 41.0 s in the CI run before them), and the extracted lna_bias lists every finger of its wide devices as a device of its own, 531 devices against 24 on its schematic, which is the likely cause; the runs were not profiled. Six benches are now over the plan's budget of 20 s a bench and 40 s a tone run: enable, power_up, tone, model, bypass_tone and mode. The whole of CI stays under its aim of 30 minutes. That cost was not worked down in this release.
 
