@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
 
-.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone output_sweep bypass_sweep seeds
+.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
 
 venv: $(STAMP)
 
@@ -42,7 +42,7 @@ plot: layout
 views: $(STAMP) layout
 	$(PYTHON) -m lovage.views
 
-# datasheet plots from the last sign-off run, drawn without running it again
+# datasheet plots from the last sign-off run and the last level sweep, drawn without running either again
 datasheet: $(STAMP)
 	$(PYTHON) -m lovage.datasheet build/signoff/lovage_lna doc/plots
 
@@ -69,8 +69,8 @@ cpu: $(STAMP)
 pending:
 	@cat signoff/pending
 
-# recorded sweeps outside CI: Iref and core current against vdd, the ground bondwires, the substrate estimate
-# and the settling against Cblk
+# recorded sweeps outside CI: Iref and core current against vdd, the vss and rfgnd bondwires, the substrate
+# estimate and the settling against Cblk
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
 sweeps: $(STAMP)
 	@for corner in $(CORNERS); do \
@@ -85,7 +85,7 @@ sweeps: $(STAMP)
 		done; \
 	done
 	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n | grep '^stability' || exit 1; \
+		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n,2.5n,3n --at lvss=1n,2n | grep '^stability' || exit 1; \
 	done
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at cblk=3.3p,4.7p,5.6p,6.8p,8.2p,10p,22p | grep '^enable' || exit 1; \
@@ -104,6 +104,11 @@ crossings: $(STAMP)
 # crossing, beside the model's IIP3 at the same corners
 two_tone: $(STAMP)
 	$(PYTHON) runs/two_tone_record.py
+
+# gain against input level up to each mode's 1 dB compression point at every corner, outside CI; the datasheet's
+# gain plot reads its runs
+level_sweep: $(STAMP) layout
+	signoff sim runs/level_sweep.toml level_sweep --samples 0 -j 2 --out build/level_sweep | grep '^level_sweep'
 
 # output match against tap ratio and tank loading outside CI
 output_sweep: $(STAMP)

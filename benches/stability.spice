@@ -5,10 +5,14 @@ lovage-lna stability from 0.1 to 10 GHz
 .include cells/lna.spice
 .include benches/board.spice
 
-* supply and enable, bypass low
+* mode pin, 0 for high gain and 1 for bypass
+.param bypass_pin=0
+
+* supply, enable and mode
 Vsup supply 0 {vdd}
 Ren supply en 1k
-Rbypass bypass 0 1k
+Vbypass bypass_drive 0 {bypass_pin * vdd}
+Rbypass bypass_drive bypass 1k
 xboard rf_in rf_out supply en bypass board
 
 * 50 ohm ports
@@ -18,7 +22,9 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 op
 let i_core = -l.xboard.xlna.ld#branch
-write op.raw i_core
+let en_share = v(en) / v(supply)
+let bypass_share = v(bypass) / v(supply)
+write op.raw i_core en_share bypass_share
 
 sp dec 100 0.1e9 10e9
 write stability.raw S_1_1 S_2_1 S_1_2 S_2_2

@@ -9,12 +9,12 @@
 * Fingers are 2 um wide at L = 0.15 um, because the drawn gates are contacted at one end only.
 * The even count puts sources on both outer strips.
 xm1 mid gate src sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
-xm2 tank ibias mid sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
+xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
 
 * bias replica, N = 34
 * Keep Mb and Mbc in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
 xmb xb vbias vss sub sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, 13 uA/um at 108 uA
-xmbc vbias ibias xb sub sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
+xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
 
 * cascode gate drop
 * Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.

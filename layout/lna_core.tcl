@@ -129,8 +129,21 @@ set vbias_bottom 12.0
 set vbias_top 12.6
 set ring_bottom -6.0
 set ring_top 14.0
-set ring_left -2.0
-set ring_right [expr {$x_right_end + 2.0}]
+set ring_left -3.5
+set ring_right [expr {$x_right_end + 3.5}]
+
+# isolated well of the M2 row, um
+set dnw_bottom 3.25
+set dnw_top 11.73
+set dnw_left -1.43
+set dnw_right [expr {$x_right_end + 1.43}]
+set well_outside 0.4
+set well_inside 1.03
+set tap_bottom_low 4.65
+set tap_bottom_high 5.35
+set tap_top_low 9.7
+set tap_top_high 10.4
+set dummy_column_top 12.95
 
 # place the transistors
 puts "lna_core: placing [expr {2 * ($m1_fingers + 2 * $mb_fingers + 4 * $dummy_fingers)}] fingers"
@@ -168,9 +181,49 @@ foreach x [list $x_mb_left $x_mb_right] {
     strap_fet $x $row2 $mb_fingers $mid_bottom $vbias_top
 }
 
-# tie every dummy to the substrate with a met1 column from ring to ring
+# isolated well under the M2 row
+# The drain junction of M2 is the tank's largest path into the substrate. On the core's ring it would drive
+# rfgnd, whose bondwires then close a loop through the rfin pad shield, so the M2 row sits in its own p-well
+# on vss. The deep n-well is tied to ibias, which Ccas holds still and which stays above 0 V in every state.
+rect dnwell $dnw_left $dnw_bottom $dnw_right $dnw_top
+set well_sides [list \
+        [expr {$dnw_left - $well_outside}] [expr {$dnw_bottom - $well_outside}] \
+        [expr {$dnw_right + $well_outside}] [expr {$dnw_bottom + $well_inside}] \
+        [expr {$dnw_left - $well_outside}] [expr {$dnw_top - $well_inside}] \
+        [expr {$dnw_right + $well_outside}] [expr {$dnw_top + $well_outside}] \
+        [expr {$dnw_left - $well_outside}] [expr {$dnw_bottom - $well_outside}] \
+        [expr {$dnw_left + $well_inside}] [expr {$dnw_top + $well_outside}] \
+        [expr {$dnw_right - $well_inside}] [expr {$dnw_bottom - $well_outside}] \
+        [expr {$dnw_right + $well_outside}] [expr {$dnw_top + $well_outside}]]
+foreach {x1 y1 x2 y2} $well_sides {
+    rect nwell $x1 $y1 $x2 $y2
+}
+rect pwell [expr {$dnw_left + $well_inside}] [expr {$dnw_bottom + $well_inside}] \
+        [expr {$dnw_right - $well_inside}] [expr {$dnw_top - $well_inside}]
+
+# well taps above and below the M2 row, to vss
+foreach {y1 y2} [list $tap_bottom_low $tap_bottom_high $tap_top_low $tap_top_high] {
+    rect psd $x_dummy_left $y1 $x_right_end $y2
+    rect li [expr {$x_dummy_left + 0.15}] [expr {$y1 + 0.15}] [expr {$x_right_end - 0.15}] [expr {$y2 - 0.15}]
+    rect m1 $x_dummy_left $y1 $x_right_end $y2
+    vias [expr {$x_dummy_left + 0.23}] [expr {$y1 + 0.23}] [expr {$x_right_end - 0.23}] [expr {$y2 - 0.23}] {psc mcon}
+}
+
+# n-well tap on the left side, up to the ibias bus
+set x_ntap_left [expr {$dnw_left - 0.15}]
+set x_ntap_right [expr {$dnw_left + 0.75}]
+rect nsd $x_ntap_left 8.3 $x_ntap_right 9.8
+rect li [expr {$x_ntap_left + 0.15}] 8.45 [expr {$x_ntap_right - 0.15}] 9.65
+rect m1 $x_ntap_left 8.3 $x_ntap_right 9.8
+vias [expr {$x_ntap_left + 0.23}] 8.53 [expr {$x_ntap_right - 0.23}] 9.57 {nsc mcon}
+stack [expr {$x_ntap_left + 0.2}] 8.75 [expr {$x_ntap_right - 0.2}] 9.35 {via1 via2}
+
+# tie the dummies with met1 columns, the M1 row's to the ring and the M2 row's to the well taps and vss
 foreach x $dummies {
-    rect m1 [expr {$x + 0.03}] $ring_bottom [expr {$x + $wd - 0.03}] $ring_top
+    rect m1 [expr {$x + 0.03}] $ring_bottom [expr {$x + $wd - 0.03}] 3.55
+    rect m1 [expr {$x + 0.03}] $tap_bottom_low [expr {$x + $wd - 0.03}] $dummy_column_top
+    stack [expr {$x + 0.3}] 12.55 [expr {$x + 0.95}] 12.9 via1 0
+    rect m2 [expr {$x + 0.25}] 12.5 [expr {$x + 1.0}] 13.8
 }
 
 # substrate tap ring, the sub port
@@ -225,7 +278,7 @@ foreach x [list $x_mb_left $x_mb_right] {
 rect m4 [expr {$x_mb_left + 0.3}] 4.0 [expr {$x_mb_right + 0.95}] 5.0
 
 # ibias bus over the top gate straps of M2 and Mbc, out to Rc and Ccas
-set x_ibias_left -12.0
+set x_ibias_left -13.5
 rect m3 $x_ibias_left 8.6 [expr {$x_mb_right + $wb}] 9.5
 
 # vbias line above the tank, fed by the Mbc drains
@@ -262,9 +315,9 @@ stack [expr {$xc - 0.9}] 9.95 [expr {$xc + 0.9}] 11.4 {via2 via3}
 
 # Rfeed and Rc, left of the ring
 puts "lna_core: placing the passives"
-set x_rfeed -4.0
+set x_rfeed -5.5
 set y_rfeed -9.8
-set x_rc -7.0
+set x_rc -8.5
 set y_rc 2.6
 place $x_rfeed $y_rfeed
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrfeed w $res_width l $rfeed_length guard 0

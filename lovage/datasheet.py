@@ -13,12 +13,13 @@ import numpy as np
 
 from lovage import MeasureError
 from lovage import rf
-from lovage.post import BLUETOOTH, STABILITY_BAND, level_steps, read_transient
+from lovage.post import BLUETOOTH, STABILITY_BAND, compression_point, level_steps, read_transient
 from lovage.transient import US, crossings, value_at
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 COLORS = dict(zip(CORNERS, ["black", "tab:blue", "tab:green", "tab:red", "tab:orange"]))
 SOURCE = "signoff run signoff/lovage_lna.toml, lna_core, lna_bias and lna_bypass extracted"
+LEVEL_SWEEP = Path("build/level_sweep")
 SIZE = (6.4, 4.2)
 DPI = 100
 GHZ = 1e9
@@ -190,21 +191,26 @@ def bypass_sparam(run, out):
 def gain_steps(run, out):
     steps = {}
     for corner in CORNERS:
-        folder = bench_file(run, "bypass_tone", corner, "")
+        folder = bench_file(LEVEL_SWEEP, "level_sweep", corner, "")
         steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "bypass")}
 
-    # high gain solid, bypass dashed
+    # high gain solid, bypass dashed, each 1 dB compression point marked
     fig, axes = figure("Gain against input level at 2.44 GHz, high gain (solid) and bypass (dashed)")
     for corner, modes in steps.items():
         for mode, style in (("gain", "-"), ("bypass", "--")):
             emf, output = modes[mode]
             axes.plot(rf.available_dbm(emf), rf.transducer_gain_db(emf, output), style, marker="o", markersize=3, color=COLORS[corner],
                       label=corner if mode == "gain" else None)
+            point = compression_point(emf, output)
+            reference = float(rf.transducer_gain_db(emf[0], output[0]))
+            axes.plot(point, reference - 1, "x", color=COLORS[corner], markersize=8)
+    axes.plot([], [], "x", color="gray", label="1 dB compression")
     axes.axvline(-10, color="gray", linestyle=":", linewidth=1)
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("transducer gain (dB)")
     axes.grid(True, alpha=0.3)
-    corner_legend(axes)
+    axes.legend(fontsize=7, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
+    fig.text(0.99, 0.01, "level steps: make level_sweep", fontsize=7, color="dimgray", ha="right")
     return save(fig, out / "gain_steps.png")
 
 
@@ -279,11 +285,14 @@ def say(message, stream=sys.stdout):
 
 
 def main(argv):
-    if len(argv) > 2:
-        say("usage: python3 -m lovage.datasheet [RUN_FOLDER] [OUT_FOLDER]", sys.stderr)
+    global LEVEL_SWEEP
+    if len(argv) > 3:
+        say("usage: python3 -m lovage.datasheet [RUN_FOLDER] [OUT_FOLDER] [LEVEL_SWEEP_FOLDER]", sys.stderr)
         return 2
     run = Path(argv[0] if argv else "build/signoff/lovage_lna")
     out = Path(argv[1] if len(argv) > 1 else "doc/plots")
+    if len(argv) > 2:
+        LEVEL_SWEEP = Path(argv[2])
     if not run.is_dir():
         say(f"no run folder {run}", sys.stderr)
         return 1

@@ -97,14 +97,30 @@ def bypass_sparam(folder):
     return figures
 
 
-def stability(folder):
-    check_bias(folder)
+def rollett(folder):
     network = rf.read_network(folder / "stability.raw")
     frequency = network.f
     return {
         "k_min": worst_in_band(frequency, rf.rollett_k(network), STABILITY_BAND, "min"),
         "delta_max": worst_in_band(frequency, rf.delta(network), STABILITY_BAND, "max"),
     }
+
+
+def stability(folder):
+    check_bias(folder)
+    return rollett(folder)
+
+
+def bypass_stability(folder):
+    """K of the bypass path, refused unless en and bypass are high and the core is off."""
+    path = folder / "op.raw"
+    plot = rawfile.read_plot(path, ["en_share", "bypass_share"])
+    for pin in ("en", "bypass"):
+        share = float(np.real(plot.vector(f"{pin}_share"))[0])
+        if not share > 0.5:
+            raise MeasureError(f"{path}: {pin} at {share:.3g} of the supply, not high")
+    check_core_off(folder)
+    return rollett(folder)
 
 
 def view(folder):
@@ -350,6 +366,31 @@ def bypass_tone(folder):
     return figures
 
 
+def compression_point(emf, output, reference_dbm=STEP_REFERENCE_DBM, drop_db=1.0):
+    """Available input power at which the gain first falls drop_db under its value at the reference level."""
+    levels = rf.available_dbm(emf)
+    gains = rf.transducer_gain_db(emf, output)
+    reference = gain_at(emf, output, reference_dbm)
+    compression = reference - gains
+    above = np.nonzero((levels > reference_dbm) & (compression >= drop_db))[0]
+    if above.size == 0:
+        raise MeasureError(f"no {drop_db:g} dB compression up to {levels.max():.3g} dBm, {compression[-1]:.3g} dB there")
+    index = int(above[0])
+    low, high = compression[index - 1], compression[index]
+    share = (drop_db - low) / (high - low)
+    return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
+
+
+def level_sweep(folder):
+    figures = {}
+    for mode, prefix in (("gain", "high_gain_"), ("bypass", "bypass_")):
+        emf, output = level_steps(folder, mode)
+        figures[f"{prefix}gain_db"] = gain_at(emf, output, STEP_REFERENCE_DBM)
+        figures[f"{prefix}p1db_dbm"] = compression_point(emf, output)
+        figures[f"{prefix}top_dbm"] = float(rf.available_dbm(emf[-1]))
+    return figures
+
+
 def two_tone(folder):
     check_bias(folder)
     path = folder / "two_tone.raw"
@@ -392,7 +433,9 @@ BENCHES = {
     "sparam": sparam,
     "bypass_sparam": bypass_sparam,
     "bypass_tone": bypass_tone,
+    "level_sweep": level_sweep,
     "stability": stability,
+    "bypass_stability": bypass_stability,
     "enable": enable,
     "mode": mode,
     "power_up": power_up,

@@ -51,6 +51,44 @@ def test_bypass_without_noise_run_fails(tmp_path):
     assert_fails(run_post("bypass_sparam", tmp_path, core=None), "noise.raw")
 
 
+# Stability in bypass
+
+def pad_as_bypass_stability(folder, core=0.3e-9, en=1.0, bypass=1.0):
+    """The 3 dB pad's S-parameters as the stability bench writes them, with the pins and core current given."""
+    run_deck("pad_sparam.cir", folder)
+    shutil.move(folder / "sparam.raw", folder / "stability.raw")
+    rawfile.write(folder / "op.raw", "Operating Point",
+                  {"i_core": [core], "en_share": [en], "bypass_share": [bypass]})
+
+
+def test_bypass_stability_of_a_pad(tmp_path):
+    # matched pad with |S21|^2 = 1/2: Delta = -1/2 and K = (1 + 1/4) / (2 * 1/2) = 1.25
+    pad_as_bypass_stability(tmp_path)
+    post = run_post("bypass_stability", tmp_path, core=None)
+    assert post.returncode == 0, post.stderr
+    say(f"pad in bypass: K {post.figures['k_min']:.4f}, |Delta| {post.figures['delta_max']:.4f}")
+    assert post.figures["k_min"] == pytest.approx(1.25, abs=0.01)
+    assert post.figures["delta_max"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_bypass_stability_with_the_core_on_fails(tmp_path):
+    pad_as_bypass_stability(tmp_path, core=3.6e-3)
+    assert_fails(run_post("bypass_stability", tmp_path, core=None), "in bypass")
+
+
+def test_bypass_stability_with_a_pin_low_fails(tmp_path):
+    pad_as_bypass_stability(tmp_path, bypass=0.0)
+    assert_fails(run_post("bypass_stability", tmp_path, core=None), "bypass at 0")
+    pad_as_bypass_stability(tmp_path, en=0.02)
+    assert_fails(run_post("bypass_stability", tmp_path, core=None), "en at 0.02")
+
+
+def test_bypass_stability_without_the_pins_fails(tmp_path):
+    pad_as_bypass_stability(tmp_path)
+    write_operating_point(tmp_path, 0.3e-9)
+    assert_fails(run_post("bypass_stability", tmp_path, core=None), "en_share")
+
+
 # Level steps
 
 def deck_levels():
@@ -285,3 +323,63 @@ def test_mode_core_left_on_in_bypass_fails(tmp_path):
     waves["i_core"] = np.where((time > rise) & (time < 28.5 * US), 3.6e-3, waves["i_core"])
     write_transient(tmp_path / "mode.raw", time, waves)
     assert_fails(run_post("mode", tmp_path), "never falls under")
+
+
+# Level sweep to 1 dB compression
+
+def sweep_levels():
+    """Emf amplitudes of the bypass and high-gain steps of the level sweep deck."""
+    text = (ROOT / "benches" / "level_sweep.spice").read_text()
+    found = re.findall(r"^\s*foreach\s+volts\s+(.+)$", text, re.MULTILINE)
+    assert len(found) == 2, "level_sweep.spice needs two 'foreach volts' lines"
+    return [[float(volts) for volts in line.split()] for line in found]
+
+
+def cubic_p1db_dbm(a1, a3):
+    """Available power at which the stage a1 x + a3 x^3 loses 1 dB against its small-signal gain."""
+    from scipy.optimize import brentq
+    small = fundamental_gain_db(a1, a3, 1e-4)
+    top = math.sqrt(4 * abs(a1) / (3 * abs(a3)))
+    emf = brentq(lambda volts: small - fundamental_gain_db(a1, a3, volts) - 1.0, 1e-4, top)
+    return available_dbm(emf)
+
+
+def test_compression_point_between_two_steps():
+    from lovage.post import compression_point
+
+    # gains of 10, 9.5 and 8.5 dB at -30, -20 and -10 dBm: 1 dB is reached half-way from -20 to -10 dBm
+    levels = np.array([-30.0, -20.0, -10.0])
+    emf = 2 * np.sqrt(2 * 50 * 1e-3 * 10 ** (levels / 10))
+    gains = np.array([10.0, 9.5, 8.5])
+    output = emf / 2 * 10 ** (gains / 20)
+    assert compression_point(emf, output) == pytest.approx(-15.0, abs=1e-9)
+
+
+def test_level_sweep_finds_each_cubic_compression_point(tmp_path):
+    bypass_levels, gain_levels = sweep_levels()
+    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.284, 0.3e-9)
+    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    post = run_post("level_sweep", tmp_path, core=None)
+    assert post.returncode == 0, post.stderr
+    expected_bypass, expected_gain = cubic_p1db_dbm(0.62, -0.284), cubic_p1db_dbm(4.9, -89.6)
+    say(f"P1dB bypass {post.figures['bypass_p1db_dbm']:.2f} dBm against {expected_bypass:.2f}, "
+        f"high gain {post.figures['high_gain_p1db_dbm']:.2f} dBm against {expected_gain:.2f}")
+    assert post.figures["bypass_p1db_dbm"] == pytest.approx(expected_bypass, abs=0.25)
+    assert post.figures["high_gain_p1db_dbm"] == pytest.approx(expected_gain, abs=0.25)
+    assert post.figures["bypass_gain_db"] == pytest.approx(fundamental_gain_db(0.62, -0.284, 0.02), abs=1e-3)
+    assert post.figures["bypass_top_dbm"] == pytest.approx(12.0, abs=0.01)
+
+
+def test_level_sweep_without_compression_fails(tmp_path):
+    bypass_levels, gain_levels = sweep_levels()
+    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.01, 0.3e-9)
+    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    assert_fails(run_post("level_sweep", tmp_path, core=None), "no 1 dB compression up to 12")
+
+
+def test_level_sweep_with_the_core_on_in_bypass_fails(tmp_path):
+    bypass_levels, gain_levels = sweep_levels()
+    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.284, 3.6e-3)
+    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    assert_fails(run_post("level_sweep", tmp_path, core=None), "in bypass")
+

@@ -45,7 +45,8 @@ def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(MeasureError, match="noise.raw"):
         datasheet.nf(run, tmp_path)
     say(f"lovage.datasheet {run}")
-    result = subprocess.run([sys.executable, "-m", "lovage.datasheet", str(run), str(tmp_path / "plots")],
+    result = subprocess.run([sys.executable, "-m", "lovage.datasheet", str(run), str(tmp_path / "plots"),
+                             str(tmp_path / "no_level_sweep")],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "noise.raw" in result.stderr
@@ -73,19 +74,22 @@ def test_iip3_fit_missing_key_fails(tmp_path):
         datasheet.iip3(run, tmp_path)
 
 
-def test_gain_steps_draw(tmp_path):
-    from test_bypass import write_both_modes
+def test_gain_steps_draw(tmp_path, monkeypatch):
+    from test_bypass import sweep_levels, write_steps
 
-    run = tmp_path / "run"
+    sweep = tmp_path / "level_sweep"
+    monkeypatch.setattr(datasheet, "LEVEL_SWEEP", sweep)
+    bypass_levels, gain_levels = sweep_levels()
     for corner in datasheet.CORNERS:
-        folder = run / "spec" / "bypass_tone" / corner
+        folder = sweep / "spec" / "level_sweep" / corner
         folder.mkdir(parents=True)
-        write_both_modes(folder)
-    [path] = datasheet.gain_steps(run, tmp_path)
+        write_steps(folder, "bypass", bypass_levels, 0.62, -0.284, 0.3e-9)
+        write_steps(folder, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    [path] = datasheet.gain_steps(tmp_path / "run", tmp_path)
     assert png_size(path) == (640, 420)
 
     # one corner without its high-gain steps
-    for step in (run / "spec" / "bypass_tone" / datasheet.CORNERS[3]).glob("gain_*.raw"):
+    for step in (sweep / "spec" / "level_sweep" / datasheet.CORNERS[3]).glob("gain_*.raw"):
         step.unlink()
     with pytest.raises(MeasureError, match="no gain_"):
-        datasheet.gain_steps(run, tmp_path)
+        datasheet.gain_steps(tmp_path / "run", tmp_path)
