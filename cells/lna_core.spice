@@ -4,6 +4,8 @@
 
 * The substrate under the core is tied to sub, the input's quiet ground, and not to vss. Chip vss carries the
 * tank's return current, and its bounce reached the gate through the body of M1.
+* M2 and Mbc sit in an isolated p-well on vss instead, inside a deep n-well on ibias. M2's drain junctions on
+* sub fed the tank onto rfgnd, whose bondwires closed a loop back to the gate through the rfin pad shield.
 
 * input device and cascode
 * Fingers are 2 um wide at L = 0.15 um, because the drawn gates are contacted at one end only.
