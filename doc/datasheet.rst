@@ -3,7 +3,7 @@ lovage-lna datasheet
 
 lovage-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band (Bluetooth and 802.11b) on SKY130, for the receiver of a wearable health monitor. It runs from 1.8 V and drives the 50 ohm input of the following mixer. An nfet_01v8 input device with inductive source degeneration drives an nfet_01v8 cascode, whose drain tank is matched to 50 ohm by a MIM capacitor divider. A constant-gm beta multiplier with start-up biases the core through a replica stack, and an enable pin powers the whole amplifier down. A bypass pin selects a gain step for strong signals: the core and its bias turn off, and a switch path carries the signal from the gate to the tank.
 
-In high gain, across the band and the five sign-off corners, NF is 2.17 dB or less, S21 is 12.9 to 14.2 dB and S11 is -14.1 dB or better, and the amplifier takes 7.26 mW from 1.8 V at the typical corner. In bypass, S21 is -5.1 to -3.7 dB, S11 is -10.9 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, and the supply current is under 10 nA.
+In high gain, across the band and the five sign-off corners, NF is 2.24 dB or less, S21 is 12.2 to 14.0 dB and S11 is -14.9 dB or better, the input 1 dB compression point is -12.0 dBm or higher, and the amplifier takes 7.26 mW from 1.8 V at the typical corner. In bypass, S21 is -5.5 to -4.1 dB, S11 is -9.3 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, the input 1 dB compression point is +3.7 dBm or higher, and the supply current is under 10 nA. K stays above 1 with every ground bondwire at twice the board's inductance.
 
 Pins
 ----
@@ -41,18 +41,26 @@ Lg, Ls and Cblk are one value each at every corner and in both modes. Cblk may b
 Package requirement
 -------------------
 
-Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K. Each rfgnd wire must stay at or under 1.5 nH, because in high gain the bypass block's shunt holds the path on rfgnd, and the off switch couples the tank onto it.
+Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K. The cascode M2 sits in an isolated p-well on vss, so its drain junctions do not feed the tank onto rfgnd, and every ground wire can take twice the board's inductance. At 2 nH on each vss and rfgnd wire K is 1.29 or more, and at 3 nH on each rfgnd wire 1.11 or more (doc/notes/rfgnd_wire_margin.rst).
 
-===================  =================================================================  =====================================================================================
-bondwires            signed off                                                         recorded margin
-===================  =================================================================  =====================================================================================
-six vss wires, each  1 nH with a coupling of 0.2 between neighbours, and 2 nH in the     at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98
-                     rows ``s12_package`` and ``k_package``
-two rfgnd wires      1 nH each, at most 1.5 nH                                          K is 1.53 or more at 1.5 nH, and 1.38 or more with the vss wires at 2 nH as well.
-                                                                                        At 2 nH it falls to 0.77 at ss_m20C_1v62.
-rfsrc wire           the 1.2 nH of Ls, Q 15
-vdd wire             1 nH
-===================  =================================================================  =====================================================================================
+.. list-table::
+   :header-rows: 1
+
+   * - bondwires
+     - signed off
+     - recorded margin
+   * - six vss wires, each
+     - 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows ``s12_package``, ``k_package`` and ``k_ground_package``
+     - at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98, recorded before the blocks were drawn
+   * - two rfgnd wires, each
+     - 1 nH, and 2 nH in the row ``k_ground_package`` with the vss wires at 2 nH as well
+     - K is 1.29 or more with every ground wire at 2 nH, and 1.11 or more at 3 nH at ss_m20C_1v62 and ff_m20C_1v98 (``make sweeps``)
+   * - rfsrc wire
+     - the 1.2 nH of Ls, Q 15
+     -
+   * - vdd wire
+     - 1 nH
+     -
 
 Performance
 -----------
@@ -73,59 +81,59 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
    * - NF over the band (dB)
      - at most 3.5
      - extracted, .noise
-     - 1.68
-     - 2.23
+     - 1.69
+     - 2.24
      - 1.45
      - 1.29
      - 1.45
    * - S21 over the band (dB)
      - at least 10
      - extracted
-     - 13.8
-     - 12.6
-     - 14.2
-     - 14.5
-     - 13.1
+     - 13.3
+     - 12.2
+     - 13.6
+     - 14.0
+     - 12.8
    * - S11 over the band (dB)
      - at most -8
      - extracted
-     - -13.6
-     - -13.0
-     - -13.0
-     - -13.7
-     - -13.8
+     - -15.6
+     - -14.9
+     - -15.6
+     - -15.4
+     - -14.9
    * - S12 over the band (dB)
      - at most -30
      - extracted
-     - -41.6
-     - -41.0
-     - -41.4
-     - -40.4
-     - -41.0
+     - -37.7
+     - -38.9
+     - -37.9
+     - -36.7
+     - -37.5
    * - IIP3 at 2.44 GHz (dBm)
      - at least -12
      - model, fit to transistor runs
-     - -2.8
-     - -3.2
-     - -3.2
      - -2.1
-     - -3.5
+     - -2.6
+     - -2.4
+     - -1.5
+     - -3.1
    * - model NF error over the band (dB)
      - at most 0.5
      - model against extracted
      - 0.058
-     - 0.075
+     - 0.074
      - 0.052
      - 0.042
-     - 0.049
+     - 0.050
    * - Rollett K, 0.1 to 10 GHz
      - above 1
      - extracted
-     - 2.13
-     - 2.33
-     - 1.98
-     - 2.00
-     - 2.33
+     - 1.81
+     - 1.90
+     - 1.67
+     - 1.75
+     - 1.99
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
      - extracted
@@ -137,43 +145,51 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
    * - S22 over the band (dB)
      - at most -10
      - extracted
-     - -14.7
-     - -10.7
-     - -16.4
-     - -18.8
-     - -12.9
+     - -15.3
+     - -11.8
+     - -16.1
+     - -16.6
+     - -13.5
    * - S12, vss wires at 2 nH (dB)
      - at most -30
      - extracted
-     - -39.7
-     - -40.5
-     - -40.4
-     - -37.5
-     - -38.7
+     - -35.4
+     - -36.7
+     - -35.5
+     - -34.3
+     - -35.3
    * - K, vss wires at 2 nH
      - above 1
      - extracted
-     - 1.46
-     - 1.54
-     - 1.40
-     - 1.41
-     - 1.55
+     - 1.39
+     - 1.44
+     - 1.33
+     - 1.36
+     - 1.47
+   * - K, vss and rfgnd wires at 2 nH
+     - at least 1
+     - extracted
+     - 1.35
+     - 1.39
+     - 1.29
+     - 1.32
+     - 1.42
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
      - extracted, transient
-     - 13.9
-     - 12.9
-     - 14.3
-     - 14.5
-     - 13.3
+     - 13.5
+     - 12.4
+     - 13.7
+     - 14.1
+     - 13.0
    * - settling 1 us after en (%)
      - at most 2
      - extracted, transient
      - 0.0004
-     - 0.0018
+     - 0.0019
      - 0.0001
      - 0.0001
-     - 0.0016
+     - 0.0017
    * - core current 10 us after en (mA)
      - at least 1
      - extracted, transient
@@ -186,10 +202,10 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - at most 2
      - extracted, transient
      - 0.032
-     - 0.042
+     - 0.052
      - 0.096
      - 0.036
-     - 0.135
+     - 0.138
    * - core current 10 us after power-up (mA)
      - at least 1
      - extracted, transient
@@ -204,8 +220,8 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 3.22
      - 5.29
      - 1.16
-     - 3.23
-     - 1.88
+     - 3.22
+     - 1.87
    * - smallest margin over Vdsat (mV)
      - at least 100
      - extracted, operating point
@@ -223,17 +239,17 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      -
      -
 
-The rows S22, the 2 nH rows, the off current and the margin over Vdsat are the project's own. The others are the specification's.
+The rows S22, the 2 nH rows (``k_ground_package`` with the rfgnd wires at 2 nH too), the off current and the margin over Vdsat are the project's own. The others are the specification's.
 
 Stretch rows
 ~~~~~~~~~~~~
 
-Both stretch rows are met. NF at the typical corner is 1.68 dB against 2.5 dB, and S11 is -13.0 dB or better at every corner against -10 dB.
+Both stretch rows are met. NF at the typical corner is 1.69 dB against 2.5 dB, and S11 is -14.9 dB or better at every corner against -10 dB.
 
 Mismatch
 ~~~~~~~~
 
-Ten fixed-seed mismatch samples run at tt_027C_1v80, drawing every device of the three extracted blocks. The tone gain lies between 13.70 and 14.17 dB (row: at least 10 dB in every sample) and S11 between -13.63 and -13.48 dB (at most -8 dB in every sample). A record of thirty samples outside CI (``make seeds``, doc/sweeps.rst) gives the spread of Iref, the core current, the tone gain, S11 and bypass S21. Each drawn block alone holds its own row at three corners on its extraction: the mirror ratio I(M1)/(34 Iref) of lna_core between 1.02 and 1.06, Iref of lna_bias between 102.8 and 127.0 uA (95 to 135 uA), and the on-resistance of lna_bypass's path between 28.7 and 64.1 ohm (at most 75 ohm).
+Ten fixed-seed mismatch samples run at tt_027C_1v80, drawing every device of the three extracted blocks. The tone gain lies between 13.03 and 13.77 dB (row: at least 10 dB in every sample) and S11 between -15.74 and -15.19 dB (at most -8 dB in every sample). A record of thirty samples outside CI (``make seeds``, doc/sweeps.rst) gives the spread of Iref, the core current, the tone gain, S11 and bypass S21. Each drawn block alone holds its own row at three corners on its extraction: the mirror ratio I(M1)/(34 Iref) of lna_core between 1.02 and 1.06, Iref of lna_bias between 102.8 and 127.0 uA (95 to 135 uA), and the on-resistance of lna_bypass's path between 28.7 and 64.1 ohm (at most 75 ohm).
 
 Supply
 ~~~~~~
@@ -265,41 +281,41 @@ The figures below come from the same sign-off run. S-parameters and NF are the w
      - ff_m20C_1v98
      - ff_m20C_1v62
    * - high gain: S21 (dB)
-     - 13.8
-     - 12.6
-     - 14.2
-     - 14.5
-     - 13.1
+     - 13.3
+     - 12.2
+     - 13.6
+     - 14.0
+     - 12.8
    * - high gain: NF (dB)
-     - 1.68
-     - 2.23
+     - 1.69
+     - 2.24
      - 1.45
      - 1.29
      - 1.45
    * - high gain: S11 (dB)
-     - -13.6
-     - -13.0
-     - -13.0
-     - -13.7
-     - -13.8
+     - -15.6
+     - -14.9
+     - -15.6
+     - -15.4
+     - -14.9
    * - high gain: S22 (dB)
-     - -14.7
-     - -10.7
-     - -16.4
-     - -18.8
-     - -12.9
+     - -15.3
+     - -11.8
+     - -16.1
+     - -16.6
+     - -13.5
    * - high gain: IIP3, model (dBm)
-     - -2.8
-     - -3.2
-     - -3.2
      - -2.1
-     - -3.5
+     - -2.6
+     - -2.4
+     - -1.5
+     - -3.1
    * - high gain: compression at -10 dBm (dB)
-     - 1.48
-     - 1.59
-     - 1.91
-     - 1.35
-     - 1.41
+     - 1.28
+     - 1.38
+     - 1.60
+     - 1.19
+     - 1.26
    * - high gain: supply current (mA)
      - 4.04
      - 3.67
@@ -307,41 +323,41 @@ The figures below come from the same sign-off run. S-parameters and NF are the w
      - 4.59
      - 3.07
    * - bypass: S21 (dB)
-     - -4.78
-     - -5.64
-     - -4.83
-     - -4.10
-     - -4.53
+     - -4.70
+     - -5.53
+     - -4.71
+     - -4.06
+     - -4.48
    * - bypass: NF (dB)
-     - 4.07
-     - 5.45
-     - 3.55
-     - 2.97
-     - 3.43
+     - 4.04
+     - 5.40
+     - 3.51
+     - 2.95
+     - 3.41
    * - bypass: S11 (dB)
-     - -10.1
-     - -9.2
-     - -10.3
-     - -11.9
-     - -9.0
+     - -10.6
+     - -9.7
+     - -11.1
+     - -12.5
+     - -9.3
    * - bypass: S22 (dB)
-     - -8.2
-     - -8.1
-     - -7.6
+     - -8.5
      - -8.4
-     - -8.7
+     - -7.9
+     - -8.6
+     - -8.9
    * - bypass: IIP3 (dBm)
      - 15.8
-     - 15.2
-     - 16.1
+     - 15.3
      - 16.2
-     - 17.3
+     - 16.3
+     - 17.4
    * - bypass: compression at -10 dBm (dB)
+     - 0.012
+     - 0.017
      - 0.013
-     - 0.018
-     - 0.014
-     - 0.008
-     - 0.010
+     - 0.007
+     - 0.009
    * - bypass: supply current (nA)
      - 4.1
      - 7.2
@@ -371,35 +387,43 @@ The bypass rows, the project's own, hold at every corner:
    * - bypass S21 over the band (dB)
      - at least -6
      - bypass, extracted
-     - -4.78
-     - -5.64
-     - -4.83
-     - -4.10
-     - -4.53
+     - -4.70
+     - -5.53
+     - -4.71
+     - -4.06
+     - -4.48
    * - bypass S11 over the band (dB)
      - at most -8
      - bypass, extracted
-     - -10.1
-     - -9.2
-     - -10.3
-     - -11.9
-     - -9.0
+     - -10.6
+     - -9.7
+     - -11.1
+     - -12.5
+     - -9.3
    * - bypass compression at -10 dBm (dB)
      - at most 0.5
      - bypass, extracted, transient
+     - 0.012
+     - 0.017
      - 0.013
-     - 0.018
-     - 0.014
-     - 0.008
-     - 0.010
+     - 0.007
+     - 0.009
    * - bypass IIP3 at 2.44 GHz (dBm)
      - at least +5
      - bypass, extracted, transient
      - 15.8
-     - 15.2
-     - 16.1
+     - 15.3
      - 16.2
-     - 17.3
+     - 16.3
+     - 17.4
+   * - bypass K, 0.1 to 10 GHz
+     - at least 1
+     - bypass, extracted
+     - 1.37
+     - 1.53
+     - 1.37
+     - 1.25
+     - 1.30
    * - supply current in bypass (nA)
      - at most 10000
      - extracted, transient
@@ -412,10 +436,10 @@ The bypass rows, the project's own, hold at every corner:
      - at most 2
      - extracted, transient
      - 0.0056
-     - 0.0150
+     - 0.0151
      - 0.0010
      - 0.0013
-     - 0.0177
+     - 0.0178
    * - supply current, en low, bypass high (nA)
      - at most 1000
      - extracted, transient
@@ -425,7 +449,21 @@ The bypass rows, the project's own, hold at every corner:
      - 3.42
      - 1.84
 
-Bypass S22 is -7.6 to -8.7 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.0032 dB or less, against a cubic term of 0.05 to 0.08 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor.
+Bypass S22 is -7.9 to -8.9 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.0030 dB or less, against a cubic term of 0.05 to 0.08 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor.
+
+Compression points
+~~~~~~~~~~~~~~~~~~
+
+The input 1 dB compression point is the available input power at which the tone gain at 2.44 GHz first falls 1 dB under its value at -30 dBm. It comes from ``make level_sweep``, a record outside CI on the three extracted blocks: level steps from -30 dBm to -4 dBm in high gain and to +12 dBm in bypass, each from its own operating point, interpolated between the two steps around the point (doc/sweeps.rst). The gain plot in Plots draws every step and marks each point.
+
+=====================  ============  ============  ============  ============  ============
+figure                 tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
+=====================  ============  ============  ============  ============  ============
+high gain, P1dB (dBm)  -11.3         -11.7         -12.0         -10.9         -11.5
+bypass, P1dB (dBm)     +4.5          +3.7          +4.3          +5.0          +5.5
+=====================  ============  ============  ============  ============  ============
+
+High gain compresses by 1 dB below the -10 dBm that an 802.11b receiver must take, so strong signals need the bypass mode. In bypass the path's channel sits at the gate's 0 V, and the switch junctions, whose bodies are on rfgnd, begin to conduct once the negative swing at the gate node nears 0.7 V, which sets the bypass point.
 
 Mode changes
 ~~~~~~~~~~~~
@@ -442,24 +480,24 @@ enter bypass, core under 1% (ns)        49            81            19          
 Model
 -----
 
-The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring and the open bypass path), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, and every passive sits at the corner's temperature. Rpar is read at the corner as a copy of its kit resistor in series with the bypass block's return switch, with 10 mV across both. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. lna_bypass sits on the gate and tank in that run with bypass low, so the shunts of those two ports carry the open path's loading. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 2.9 to 4.4 dB better than the transistors'.
+The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gate resistance and the gate's shunt to ground (Rfeed, wiring and the open bypass path), the input device with Ls, the rfsrc pad and its own source capacitance as a degeneration, the cascode in common gate, the tank (Ld with its loss and Rpar) and the divider with the rfout pad. The board's values and the upper level's are read from ``benches/board.spice`` and ``cells/lna.spice``, and every passive sits at the corner's temperature. Rpar is read at the corner as a copy of its kit resistor in series with the bypass block's return switch, with 10 mV across both. The ``model`` bench simulates the extracted core, biased by lna_bias, as a five-port (gate, src, mid, tank, out) at 2.44 GHz and takes the device values from its short-circuit Y-parameters. lna_bypass sits on the gate and tank in that run with bypass low, so the shunts of those two ports carry the open path's loading. The drain-noise factor gamma comes from the short-circuit noise current of the mid and tank ports in ``.noise``. vddl and chip vss are AC ground in the model, and the bondwires on vss and rfgnd are left out, which is why its S11 reads 1.2 to 2.3 dB better than the transistors'.
 
 =========================  =============  =============  =============  =============  =============
 value, model bench         tt_027C_1v80   ss_085C_1v62   ss_m20C_1v62   ff_m20C_1v98   ff_m20C_1v62
 =========================  =============  =============  =============  =============  =============
 gm of M1 (mS)              46.7           38.7           50.3           57.2           43.2
 Cgs (fF)                   256            254            265            257            253
-Cgd (fF)                   96.8           94.6           95.0           99.3           99.4
+Cgd (fF)                   96.5           94.2           94.6           98.9           99.0
 gds (mS)                   3.41           2.55           3.59           4.70           3.69
 gamma of M1                1.67           1.78           1.68           1.56           1.52
 gate shunt (kOhm)          10.5           11.5           8.68           9.33           12.0
 Rpar with switch (ohm)     707            838            664            595            775
-model NF, worst (dB)       1.62           2.16           1.39           1.24           1.40
-model S21, worst (dB)      13.5           12.4           13.7           14.2           13.0
-model S11, worst (dB)      -17.5          -17.2          -17.4          -16.6          -17.2
+model NF, worst (dB)       1.63           2.16           1.40           1.25           1.40
+model S21, worst (dB)      13.4           12.3           13.7           14.1           12.9
+model S11, worst (dB)      -17.5          -17.2          -17.5          -16.7          -17.2
 =========================  =============  =============  =============  =============  =============
 
-IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst). Those runs and the model values that they were compared with were made before lna_bias and lna_bypass were drawn; with the drawn blocks the model's IIP3 is 0.3 to 0.6 dB lower, and the two-tone runs were not repeated.
+IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst). Those runs and the model values that they were compared with were made before lna_bias and lna_bypass were drawn and before M2 moved into its isolated well. The model's IIP3 now reads -3.1 to -1.5 dBm, and the two-tone runs were not repeated.
 
 Two-port views
 --------------
@@ -467,7 +505,7 @@ Two-port views
 ``make views`` writes one Touchstone file with noise parameters for each mode at each of the five corners, ten in all, into ``build/views/`` as ``lovage_lna_MODE_CORNER.s2p`` (MODE is high_gain or bypass). They are generated, not committed. Each runs ``benches/views.spice`` through ``signoff sim runs/views.toml views`` on the extracted lna_core, lna_bias and lna_bypass, and scikit-rf writes the file.
 
 What each view holds
-   The S-parameters from 0.1 to 10 GHz on a 20 MHz grid (496 points, with 2.40, 2.44 and 2.48 GHz among them), in 50 ohm, and on the same points the noise parameters Fmin, the optimum source reflection (in 50 ohm) and Rn. The noise parameters are fitted to five ``.noise`` runs with the source resistor at 290 K, each from a source of another admittance; a view is refused where the fit misses any run by more than 0.05 dB, and the worst miss over the ten views was 0.0063 dB (doc/notes/views_noise_parameters.rst).
+   The S-parameters from 0.1 to 10 GHz on a 20 MHz grid (496 points, with 2.40, 2.44 and 2.48 GHz among them), in 50 ohm, and on the same points the noise parameters Fmin, the optimum source reflection (in 50 ohm) and Rn. The noise parameters are fitted to five ``.noise`` runs with the source resistor at 290 K, each from a source of another admittance; a view is refused where the fit misses any run by more than 0.05 dB, and the worst miss over the ten views of commit cb33a63 was 0.0063 dB (doc/notes/views_noise_parameters.rst); the misses of the later run were not read.
 
 Reference planes
    Port 1 is the board's 50 ohm input connector and port 2 its 50 ohm output connector, where the mixer input sits. Everything between them is inside the view: Cblk (3.3 pF), Lg (8.2 nH, Q 30), Ls (1.2 nH, Q 15), the supply, vss and rfgnd bondwires of ``benches/board.spice``, the pads, and the chip. So the view is the amplifier as the board carries it, not the bare die, and it holds only for that board's parts and bondwires.
@@ -480,19 +518,19 @@ At 2.44 GHz the views read as below. ``tests/test_views.py`` reads the tt_027C_1
 ==============  ===============================  ===============================
 corner          high gain S21 / NF (dB)          bypass S21 / NF (dB)
 ==============  ===============================  ===============================
-tt_027C_1v80    13.93 / 1.64                     -4.55 / 3.96
-ss_085C_1v62    12.89 / 2.18                     -5.36 / 5.29
-ss_m20C_1v62    14.30 / 1.41                     -4.61 / 3.47
-ff_m20C_1v98    14.52 / 1.26                     -3.94 / 2.90
-ff_m20C_1v62    13.35 / 1.41                     -4.29 / 3.31
+tt_027C_1v80    13.48 / 1.65                     -4.49 / 3.94
+ss_085C_1v62    12.46 / 2.18                     -5.27 / 5.25
+ss_m20C_1v62    13.72 / 1.41                     -4.51 / 3.43
+ff_m20C_1v98    14.10 / 1.26                     -3.91 / 2.89
+ff_m20C_1v62    12.99 / 1.42                     -4.25 / 3.29
 ==============  ===============================  ===============================
 
-These come from ``make views`` on 2026-12-24 on commit cb33a63, extracted blocks, and are read at 2.44 GHz, so they are not the band's worst figures of the performance tables.
+These come from ``make views`` on 2026-12-24 on the circuit of commit 664ea9d, extracted blocks, and are read at 2.44 GHz, so they are not the band's worst figures of the performance tables.
 
 Plots
 -----
 
-``make datasheet`` draws these from the rawfiles and model records of the last ``signoff run signoff/lovage_lna.toml`` (``build/signoff/lovage_lna``). Each names its run and view.
+``make datasheet`` draws these from the rawfiles and model records of the last ``signoff run signoff/lovage_lna.toml`` (``build/signoff/lovage_lna``), and the gain plot from the last ``make level_sweep`` (``build/level_sweep``). Each names its run and view.
 
 .. image:: plots/nf.png
 .. image:: plots/s21.png

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. Findings 37 to 39 come from the review of the bypass mode (R5 to R7 there), which ran the landed tree, and finding 40 from the review of the ground margin and low-power plan (G1), worked by reading and hand calculation. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,24 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - Benches reach the bias and the switches only through ports and labelled nets. The headroom bench copies the bias mirror's and the beta multiplier's devices outside the block and biases the copies from the block's nets, the power_up bench reads the start-up current through copies of the start-up device (``startup_probe``) biased from the block's nets, the enable bench reads Iref as the drop across the core's Rc, and the bypass benches and the block row ``path_resistance`` drive and read the switch path through lna_bypass's ports.
      - Rows ``headroom``, ``startup_current``, ``settle`` and the bypass rows in ``signoff/lovage_lna.toml`` at every corner with all three blocks extracted, and the block rows ``iref`` (``signoff/lna_bias.toml``) and ``path_resistance`` (``signoff/lna_bypass.toml``) on each extracted block at three corners.
+   * - 37
+     - (R5) With each rfgnd bondwire at 2 nH, twice the board's value, K fell to 0.77 at ss_m20C_1v62 (0.34 once all three blocks were extracted), and the package requirement had been narrowed to 1.5 nH a wire instead.
+     - serious
+     - The loop was traced first. M2's drain junctions on the core's ring carried most of the tank's current into rfgnd, and the rfin pad's shield carried the bounce back to the gate. The M2 row now sits in an isolated p-well on vss, inside a deep n-well on ibias, and the bypass path keeps its shunt and bodies on rfgnd (doc/notes/rfgnd_wire_margin.rst). The package requirement is back to 1 nH a wire with a 2x margin on every ground wire.
+     - Row ``k_ground_package`` (K with every vss and rfgnd wire at 2 nH, 1.29 at worst, ss_m20C_1v62) at every corner, the fault ``well_tap_on_ring`` (the well tied back to the ring, fails ``k_ground_package``), and K against each rfgnd wire from 1 to 3 nH at ss_m20C_1v62 and ff_m20C_1v98, 1.11 or more after the change (``make sweeps``, doc/sweeps.rst).
+   * - 38
+     - (R6) The bypass mode had no stability row, and the stability post refused a core that is off.
+     - moderate
+     - The stability bench takes the mode pin as the deck parameter ``bypass_pin``, and the ``bypass_stability`` post refuses a run unless en and bypass are high and the core is off, since a core left on with the switches closed would wrap the path around a live amplifier. The magnitude of Delta is printed beside K with no row.
+     - Row ``bypass_k`` at every corner (1.25 at worst, ff_m20C_1v98), and tests of the post on a 3 dB pad (K 1.25) and with the core on, a pin low or the pins missing.
+   * - 39
+     - (R7) The datasheet gave no input 1 dB compression point for either mode.
+     - moderate
+     - A level sweep in both modes from -30 dBm, to -4 dBm in high gain and to +12 dBm in bypass, each level from its own operating point, gives each mode's point by interpolation. In bypass the path's channel sits at 0 V, so the switch junctions on rfgnd begin to conduct near -0.7 V of swing at the gate node, which sets the point.
+     - ``make level_sweep`` at every corner (doc/sweeps.rst): high gain -11.96 to -10.91 dBm, bypass +3.74 to +5.46 dBm. The datasheet's gain plot runs to both points. Tests of the interpolation on a known case and on cubic stages, and with no compression in range.
+   * - 40
+     - (G1) The core and tank alone failed the 2 nH ground case, K 1.01 with the T switch removed on the schematic, so a repair aimed at the bypass path could not pass.
+     - serious
+     - The margin was restored on the core's side first, by the isolated well of finding 37. With the T switch, the dc block and their wiring removed from a scratch copy of the extracted run, K at ss_m20C_1v62 with every ground wire at 2 nH is 1.286, against 0.858 before; with the path back it is 1.293, so the path needed no return of its own. The ground rows will also run in the low-power mode when it is built.
+     - Row ``k_ground_package`` at every corner, and the scratch runs recorded in doc/notes/rfgnd_wire_margin.rst.
+

@@ -1,7 +1,7 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran on the tree that carries this file, with lna_core, lna_bias and lna_bypass all from their capacitance extraction. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
 
 Bypass path
 -----------
@@ -98,17 +98,32 @@ Chip ground bondwires
 
 The board returns chip vss to package ground through six bondwires in parallel. Each has the inductance ``lvss``, and neighbouring wires couple by ``kvss`` (wires further apart by ``kvss`` over their distance). Every sign-off run uses 1 nH and 0.2, and the rows ``s12_package`` and ``k_package`` repeat S12 and K with 2 nH. ``make sweeps`` runs the sparam and stability benches at ff_m20C_1v98, where S12 is the worst, over a grid of both. K and S12 hold with margin up to 3 nH and a coupling of 0.3.
 
-=========  ==========  ==========  ==========  ===============  ===============  ===============
-lvss (nH)  K, kvss 0   K, kvss 0.2 K, kvss 0.3 S12 (dB), kvss 0 S12 (dB), 0.2    S12 (dB), 0.3
-=========  ==========  ==========  ==========  ===============  ===============  ===============
-1          4.12        2.08        1.81        -39.0            -37.9            -37.5
-1.4        2.34        1.63        1.52        -37.8            -36.6            -36.2
-2          1.72        1.43        1.37        -36.5            -35.3            -34.9
-2.5        1.55        1.36        1.32        -35.7            -34.5            -34.2
-3          1.46        1.33        1.30        -35.0            -34.0            -33.7
-=========  ==========  ==========  ==========  ===============  ===============  ===============
+=========  =========  ===========  ===========  ================  =============  =============
+lvss (nH)  K, kvss 0  K, kvss 0.2  K, kvss 0.3  S12 (dB), kvss 0  S12 (dB), 0.2  S12 (dB), 0.3
+=========  =========  ===========  ===========  ================  =============  =============
+1          4.12       2.08         1.81         -39.0             -37.9          -37.5
+1.4        2.34       1.63         1.52         -37.8             -36.6          -36.2
+2          1.72       1.43         1.37         -36.5             -35.3          -34.9
+2.5        1.55       1.36         1.32         -35.7             -34.5          -34.2
+3          1.46       1.33         1.30         -35.0             -34.0          -33.7
+=========  =========  ===========  ===========  ================  =============  =============
 
-The same target runs the stability bench with each of the two rfgnd wires at 1, 1.5 and 2 nH. With the vss wires at 1 nH, K is at least 2.06 at 1 nH, 1.53 at 1.5 nH and 0.77 at 2 nH (ss_m20C_1v62), and with the vss wires at 2 nH as well it is at least 1.41, 1.38 and 0.72. Before the bypass path it was 1.20 and 1.11 at 2 nH. The package requirement therefore limits each rfgnd wire to 1.5 nH (doc/notes/rfgnd_wire_margin.rst).
+The same target runs the stability bench at every corner with each of the two rfgnd wires from 1 to 3 nH, with the vss wires at 1 and 2 nH. The table gives K at ss_m20C_1v62 and ff_m20C_1v98, with all three blocks extracted, before the M2 row was moved into its isolated well (commit d4f7dfd) and after it (commit c6fed5d). Before, K fell under 1 between 1 and 1.5 nH at ss_m20C_1v62, and under 0.1 at 3 nH. After, K is 1.11 or more at 3 nH on every wire, and at 2.5 nH or less it is set by the 10 GHz end of the range rather than by the input ground (doc/notes/rfgnd_wire_margin.rst). Only this loop of ``make sweeps`` was run for the record, as ``signoff sim signoff/lovage_lna.toml stability --corner ss_m20C_1v62,ff_m20C_1v98 --at lgnd=1n,1.5n,2n,2.5n,3n --at lvss=1n,2n`` on each tree; its other corners and the target's other loops were not rerun on the drawn blocks.
+
+============  =========  ================  ================  ===============  ===============
+corner        lgnd (nH)  before, vss 1 nH  before, vss 2 nH  after, vss 1 nH  after, vss 2 nH
+============  =========  ================  ================  ===============  ===============
+ss_m20C_1v62  1          1.98              1.40              1.67             1.33
+ss_m20C_1v62  1.5        0.94              0.90              1.68             1.30
+ss_m20C_1v62  2          0.36              0.34              1.69             1.29
+ss_m20C_1v62  2.5        0.08              0.07              1.69             1.29
+ss_m20C_1v62  3          -0.07             -0.07             1.26             1.14
+ff_m20C_1v98  1          2.00              1.41              1.75             1.36
+ff_m20C_1v98  1.5        1.23              1.18              1.77             1.33
+ff_m20C_1v98  2          0.57              0.54              1.78             1.32
+ff_m20C_1v98  2.5        0.25              0.24              1.65             1.32
+ff_m20C_1v98  3          0.08              0.07              1.23             1.11
+============  =========  ================  ================  ===============  ===============
 
 Substrate estimate
 ------------------
@@ -129,22 +144,39 @@ Output match
 
 ``make output_sweep`` copies the tree to a scratch folder, lifts C1, C2, R2 and the whole Rpar branch into the upper level as parameters, and runs the core's schematic with the board and drain coil of today (Lg 8.2 nH, set for the extracted core, and Ld 5.6 nH, set with the bypass path on the tank). S11 reads -8.6 to -9.0 dB at every point here, against -14 dB or better on the extracted core, for which Lg was set. Each point pairs a tank loading with the divider that the lumped model of doc/notes/output_match.rst matches to it, and the first point is the divider of the first cut. The two-tone IIP3 is taken at -30 dBm a tone.
 
-========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
-C1, C2 (um), Rpar         corner     S21 (dB)   S22 (dB)   S12 (dB)   S12, 2 nH K         K, 2 nH    NF (dB)         IIP3 (dBm)
-========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
-25, 19, none              ff -20 C   16.1       -7.1       -42.3      -39.6     3.67      1.82       1.11            -3.5 (ff, 1.62)
-25, 19, none              ss 85 C    13.1       -7.2       -51.1      -48.2     4.46      2.06       1.88            -2.6
-19.5, 23.5, none          ff -20 C   16.5       -7.4       -40.0      -36.9     3.30      1.81       1.10            -4.1 (ff, 1.62)
-19.5, 23.5, none          ss 85 C    14.4       -14.8      -48.4      -44.3     4.08      2.04       1.86            -3.0
-19.2, 17, 1000 ohm        ff -20 C   15.2       -9.8       -41.0      -37.8     3.80      1.82       1.13            -3.8 (ff, 1.62)
-19.2, 17, 1000 ohm        ss 85 C    13.9       -16.8      -48.8      -44.4     4.56      2.05       1.88            -2.8
-19, 13.3, 700 ohm         ff -20 C   14.8       -10.8      -41.4      -38.2     3.61      1.88       1.14            -3.8 (ff, 1.62)
-19, 13.3, 700 ohm         ss 85 C    13.7       -16.6      -48.9      -44.4     5.22      2.10       1.90            -2.8
-18.4, 3, 500 ohm          ff -20 C   14.2       -11.6      -42.0      -38.7     2.06      1.99       1.15            -3.6 (ff, 1.62)
-18.4, 3, 500 ohm          ss 85 C    13.2       -16.0      -49.3      -44.6     2.40      2.34       1.91            -2.9
-========================  =========  =========  =========  =========  ========  ========  =========  ==============  ==============
+========================  =========  =========  =========  =========  =========  ========  =========  ==============  ==============
+C1, C2 (um), Rpar         corner     S21 (dB)   S22 (dB)   S12 (dB)   S12, 2 nH  K         K, 2 nH    NF (dB)         IIP3 (dBm)
+========================  =========  =========  =========  =========  =========  ========  =========  ==============  ==============
+25, 19, none              ff -20 C   16.1       -7.1       -42.3      -39.6      3.67      1.82       1.11            -3.5 (ff, 1.62)
+25, 19, none              ss 85 C    13.1       -7.2       -51.1      -48.2      4.46      2.06       1.88            -2.6
+19.5, 23.5, none          ff -20 C   16.5       -7.4       -40.0      -36.9      3.30      1.81       1.10            -4.1 (ff, 1.62)
+19.5, 23.5, none          ss 85 C    14.4       -14.8      -48.4      -44.3      4.08      2.04       1.86            -3.0
+19.2, 17, 1000 ohm        ff -20 C   15.2       -9.8       -41.0      -37.8      3.80      1.82       1.13            -3.8 (ff, 1.62)
+19.2, 17, 1000 ohm        ss 85 C    13.9       -16.8      -48.8      -44.4      4.56      2.05       1.88            -2.8
+19, 13.3, 700 ohm         ff -20 C   14.8       -10.8      -41.4      -38.2      3.61      1.88       1.14            -3.8 (ff, 1.62)
+19, 13.3, 700 ohm         ss 85 C    13.7       -16.6      -48.9      -44.4      5.22      2.10       1.90            -2.8
+18.4, 3, 500 ohm          ff -20 C   14.2       -11.6      -42.0      -38.7      2.06      1.99       1.15            -3.6 (ff, 1.62)
+18.4, 3, 500 ohm          ss 85 C    13.2       -16.0      -49.3      -44.6      2.40      2.34       1.91            -2.9
+========================  =========  =========  =========  =========  =========  ========  =========  ==============  ==============
 
 In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is taken at ff_m20C_1v62, and "ss 85 C" is ss_085C_1v62. IIP3 moves by at most 0.6 dB across the points, so the tank swing does not set it at these gains. The points were chosen for the 6 nH coil of the first sweep, and with 5.6 nH and the bypass path on the tank the unloaded match (19.5, 23.5) reads S22 of only -7.4 dB at ff_m20C_1v98 and the loaded points -9.8 to -11.6 dB there. The design takes Rpar of about 700 ohm, and its divider was resized on the extracted core (C1 18.5 um, C2 16.5 um), where S22 is -13.9 dB at worst with the bypass path in place.
+
+Compression points
+------------------
+
+``make level_sweep`` runs ``benches/level_sweep.spice`` through ``signoff sim runs/level_sweep.toml level_sweep`` at the five corners on the three extracted blocks. A 2.44 GHz tone steps from -30 dBm of available input to -4 dBm in high gain and to +12 dBm in bypass, each level from its own operating point, and the post step takes the fundamental over the last eight cycles of a 6.5 ns record. The input 1 dB compression point is where the transducer gain first falls 1 dB under its value at -30 dBm, interpolated linearly between the two levels around it. The run of 2026-12-24 on the circuit of commit c6fed5d took 10 min 57 s on two cores.
+
+============  ==============  ====================  ===========  =================
+corner        high gain (dB)  high gain P1dB (dBm)  bypass (dB)  bypass P1dB (dBm)
+============  ==============  ====================  ===========  =================
+tt_027C_1v80  13.46           -11.3                 -4.48        +4.5
+ss_085C_1v62  12.45           -11.7                 -5.26        +3.7
+ss_m20C_1v62  13.70           -12.0                 -4.52        +4.3
+ff_m20C_1v98  14.09           -10.9                 -3.91        +5.0
+ff_m20C_1v62  12.97           -11.5                 -4.25        +5.5
+============  ==============  ====================  ===========  =================
+
+High gain compresses by 1 dB between -12.0 and -10.9 dBm, so at the -10 dBm that an 802.11b receiver must take, the bypass mode is the one to use. In bypass the path's channel sits at the gate's 0 V, and the junctions of the switches, whose bodies are on rfgnd, start to conduct once the negative swing at the gate node nears 0.7 V, which sets the point between +3.7 and +5.5 dBm. ``doc/plots/gain_steps.png`` draws both modes from this run.
 
 Two-tone intermodulation
 ------------------------

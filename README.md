@@ -31,18 +31,19 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 | bypass series switches | nfet_01v8, 32 um each, gates through 20 kOhm | 24 ohm on at tt and 33 ohm at ss_085C_1v62; narrower switches match better and lose more |
+| M2 row well | M2, Mbc and their dummies in an isolated p-well on vss, inside a deep n-well on ibias | keeps M2's drain junctions, the tank's largest path into the substrate, off rfgnd, so every ground wire can take 2 nH |
 | bypass shunt | nfet_01v8, 6 um, to rfgnd | grounds the path's middle in high gain, so the tank's feedthrough does not reach the gate |
 | bypass block | 3.2 pF (cap_mim_m3_1), tank side only, held at vdd in high gain | no block on the gate side, so leaving bypass recharges nothing through Rfeed |
 | Rpar return switch | pfet_01v8, 20 um, 163 to 206 ohm on | opens Rpar in bypass, which the bypass match and gain need |
 
-Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of its transistors, is tied to rfgnd too (the core's port sub). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
+Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of M1 and Mb, is tied to rfgnd too (the core's port sub). M2 and Mbc sit in an isolated p-well on vss instead, because M2's drain junctions on the ring would feed the tank onto rfgnd, and the rfgnd wires would close a loop back to the gate through the rfin shield (`doc/notes/rfgnd_wire_margin.rst`). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
 
 ## Package requirement
 
 | bondwires | signed off | recorded margin |
 |---|---|---|
-| six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package` and `k_package` | at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98 |
-| two rfgnd wires, each | 1 nH, at most 1.5 nH | K is 1.53 or more at 1.5 nH, and 1.38 or more with the vss wires at 2 nH as well; at 2 nH it falls to 0.77 at ss_m20C_1v62 (doc/notes/rfgnd_wire_margin.rst) |
+| six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package`, `k_package` and `k_ground_package` | at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98, recorded before the blocks were drawn |
+| two rfgnd wires, each | 1 nH, and 2 nH in the row `k_ground_package`, with the vss wires at 2 nH as well | K is 1.29 or more with every ground wire at 2 nH, and 1.11 or more at 3 nH at ss_m20C_1v62 and ff_m20C_1v98 (`make sweeps`, doc/notes/rfgnd_wire_margin.rst) |
 | rfsrc wire | the 1.2 nH of Ls, Q 15 | |
 | vdd wire | 1 nH | |
 
@@ -52,45 +53,47 @@ The figures below come from `signoff run signoff/lovage_lna.toml --release` (sig
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.68 | 2.23 | 1.45 | 1.29 | 1.45 |
-| S21 over the band (dB) | at least 10 | 13.8 | 12.6 | 14.2 | 14.5 | 13.1 |
-| S11 over the band (dB) | at most -8 | -13.6 | -13.0 | -13.0 | -13.7 | -13.8 |
-| S12 over the band (dB) | at most -30 | -41.6 | -41.0 | -41.4 | -40.4 | -41.0 |
-| S22 over the band (dB) | at most -10 | -14.7 | -10.7 | -16.4 | -18.8 | -12.9 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 2.13 | 2.33 | 1.98 | 2.00 | 2.33 |
+| NF over the band (dB) | at most 3.5 | 1.69 | 2.24 | 1.45 | 1.29 | 1.45 |
+| S21 over the band (dB) | at least 10 | 13.3 | 12.2 | 13.6 | 14.0 | 12.8 |
+| S11 over the band (dB) | at most -8 | -15.6 | -14.9 | -15.6 | -15.4 | -14.9 |
+| S12 over the band (dB) | at most -30 | -37.7 | -38.9 | -37.9 | -36.7 | -37.5 |
+| S22 over the band (dB) | at most -10 | -15.3 | -11.8 | -16.1 | -16.6 | -13.5 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.81 | 1.90 | 1.67 | 1.75 | 1.99 |
 | abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.994 |
-| S12, vss wires at 2 nH (dB) | at most -30 | -39.7 | -40.5 | -40.4 | -37.5 | -38.7 |
-| K, vss wires at 2 nH | above 1 | 1.46 | 1.54 | 1.40 | 1.41 | 1.55 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 13.9 | 12.9 | 14.3 | 14.5 | 13.3 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -35.4 | -36.7 | -35.5 | -34.3 | -35.3 |
+| K, vss wires at 2 nH | above 1 | 1.39 | 1.44 | 1.33 | 1.36 | 1.47 |
+| K, vss and rfgnd wires at 2 nH | at least 1 | 1.35 | 1.39 | 1.29 | 1.32 | 1.42 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.5 | 12.4 | 13.7 | 14.1 | 13.0 |
 | core current (mA) | at least 1 | 3.65 | 3.32 | 3.81 | 4.14 | 2.78 |
-| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0018 | 0.0001 | 0.0001 | 0.0016 |
-| settling 1 us after power-up (%) | at most 2 | 0.032 | 0.042 | 0.096 | 0.036 | 0.135 |
-| supply current with en low (nA) | at most 1000 | 3.22 | 5.29 | 1.16 | 3.23 | 1.88 |
+| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0019 | 0.0001 | 0.0001 | 0.0017 |
+| settling 1 us after power-up (%) | at most 2 | 0.032 | 0.052 | 0.096 | 0.036 | 0.138 |
+| supply current with en low (nA) | at most 1000 | 3.22 | 5.29 | 1.16 | 3.22 | 1.87 |
 | smallest margin over Vdsat (mV) | at least 100 | 230 | 214 | 194 | 249 | 223 |
 | supply power (mW) | at most 12 | 7.26 |  |  |  |  |
-| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.8 | -3.2 | -3.2 | -2.1 | -3.5 |
-| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.058 | 0.075 | 0.052 | 0.042 | 0.049 |
-| bypass S21 over the band (dB) | at least -6 | -4.78 | -5.64 | -4.83 | -4.10 | -4.53 |
-| bypass S11 over the band (dB) | at most -8 | -10.1 | -9.2 | -10.3 | -11.9 | -9.0 |
-| bypass compression at -10 dBm (dB) | at most 0.5 | 0.013 | 0.018 | 0.014 | 0.008 | 0.010 |
-| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.8 | 15.2 | 16.1 | 16.2 | 17.3 |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.1 | -2.6 | -2.4 | -1.5 | -3.1 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.058 | 0.074 | 0.052 | 0.042 | 0.050 |
+| bypass S21 over the band (dB) | at least -6 | -4.70 | -5.53 | -4.71 | -4.06 | -4.48 |
+| bypass S11 over the band (dB) | at most -8 | -10.6 | -9.7 | -11.1 | -12.5 | -9.3 |
+| bypass compression at -10 dBm (dB) | at most 0.5 | 0.012 | 0.017 | 0.013 | 0.007 | 0.009 |
+| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.8 | 15.3 | 16.2 | 16.3 | 17.4 |
+| bypass K, 0.1 to 10 GHz | at least 1 | 1.37 | 1.53 | 1.37 | 1.25 | 1.30 |
 | supply current in bypass (nA) | at most 10000 | 4.1 | 7.2 | 1.1 | 4.2 | 2.2 |
-| settling 1 us after bypass falls (%) | at most 2 | 0.0056 | 0.0150 | 0.0010 | 0.0013 | 0.0177 |
+| settling 1 us after bypass falls (%) | at most 2 | 0.0056 | 0.0151 | 0.0010 | 0.0013 | 0.0178 |
 | supply current, en low and bypass high (nA) | at most 1000 | 3.03 | 5.37 | 1.16 | 3.42 | 1.84 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80, drawing every device of the three extracted blocks, the tone gain lies between 13.70 and 14.17 dB (at least 10 dB) and S11 between -13.63 and -13.48 dB (at most -8 dB); thirty samples outside CI give the spread of Iref, the core current, the tone gain, S11 and bypass S21 (`make seeds`, `doc/sweeps.rst`). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.5 to -2.1 dBm. In high gain the tone gain falls by 1.3 to 1.9 dB at -10 dBm of input, while bypass falls by 0.018 dB or less. The highest supply power over the corners and the seven crossings is 10.95 mW, with 5.53 mA, at ss_085C_1v98_low (`signoff sim runs/crossings.toml enable` on the extracted blocks). The faults of this configuration are each caught: `startup_swapped` (the drawn start-up device's drain and gate swapped in `layout/lna_bias.tcl`, fails `startup_current` at ss_m20C_1v62), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (the drawn shunt's gate resistor on the series switches' feed line in `layout/lna_bypass.tcl`, fails `bypass_s21`). Drawing the blocks cost margin in the output match (S22 -10.7 dB at ss_085C_1v62) and in bypass (S21 -5.64 dB, S11 -9.0 dB), because the drawn bypass block puts about 47 fF more on the tank (`doc/notes/drawn_bypass_tank_load.rst`). `doc/datasheet.rst` gives every row with its view, both modes, the model's values, the design choices and the plots.
+In ten fixed-seed mismatch samples at tt_027C_1v80, drawing every device of the three extracted blocks, the tone gain lies between 13.03 and 13.77 dB (at least 10 dB) and S11 between -15.74 and -15.19 dB (at most -8 dB); thirty samples outside CI give the spread of Iref, the core current, the tone gain, S11 and bypass S21 (`make seeds`, `doc/sweeps.rst`). The IIP3 row judges the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.1 to -1.5 dBm. In high gain the tone gain falls by 1.19 to 1.60 dB at -10 dBm of input, while bypass falls by 0.017 dB or less. The input 1 dB compression point is -12.0 to -10.9 dBm in high gain and +3.7 to +5.5 dBm in bypass, where the switch junctions on rfgnd start to conduct near 0.7 V of negative swing at the gate node (`make level_sweep` on the extracted blocks, `doc/sweeps.rst`). The highest supply power over the corners and the seven crossings is 10.95 mW, with 5.53 mA, at ss_085C_1v98_low (`signoff sim runs/crossings.toml enable` on the extracted blocks). The faults of this configuration are each caught: `well_tap_on_ring` (the isolated p-well under M2 tied back to the core's ring in `layout/lna_core.tcl`, fails `k_ground_package`, K 0.18 at ss_m20C_1v62), `startup_swapped` (the drawn start-up device's drain and gate swapped in `layout/lna_bias.tcl`, fails `startup_current` at ss_m20C_1v62), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (the drawn shunt's gate resistor on the series switches' feed line in `layout/lna_bypass.tcl`, fails `bypass_s21`). Moving M2 off the input's ground cost 0.4 to 0.6 dB of S21, which the rfgnd loop had been adding, and 3 dB of S12 with 2 nH vss wires, and gave back margin in S11 and in the output match (S22 -11.8 dB at worst, against -10.7 dB before, ss_085C_1v62), while NF moved by 0.005 dB or less (`doc/notes/rfgnd_wire_margin.rst`). The drawn bypass block still puts about 47 fF more on the tank than its schematic (`doc/notes/drawn_bypass_tank_load.rst`). `doc/datasheet.rst` gives every row with its view, both modes, the model's values, the design choices and the plots.
 
 Each drawn block also passes a configuration of its own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, its extraction, and one row on the extracted block alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98.
 
 | block | configuration | row | limit | tt_027C_1v80 | ss_085C_1v62 | ff_m20C_1v98 | area (signoff) |
 |---|---|---|---|---|---|---|---|
-| lna_core | signoff/lna_core.toml | mirror ratio I(M1)/(34 Iref) | 0.95 to 1.10 | 1.039 | 1.023 | 1.061 | 17,293 um2 (0.017 mm2) |
+| lna_core | signoff/lna_core.toml | mirror ratio I(M1)/(34 Iref) | 0.95 to 1.10 | 1.039 | 1.023 | 1.061 | 17,438 um2 (0.017 mm2) |
 | lna_bias | signoff/lna_bias.toml | Iref into a copy of the core's replica stack (uA) | 95 to 135 | 112.3 | 102.8 | 127.0 | 17,647 um2 (0.018 mm2, budget 0.025) |
 | lna_bypass | signoff/lna_bypass.toml | on-resistance of the path in bypass (ohm) | at most 75 | 45.8 | 64.1 | 28.7 | 3,158 um2 (0.0032 mm2, budget 0.005) |
 
 The planted layout faults `replica_gate_bars` (lna_core) and `bypass_shunt_open` (lna_bypass, the shunt's source cuts to the ring removed) are each caught by LVS.
 
-`doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid, the substrate estimate, the output match sweep, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
+`doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid with the rfgnd wires from 1 to 3 nH, the substrate estimate, the output match sweep, each mode's 1 dB compression point, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
 ## Blocks
 
@@ -129,7 +132,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias and lna_bypass each alone (DRC, LVS, extraction and the block's own row; lna_core and lna_bypass with a layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples, on all three extracted blocks) |
 | `make test` | the layout, the measurement-code tests (pytest), then the whole sign-off |
 
-Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`, and `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from them. `make views` writes the Touchstone views of both modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`, and `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from them. `make views` writes the Touchstone views of both modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make level_sweep`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -139,7 +142,8 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 |---|---|---|
 | noise | .noise over 2.40 to 2.48 GHz, source resistor held at 290 K, noiseless load | nf_max_db |
 | sparam | .sp over 2.40 to 2.48 GHz | s21_min_db, s11_max_db, s12_max_db, s22_max_db |
-| stability | .sp from 0.1 to 10 GHz | k_min, delta_max |
+| stability | .sp from 0.1 to 10 GHz, in the mode that the deck parameter bypass_pin sets (0 by default) | k_min, delta_max |
+| bypass_stability | the stability deck at bypass_pin = 1, whose post refuses a run unless en and bypass are high and the core is off | k_min, delta_max |
 | enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, supply_ma, core_ma, off_ua, iref_ua |
 | power_up | transient with en high: a 1 us and a 10 ms supply ramp, the worse figures | settle_error_pct, core_ma, startup_ua |
 | tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
@@ -150,19 +154,20 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | bypass_tone | transient level steps at 2.44 GHz, -30 to -5 dBm in bypass and -30 to -10 dBm in high gain, each from its own operating point | gain_db, compression_db, iip3_dbm, fit_residual_db, cubic_share_db, high_gain_db, high_gain_compression_db |
 | mode | transient: supply ramp with en low and bypass high, then en high, and bypass low, high and low again | settle_error_pct, core_ma, leave_bypass_us, enter_bypass_us, bypass_ua, off_ua |
 | two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
+| level_sweep | transient level steps at 2.44 GHz, -30 to -4 dBm in high gain and -30 to +12 dBm in bypass, outside CI (`make level_sweep`) | high_gain_p1db_dbm, bypass_p1db_dbm, each mode's gain at -30 dBm and its top level |
 | views | .sp from 0.1 to 10 GHz between the board's 50 ohm connectors, and five .noise runs from sources of other admittances, in either mode, outside CI (`make views`) | s21_db, nf_db and nf_min_db at 2.44 GHz, fit_residual_db, and the Touchstone view with noise parameters (view.s2p) |
 | lna_bias_iref | transient of lna_bias alone: a 1 us supply ramp with en tied high, into a copy of the core's Rc, Mbc and Mb | iref_ua, 20 us after the ramp |
 | lna_bypass_ron | operating point and .ac of lna_bypass alone in bypass, tank held at the supply, Rfeed on the gate and Rpar returned | path_ohm, the real part of the gate node's impedance at 2.44 GHz |
 
-The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and, in the blocks' own configurations, `mirror_ratio` (`signoff/lna_core.toml`, 0.95 to 1.10), `iref` (`signoff/lna_bias.toml`, 95 to 135 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
+The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from the ibias net to vbias across the core's Rc over a copy of Rc in the bench. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), `k_ground_package` (K with every vss and rfgnd bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and `bypass_k` (K at least 1 in bypass) and, in the blocks' own configurations, `mirror_ratio` (`signoff/lna_core.toml`, 0.95 to 1.10), `iref` (`signoff/lna_bias.toml`, 95 to 135 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
 
 ## Views
 
-`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`) at each of the five corners, and writes ten Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner (13.9320 and 1.6438 dB in both). The run of 2026-12-24 on commit cb33a63 took 3 min 50 s on two cores, and its fits missed their noise runs by 0.0063 dB at most; the datasheet gives each view's S21 and NF at 2.44 GHz.
+`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`) at each of the five corners, and writes ten Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner. The run of 2026-12-24 on the circuit of commit 664ea9d took 3 min 1 s on two cores; the datasheet gives each view's S21 and NF at 2.44 GHz from it.
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.033 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it.
+`layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.004 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it. The M2 row lies in a deep n-well with an n-well ring, tapped to ibias on its left side, and p-well taps above and below the row join its dummies' columns to the vss bus, so M2's and Mbc's bodies are on vss and not on the ring.
 
 ![lna_core layout](doc/layout_lna_core.png)
 
@@ -174,24 +179,22 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 
 ![lna_bypass layout](doc/layout_lna_bypass.png)
 
-The extracted gate-to-tank capacitance through the off path, in high gain (en high, bypass low), is 0.056 fF at tt_027C_1v80, 0.10 fF at ss_085C_1v62 and 0.034 fF at ff_m20C_1v98, against 0.025 fF on the schematic at tt. It was read in a scratch .ac run of the extracted lna_bypass alone at 2.44 GHz, as the imaginary part of the tank current over omega times the gate voltage, with the gate at 0.55 V and 1 V of AC, the tank held at the supply, and the block's other ports as in the amplifier. The off path loads the gate with 26.3 fF at tt extracted (15.9 fF on the schematic). The core's own gate-to-tank capacitance, 0.033 fF, is given above.
+The extracted gate-to-tank capacitance through the off path, in high gain (en high, bypass low), is 0.056 fF at tt_027C_1v80, 0.10 fF at ss_085C_1v62 and 0.034 fF at ff_m20C_1v98, against 0.025 fF on the schematic at tt. It was read in a scratch .ac run of the extracted lna_bypass alone at 2.44 GHz, as the imaginary part of the tank current over omega times the gate voltage, with the gate at 0.55 V and 1 V of AC, the tank held at the supply, and the block's other ports as in the amplifier. The off path loads the gate with 26.3 fF at tt extracted (15.9 fF on the schematic). The core's own gate-to-tank capacitance, 0.004 fF, is given above.
 
 The outlines are those that the scripts print in `make layout`. The pictures are drawn by `make plot`.
 
 ## Release
 
-All four configurations were run with `signoff run --release` on commit cb33a63, on 2026-12-24, with `signoff/pending` empty, on this machine's two cores.
+All four configurations were run with `signoff run --release` on commit 664ea9d, on 2026-12-24, with `signoff/pending` empty, on this machine's two cores.
 
 | configuration | verdict | what it ran |
 |---|---|---|
-| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 20 s |
-| signoff/lna_bias.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction and the `iref` row at three corners; it has no fault of its own, and its layout fault `startup_swapped` runs in signoff/lovage_lna.toml; 12 s |
-| signoff/lna_bypass.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the `path_resistance` row at three corners, and the layout fault `bypass_shunt_open`, caught by LVS; 13 s |
-| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 28 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the seven bypass rows, every block from its extraction (no "Schematic of" printed), and the faults `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 9 min 41 s |
+| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 15 s |
+| signoff/lna_bias.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction and the `iref` row at three corners; it has no fault of its own, and its layout fault `startup_swapped` runs in signoff/lovage_lna.toml; 9 s |
+| signoff/lna_bypass.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the `path_resistance` row at three corners, and the layout fault `bypass_shunt_open`, caught by LVS; 10 s |
+| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 30 rows at five corners with the mismatch samples and the 2 nH package rows, both stretch rows met, the eight bypass rows, every block from its extraction (no "Schematic of" printed), and the faults `well_tap_on_ring` (fails `k_ground_package`), `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`) and `bypass_shunt_phase` (fails `bypass_s21`) caught; 8 min 20 s |
 
-The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `make datasheet` drew the datasheet's plots from it. The commits after it change documents and one comment in layout/lna_bias.tcl only.
-
-`.ci/run` then ran on a fresh clone of commit 44901c7 with an empty HOME and a read-only copy of shared beside it, and exited 0 after 23 min 5 s on two cores. 107 tests passed, among them the views test, and all four configurations ended in SIGNOFF PASS with their faults caught. `make cpu` there took 15.2 to 143.7 s of user CPU for one run of each bench at tt: noise 15.2, sparam 17.6, stability 18.2, enable 49.2, power_up 90.8, tone 108.8, headroom 15.5, model 84.4, bypass_sparam 18.7, bypass_tone 143.7 and mode 40.4 s. With lna_bias and lna_bypass extracted, the transient benches cost three to four times what they did on the schematics (power_up 26.2, tone 24.7 and bypass_tone 41.0 s in the CI run before them), and the extracted lna_bias lists every finger of its wide devices as a device of its own, 531 devices against 24 on its schematic, which is the likely cause; the runs were not profiled. Six benches are now over the plan's budget of 20 s a bench and 40 s a tone run: enable, power_up, tone, model, bypass_tone and mode. The whole of CI stays under its aim of 30 minutes. That cost was not worked down in this release.
+The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `python3 -m lovage.datasheet` drew the datasheet's plots from it and from the level sweep of the same circuit (`make level_sweep`, 10 min 57 s on two cores).
 
 No row stands on an out-of-reach record, and no block of the amplifier is simulated from its schematic.
 
