@@ -13,7 +13,7 @@ import numpy as np
 
 from lovage import MeasureError
 from lovage import rf
-from lovage.post import BLUETOOTH, STABILITY_BAND, compression_point, level_steps, read_transient
+from lovage.post import BLUETOOTH, STABILITY_BAND, STEP_REFERENCE_DBM, compression_point, gain_at, level_steps, read_transient
 from lovage.transient import US, crossings, value_at
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
@@ -202,7 +202,7 @@ def gain_steps(run, out):
             axes.plot(rf.available_dbm(emf), rf.transducer_gain_db(emf, output), style, marker="o", markersize=3, color=COLORS[corner],
                       label=corner if mode == "gain" else None)
             point = compression_point(emf, output)
-            reference = float(rf.transducer_gain_db(emf[0], output[0]))
+            reference = gain_at(emf, output, STEP_REFERENCE_DBM)
             axes.plot(point, reference - 1, "x", color=COLORS[corner], markersize=8)
     axes.plot([], [], "x", color="gray", label="1 dB compression")
     axes.axvline(-10, color="gray", linestyle=":", linewidth=1)

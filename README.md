@@ -196,7 +196,7 @@ All four configurations were run with `signoff run --release` on commit 664ea9d,
 
 The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `python3 -m lovage.datasheet` drew the datasheet's plots from it and from the level sweep of the same circuit (`make level_sweep`, 10 min 57 s on two cores).
 
-`.ci/run` then ran on a fresh clone of commit 0c9f85c with an empty HOME and a read-only copy of shared beside it, and exited 0 after 20 min 32 s on two cores. 115 tests passed, and all four configurations ended in SIGNOFF PASS with their faults caught. `make cpu` there took, in user CPU seconds for one run of each bench at tt: 9.3 noise, sparam 12.2, stability 17.9, enable 30.0, power_up 59.3, tone 84.5, headroom 10.4, model 83.8, bypass_sparam 18.2, bypass_tone 180.9 and mode 42.2. Six benches stay over the plan's budget of 20 s a bench and 40 s a tone run (enable, power_up, tone, model, bypass_tone and mode), as in the release before; that cost was not worked down here. The commit after it adds this paragraph only.
+`.ci/run` then ran on a fresh clone of commit 0c9f85c with an empty HOME and a read-only copy of shared beside it, and exited 0 after 20 min 32 s on two cores. 115 tests passed, and all four configurations ended in SIGNOFF PASS with their faults caught. `make cpu` there took, in user CPU seconds for one run of each bench at tt: noise 9.3, sparam 12.2, stability 17.9, enable 30.0, power_up 59.3, tone 84.5, headroom 10.4, model 83.8, bypass_sparam 18.2, bypass_tone 180.9 and mode 42.2. Six benches stay over the plan's budget of 20 s a bench and 40 s a tone run (enable, power_up, tone, model, bypass_tone and mode), as in the release before; that cost was not worked down here. The commit after it adds this paragraph only.
 
 No row stands on an out-of-reach record, and no block of the amplifier is simulated from its schematic.
 
