@@ -9,7 +9,7 @@ PYTHON = $(CURDIR)/$(VENV)/bin/python3
 # every configuration in signoff/, the included limits files aside
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
-BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode
+BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode lp_mode
 
 .PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
 
@@ -91,13 +91,13 @@ sweeps: $(STAMP)
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at cblk=3.3p,4.7p,5.6p,6.8p,8.2p,10p,22p | grep '^enable' || exit 1; \
 	done
 
-# every bench once at the corner crossings outside CI
+# every bench once at the corner crossings outside CI, with every parameter that its rows set, lp_pin among them
+space := $(empty) $(empty)
+comma := ,
 CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low fs_085C_1v62_low fs_085C_1v62_high sf_085C_1v62_low sf_085C_1v62_high
 crossings: $(STAMP)
-	@for corner in $(CROSSINGS); do \
-		for bench in $(BENCHES); do \
-			signoff sim runs/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench" || exit 1; \
-		done; \
+	@for bench in $(BENCHES); do \
+		signoff sim runs/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 2 | grep "^$$bench" || exit 1; \
 	done
 
 # two-tone intermodulation outside CI at -30, -25 and -20 dBm a tone, every corner and the highest-overdrive

@@ -9,11 +9,14 @@
 * gate coil and source bondwire
 .param lg=8.2n ls=1.2n
 
+* low-power pin as a share of the supply, 0 for high gain and 1 for low power; the lp_ rows set it
+.param lp_pin=0
+
 * dc block, a 0402 part, swept outside CI for the largest value that still settles
 .param cblk=3.3p
 
 * board between the 50 ohm connectors, chip included
-.subckt board rf_in rf_out supply en bypass
+.subckt board rf_in rf_out supply en bypass lp
 
 * input network, one stock 0402 Lg at every corner, Q of 30 at 2.44 GHz
 Rcblk rf_in cblk_mid 0.3
@@ -68,9 +71,15 @@ Lgnd2 rfgnd gnd2 {lgnd}
 Rgnd2 gnd2 0 0.1
 Kgnd Lgnd1 Lgnd2 {kvss/2}
 
-xlna rfin rfsrc rf_out rfgnd en bypass vdd vss lna
+xlna rfin rfsrc rf_out rfgnd en bypass lp vdd vss lna
 
 .ends board
+
+* lp pin held at lp_pin times its supply, through 1 kOhm as the benches hold en and bypass
+.subckt lp_level supply lp
+Elp lp_drive 0 supply 0 {lp_pin}
+Rlp lp_drive lp 1k
+.ends lp_level
 
 * 50 ohm source, emf node e
 * Its resistor is moved to 290 K by the bench, see the noise bench.

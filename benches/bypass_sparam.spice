@@ -9,14 +9,15 @@ lovage-lna S-parameters and noise figure in bypass
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass supply bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 50 ohm ports
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 * a second board for the noise run, from a 50 ohm source into a noiseless load
-xnoise_board noise_in noise_out supply en bypass board
+xnoise_board noise_in noise_out supply en bypass lp board
 Vnoise emf 0 dc 0 ac 1
 xsrc emf noise_in source50
 xload noise_out load50

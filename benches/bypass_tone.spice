@@ -13,7 +13,8 @@ Vsup supply 0 {vdd}
 Ren supply en 1k
 Vbypass bypass_drive 0 {bypass_volts}
 Rbypass bypass_drive bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 2.44 GHz tone from 50 ohm
 Vsrc emf 0 dc 0 sin(0 {tone_volts} 2.44g 0 0 0)

@@ -10,25 +10,26 @@ Vsup supply 0 pwl(0 0 1u {vdd})
 Ven en_drive 0 pwl(0 0 2.5u 0 2.502u {vdd} 14.5u {vdd} 14.502u 0 26.5u 0 26.502u {vdd})
 Ren en_drive en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * quiet 50 ohm source and load
 Vsrc emf 0 dc 0
 xsrc emf rf_in source50
 xload rf_out load50
 
-* a copy of the core's Rc at 1 V
-* Iref flows from the ibias net to vbias through Rc alone, so it is read as their difference over this copy's
-* resistance at the corner.
+* a copy of the core's xrc at 1 V
+* Iref flows from rc_lp to vbias through xrc alone in either mode, so it is read as their difference over this
+* copy's resistance at the corner.
 Vrc_probe rc_probe 0 dc 1
-xrc_probe rc_probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.4
+xrc_probe rc_probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.21
 
 * damp the trapezoidal ringing of the bondwires against the decoupling
 .options method=gear
 
 .control
 set num_threads=1
-save en supply vsup#branch l.xboard.xlna.ld#branch xboard.xlna.ibias xboard.xlna.xcore.vbias vrc_probe#branch
+save en supply vsup#branch l.xboard.xlna.ld#branch xboard.xlna.xcore.rc_lp xboard.xlna.xcore.vbias vrc_probe#branch
 
 * start from the zero state, with every supply at 0 V
 tran 1n 38u 0 20n uic
@@ -36,7 +37,7 @@ let en = v(en)
 let supply = v(supply)
 let i_supply = -vsup#branch
 let i_core = -l.xboard.xlna.ld#branch
-let i_ref = (v(xboard.xlna.ibias) - v(xboard.xlna.xcore.vbias)) * (-vrc_probe#branch)
+let i_ref = (v(xboard.xlna.xcore.rc_lp) - v(xboard.xlna.xcore.vbias)) * (-vrc_probe#branch)
 write enable.raw en supply i_supply i_core i_ref
 .endc
 .end

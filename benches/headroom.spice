@@ -9,7 +9,8 @@ lovage-lna saturation margin of the signal-path and bias devices
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * quiet 50 ohm source and load
 Vsrc emf 0 dc 0

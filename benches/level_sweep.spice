@@ -1,4 +1,4 @@
-lovage-lna gain against input level up to 1 dB compression in both modes
+lovage-lna gain against input level up to 1 dB compression in every mode
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
@@ -13,7 +13,8 @@ Vsup supply 0 {vdd}
 Ren supply en 1k
 Vbypass bypass_drive 0 {bypass_volts}
 Rbypass bypass_drive bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 2.44 GHz tone from 50 ohm
 Vsrc emf 0 dc 0 sin(0 {tone_volts} 2.44g 0 0 0)
@@ -45,6 +46,18 @@ foreach volts 0.02000 0.06325 0.10024 0.12619 0.15887 0.20000 0.25179 0.31698 0.
     let vout = v(rf_out)
     let i_core = -l.xboard.xlna.ld#branch
     write gain_{$volts}.raw emf vout i_core
+end
+
+* low power at -30, -24, -20, -18, -16, -14, -12, -10, -8, -6 and -4 dBm
+alterparam lp_pin = 1
+foreach volts 0.02000 0.03991 0.06325 0.07962 0.10024 0.12619 0.15887 0.20000 0.25179 0.31698 0.39905
+    alterparam tone_volts = $volts
+    reset
+    tran 2p 6.5n 0 4p
+    let emf = v(emf)
+    let vout = v(rf_out)
+    let i_core = -l.xboard.xlna.ld#branch
+    write lp_{$volts}.raw emf vout i_core
 end
 .endc
 .end

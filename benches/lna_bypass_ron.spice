@@ -5,10 +5,13 @@ lovage-lna bypass path resistance of the drawn block
 Vdd vdd 0 dc {vdd}
 Ren vdd en 1k
 Rbypass vdd bypass 1k
+Rlp lp 0 1k
+Clp_core lp_core 0 10f
+Clp_core_n lp_core_n 0 10f
 Vtank tank 0 dc {vdd}
 Rrpar rpar_return tank 542
 Cen_core en_core 0 5f
-xbypass gate tank rpar_return en bypass en_core vdd 0 0 lna_bypass
+xbypass gate tank rpar_return en bypass lp en_core lp_core lp_core_n vdd 0 0 lna_bypass
 
 * The gate feed returns the gate to 0 V in bypass, as in the amplifier.
 Rfeed gate 0 11.7k

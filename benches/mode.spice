@@ -11,7 +11,8 @@ Ven en_drive 0 pwl(0 0 2.5u 0 2.502u {vdd})
 Ren en_drive en 1k
 Vbypass bypass_drive 0 pwl(0 0 1u {vdd} 4.5u {vdd} 4.502u 0 16.5u 0 16.502u {vdd} 28.5u {vdd} 28.502u 0)
 Rbypass bypass_drive bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * quiet 50 ohm source and load
 Vsrc emf 0 dc 0

@@ -2,15 +2,17 @@ lovage-lna model: the biased core as a five-port
 .include cells/lna_core.spice
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
+.include benches/board.spice
 
-* supply and enable, bypass low
+* supply and enable, bypass low, lp from the deck parameter of the board file
 * The bypass block sits on the gate and tank as in the amplifier, so their rows carry its off-state loading.
 Vsup vdd 0 {vdd}
 Ren vdd en 1k
 Rbypass bypass 0 1k
-xbypass gate tank rpar_return en bypass en_core vdd 0 0 lna_bypass
-xbias en_core ibias vdd 0 lna_bias
-xcore gate src tank out ibias 0 0 lna_core
+xlp vdd lp lp_level
+xbypass gate tank rpar_return en bypass lp en_core lp_core lp_core_n vdd 0 0 lna_bypass
+xbias en_core lp_core ibias vdd 0 lna_bias
+xcore gate src tank out ibias lp_core lp_core_n 0 0 lna_core
 
 * ports held at AC ground by their sources
 * The gate and mid keep the core's own bias, so they couple to their sources through 1 F.

@@ -9,7 +9,8 @@ lovage-lna noise figure over the band
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 50 ohm source and noiseless load
 Vsrc emf 0 dc 0 ac 1

@@ -9,7 +9,8 @@ lovage-lna start-up with en high, fast and slow supply ramps
 Vfast supply_fast 0 pwl(0 0 1u {vdd})
 Ren_fast supply_fast en_fast 1k
 Rbypass_fast bypass_fast 0 1k
-xfast rf_in_fast rf_out_fast supply_fast en_fast bypass_fast board
+xlp_fast supply_fast lp_fast lp_level
+xfast rf_in_fast rf_out_fast supply_fast en_fast bypass_fast lp_fast board
 Vsrc_fast emf_fast 0 dc 0
 xsrc_fast emf_fast rf_in_fast source50
 xload_fast rf_out_fast load50
@@ -18,7 +19,8 @@ xload_fast rf_out_fast load50
 Vslow supply_slow 0 pwl(0 0 10m {vdd})
 Ren_slow supply_slow en_slow 1k
 Rbypass_slow bypass_slow 0 1k
-xslow rf_in_slow rf_out_slow supply_slow en_slow bypass_slow board
+xlp_slow supply_slow lp_slow lp_level
+xslow rf_in_slow rf_out_slow supply_slow en_slow bypass_slow lp_slow board
 Vsrc_slow emf_slow 0 dc 0
 xsrc_slow emf_slow rf_in_slow source50
 xload_slow rf_out_slow load50

@@ -9,7 +9,8 @@ lovage-lna S-parameters over the band
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 50 ohm ports
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

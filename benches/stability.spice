@@ -13,7 +13,8 @@ Vsup supply 0 {vdd}
 Ren supply en 1k
 Vbypass bypass_drive 0 {bypass_pin * vdd}
 Rbypass bypass_drive bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 50 ohm ports
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -9,7 +9,8 @@ lovage-lna gain of a -30 dBm tone in a transient
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * -30 dBm available at 2.44 GHz from 50 ohm
 Vsrc emf 0 dc 0 sin(0 20m 2.44g 0 0 0)

@@ -12,7 +12,8 @@ lovage-lna two-tone intermodulation
 Vsup supply 0 {vdd}
 Ren supply en 1k
 Rbypass bypass 0 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * tones at 2.40 and 2.44 GHz from one 50 ohm source, IM3 at 2.36 and 2.48 GHz
 Vtone1 emf tone_mid dc 0 sin(0 {tone_volts} 2.40g 0 0 0)

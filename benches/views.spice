@@ -13,7 +13,8 @@ Vsup supply 0 {vdd}
 Ren supply en 1k
 Vbypass bypass_drive 0 {bypass_pin * vdd}
 Rbypass bypass_drive bypass 1k
-xboard rf_in rf_out supply en bypass board
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
 
 * 50 ohm ports at the board's connectors
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
@@ -26,7 +27,8 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 * stepping and lands off the port board's, and it is counted in the source admittance.
 Ren_noise supply en_noise 1k
 Rbypass_noise bypass_drive bypass_noise 1k
-xnoise_board noise_in noise_out supply en_noise bypass_noise board
+xlp_noise supply lp_noise lp_level
+xnoise_board noise_in noise_out supply en_noise bypass_noise lp_noise board
 Vnoise emf 0 dc 0 ac 1
 Rsource emf source_mid 50
 Lsource source_mid source_tail 1e-15

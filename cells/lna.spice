@@ -3,14 +3,14 @@
 * substrate resistance estimate, swept outside CI
 .param rsub=200
 
-.subckt lna rfin rfsrc rfout rfgnd en bypass vdd vss
+.subckt lna rfin rfsrc rfout rfgnd en bypass lp vdd vss
 
 * core and bias
-xcore gate rfsrc tank out ibias vss rfgnd lna_core
-xbias en_core ibias vddl vss lna_bias
+xcore gate rfsrc tank out ibias lp_core lp_core_n vss rfgnd lna_core
+xbias en_core lp_core ibias vddl vss lna_bias
 
 * bypass path and mode decode
-xbypass gate tank rpar_return en bypass en_core vddl vss rfgnd lna_bypass
+xbypass gate tank rpar_return en bypass lp en_core lp_core lp_core_n vddl vss rfgnd lna_bypass
 
 * gate resistance of M1, not simulated by the kit model or the capacitance extraction
 * 136 drawn fingers of 2 um, each contacted at one end: poly 214 ohm and contact 161 ohm a finger in parallel,
@@ -56,5 +56,8 @@ Cw_ibias ibias vss 10f
 Cw_en en vss 5f
 Cw_bypass bypass vss 5f
 Cw_en_core en_core vss 5f
+Cw_lp lp vss 5f
+Cw_lp_core lp_core vss 10f
+Cw_lp_core_n lp_core_n vss 10f
 
 .ends lna

@@ -1,6 +1,6 @@
 * lna_bias constant-gm reference
 
-.subckt lna_bias en ibias vdd vss
+.subckt lna_bias en lp ibias vdd vss
 
 * enable inverter and buffer
 xinv_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, minimum length
@@ -8,16 +8,27 @@ xinv_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 xbuf_n en_buf en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, minimum length
 xbuf_p en_buf en_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores en to the vdd rail for the PMOS switch
 
+* low-power select
+xlp_inv_n lp_n lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic, minimum length
+xlp_inv_p lp_n lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for a centred threshold
+
 * unit branch, a copy of the core's replica
 * The 3.4 kOhm drop sets the cascode gate 0.36 V above gate_n at tt, so the NMOS pairs and the PMOS mirror keep 130 mV over Vdsat at 1.62 V.
-xrdrop cascode_gate gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2.4 $ same as the core Rc
+* In low power Iref falls to about 46%, so xrdrop_lp joins the drop and holds it near 0.36 V.
+xrdrop_lp cascode_gate drop_lp vss sky130_fd_pr__res_high_po w=0.35 l=3.04 $ same as the core's Rc_lp
+xdrop_switch drop_lp lp cascode_gate cascode_gate sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ same as the core's Rc switch
+xrdrop drop_lp gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2.21 $ same as the core Rc
 xcascode_unit gate_n cascode_gate unit_drain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ same as Mbc
 xnmos_unit unit_drain gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ same as Mb, so its gm per finger is M1's
 
 * wide branch and Rset
 xcascode_wide gate_p cascode_gate wide_drain vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ long for output resistance, wide to lift wide_drain
 xnmos_wide wide_drain gate_n degen vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.86 $ K = 8 unit devices, halves the offset of K = 4
-xrset degen vss vss sky130_fd_pr__res_high_po w=1.41 l=3.28 $ about 1 kOhm, sets 112 uA at tt
+xrset degen rset_lp vss sky130_fd_pr__res_high_po w=1.41 l=3.09 $ about 1 kOhm, sets 112 uA at tt
+* In low power xrset_lp doubles Rset and the current falls to about 46%. The pair runs near moderate inversion,
+* where the current goes as about 1 / Rset^1.1 and not 1 / Rset^2.
+xrset_lp rset_lp vss vss sky130_fd_pr__res_high_po w=1.41 l=3.1 $ about 1 kOhm
+xrset_switch rset_lp lp_n vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ the full supply on its gate, some 10 ohm in series with Rset in high gain, which xrset's length allows for
 
 * PMOS mirror and output
 xpmos_unit cascode_gate gate_p mirror_source vdd sky130_fd_pr__pfet_01v8_lvt w=1200 l=2 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38 $ low Vt and wide for 130 mV over Vdsat at fs, 85 C and 1.62 V, L = 2 for supply rejection
@@ -33,7 +44,7 @@ xsource_replica diode_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf
 * start-up
 * kick is high only while gate_n sits at the zero-current state, and xstart then pulls gate_p low.
 xsense_enable sense_mid en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum size
-xsense_pullup kick gate_n sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, but strong enough to raise kick within 0.5 us of the trip at 1.62 V and -20 C
+xsense_pullup kick gate_n sense_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ raises kick within 0.2 us of the trip at 1.62 V and -20 C, which low power, with half the current for Ccas, needs
 xsense_pulldown kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit finger, so kick still rises after a fast ramp with the wide mirror
 xsense_off kick en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds kick low when disabled
 xstart gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong enough to overdrive the PMOS gates

@@ -22,6 +22,20 @@ set beta_pitch 0.48
 set beta_width [expr {0.29 + 2 * $beta_pitch}]
 set beta_gap 0.8
 
+# resistor lengths, um
+set rdrop_length 2.21
+set rdrop_lp_length 3.04
+set rset_length 3.09
+set rset_lp_length 3.1
+
+# low-power select: switch finger widths, um, finger counts and the lp inverter
+set drop_switch_width 5
+set drop_switch_fingers 8
+set rset_switch_width 5
+set rset_switch_fingers 4
+set lp_inverter_n_width 1
+set lp_inverter_p_width 2
+
 # outline and rings
 set ring_width 0.8
 set ring_left 0.25
@@ -37,14 +51,14 @@ set degen_y 2.0
 set y_beta 3.2
 set unit_drain_y 7.2
 set wide_drain_y 8.2
-set p_ring_bottom 21.6
-set y_switch 23.8
+set p_ring_bottom 23.8
+set y_switch 26.0
 set y_mirror [expr {$y_switch + 12.6}]
 set y_top_row [expr {$y_mirror + 5 * $row_pitch}]
 set p_ring_top [expr {$y_top_row + 11.0 + 2.0}]
 
 # channel tracks between the blocks, 0.6 um wide
-set channel {en 11.9 en_buf 13.0 en_n 14.1 kick 15.2 gate_n 16.3 cascode_gate 17.4 gate_p 18.5 ibias 19.6 mirror_source 20.7}
+set channel {en 11.9 en_buf 13.0 en_n 14.1 kick 15.2 gate_n 16.3 cascode_gate 17.4 gate_p 18.5 ibias 19.6 mirror_source 20.7 lp 21.8 lp_n 22.9}
 
 # met3 tracks over each mirror row and over the switch row, offset from the row origin
 set row_tracks {mirror_source 1.5 diode_source 3.3 ibias 5.1 cascode_gate 6.9 gate_p 8.7}
@@ -236,8 +250,9 @@ foreach {y1 y2} $bands {
 puts "lna_bias: placing the switch row"
 # The sense pair sits at the right end of the row, above the start-up NMOS,
 # so that kick stays short.
-set x_logic_p {3.0 5.5 8.0 137.5 140.0}
-foreach {name w l} {xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xsense_enable 0.42 0.15 xsense_pullup 0.42 1} x $x_logic_p {
+set x_logic_p {3.0 5.5 8.0 10.5 137.5 140.0}
+foreach {name w l} [list xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xlp_inv_p $lp_inverter_p_width 0.15 \
+        xsense_enable 0.42 0.15 xsense_pullup 0.42 0.5] x $x_logic_p {
     fet pfet_01v8 $name $x $y_switch $w $l 1
     dict set logic_p $name [list $x $w $l]
 }
@@ -303,6 +318,7 @@ set pfet_nets {
     xinv_p {vdd en_n en}
     xbuf_p {vdd en_buf en_n}
     xoff_gate_p {vdd gate_p en_buf}
+    xlp_inv_p {vdd lp_n lp}
     xsense_enable {vdd {} en_n}
     xsense_pullup {{} kick gate_n}
 }
@@ -457,31 +473,55 @@ foreach y [list [expr {$y_beta - 0.04}] [expr {$y_beta + 2.9}] [expr {$y_beta + 
 }
 drop $x_cascode_line [channel_y cascode_gate]
 
-# Rset from degen to the upper ring, Rdrop from gate_n to cascode_gate
-puts "lna_bias: placing the resistors and the enable logic NMOS"
+# Rset from degen up to rset_lp, then xrset_lp from rset_lp down to the lower ring
+puts "lna_bias: placing the resistors, the low-power switches and the logic NMOS"
 set y_rset 1.6
 place $x_rset $y_rset
-magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrset w 1.41 l 3.28 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrset w 1.41 l $rset_length guard 0
 stack [expr {$x_rset + 0.4}] [expr {$degen_y - 0.2}] [expr {$x_rset + 1.0}] [expr {$degen_y + 0.2}] {via1 via2}
-rect m1 [expr {$x_rset + 0.05}] [expr {$y_rset + 6.0}] [expr {$x_rset + 1.36}] $n_ring_top
 
-set x_rdrop [expr {$cascode_wide_right + 1.6}]
-set y_rdrop 2.6
-place $x_rdrop $y_rdrop
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrdrop w 0.35 l 2.4 guard 0
-set x_rdrop_top [expr {$x_rdrop + 0.175}]
-stack [expr {$x_rdrop_top - 0.13}] [expr {$y_rdrop + 5.5}] [expr {$x_rdrop_top + 0.13}] [expr {$y_rdrop + 5.9}] via1 0
-rect m2 [expr {$x_rdrop_top - 0.13}] [expr {$y_rdrop + 5.45}] [expr {$x_rdrop_top + 0.13}] [expr {[channel_y cascode_gate] + 0.2}]
-drop $x_rdrop_top [channel_y cascode_gate]
-set x_rdrop_side [expr {$x_rdrop + 1.2}]
-rect m1 [expr {$x_rdrop + 0.05}] [expr {$y_rdrop + 0.6}] [expr {$x_rdrop_side + 0.2}] [expr {$y_rdrop + 1.1}]
-rect m2 [expr {$x_rdrop_side - 0.13}] [expr {$y_rdrop + 0.6}] [expr {$x_rdrop_side + 0.13}] [expr {[channel_y gate_n] + 0.2}]
-land $x_rdrop_side [expr {$y_rdrop + 0.85}]
-drop $x_rdrop_side [channel_y gate_n]
+set x_rset_lp [expr {$x_rset - 3.2}]
+place $x_rset_lp $y_rset
+magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 xrset_lp w 1.41 l $rset_lp_length guard 0
+rect m1 [expr {$x_rset_lp + 0.05}] $n_ring_bottom [expr {$x_rset_lp + 1.36}] [expr {$y_rset + 1.0}]
 
-# Enable logic and start-up NMOS: source down to the ring, drain up to its
-# track, gate taken from the upper pad to a met2 line on the left.
-set nfet_nets {
+# join the two upper heads over the height they share
+set rset_lp_low [expr {$y_rset + max($rset_length, $rset_lp_length) + 2.1}]
+set rset_lp_high [expr {$y_rset + min($rset_length, $rset_lp_length) + 4.05}]
+set rset_lp_y [expr {round(($rset_lp_low + $rset_lp_high) * 50) / 100.0}]
+rect m1 [expr {$x_rset_lp + 0.05}] $rset_lp_low [expr {$x_rset + 1.36}] $rset_lp_high
+tap_track [expr {$x_rset_lp + 0.705}] $rset_lp_y
+
+# Rset switch: sources down to the ring, drains onto a rset_lp track
+set x_rset_switch [expr {$x_rset_lp - 1.2 - (0.29 + $beta_pitch * $rset_switch_fingers)}]
+set rset_switch_right [expr {$x_rset_switch + 0.29 + $beta_pitch * $rset_switch_fingers}]
+set rset_strip_high [expr {$y_beta + 0.44 + $rset_switch_width}]
+fet nfet_01v8 xrset_switch $x_rset_switch $y_beta $rset_switch_width 0.15 $rset_switch_fingers
+for {set j 0} {$j <= $rset_switch_fingers} {incr j} {
+    set cx [expr {$x_rset_switch + 0.145 + $beta_pitch * $j}]
+    if {$j % 2} {
+        stub $cx $strip_low $rset_strip_high [expr {$rset_lp_y + 0.2}]
+        drop $cx $rset_lp_y
+    } else {
+        stub $cx $strip_low $rset_strip_high [expr {$n_ring_bottom + 0.2}]
+        land $cx [expr {$n_ring_bottom + 0.4}]
+    }
+}
+rect m3 [expr {$x_rset_switch + 0.145 + $beta_pitch - 0.2}] [expr {$rset_lp_y - 0.3}] [expr {$x_rset_lp + 0.955}] [expr {$rset_lp_y + 0.3}]
+
+# Rset switch gate straps, led on the left up to lp_n
+set x_rset_gate [expr {$x_rset_switch - 0.6}]
+rect m1 [expr {$x_rset_gate - 0.25}] [expr {$y_beta - 0.35}] [expr {$rset_switch_right - 0.1}] [expr {$y_beta + 0.28}]
+rect m1 [expr {$x_rset_gate - 0.25}] [expr {$rset_strip_high + 0.16}] [expr {$rset_switch_right - 0.1}] [expr {$rset_strip_high + 0.79}]
+rect m2 [expr {$x_rset_gate - 0.13}] [expr {$y_beta - 0.3}] [expr {$x_rset_gate + 0.13}] [expr {[channel_y lp_n] + 0.2}]
+land $x_rset_gate [expr {$y_beta - 0.04}]
+land $x_rset_gate [expr {$rset_strip_high + 0.46}]
+drop $x_rset_gate [channel_y lp_n]
+
+# Logic and start-up NMOS: source down to the ring, drain up to its track,
+# gate taken from the upper pad to a met2 line on the left.
+set nfet_nets [list xlp_inv_n [list $lp_inverter_n_width lp_n lp]]
+lappend nfet_nets {*}{
     xinv_n {1 en_n en}
     xbuf_n {1 en_buf en_n}
     xsense_pulldown {1 kick gate_n}
@@ -491,7 +531,7 @@ set nfet_nets {
     xoff_gate_n {1 gate_n en_n}
     xoff_out {2 ibias en_n}
 }
-set x [expr {$x_rdrop + 4.0}]
+set x [expr {$cascode_wide_right + 3.2}]
 dict for {name nets} $nfet_nets {
     lassign $nets w drain gate
     fet nfet_01v8 $name $x $y_beta $w 0.15 1
@@ -511,10 +551,68 @@ dict for {name nets} $nfet_nets {
     set x [expr {$x + 2.4}]
 }
 
+# The Rdrop pair and its switch sit right of the sense pair, clear of its
+# met2 lines down to the channel. The lower heads share a drop_lp track.
+set x_rdrop 143.0
+set y_rdrop 1.6
+set drop_lp_y [expr {$y_rdrop + 0.6}]
+set x_rdrop_lp [expr {$x_rdrop + 2.2}]
+foreach {name x length net} [list xrdrop $x_rdrop $rdrop_length gate_n xrdrop_lp $x_rdrop_lp $rdrop_lp_length cascode_gate] {
+    place $x $y_rdrop
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length guard 0
+    set cx [expr {$x + 0.175}]
+    set y_top [expr {$y_rdrop + $length + 3.1}]
+    stack [expr {$cx - 0.13}] $y_top [expr {$cx + 0.13}] [expr {$y_top + 0.4}] via1 0
+    rect m2 [expr {$cx - 0.13}] [expr {$y_top - 0.05}] [expr {$cx + 0.13}] [expr {[channel_y $net] + 0.2}]
+    drop $cx [channel_y $net]
+    stack [expr {$cx - 0.13}] [expr {$drop_lp_y - 0.2}] [expr {$cx + 0.13}] [expr {$drop_lp_y + 0.2}] via1 0
+    drop $cx $drop_lp_y
+}
+
+# drop switch: sources up to cascode_gate, drains down to drop_lp
+set x_drop_switch [expr {$x_rdrop_lp + 3.2}]
+set drop_switch_right [expr {$x_drop_switch + 0.65 + $beta_pitch * $drop_switch_fingers}]
+set drop_strip_low [expr {$y_beta + 0.5}]
+set drop_strip_high [expr {$y_beta + 0.5 + $drop_switch_width}]
+fet pfet_01v8 xdrop_switch $x_drop_switch $y_beta $drop_switch_width 0.15 $drop_switch_fingers
+for {set j 0} {$j <= $drop_switch_fingers} {incr j} {
+    set cx [expr {$x_drop_switch + 0.325 + $beta_pitch * $j}]
+    if {$j % 2} {
+        stub $cx $drop_strip_low $drop_strip_high [expr {$drop_lp_y - 0.2}]
+        drop $cx $drop_lp_y
+    } else {
+        stub $cx $drop_strip_low $drop_strip_high [expr {[channel_y cascode_gate] + 0.2}]
+        drop $cx [channel_y cascode_gate]
+    }
+}
+set x_last_drain [expr {$x_drop_switch + 0.325 + $beta_pitch * ($drop_switch_fingers - 1)}]
+rect m3 [expr {$x_rdrop - 0.1}] [expr {$drop_lp_y - 0.3}] [expr {$x_last_drain + 0.2}] [expr {$drop_lp_y + 0.3}]
+
+# The drop switch body is cascode_gate, so it gets its own n-well, tapped
+# by a column joined to the first source strip.
+set x_well_tap [expr {$x_drop_switch - 0.7}]
+rect nwell [expr {$x_drop_switch - 1.4}] $y_beta $drop_switch_right [expr {$drop_strip_high + 0.5}]
+rect nsd [expr {$x_well_tap - 0.35}] $drop_strip_low [expr {$x_well_tap + 0.35}] $drop_strip_high
+rect li [expr {$x_well_tap - 0.2}] [expr {$drop_strip_low + 0.15}] [expr {$x_well_tap + 0.2}] [expr {$drop_strip_high - 0.15}]
+rect m1 [expr {$x_well_tap - 0.2}] [expr {$drop_strip_low + 0.15}] [expr {$x_well_tap + 0.2}] [expr {$drop_strip_high - 0.15}]
+vias [expr {$x_well_tap - 0.12}] [expr {$drop_strip_low + 0.23}] [expr {$x_well_tap + 0.12}] [expr {$drop_strip_high - 0.23}] {nsc mcon}
+set y_middle [expr {($drop_strip_low + $drop_strip_high) / 2.0}]
+rect m1 [expr {$x_well_tap - 0.2}] [expr {$y_middle - 0.2}] [expr {$x_drop_switch + 0.44}] [expr {$y_middle + 0.2}]
+
+# drop switch gate straps, led on the right up to lp
+set x_drop_gate [expr {$drop_switch_right + 0.5}]
+rect m1 [expr {$x_drop_switch + 0.3}] [expr {$y_beta - 0.35}] [expr {$x_drop_gate + 0.23}] [expr {$y_beta + 0.295}]
+rect m1 [expr {$x_drop_switch + 0.3}] [expr {$drop_strip_high + 0.205}] [expr {$x_drop_gate + 0.23}] [expr {$drop_strip_high + 0.8}]
+rect m2 [expr {$x_drop_gate - 0.13}] [expr {$y_beta - 0.3}] [expr {$x_drop_gate + 0.13}] [expr {[channel_y lp] + 0.2}]
+land $x_drop_gate [expr {$y_beta - 0.03}]
+land $x_drop_gate [expr {$drop_strip_high + 0.5}]
+drop $x_drop_gate [channel_y lp]
+
 # port labels
 tag vdd m1 $ring_left [expr {$p_ring_top - 0.8}] [expr {$ring_left + 0.8}] $p_ring_top
 tag vss m1 $ring_left $n_ring_bottom [expr {$ring_left + 0.8}] [expr {$n_ring_bottom + 0.8}]
 tag en m3 1.5 [expr {[channel_y en] - 0.3}] 2.5 [expr {[channel_y en] + 0.3}]
+tag lp m3 1.5 [expr {[channel_y lp] - 0.3}] 2.5 [expr {[channel_y lp] + 0.3}]
 tag ibias m3 1.5 [expr {[channel_y ibias] - 0.3}] 2.5 [expr {[channel_y ibias] + 0.3}]
 
 # labels on the inner nets that the benches' probe copies follow, so that the

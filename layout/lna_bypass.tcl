@@ -7,6 +7,10 @@ set shunt_w 3
 set shunt_fingers 2
 set rpar_w 5
 set rpar_fingers 4
+set lp_switch_w 5
+set lp_switch_fingers 1
+set lp_res_width 2.85
+set lp_res_length 11.5
 set res_width 0.35
 set gate_res_length 21.5
 set block_res_segment 27
@@ -68,6 +72,21 @@ proc device {generator name xc yc args} {
     lassign [box values] x1 y1 x2 y2
     move w [expr {($x2 - $x1) / 2.0}]um
     move s [expr {($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+# Generate a device turned a quarter turn and centred on (xc, yc).
+proc device_turned {generator name xc yc args} {
+    place $xc $yc
+    magic::gencell sky130::$generator $name {*}$args
+    select cell $name
+    clockwise 90
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$xc - ($x1 + $x2) / 2.0}]
+    set dy [expr {$yc - ($y1 + $y2) / 2.0}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
     select clear
 }
 
@@ -163,6 +182,14 @@ set y_rpar 48.8
 set rpar_bottom 43.8
 set rpar_top 44.6
 
+# The low-power switch stands just left of the Rpar switch, and its resistor
+# runs left from the switch's source along x below the row, clear of the
+# rpar_return bar, so a longer resistor only reaches further to the left.
+set res_head 2.08
+set y_lp_res 43.9
+set x_lp_switch [expr {$x_rpar - 2.4}]
+set x_lp_res [expr {$x_lp_switch - 1.3 - $lp_res_length / 2.0 - $res_head / 2.0}]
+
 # T switch
 puts "lna_bypass: placing the T switch"
 device sky130_fd_pr__nfet_01v8 xseries_gate $x_series_gate $y_switch w $switch_w l $finger_l nf $switch_fingers guard 0
@@ -252,6 +279,11 @@ set columns {
     xthrough_nand_nb xthrough_nand_pb 2
     xthrough_nand_na xthrough_nand_pa 2
     xthrough_inv_n xthrough_inv_p 1
+    xlp_nand_nb xlp_nand_pb 2
+    xlp_nand_na xlp_nand_pa 2
+    xlp_inv_n xlp_inv_p 1
+    xfull_nand_nb xfull_nand_pb 2
+    xfull_nand_na xfull_nand_pa 2
 }
 set column 0
 foreach {nfet_name pfet_name nfet_w} $columns {
@@ -274,25 +306,25 @@ foreach {nfet_name pfet_name nfet_w} $columns {
     strip_stub [expr {$x - 0.22}] $y_pfet 2 $y_vdd_top
     incr column
 }
-lassign $xs x1 x2 x3 x4 x5 x6 x7
-lassign $nfet_ws w1 w2 w3 w4 w5 w6 w7
+lassign $xs x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12
+lassign $nfet_ws w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12
 
 # pfet drains: full columns meet their nfet drains, NAND b inputs stop at level 1
-foreach x [list $x1 $x3 $x4 $x6 $x7] w [list $w1 $w3 $w4 $w6 $w7] {
+foreach x [list $x1 $x3 $x4 $x6 $x7 $x9 $x10 $x12] w [list $w1 $w3 $w4 $w6 $w7 $w9 $w10 $w12] {
     strip_stub [expr {$x + 0.22}] $y_pfet 2 $level_1
     strip_stub [expr {$x + 0.22}] $y_nfet $w $level_1
 }
-foreach x [list $x2 $x5] {
+foreach x [list $x2 $x5 $x8 $x11] {
     strip_stub [expr {$x + 0.22}] $y_pfet 2 [expr {$level_1 - 0.15}]
 }
 
 # nfet sources down to vss
-foreach x [list $x1 $x2 $x4 $x5 $x7] w [list $w1 $w2 $w4 $w5 $w7] {
+foreach x [list $x1 $x2 $x4 $x5 $x7 $x8 $x10 $x11] w [list $w1 $w2 $w4 $w5 $w7 $w8 $w10 $w11] {
     strip_stub [expr {$x - 0.22}] $y_nfet $w $y_vss_bottom
 }
 
 # NAND stacks, metal1 between the b drain and the a source
-foreach {xb xa w} [list $x2 $x3 $w2 $x5 $x6 $w5] {
+foreach {xb xa w} [list $x2 $x3 $w2 $x5 $x6 $w5 $x8 $x9 $w8 $x11 $x12 $w11] {
     rect m1 [expr {$xb + 0.105}] [expr {$y_nfet - 0.3}] [expr {$xa - 0.105}] [expr {$y_nfet + 0.3}]
 }
 
@@ -332,10 +364,44 @@ set x_through_n [expr {$x6 + 0.22}]
 set x_through [expr {$x7 + 0.22}]
 drop $x_through_n $level_1 via2
 drop $x_through $level_1 via2
-rect m3 [expr {$x_through_n - 0.2}] $through_n_low [expr {$x_through_n + 0.2}] $level_1
+rect m3 [expr {$x_through_n - 0.2}] $through_n_low [expr {$x_through_n + 0.2}] $level_2
 rect m3 [expr {$x_through - 0.2}] $through_low [expr {$x_through + 0.2}] $level_1
 rect m3 [expr {$x_series_gate - 0.2}] $through_low [expr {$x_through + 0.2}] [expr {$through_low + 0.4}]
 rect m3 [expr {$x_shunt - 0.2}] $through_n_low [expr {$x_block_res_1 + 0.2}] [expr {$through_n_low + 0.4}]
+
+# lp down from the top side on metal4, across the en_core track
+gate_tap $x8 $level_3 {via1 via2 via3}
+set x_lp [expr {$x8 - 0.35}]
+rect m3 [expr {$x_lp - 0.4}] [expr {$level_3 - 0.235}] [expr {$x_lp + 0.4}] [expr {$level_3 + 0.235}]
+rect m4 [expr {$x_lp - 0.2}] $level_3 [expr {$x_lp + 0.2}] $height
+
+# en_core into the lp NAND
+gate_tap $x9 $level_4 {via1 via2}
+rect m3 [expr {$x_en_core - 0.2}] [expr {$level_4 - 0.2}] [expr {$x9 - 0.35}] [expr {$level_4 + 0.2}]
+
+# lp_core_n into the lp inverter and the full NAND
+gate_tap $x10 $level_1 via1
+rect m2 [expr {$x8 + 0.09}] [expr {$level_1 - 0.15}] [expr {$x10 - 0.35}] [expr {$level_1 + 0.15}]
+drop [expr {$x9 + 0.22}] $level_3 via2
+gate_tap $x11 $level_3 {via1 via2}
+
+# lp_core up through the top side
+set x_lp_core [expr {$x10 + 0.22}]
+drop $x_lp_core $level_4 via2
+rect m3 [expr {$x_lp_core - 0.2}] $level_4 [expr {$x_lp_core + 0.2}] $height
+
+# lp_core_n up through the top side, from the full NAND's gate tap
+set x_lp_core_n [expr {$x11 - 0.35}]
+rect m3 [expr {$x_lp_core_n - 0.2}] $level_3 [expr {$x_lp_core_n + 0.2}] $height
+
+# through_n into the full NAND
+gate_tap $x12 $level_2 {via1 via2}
+rect m3 [expr {$x_through_n - 0.2}] [expr {$level_2 - 0.2}] [expr {$x12 - 0.35}] [expr {$level_2 + 0.2}]
+
+# rpar_open from the full NAND
+set x_rpar_open [expr {$x12 + 0.22}]
+rect m2 [expr {$x11 + 0.09}] [expr {$level_1 - 0.15}] [expr {$x12 + 0.35}] [expr {$level_1 + 0.15}]
+drop $x_rpar_open $level_1 via2
 
 # resistor tops up to the feed lines
 foreach {x feed} [list $x_series_gate $through_low $x_series_tank $through_low \
@@ -352,22 +418,60 @@ set rpar_y [expr {($rpar_bottom + $rpar_top) / 2.0}]
 lassign [strap_switch p $x_rpar $y_rpar $rpar_w $rpar_fingers left $rpar_y $y_vdd_top] bar_left bar_right
 set x_rpar_gate [expr {($bar_left + $bar_right) / 2.0}]
 drop $x_rpar_gate $level_1 {via1 via2}
-rect m3 $x_through [expr {$level_1 - 0.2}] $x_rpar_gate [expr {$level_1 + 0.2}]
-rect m2 [expr {[strip_x $x_rpar $rpar_fingers 1] - 0.13}] $rpar_bottom $width $rpar_top
+rect m3 $x_rpar_open [expr {$level_1 - 0.2}] $x_rpar_gate [expr {$level_1 + 0.2}]
+
+# low-power return switch, gate on the left like the Rpar switch
+puts "lna_bypass: placing the low-power return"
+device sky130_fd_pr__pfet_01v8 xrpar_lp_switch $x_lp_switch $y_rpar w $lp_switch_w l $finger_l nf $lp_switch_fingers guard 0
+lassign [strap_switch p $x_lp_switch $y_rpar $lp_switch_w $lp_switch_fingers left $rpar_y $rpar_y] bar_left bar_right
+set x_lp_gate [expr {($bar_left + $bar_right) / 2.0}]
+drop $x_lp_gate $level_3 {via1 via2}
+rect m3 [expr {$x9 + 0.22}] [expr {$level_3 - 0.2}] $x_lp_gate [expr {$level_3 + 0.2}]
+
+# low-power return resistor, from the switch's source to vdd
+set lp_res_cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $lp_res_width]]
+device_turned $lp_res_cell xrpar_lp $x_lp_res $y_lp_res w $lp_res_width l $lp_res_length guard 0
+set x_lp_head [expr {$x_lp_res + $lp_res_length / 2.0 + $res_head / 2.0}]
+set x_vdd_head [expr {$x_lp_res - $lp_res_length / 2.0 - $res_head / 2.0}]
+foreach x [list $x_lp_head $x_vdd_head] {
+    vias [expr {$x - 0.8}] [expr {$rpar_bottom + 0.1}] [expr {$x + 0.8}] [expr {$rpar_top - 0.1}] via1
+}
+
+# rpar_lp from the source strip to the resistor's right head
+set x_lp_source [expr {[strip_x $x_lp_switch $lp_switch_fingers 0] + 0.13}]
+rect m2 [expr {$x_lp_head - 0.9}] $rpar_bottom $x_lp_source $rpar_top
+
+# resistor's left head up to the vdd rail
+rect m2 [expr {$x_vdd_head - 0.9}] $rpar_bottom [expr {$x_vdd_head + 0.9}] $rpar_top
+rect m2 [expr {$x_vdd_head - 0.2}] $rpar_bottom [expr {$x_vdd_head + 0.2}] $y_vdd_top
+
+# rpar_return takes only the two switches' drain strips on its way to the port
+set x_lp_drain [expr {[strip_x $x_lp_switch $lp_switch_fingers 1] - 0.13}]
+rect m2 $x_lp_drain $rpar_bottom $width $rpar_top
 
 # rails
-rect m2 [expr {$ring + 0.8}] $y_vss_bottom [expr {$x7 + 0.4}] $y_vss_top
+rect m2 [expr {$ring + 0.8}] $y_vss_bottom [expr {$x12 + 0.4}] $y_vss_top
 rect m2 [expr {$ring + 0.8}] $y_vdd_bottom [expr {$x_rpar + 1.2}] $y_vdd_top
 
 # n-well and its tap under the vdd rail
 rect nwell [expr {$ring + 0.8}] 49.5 [expr {$x_rpar + 2.7}] 54.0
-rect nwell [expr {$x_rpar - 2.2}] [expr {$y_rpar - 2.9}] [expr {$x_rpar + 2.7}] 54.0
+rect nwell [expr {$x_lp_switch - 2.2}] [expr {$y_rpar - 3.0}] [expr {$x_rpar + 2.7}] 54.0
 set tap_left [expr {$ring + 1.2}]
 set tap_right [expr {$x_rpar + 2.2}]
 rect nsd $tap_left [expr {$y_vdd_bottom + 0.05}] $tap_right [expr {$y_vdd_top - 0.05}]
 rect li [expr {$tap_left + 0.1}] [expr {$y_vdd_bottom + 0.1}] [expr {$tap_right - 0.1}] [expr {$y_vdd_top - 0.1}]
 rect m1 [expr {$tap_left + 0.1}] [expr {$y_vdd_bottom + 0.1}] [expr {$tap_right - 0.1}] [expr {$y_vdd_top - 0.1}]
 vias [expr {$tap_left + 0.15}] [expr {$y_vdd_bottom + 0.15}] [expr {$tap_right - 0.15}] [expr {$y_vdd_top - 0.15}] {nsc mcon via1}
+
+# A tap strip runs in from the left side below the vss rail to keep the
+# decode's right-hand nfets within 15 um of a substrate tap (LU.2).
+set strip_bottom [expr {$y_vss_bottom - 1.0}]
+set strip_top [expr {$y_vss_bottom - 0.2}]
+set strip_right [expr {$x_block - 0.3}]
+rect psd 0 $strip_bottom $strip_right $strip_top
+rect li 0 [expr {$strip_bottom + 0.15}] [expr {$strip_right - 0.15}] [expr {$strip_top - 0.15}]
+rect m1 0 $strip_bottom $strip_right $strip_top
+vias [expr {$ring + 0.23}] [expr {$strip_bottom + 0.23}] [expr {$strip_right - 0.23}] [expr {$strip_top - 0.23}] {psc mcon}
 
 # substrate tap ring, the sub port
 set ring_sides [list \
@@ -391,6 +495,9 @@ tag rpar_return m2 [expr {$width - $ring}] $rpar_bottom $width $rpar_top
 tag en m3 0 [expr {$level_3 - 0.2}] $ring [expr {$level_3 + 0.2}]
 tag bypass m3 0 [expr {$level_2 - 0.2}] $ring [expr {$level_2 + 0.2}]
 tag en_core m3 [expr {$x_en_core - 0.2}] [expr {$height - $ring}] [expr {$x_en_core + 0.2}] $height
+tag lp m4 [expr {$x_lp - 0.2}] [expr {$height - $ring}] [expr {$x_lp + 0.2}] $height
+tag lp_core m3 [expr {$x_lp_core - 0.2}] [expr {$height - $ring}] [expr {$x_lp_core + 0.2}] $height
+tag lp_core_n m3 [expr {$x_lp_core_n - 0.2}] [expr {$height - $ring}] [expr {$x_lp_core_n + 0.2}] $height
 tag vdd m2 [expr {$ring + 0.8}] $y_vdd_bottom [expr {$ring + 1.6}] $y_vdd_top
 tag vss m2 [expr {$ring + 0.8}] $y_vss_bottom [expr {$ring + 1.6}] $y_vss_top
 tag sub m1 0 0 $ring $ring

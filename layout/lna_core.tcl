@@ -3,11 +3,14 @@
 # passive sizes, um
 set cb_size 50
 set ccas_size 70
-set c1_size 18.5
+set c1_size 16.5
+set c1_lp_size 7.0
 set c2_size 16.5
 set res_width 0.35
-set rc_length 2.4
+set rc_length 2.21
+set rc_lp_length 3.04
 set rfeed_length 10.8
+set c1_hold_length 20
 set r2_width 2.2
 set r2_length 1
 
@@ -19,10 +22,23 @@ set mb_fingers 2
 set dummy_fingers 2
 set bar_step 8
 
+# Rc switch fingers
+set switch_finger_w 5
+set switch_fingers 8
+
+# C1 switch fingers
+set c1_switch_finger_w 5
+set c1_switch_fingers 4
+
 # generator geometry of an nfet_01v8 finger row at w = 2, l = 0.15
 set pitch 0.48
 set strip_x 0.145
 proc fet_width {fingers} { expr {0.29 + 0.48 * $fingers} }
+
+# generator geometry of a pfet_01v8 row in its own n-well, and of a res_high_po_0p35
+set pfet_strip_x 0.325
+proc pfet_width {fingers} { expr {0.65 + 0.48 * $fingers} }
+set res_heads 4.16
 
 # row origins and gaps
 set gap 0.6
@@ -101,6 +117,26 @@ proc strap_fet {x0 y0 fingers y_down y_up} {
         rect m3 [expr {$cx - 0.25}] [expr {$y0 + 0.1}] [expr {$cx + 0.25}] [expr {$y0 + 3.47}]
         stack [expr {$cx - 0.185}] [expr {$y0 + 2.72}] [expr {$cx + 0.185}] [expr {$y0 + 3.4}] {via1 via2} 0
     }
+}
+
+# Draw a deep n-well with its n-well ring, and the isolated p-well inside the ring.
+proc isolated_well {left bottom right top} {
+    global well_outside well_inside
+    rect dnwell $left $bottom $right $top
+    set sides [list \
+            [expr {$left - $well_outside}] [expr {$bottom - $well_outside}] \
+            [expr {$right + $well_outside}] [expr {$bottom + $well_inside}] \
+            [expr {$left - $well_outside}] [expr {$top - $well_inside}] \
+            [expr {$right + $well_outside}] [expr {$top + $well_outside}] \
+            [expr {$left - $well_outside}] [expr {$bottom - $well_outside}] \
+            [expr {$left + $well_inside}] [expr {$top + $well_outside}] \
+            [expr {$right - $well_inside}] [expr {$bottom - $well_outside}] \
+            [expr {$right + $well_outside}] [expr {$top + $well_outside}]]
+    foreach {x1 y1 x2 y2} $sides {
+        rect nwell $x1 $y1 $x2 $y2
+    }
+    rect pwell [expr {$left + $well_inside}] [expr {$bottom + $well_inside}] \
+            [expr {$right - $well_inside}] [expr {$top - $well_inside}]
 }
 
 # x positions along both rows
@@ -185,21 +221,7 @@ foreach x [list $x_mb_left $x_mb_right] {
 # The drain junction of M2 is the tank's largest path into the substrate. On the core's ring it would drive
 # rfgnd, whose bondwires then close a loop through the rfin pad shield, so the M2 row sits in its own p-well
 # on vss. The deep n-well is tied to ibias, which Ccas holds still and which stays above 0 V in every state.
-rect dnwell $dnw_left $dnw_bottom $dnw_right $dnw_top
-set well_sides [list \
-        [expr {$dnw_left - $well_outside}] [expr {$dnw_bottom - $well_outside}] \
-        [expr {$dnw_right + $well_outside}] [expr {$dnw_bottom + $well_inside}] \
-        [expr {$dnw_left - $well_outside}] [expr {$dnw_top - $well_inside}] \
-        [expr {$dnw_right + $well_outside}] [expr {$dnw_top + $well_outside}] \
-        [expr {$dnw_left - $well_outside}] [expr {$dnw_bottom - $well_outside}] \
-        [expr {$dnw_left + $well_inside}] [expr {$dnw_top + $well_outside}] \
-        [expr {$dnw_right - $well_inside}] [expr {$dnw_bottom - $well_outside}] \
-        [expr {$dnw_right + $well_outside}] [expr {$dnw_top + $well_outside}]]
-foreach {x1 y1 x2 y2} $well_sides {
-    rect nwell $x1 $y1 $x2 $y2
-}
-rect pwell [expr {$dnw_left + $well_inside}] [expr {$dnw_bottom + $well_inside}] \
-        [expr {$dnw_right - $well_inside}] [expr {$dnw_top - $well_inside}]
+isolated_well $dnw_left $dnw_bottom $dnw_right $dnw_top
 
 # well taps above and below the M2 row, to vss
 foreach {y1 y2} [list $tap_bottom_low $tap_bottom_high $tap_top_low $tap_top_high] {
@@ -313,16 +335,30 @@ set cap_bottom 16.0
 rect m4 [expr {$xc - 1.0}] 9.9 [expr {$xc + 1.0}] [expr {$cap_bottom + 0.6}]
 stack [expr {$xc - 0.9}] 9.95 [expr {$xc + 0.9}] 11.4 {via2 via3}
 
-# Rfeed and Rc, left of the ring
+# Rfeed, Rc and Rc_lp, left of the ring
 puts "lna_core: placing the passives"
 set x_rfeed -5.5
 set y_rfeed -9.8
 set x_rc -8.5
 set y_rc 2.6
+set x_rc_lp -10.5
+
+# Hang Rc_lp from the ibias bus, so that its top stays under the bus when its length changes.
+set y_rc_lp [expr {9.16 - $rc_lp_length - $res_heads}]
 place $x_rfeed $y_rfeed
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrfeed w $res_width l $rfeed_length guard 0
 place $x_rc $y_rc
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrc w $res_width l $rc_length guard 0
+place $x_rc_lp $y_rc_lp
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrc_lp w $res_width l $rc_lp_length guard 0
+
+# Rc switch left of Rc_lp, its source strips up to the ibias bus
+set switch_w [pfet_width $switch_fingers]
+set switch_half [expr {$switch_finger_w / 2.0}]
+set x_switch [expr {$x_ibias_left - 2.0 - $switch_w}]
+set y_switch_center [expr {8.6 - 1.1 - $switch_half}]
+place $x_switch [expr {$y_switch_center - $switch_half - 0.5}]
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 xrc_switch w $switch_finger_w l $finger_l nf $switch_fingers guard 0
 
 # gate to the bottom of Rfeed
 rect m4 [expr {$x_rfeed - 0.2}] $gate_bottom $xc [expr {$gate_bottom + 0.8}]
@@ -334,8 +370,50 @@ rect m4 [expr {$x_rc - 0.2}] $y_vbias_branch [expr {$riser_left + 0.65}] [expr {
 stack [expr {$x_rfeed - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rfeed + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
 stack [expr {$x_rc - 0.025}] [expr {$y_vbias_branch + 0.1}] [expr {$x_rc + 0.375}] [expr {$y_vbias_branch + 0.7}] {via1 via2 via3}
 
-# ibias to the top of Rc
-stack [expr {$x_rc - 0.025}] 8.6 [expr {$x_rc + 0.375}] 9.1 {via1 via2}
+# ibias to the top of Rc_lp
+stack [expr {$x_rc_lp - 0.025}] 8.6 [expr {$x_rc_lp + 0.375}] 9.1 {via1 via2}
+
+# switch well, its ibias tap under the bus
+# The well is tied to ibias, the switch's source, and never to a supply. Keep it 4.5 um from the deep n-well (nwell.7).
+set x_switch_right [expr {$x_switch + $switch_w}]
+set y_switch_low [expr {$y_switch_center - $switch_half}]
+set y_switch_high [expr {$y_switch_center + $switch_half}]
+rect nwell [expr {$x_switch - 0.4}] [expr {$y_switch_low - 0.5}] [expr {$x_switch_right + 0.4}] 9.9
+rect nsd [expr {$x_switch + 0.1}] 8.6 [expr {$x_switch_right - 0.1}] 9.5
+rect li [expr {$x_switch + 0.25}] 8.75 [expr {$x_switch_right - 0.25}] 9.35
+rect m1 [expr {$x_switch + 0.1}] 8.6 [expr {$x_switch_right - 0.1}] 9.5
+vias [expr {$x_switch + 0.33}] 8.83 [expr {$x_switch_right - 0.33}] 9.27 {nsc mcon}
+rect m3 $x_switch 8.6 $x_ibias_left 9.5
+
+# switch strips, sources up to the tap and drains down to the rc_lp bus
+set y_rc_lp_bus [expr {$y_switch_low - 1.3}]
+for {set j 0} {$j <= $switch_fingers} {incr j} {
+    set cx [expr {$x_switch + $pfet_strip_x + $pitch * $j}]
+    rect m1 [expr {$cx - 0.13}] $y_switch_low [expr {$cx + 0.13}] $y_switch_high
+    vias [expr {$cx - 0.13}] [expr {$y_switch_low + 0.06}] [expr {$cx + 0.13}] [expr {$y_switch_high - 0.06}] via1
+    if {$j % 2 == 0} {
+        rect m2 [expr {$cx - 0.13}] $y_switch_low [expr {$cx + 0.13}] 9.45
+        stack [expr {$cx - 0.185}] 8.7 [expr {$cx + 0.185}] 9.4 {via1 via2} 0
+    } else {
+        rect m2 [expr {$cx - 0.13}] $y_rc_lp_bus [expr {$cx + 0.13}] $y_switch_high
+    }
+}
+
+# switch gate straps, joined round the left end
+set x_gate_bar [expr {$x_switch - 0.6}]
+rect m1 $x_gate_bar [expr {$y_switch_high + 0.15}] [expr {$x_switch_right - 0.15}] [expr {$y_switch_high + 0.65}]
+rect m1 $x_gate_bar [expr {$y_switch_low - 0.65}] [expr {$x_switch_right - 0.15}] [expr {$y_switch_low - 0.15}]
+rect m1 $x_gate_bar [expr {$y_switch_low - 0.65}] [expr {$x_switch + 0.05}] [expr {$y_switch_high + 0.65}]
+
+# rc_lp from the switch drains to the bottom of Rc_lp and the top of Rc
+set x_rc_lp_riser [expr {$x_rc - 1.0}]
+set y_rc_top [expr {$y_rc + $rc_length + $res_heads}]
+rect m2 $x_switch $y_rc_lp_bus [expr {$x_rc_lp_riser + 0.4}] [expr {$y_rc_lp_bus + 0.6}]
+stack [expr {$x_rc_lp - 0.025}] [expr {$y_rc_lp + 0.3}] [expr {$x_rc_lp + 0.375}] [expr {$y_rc_lp + 0.8}] via1
+rect m2 [expr {$x_rc_lp - 0.075}] $y_rc_lp_bus [expr {$x_rc_lp + 0.425}] [expr {$y_rc_lp + 0.85}]
+rect m2 $x_rc_lp_riser $y_rc_lp_bus [expr {$x_rc_lp_riser + 0.4}] [expr {$y_rc_top - 0.45}]
+rect m2 $x_rc_lp_riser [expr {$y_rc_top - 1.05}] [expr {$x_rc + 0.425}] [expr {$y_rc_top - 0.45}]
+stack [expr {$x_rc - 0.025}] [expr {$y_rc_top - 1.0}] [expr {$x_rc + 0.375}] [expr {$y_rc_top - 0.5}] via1
 
 # bypass and divider capacitors above the ring
 set x_ccas [expr {$ring_left - $ccas_size - 1.86 + 1.0}]
@@ -400,11 +478,128 @@ stack [expr {$x_cb_feed + 0.1}] [expr {$vbias_bottom + 0.05}] [expr {$x_cb_feed 
 set x_c1_strip [expr {$x_c1 + $c1_size + 1.36}]
 set y_out [expr {$y_r2 + 0.6}]
 rect m4 $x_c1_strip [expr {$cap_bottom + $c1_size}] [expr {$x_c1_strip + 0.48}] [expr {$y_out + 0.8}]
-rect m4 [expr {$x_r2 + 0.2}] $y_out [expr {$x_c1_strip + 0.48}] [expr {$y_out + 0.8}]
+rect m4 $x_c1_strip $y_out [expr {$x_r2 + 1.95}] [expr {$y_out + 0.8}]
 stack [expr {$x_r2 + 0.3}] [expr {$y_out + 0.1}] [expr {$x_r2 + 1.9}] [expr {$y_out + 0.7}] {via1 via2 via3}
 set y_c2_mid [expr {$y_r2 + $r2_height - 1.4}]
 rect m4 [expr {$x_c2 + $c2_size}] $y_c2_mid [expr {$x_r2 + 2.0}] [expr {$y_c2_mid + 0.8}]
 stack [expr {$x_r2 + 0.3}] [expr {$y_c2_mid + 0.1}] [expr {$x_r2 + 1.9}] [expr {$y_c2_mid + 0.7}] {via1 via2 via3}
+
+# place C1_lp, its hold resistor and its switch, left of C1
+# The hold resistor stands between C1_lp and the C2 strip with its top end on out, which keeps out short.
+# The switch sits above C1_lp and drops its drains straight onto that plate.
+puts "lna_core: placing the C1 switch"
+set c1_lp_footprint [expr {$c1_lp_size + 1.86}]
+set x_c1_hold [expr {$x_c1 - 3.0}]
+set y_c1_hold $cap_bottom
+set x_c1_lp [expr {$x_c1_hold - 1.0 - $c1_lp_footprint}]
+set y_c1_lp_top [expr {$cap_bottom + $c1_lp_size + 0.4}]
+set c1_switch_w [fet_width $c1_switch_fingers]
+set x_c1_switch [expr {$x_c1_hold - 5.5}]
+set y_c1_switch [expr {$y_c1_lp_top + 3.25}]
+set x_c1_switch_right [expr {$x_c1_switch + $c1_switch_w}]
+place $x_c1_lp $cap_bottom
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xc1_lp w $c1_lp_size l $c1_lp_size
+place $x_c1_hold $y_c1_hold
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xc1_hold w $res_width l $c1_hold_length guard 0
+place $x_c1_switch $y_c1_switch
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xc1_switch w $c1_switch_finger_w l $finger_l nf $c1_switch_fingers guard 0
+
+# branch the tank from the C1 riser to the C1_lp top plate, in met3 under the C2 strip
+# Met3 that is not a bottom plate must stay 1.34 um from every MiM cap (capm.11), so this branch and the
+# ibias one below run low, just clear of the vss vias at 13.75 um.
+set y_branch_bottom 14.05
+set y_branch_top 14.75
+set x_c1_lp_riser [expr {$x_c1_lp + $c1_lp_size - 1.995}]
+stack [expr {$xc - 0.9}] [expr {$y_branch_bottom + 0.05}] [expr {$xc + 0.9}] [expr {$y_branch_top - 0.05}] via3
+rect m3 $x_c1_lp_riser $y_branch_bottom [expr {$xc + 0.95}] $y_branch_top
+stack [expr {$x_c1_lp_riser + 0.1}] [expr {$y_branch_bottom + 0.05}] [expr {$x_c1_lp_riser + 1.9}] [expr {$y_branch_top - 0.05}] via3
+rect m4 $x_c1_lp_riser $y_branch_bottom [expr {$x_c1_lp_riser + 2.0}] [expr {$cap_bottom + 0.6}]
+
+# isolate the C1 switch in its own well
+# The switch's body is vss and must stay off the ring, so it gets a well like the M2 row's, tied to ibias
+# in the same way. Keep its deep n-well 6.3 um from the M2 row's (dnwell.3).
+set c1_dnw_left [expr {$x_c1_switch - 1.43}]
+set c1_dnw_right [expr {$x_c1_switch_right + 1.43}]
+set c1_dnw_bottom [expr {$y_c1_switch - 2.75}]
+set c1_dnw_top [expr {$y_c1_switch + $c1_switch_finger_w + 2.03}]
+isolated_well $c1_dnw_left $c1_dnw_bottom $c1_dnw_right $c1_dnw_top
+
+# tap the well below the switch, down to the vss bus in met2 beside the hold resistor
+# The C2 strip next to it can't take the vias, because their met3 would sit within 1.34 um of C1.
+set y_c1_tap [expr {$y_c1_switch - 1.35}]
+set x_c1_vss [expr {$x_c1_hold + 1.1}]
+rect psd $x_c1_switch $y_c1_tap $x_c1_switch_right [expr {$y_c1_tap + 0.7}]
+rect li [expr {$x_c1_switch + 0.15}] [expr {$y_c1_tap + 0.15}] [expr {$x_c1_switch_right - 0.15}] [expr {$y_c1_tap + 0.55}]
+rect m1 $x_c1_switch $y_c1_tap [expr {$x_c1_vss + 0.5}] [expr {$y_c1_tap + 0.7}]
+vias [expr {$x_c1_switch + 0.23}] [expr {$y_c1_tap + 0.23}] [expr {$x_c1_switch_right - 0.23}] [expr {$y_c1_tap + 0.47}] {psc mcon}
+stack [expr {$x_c1_vss + 0.05}] [expr {$y_c1_tap + 0.1}] [expr {$x_c1_vss + 0.45}] [expr {$y_c1_tap + 0.6}] via1
+rect m2 $x_c1_vss $vss_high_bottom [expr {$x_c1_vss + 0.5}] [expr {$y_c1_tap + 0.65}]
+
+# tap the n-well on the left side of the ring
+set x_c1_ntap [expr {$c1_dnw_left - 0.15}]
+set y_c1_ntap [expr {$y_c1_switch - 2.7}]
+rect nsd $x_c1_ntap $y_c1_ntap [expr {$x_c1_ntap + 0.9}] [expr {$y_c1_ntap + 1.5}]
+rect li [expr {$x_c1_ntap + 0.15}] [expr {$y_c1_ntap + 0.15}] [expr {$x_c1_ntap + 0.75}] [expr {$y_c1_ntap + 1.35}]
+rect m1 $x_c1_ntap $y_c1_ntap [expr {$x_c1_ntap + 0.9}] [expr {$y_c1_ntap + 1.5}]
+vias [expr {$x_c1_ntap + 0.23}] [expr {$y_c1_ntap + 0.23}] [expr {$x_c1_ntap + 0.67}] [expr {$y_c1_ntap + 1.27}] {nsc mcon}
+stack [expr {$x_c1_ntap + 0.2}] [expr {$y_c1_ntap + 0.3}] [expr {$x_c1_ntap + 0.7}] [expr {$y_c1_ntap + 1.2}] via1
+
+# bring ibias from the Ccas riser along the top of the ring to that tap
+set x_c1_ibias [expr {$x_c1_lp - 1.2}]
+stack [expr {$x_ibias_left + 0.1}] [expr {$y_branch_bottom + 0.05}] [expr {$x_ibias_left + 1.4}] [expr {$y_branch_top - 0.05}] {via2 via3}
+rect m2 $x_ibias_left $y_branch_bottom [expr {$x_c1_ibias + 0.6}] $y_branch_top
+rect m2 $x_c1_ibias $y_branch_bottom [expr {$x_c1_ibias + 0.6}] [expr {$y_c1_ntap + 1.25}]
+rect m2 $x_c1_ibias [expr {$y_c1_ntap + 0.25}] [expr {$x_c1_ntap + 0.75}] [expr {$y_c1_ntap + 1.25}]
+
+# strap the switch, sources up to the out bus and drains down to the C1_lp bottom plate
+set y_c1_out_bus [expr {$y_c1_switch + $c1_switch_finger_w + 1.2}]
+for {set j 0} {$j <= $c1_switch_fingers} {incr j} {
+    set cx [expr {$x_c1_switch + $strip_x + $pitch * $j}]
+    rect m1 [expr {$cx - 0.13}] [expr {$y_c1_switch + 0.44}] [expr {$cx + 0.13}] [expr {$y_c1_switch + $c1_switch_finger_w + 0.44}]
+    vias [expr {$cx - 0.13}] [expr {$y_c1_switch + 0.5}] [expr {$cx + 0.13}] [expr {$y_c1_switch + $c1_switch_finger_w + 0.38}] via1
+    if {$j % 2 == 0} {
+        rect m2 [expr {$cx - 0.13}] [expr {$y_c1_switch + 0.44}] [expr {$cx + 0.13}] [expr {$y_c1_out_bus + 0.6}]
+    } else {
+        rect m2 [expr {$cx - 0.13}] $y_c1_lp_top [expr {$cx + 0.13}] [expr {$y_c1_switch + $c1_switch_finger_w + 0.44}]
+        stack [expr {$cx - 0.185}] [expr {$y_c1_lp_top + 0.05}] [expr {$cx + 0.185}] [expr {$y_c1_lp_top + 0.42}] via2 0
+    }
+}
+set x_drain_first [expr {$x_c1_switch + $strip_x + $pitch}]
+set x_drain_last [expr {$x_c1_switch + $strip_x + $pitch * ($c1_switch_fingers - 1)}]
+rect m3 [expr {$x_drain_first - 0.185}] [expr {$y_c1_lp_top - 0.1}] [expr {$x_drain_last + 0.185}] [expr {$y_c1_lp_top + 0.47}]
+
+# tie the bottom of the hold resistor to the C1_lp bottom plate
+stack [expr {$x_c1_hold - 0.025}] [expr {$y_c1_hold + 0.3}] [expr {$x_c1_hold + 0.375}] [expr {$y_c1_hold + 1.8}] {via1 via2}
+rect m3 [expr {$x_c1_lp + $c1_lp_footprint - 0.1}] [expr {$y_c1_hold + 0.25}] [expr {$x_c1_hold + 0.425}] [expr {$y_c1_hold + 1.85}]
+
+# join out from the switch sources and the top of the hold resistor to the C1 bottom plate
+set y_hold_top [expr {$y_c1_hold + $c1_hold_length + $res_heads}]
+set y_out_low [expr {$cap_bottom + $c1_size - 1.1}]
+rect m2 [expr {$x_c1_switch + 0.015}] $y_c1_out_bus [expr {$x_c1_switch_right - 0.015}] [expr {$y_c1_out_bus + 0.6}]
+stack [expr {$x_c1_switch + 1.0}] [expr {$y_c1_out_bus + 0.05}] [expr {$x_c1_switch_right - 0.1}] [expr {$y_c1_out_bus + 0.55}] via2
+rect m3 [expr {$x_c1_switch + 0.95}] $y_c1_out_bus [expr {$x_c1_hold + 0.425}] [expr {$y_c1_out_bus + 0.6}]
+stack [expr {$x_c1_hold - 0.025}] [expr {$y_hold_top - 1.8}] [expr {$x_c1_hold + 0.375}] [expr {$y_hold_top - 0.3}] {via1 via2}
+rect m3 [expr {$x_c1_hold - 0.075}] $y_out_low [expr {$x_c1_hold + 0.425}] [expr {$y_hold_top - 0.25}]
+rect m3 [expr {$x_c1_hold - 0.075}] $y_out_low [expr {$x_c1 + 0.1}] [expr {$y_out_low + 0.7}]
+
+# join the switch gate straps round the left end
+set x_c1_gate_bar [expr {$x_c1_switch - 0.75}]
+set y_c1_gate_top [expr {$y_c1_switch + $c1_switch_finger_w + 0.6}]
+rect m1 $x_c1_gate_bar [expr {$y_c1_switch - 0.45}] [expr {$x_c1_switch_right - 0.1}] [expr {$y_c1_switch + 0.28}]
+rect m1 $x_c1_gate_bar $y_c1_gate_top [expr {$x_c1_switch_right - 0.1}] [expr {$y_c1_gate_top + 0.9}]
+rect m1 $x_c1_gate_bar [expr {$y_c1_switch - 0.45}] [expr {$x_c1_switch - 0.15}] [expr {$y_c1_gate_top + 0.9}]
+
+# take lp_n from the gate bar straight up to the top edge of the block
+# It climbs through the open space beside Ccas, well away from the gate feed and the tank wiring.
+set y_top_edge [expr {$cap_bottom + $ccas_size + 0.4}]
+stack [expr {$x_c1_gate_bar + 0.05}] [expr {$y_c1_switch + 3.0}] [expr {$x_c1_switch - 0.2}] [expr {$y_c1_switch + 4.3}] {via1 via2}
+rect m3 $x_c1_gate_bar [expr {$y_c1_switch + 2.95}] [expr {$x_c1_switch - 0.15}] $y_top_edge
+
+# lp from the switch gate out to the left edge of the block
+# Keep lp on the far side from the ring, away from the gate and tank wiring.
+set x_lp_edge $x_ccas
+stack [expr {$x_switch - 0.5}] [expr {$y_switch_center - 0.3}] [expr {$x_switch - 0.1}] [expr {$y_switch_center + 0.3}] {via1 via2}
+rect m3 $x_lp_edge [expr {$y_switch_center - 0.4}] [expr {$x_switch - 0.05}] [expr {$y_switch_center + 0.4}]
 
 # port labels
 tag gate m4 [expr {$xc - 2.0}] $gate_bottom [expr {$xc + 2.0}] [expr {$gate_bottom + 1.0}]
@@ -414,6 +609,11 @@ tag out m4 $x_c1_strip [expr {$cap_bottom + 1.0}] [expr {$x_c1_strip + 0.48}] [e
 tag ibias m3 $x_ibias_left 8.6 [expr {$x_ibias_left + 1.5}] 9.5
 tag vss m2 $x_vss_riser 0.0 [expr {$x_vss_riser + 0.6}] 1.0
 tag sub m1 $ring_left $ring_bottom [expr {$ring_left + 0.8}] [expr {$ring_bottom + 0.8}]
+tag lp m3 $x_lp_edge [expr {$y_switch_center - 0.4}] [expr {$x_lp_edge + 1.0}] [expr {$y_switch_center + 0.4}]
+tag lp_n m3 $x_c1_gate_bar [expr {$y_top_edge - 1.0}] [expr {$x_c1_switch - 0.15}] $y_top_edge
+
+# Name rc_lp in the extracted netlist, where the enable bench probes it.
+tag rc_lp m2 $x_rc_lp_riser [expr {$y_rc_top - 1.05}] [expr {$x_rc_lp_riser + 0.4}] [expr {$y_rc_top - 0.45}]
 
 # write the GDS
 select top cell

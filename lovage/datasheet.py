@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -19,7 +20,6 @@ from lovage.transient import US, crossings, value_at
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 COLORS = dict(zip(CORNERS, ["black", "tab:blue", "tab:green", "tab:red", "tab:orange"]))
 SOURCE = "signoff run signoff/lovage_lna.toml, lna_core, lna_bias and lna_bypass extracted"
-LEVEL_SWEEP = Path("build/level_sweep")
 SIZE = (6.4, 4.2)
 DPI = 100
 GHZ = 1e9
@@ -32,6 +32,16 @@ S_PARAMETERS = {(2, 1): "gain", (1, 1): "input reflection", (1, 2): "reverse iso
 
 def bench_file(run, bench, corner, name):
     return Path(run) / "spec" / bench / corner / name
+
+
+def low_power_file(run, bench, corner, name):
+    """A file of the run with the lp pin high and no other parameter, whatever digits its folder name gives 1."""
+    pattern = re.compile(rf"{re.escape(corner)}_lp_pin_1(\.0*)?")
+    folders = sorted(path for path in (Path(run) / "spec" / bench).glob(f"{corner}_lp_pin_1*")
+                     if pattern.fullmatch(path.name))
+    if len(folders) != 1:
+        raise MeasureError(f"{Path(run) / 'spec' / bench}: {len(folders)} low-power runs at {corner}, needs 1")
+    return folders[0] / name
 
 
 def figure(title, rows=1):
@@ -101,6 +111,32 @@ def sparam(run, out):
         band_axes(axes, f"{name} (dB)")
         paths += save(fig, out / f"s{row}{column}.png")
     return paths
+
+
+def low_power(run, out):
+    noise = {corner: rf.read_noise(low_power_file(run, "noise", corner, "noise.raw")) for corner in CORNERS}
+    networks = {corner: rf.read_network(low_power_file(run, "sparam", corner, "sparam.raw")) for corner in CORNERS}
+    high_noise = {corner: rf.read_noise(bench_file(run, "noise", corner, "noise.raw")) for corner in CORNERS}
+    high = {corner: rf.read_network(bench_file(run, "sparam", corner, "sparam.raw")) for corner in CORNERS}
+
+    # low power solid, high gain dashed
+    fig, (nf_axes, gain_axes, match_axes) = figure("Low power (solid) beside high gain (dashed)", rows=3)
+    for corner in CORNERS:
+        color = COLORS[corner]
+        nf_axes.plot(noise[corner][0] / GHZ, noise[corner][1], color=color, label=corner)
+        nf_axes.plot(high_noise[corner][0] / GHZ, high_noise[corner][1], color=color, linestyle="--", linewidth=1)
+        for axes, (row, column) in ((gain_axes, (2, 1)), (match_axes, (1, 1))):
+            axes.plot(networks[corner].f / GHZ, rf.s_db(networks[corner], row, column), color=color)
+            axes.plot(high[corner].f / GHZ, rf.s_db(high[corner], row, column), color=color, linestyle="--", linewidth=1)
+    nf_axes.set_ylabel("NF (dB)")
+    gain_axes.set_ylabel("S21 (dB)")
+    match_axes.set_ylabel("S11 (dB)")
+    match_axes.set_xlim(BLUETOOTH[0] / GHZ, BLUETOOTH[1] / GHZ)
+    match_axes.set_xlabel("frequency (GHz)")
+    for axes in (nf_axes, gain_axes, match_axes):
+        axes.grid(True, alpha=0.3)
+    corner_legend(nf_axes)
+    return save(fig, out / "low_power.png")
 
 
 def stability(run, out):
@@ -188,16 +224,16 @@ def bypass_sparam(run, out):
     return save(fig, out / "bypass_sparam.png")
 
 
-def gain_steps(run, out):
+def gain_steps(run, out, level_sweep):
     steps = {}
     for corner in CORNERS:
-        folder = bench_file(LEVEL_SWEEP, "level_sweep", corner, "")
-        steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "bypass")}
+        folder = bench_file(level_sweep, "level_sweep", corner, "")
+        steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "lp", "bypass")}
 
-    # high gain solid, bypass dashed, each 1 dB compression point marked
-    fig, axes = figure("Gain against input level at 2.44 GHz, high gain (solid) and bypass (dashed)")
+    # high gain solid, low power dotted, bypass dashed, each 1 dB compression point marked
+    fig, axes = figure("Gain against input level at 2.44 GHz, high gain (solid), low power (dotted), bypass (dashed)")
     for corner, modes in steps.items():
-        for mode, style in (("gain", "-"), ("bypass", "--")):
+        for mode, style in (("gain", "-"), ("lp", ":"), ("bypass", "--")):
             emf, output = modes[mode]
             axes.plot(rf.available_dbm(emf), rf.transducer_gain_db(emf, output), style, marker="o", markersize=3, color=COLORS[corner],
                       label=corner if mode == "gain" else None)
@@ -276,6 +312,7 @@ PLOTS = {
     "enable": enable,
     "iip3": iip3,
     "bypass_sparam": bypass_sparam,
+    "low_power": low_power,
     "gain_steps": gain_steps,
 }
 
@@ -285,14 +322,12 @@ def say(message, stream=sys.stdout):
 
 
 def main(argv):
-    global LEVEL_SWEEP
     if len(argv) > 3:
         say("usage: python3 -m lovage.datasheet [RUN_FOLDER] [OUT_FOLDER] [LEVEL_SWEEP_FOLDER]", sys.stderr)
         return 2
     run = Path(argv[0] if argv else "build/signoff/lovage_lna")
     out = Path(argv[1] if len(argv) > 1 else "doc/plots")
-    if len(argv) > 2:
-        LEVEL_SWEEP = Path(argv[2])
+    level_sweep = Path(argv[2] if len(argv) > 2 else "build/level_sweep")
     if not run.is_dir():
         say(f"no run folder {run}", sys.stderr)
         return 1
@@ -302,7 +337,7 @@ def main(argv):
     failed = []
     for name, draw in PLOTS.items():
         try:
-            for path in draw(run, out):
+            for path in (draw(run, out, level_sweep) if name == "gain_steps" else draw(run, out)):
                 say(f"wrote {path}")
         except MeasureError as error:
             failed.append(name)

@@ -47,6 +47,11 @@ def compose(deck, header, cells, folder, extra=None):
         body.append(line)
         if extra and line.strip() == extra[0]:
             body.append(extra[1])
+
+    # the corner's parameters again after the deck's own, which ngspice would otherwise keep
+    params = [line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param")]
+    end = max(index for index, line in enumerate(body) if line.strip().lower() == ".end")
+    body[end:end] = params
     path = folder / Path(deck).name
     path.write_text("\n".join(body) + "\n")
     return path
@@ -116,10 +121,12 @@ def sweep(folder, levels):
 
 
 def linearity(emf, output):
-    """IIP3 and the sweep in dBm, from the cubic fit to the fundamental."""
+    """IIP3 and the sweep in dBm, from the cubic fit to the fundamental, with the fit's residual and cubic share."""
     c1, c3 = model.fit_cubic(emf, output)
     intercept = model.iip3_dbm(c1, c3)
     gain = 20 * math.log10(2 * abs(c1))
+    quality = post.cubic_fit(emf, output)
+    gains = rf.transducer_gain_db(emf, output)
     return {
         "tone_dbm": [float(value) for value in rf.available_dbm(emf)],
         "output_dbm": [float(value) for value in rf.dbm(output)],
@@ -127,6 +134,11 @@ def linearity(emf, output):
         "iip3_dbm": float(intercept),
         "oip3_dbm": float(intercept + gain),
         "expansion": bool(np.real(c3 / c1) > 0),
+        "top_dbm": float(rf.available_dbm(emf[-1])),
+        "top_gain_change_db": float(abs(gains[-1] - gains[0])),
+        "fit_residual_db": quality["fit_residual_db"],
+        "cubic_share_db": quality["cubic_share_db"],
+        "cubic_to_residual": quality["cubic_share_db"] / max(quality["fit_residual_db"], 1e-12),
     }
 
 
@@ -172,6 +184,11 @@ def measure(directory, header, cells, celsius):
         "s11_max_db": worst_in_band(frequency, rf.s_db(network, 1, 1), post.BLUETOOTH, "max"),
         "transistor_nf_max_db": worst_in_band(frequency, transistor_nf, post.BLUETOOTH, "max"),
         "gain_db": fit["gain_db"],
+        "top_dbm": fit["top_dbm"],
+        "top_gain_change_db": fit["top_gain_change_db"],
+        "fit_residual_db": fit["fit_residual_db"],
+        "cubic_share_db": fit["cubic_share_db"],
+        "cubic_to_residual": fit["cubic_to_residual"],
     }
 
     # extracted values for the record

@@ -269,6 +269,50 @@ def mode(folder):
     }
 
 
+def lp_mode(folder):
+    path = folder / "lp_mode.raw"
+    time, wave = read_transient(path, ["en", "bypass", "lp", "supply", "i_supply", "i_core"])
+
+    # en rises once, then lp rises and falls with bypass low, and rises again after bypass rises
+    level = final_supply(path, wave) / 2
+    enables = crossings(time, wave["en"], level, rising=True)
+    if len(enables) != 1:
+        raise MeasureError(f"{path}: en rises {len(enables)} times, needs 1")
+    rises = crossings(time, wave["lp"], level, rising=True)
+    falls = crossings(time, wave["lp"], level, rising=False)
+    bypass_rises = crossings(time, wave["bypass"], level, rising=True)
+    if len(rises) != 2 or len(falls) != 1 or len(bypass_rises) != 1:
+        raise MeasureError(f"{path}: lp needs two rises and a fall and bypass one rise, not {len(rises)}, {len(falls)} and {len(bypass_rises)}")
+    if not enables[0] < rises[0] < falls[0] < bypass_rises[0] < rises[1]:
+        raise MeasureError(f"{path}: the edges are out of order, en, lp up, lp down, bypass up, lp up")
+    if any(value_at(time, wave["bypass"], edge) > level for edge in (rises[0], falls[0])):
+        raise MeasureError(f"{path}: bypass is high at the first lp edges")
+
+    # on both sides of each edge with bypass low, held to the core current floor
+    edges = (rises[0], falls[0])
+    cores = [value_at(time, wave["i_core"], edge + 10 * US) for edge in edges]
+    if not min(cores) >= CORE_FLOOR:
+        raise MeasureError(f"{path}: core current {min(cores) * 1e3:.4g} mA 10 us after an lp edge, under {CORE_FLOOR * 1e3:g} mA")
+    settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in edges)
+    settling = max(settling_time(time, wave["i_core"], edge, SETTLE_BAND) for edge in edges)
+
+    # with bypass high the lp edge must leave the core off
+    after = (time >= rises[1]) & (time <= rises[1] + 10 * US)
+    if not after.any():
+        raise MeasureError(f"{path}: the record ends at the lp edge in bypass")
+    core_in_bypass = float(np.max(np.abs(wave["i_core"][after])))
+    check_core(path, core_in_bypass, on=False)
+    bypass = window_mean(time, wave["i_supply"], rises[1] + 9.5 * US, rises[1] + 10 * US)
+    return {
+        "settle_error_pct": settle,
+        "settling_us": settling / US,
+        "low_power_ma": cores[0] * 1e3,
+        "high_gain_ma": cores[1] * 1e3,
+        "bypass_core_ua": core_in_bypass * 1e6,
+        "bypass_ua": bypass * 1e6,
+    }
+
+
 def power_up_file(path):
     time, wave = read_transient(path, ["supply", "i_core", "i_startup"])
     final = final_supply(path, wave)
@@ -383,7 +427,7 @@ def compression_point(emf, output, reference_dbm=STEP_REFERENCE_DBM, drop_db=1.0
 
 def level_sweep(folder):
     figures = {}
-    for mode, prefix in (("gain", "high_gain_"), ("bypass", "bypass_")):
+    for mode, prefix in (("gain", "high_gain_"), ("bypass", "bypass_"), ("lp", "low_power_")):
         emf, output = level_steps(folder, mode)
         figures[f"{prefix}gain_db"] = gain_at(emf, output, STEP_REFERENCE_DBM)
         figures[f"{prefix}p1db_dbm"] = compression_point(emf, output)
@@ -438,6 +482,7 @@ BENCHES = {
     "bypass_stability": bypass_stability,
     "enable": enable,
     "mode": mode,
+    "lp_mode": lp_mode,
     "power_up": power_up,
     "tone": tone,
     "headroom": headroom,

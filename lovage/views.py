@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/views.toml"
 OUT = ROOT / "build" / "views"
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
-MODES = {"high_gain": 0, "bypass": 1}
+MODES = {"high_gain": ["bypass_pin=0", "lp_pin=0"], "bypass": ["bypass_pin=1", "lp_pin=0"], "low_power": ["bypass_pin=0", "lp_pin=1"]}
 Z0 = 50.0
 WORKERS = 2
 FIT_TOLERANCE_DB = 0.05
@@ -92,7 +92,7 @@ def make_view(corner, mode, out):
     """Run the views bench at one corner and mode, and return the .s2p that its post step wrote."""
     folder = out / "runs" / f"{mode}_{corner}"
     command = ["signoff", "sim", CONFIG, "views", "--corner", corner, "--samples", "0",
-               "--at", f"bypass_pin={MODES[mode]}", "--out", str(folder)]
+               *(argument for param in MODES[mode] for argument in ("--at", param)), "--out", str(folder)]
     print(f"views: {mode} at {corner}", file=sys.stderr, flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     written = sorted(folder.rglob("view.s2p"))

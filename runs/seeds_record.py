@@ -4,6 +4,7 @@ Runs each bench through signoff sim with its default seed and prints, for each f
 and the spread of the samples (least, mean, most and standard deviation), read from each sample's post log.
 """
 
+import re
 import statistics
 import subprocess
 import sys
@@ -13,13 +14,16 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/lovage_lna.toml"
 CORNER = "tt_027C_1v80"
 SAMPLES = 30
-# bench and the figures of it that the record keeps
-FIGURES = {
-    "enable": ["iref_ua", "core_ma"],
-    "tone": ["gain_db"],
-    "sparam": ["s11_max_db", "s21_min_db"],
-    "bypass_sparam": ["s21_min_db", "s11_max_db"],
-}
+# bench, its parameters and the figures of it that the record keeps
+RECORDS = [
+    ("enable", "0", ["iref_ua", "core_ma"]),
+    ("tone", "0", ["gain_db"]),
+    ("sparam", "0", ["s11_max_db", "s21_min_db"]),
+    ("bypass_sparam", "0", ["s21_min_db", "s11_max_db"]),
+    ("enable", "1", ["iref_ua", "core_ma"]),
+    ("tone", "1", ["gain_db"]),
+    ("sparam", "1", ["s11_max_db", "s21_min_db"]),
+]
 
 
 def figures(log):
@@ -33,19 +37,29 @@ def figures(log):
 
 
 def main():
-    for bench, names in FIGURES.items():
-        out = ROOT / "build" / "seeds" / bench
+    for bench, lp_pin, names in RECORDS:
+        label = f"{bench} lp_pin={lp_pin}"
+        out = ROOT / "build" / "seeds" / f"{bench}_lp_pin_{lp_pin}"
         command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(SAMPLES), "-j", "2",
-                   "--out", str(out)]
+                   "--at", f"lp_pin={lp_pin}", "--out", str(out)]
+        print(f"seeds_record: {label}", file=sys.stderr, flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
-            raise RuntimeError(f"{bench}: signoff sim failed:\n{result.stdout}\n{result.stderr}")
+            raise RuntimeError(f"{label}: signoff sim failed:\n{result.stdout}\n{result.stderr}")
+
+        # the runs with lp_pin alone, other row parameters such as lvss left out
         folder = out / "spec" / bench
-        nominal = figures(folder / CORNER / "post.log")
-        samples = [figures(folder / f"{CORNER}_sample_{index}" / "post.log") for index in range(1, SAMPLES + 1)]
+        run = re.compile(rf"{CORNER}_lp_pin_{lp_pin}(\.0*)?(_sample_(\d+))?")
+        matches = [(path, run.fullmatch(path.name)) for path in sorted(folder.iterdir())]
+        nominal = [path for path, match in matches if match and not match.group(2)]
+        samples = [path for path, match in matches if match and match.group(2)]
+        if len(nominal) != 1 or len(samples) != SAMPLES:
+            raise RuntimeError(f"{label}: {len(nominal)} nominal runs and {len(samples)} samples in {folder}")
+        nominal = figures(nominal[0] / "post.log")
+        samples = [figures(path / "post.log") for path in samples]
         for name in names:
             values = [sample[name] for sample in samples]
-            print(f"{bench} {name}: nominal {nominal[name]:.4g}, {len(values)} samples: least {min(values):.4g}, "
+            print(f"{label} {name}: nominal {nominal[name]:.4g}, {len(values)} samples: least {min(values):.4g}, "
                   f"mean {statistics.mean(values):.4g}, most {max(values):.4g}, sigma {statistics.stdev(values):.3g}",
                   flush=True)
 

@@ -1,4 +1,4 @@
-"""Bypass S-parameters, level steps and mode changes"""
+"""Bypass S-parameters, level steps and mode changes, low power's among them"""
 
 import math
 import re
@@ -328,10 +328,10 @@ def test_mode_core_left_on_in_bypass_fails(tmp_path):
 # Level sweep to 1 dB compression
 
 def sweep_levels():
-    """Emf amplitudes of the bypass and high-gain steps of the level sweep deck."""
+    """Emf amplitudes of the bypass, high-gain and low-power steps of the level sweep deck."""
     text = (ROOT / "benches" / "level_sweep.spice").read_text()
     found = re.findall(r"^\s*foreach\s+volts\s+(.+)$", text, re.MULTILINE)
-    assert len(found) == 2, "level_sweep.spice needs two 'foreach volts' lines"
+    assert len(found) == 3, "level_sweep.spice needs three 'foreach volts' lines"
     return [[float(volts) for volts in line.split()] for line in found]
 
 
@@ -355,31 +355,118 @@ def test_compression_point_between_two_steps():
     assert compression_point(emf, output) == pytest.approx(-15.0, abs=1e-9)
 
 
+def write_three_modes(folder, bypass_a3=-0.284, gain_a3=-89.6, lp_a3=-40.0, bypass_core=0.3e-9):
+    bypass_levels, gain_levels, lp_levels = sweep_levels()
+    write_steps(folder, "bypass", bypass_levels, 0.62, bypass_a3, bypass_core)
+    write_steps(folder, "gain", gain_levels, 4.9, gain_a3, 3.6e-3)
+    write_steps(folder, "lp", lp_levels, 4.2, lp_a3, 1.7e-3)
+
+
 def test_level_sweep_finds_each_cubic_compression_point(tmp_path):
-    bypass_levels, gain_levels = sweep_levels()
-    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.284, 0.3e-9)
-    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    write_three_modes(tmp_path)
     post = run_post("level_sweep", tmp_path, core=None)
     assert post.returncode == 0, post.stderr
     expected_bypass, expected_gain = cubic_p1db_dbm(0.62, -0.284), cubic_p1db_dbm(4.9, -89.6)
+    expected_lp = cubic_p1db_dbm(4.2, -40.0)
     say(f"P1dB bypass {post.figures['bypass_p1db_dbm']:.2f} dBm against {expected_bypass:.2f}, "
-        f"high gain {post.figures['high_gain_p1db_dbm']:.2f} dBm against {expected_gain:.2f}")
+        f"high gain {post.figures['high_gain_p1db_dbm']:.2f} dBm against {expected_gain:.2f}, "
+        f"low power {post.figures['low_power_p1db_dbm']:.2f} dBm against {expected_lp:.2f}")
     assert post.figures["bypass_p1db_dbm"] == pytest.approx(expected_bypass, abs=0.25)
     assert post.figures["high_gain_p1db_dbm"] == pytest.approx(expected_gain, abs=0.25)
+    assert post.figures["low_power_p1db_dbm"] == pytest.approx(expected_lp, abs=0.25)
     assert post.figures["bypass_gain_db"] == pytest.approx(fundamental_gain_db(0.62, -0.284, 0.02), abs=1e-3)
     assert post.figures["bypass_top_dbm"] == pytest.approx(12.0, abs=0.01)
 
 
 def test_level_sweep_without_compression_fails(tmp_path):
-    bypass_levels, gain_levels = sweep_levels()
-    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.01, 0.3e-9)
-    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    write_three_modes(tmp_path, bypass_a3=-0.01)
     assert_fails(run_post("level_sweep", tmp_path, core=None), "no 1 dB compression up to 12")
 
 
+def test_level_sweep_without_low_power_compression_fails(tmp_path):
+    write_three_modes(tmp_path, lp_a3=-1.0)
+    assert_fails(run_post("level_sweep", tmp_path, core=None), "no 1 dB compression up to -4")
+
+
 def test_level_sweep_with_the_core_on_in_bypass_fails(tmp_path):
-    bypass_levels, gain_levels = sweep_levels()
-    write_steps(tmp_path, "bypass", bypass_levels, 0.62, -0.284, 3.6e-3)
-    write_steps(tmp_path, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
+    write_three_modes(tmp_path, bypass_core=3.6e-3)
     assert_fails(run_post("level_sweep", tmp_path, core=None), "in bypass")
 
+
+
+# Low-power mode changes
+
+def lp_mode_waves(end=51 * US, lp_edges=(14.5 * US, 26.5 * US, 40.5 * US), bypass_edge=38.5 * US, low_power=1.7e-3,
+                  high_gain=3.6e-3, overshoot=1.015, bypass_core=0.3e-6):
+    """Supply ramp, en at 2.5 us, lp up and down, bypass up, then lp up again with bypass high."""
+    supply = [(0, 0), (1 * US, 1.8), (end, 1.8)]
+    en = [(0, 0), (2.5 * US, 0), (2.502 * US, 1.8), (end, 1.8)]
+    bypass = [(0, 0), (bypass_edge, 0), (bypass_edge + 0.002 * US, 1.8), (end, 1.8)]
+    lp = [(0, 0)]
+    level = 0.0
+    for edge in lp_edges:
+        lp += [(edge, level), (edge + 0.002 * US, 1.8 - level)]
+        level = 1.8 - level
+    lp.append((end, level))
+    up, down, again = (edge + 0.001 * US for edge in lp_edges)
+    switch_off = bypass_edge + 0.001 * US
+
+    # over its final value by the overshoot 1 us after lp rises, under it by as much after lp falls
+    core = [(0, 0), (2.6 * US, 0), (3.1 * US, high_gain), (up, high_gain), (up + 0.5 * US, overshoot * low_power),
+            (up + 1 * US, overshoot * low_power), (up + 3 * US, low_power), (down, low_power),
+            (down + 0.5 * US, (2 - overshoot) * high_gain), (down + 1 * US, (2 - overshoot) * high_gain),
+            (down + 3 * US, high_gain), (switch_off, high_gain), (switch_off + 0.2 * US, 0), (again, 0),
+            (again + 0.1 * US, bypass_core), (again + 0.3 * US, 0), (end, 0)]
+    drawn = [(0, 0), (2.5 * US, 0.4e-6), (2.6 * US, 4e-3), (switch_off, 4e-3), (switch_off + 0.2 * US, 7e-6),
+             (end, 7e-6)]
+
+    knots = [t for wave in (supply, en, bypass, lp, core, drawn) for t, _ in wave if t <= end]
+    time = uneven_grid(knots, 0, end, 8000, seed=6)
+    return time, {"en": pwl(time, en), "bypass": pwl(time, bypass), "lp": pwl(time, lp), "supply": pwl(time, supply),
+                  "i_supply": pwl(time, drawn), "i_core": pwl(time, core)}
+
+
+def test_lp_mode_figures(tmp_path):
+    time, waves = lp_mode_waves()
+    say("writing a synthetic lp_mode.raw")
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    post = run_post("lp_mode", tmp_path)
+    assert post.returncode == 0, post.stderr
+    assert post.figures["settle_error_pct"] == pytest.approx(1.5, abs=1e-6)
+    assert post.figures["low_power_ma"] == pytest.approx(1.7, abs=1e-6)
+    assert post.figures["high_gain_ma"] == pytest.approx(3.6, abs=1e-6)
+    assert post.figures["bypass_core_ua"] == pytest.approx(0.3, abs=1e-3)
+    assert post.figures["bypass_ua"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_lp_mode_worst_edge_is_taken(tmp_path):
+    time, waves = lp_mode_waves(overshoot=1.03)
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    post = run_post("lp_mode", tmp_path)
+    assert post.returncode == 0, post.stderr
+    assert post.figures["settle_error_pct"] == pytest.approx(3.0, abs=1e-6)
+    assert post.figures["settling_us"] == pytest.approx(1 + 2 / 3, abs=1e-3)
+
+
+def test_lp_mode_with_dead_bias_fails(tmp_path):
+    time, waves = lp_mode_waves(low_power=0.5e-3)
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    assert_fails(run_post("lp_mode", tmp_path), "under 1 mA")
+
+
+def test_lp_mode_core_on_in_bypass_fails(tmp_path):
+    time, waves = lp_mode_waves(bypass_core=1.7e-3)
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    assert_fails(run_post("lp_mode", tmp_path), "in bypass")
+
+
+def test_lp_mode_edges_out_of_order_fails(tmp_path):
+    time, waves = lp_mode_waves(bypass_edge=20 * US)
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    assert_fails(run_post("lp_mode", tmp_path), "out of order")
+
+
+def test_lp_mode_record_too_short_fails(tmp_path):
+    time, waves = lp_mode_waves(end=48 * US)
+    write_transient(tmp_path / "lp_mode.raw", time, waves)
+    assert_fails(run_post("lp_mode", tmp_path), "outside the record")

@@ -50,7 +50,7 @@ def test_missing_rawfile_fails(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert "noise.raw" in result.stderr
-    assert "no plot for nf, sparam, stability, enable, iip3, bypass_sparam, gain_steps" in result.stderr
+    assert "no plot for nf, sparam, stability, enable, iip3, bypass_sparam, low_power, gain_steps" in result.stderr
 
 
 def test_iip3_fit_draws(tmp_path):
@@ -74,22 +74,36 @@ def test_iip3_fit_missing_key_fails(tmp_path):
         datasheet.iip3(run, tmp_path)
 
 
-def test_gain_steps_draw(tmp_path, monkeypatch):
+def test_gain_steps_draw(tmp_path):
     from test_bypass import sweep_levels, write_steps
 
     sweep = tmp_path / "level_sweep"
-    monkeypatch.setattr(datasheet, "LEVEL_SWEEP", sweep)
-    bypass_levels, gain_levels = sweep_levels()
+    bypass_levels, gain_levels, lp_levels = sweep_levels()
     for corner in datasheet.CORNERS:
         folder = sweep / "spec" / "level_sweep" / corner
         folder.mkdir(parents=True)
         write_steps(folder, "bypass", bypass_levels, 0.62, -0.284, 0.3e-9)
         write_steps(folder, "gain", gain_levels, 4.9, -89.6, 3.6e-3)
-    [path] = datasheet.gain_steps(tmp_path / "run", tmp_path)
+        write_steps(folder, "lp", lp_levels, 4.2, -40.0, 1.7e-3)
+    [path] = datasheet.gain_steps(tmp_path / "run", tmp_path, sweep)
     assert png_size(path) == (640, 420)
 
-    # one corner without its high-gain steps
-    for step in (sweep / "spec" / "level_sweep" / datasheet.CORNERS[3]).glob("gain_*.raw"):
+    # one corner without its low-power steps
+    for step in (sweep / "spec" / "level_sweep" / datasheet.CORNERS[3]).glob("lp_*.raw"):
         step.unlink()
-    with pytest.raises(MeasureError, match="no gain_"):
-        datasheet.gain_steps(tmp_path / "run", tmp_path)
+    with pytest.raises(MeasureError, match="no lp_"):
+        datasheet.gain_steps(tmp_path / "run", tmp_path, sweep)
+
+
+def test_low_power_run_folder_is_found(tmp_path):
+    run = tmp_path / "run"
+    corner = datasheet.CORNERS[0]
+    for name in (corner, f"{corner}_lp_pin_1.0", f"{corner}_lp_pin_1.0_lvss_2n", f"{corner}_lp_pin_10"):
+        (run / "spec" / "sparam" / name).mkdir(parents=True)
+    path = datasheet.low_power_file(run, "sparam", corner, "sparam.raw")
+    assert path == run / "spec" / "sparam" / f"{corner}_lp_pin_1.0" / "sparam.raw"
+
+    # none with the lp pin high alone
+    (run / "spec" / "sparam" / f"{corner}_lp_pin_1.0").rmdir()
+    with pytest.raises(MeasureError, match="0 low-power runs"):
+        datasheet.low_power_file(run, "sparam", corner, "sparam.raw")

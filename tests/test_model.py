@@ -190,6 +190,19 @@ def test_known_cubic_gives_its_iip3(tmp_path, a3):
     assert fit["tone_dbm"][0] == pytest.approx(-30.0, abs=0.01)
 
 
+def test_sweep_prints_its_top_gain_change_and_fit(tmp_path):
+    a1, a3 = 2.5, -2.0
+    levels = write_sweep(tmp_path, a1, a3)
+    fit = model_bench.linearity(*model_bench.sweep(tmp_path, levels))
+    low, high = float(levels[0]), float(levels[-1])
+    expected = abs(20 * math.log10((a1 + 0.75 * a3 * high**2) / (a1 + 0.75 * a3 * low**2)))
+    say(f"top gain change {fit['top_gain_change_db']:.4f} dB, expected {expected:.4f} dB, "
+        f"residual {fit['fit_residual_db']:.2e} dB, cubic over residual {fit['cubic_to_residual']:.3g}")
+    assert fit["top_gain_change_db"] == pytest.approx(expected, abs=1e-3)
+    assert fit["fit_residual_db"] < 1e-3
+    assert fit["cubic_to_residual"] > 100
+
+
 def test_twice_the_cubic_term_is_seen(tmp_path):
     levels = write_sweep(tmp_path, 2.5, -4.0)
     fit = model_bench.linearity(*model_bench.sweep(tmp_path, levels))
@@ -259,3 +272,18 @@ def test_board_values_follow_its_parameters():
 def test_missing_element_fails():
     with pytest.raises(MeasureError, match="no element Lnone"):
         netlist.elements(ROOT / "cells/lna.spice", ["Rg", "Lnone"])
+
+
+# Decks of the model bench
+
+def test_corner_parameters_come_after_the_deck_own(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param lp_pin=1.0\n")
+    deck = model_bench.compose(model_bench.SWEEP_DECK, header, tmp_path / "cells.spice", tmp_path)
+    lines = deck.read_text().splitlines()
+    board = lines.index(f".include {ROOT / 'benches/board.spice'}")
+    corner = lines.index(".param lp_pin=1.0")
+    say(f"board included on line {board + 1}, the corner's lp_pin on line {corner + 1} of {len(lines)}")
+    assert board < corner < lines.index(".end")
+    assert lines[-1] == ".end"
+
