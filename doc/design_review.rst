@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. Findings 37 to 39 come from the review of the bypass mode (R5 to R7 there), which ran the landed tree, and finding 40 from the review of the ground margin and low-power plan (G1), worked by reading and hand calculation. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. Findings 37 to 39 come from the review of the bypass mode (R5 to R7 there), which ran the landed tree, and findings 40 to 44 from the review of the ground margin and low-power plan (G1 and LP1 to LP4), worked by reading and hand calculation. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,26 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - 40
      - (G1) The core and tank alone failed the 2 nH ground case, K 1.01 with the T switch removed on the schematic, so a repair aimed at the bypass path could not pass.
      - serious
-     - The margin was restored on the core's side first, by the isolated well of finding 37. With the T switch, the dc block and their wiring removed from a scratch copy of the extracted run, K at ss_m20C_1v62 with every ground wire at 2 nH is 1.286, against 0.858 before; with the path back it is 1.293, so the path needed no return of its own. The ground rows will also run in the low-power mode when it is built.
-     - Row ``k_ground_package`` at every corner, and the scratch runs recorded in doc/notes/rfgnd_wire_margin.rst.
+     - The margin was restored on the core's side first, by the isolated well of finding 37. With the T switch, the dc block and their wiring removed from a scratch copy of the extracted run, K at ss_m20C_1v62 with every ground wire at 2 nH is 1.286, against 0.858 before; with the path back it is 1.293, so the path needed no return of its own. The ground rows also run in the low-power mode, which changes the tank's damping.
+     - Rows ``k_ground_package`` and ``lp_k_ground_package`` at every corner, and the scratch runs recorded in doc/notes/rfgnd_wire_margin.rst.
 
+   * - 41
+     - (LP1) Halving Iref would halve the cascode lift Iref Rc and the bias block's matching drop, and leave M1, Mb and the bias pairs 50 to 90 mV over Vdsat, or none at the crossings.
+     - serious
+     - Each drop gains a second resistor that a pfet_01v8 switch, with its own n-well on the upper node, shorts in high gain, so the lift is held near 0.36 V in both modes (doc/notes/cascode_lift_switch.rst). The enable bench reads Iref across xrc alone, which carries it in either mode.
+     - Rows ``headroom`` and ``lp_headroom`` at every corner (205 mV at worst in low power), the enable and headroom benches at the seven crossings with lp high (234 mV at worst, doc/sweeps.rst), and the block row ``iref_lp`` of ``signoff/lna_bias.toml``.
+   * - 42
+     - (LP2) Opening Rpar in low power would undo the output match that the gain estimate rests on.
+     - serious
+     - Rpar's return is stepped only part way in low power, to about 2.7 kOhm, which puts the tank near 550 ohm. That step alone could not meet both S21 and S22 at ss_085C_1v62, so a switch on the out side also takes a 7 x 7 um MIM out of C1 in low power, which steps the tap up and lifts the tank back into the band (doc/notes/low_power_output_match.rst).
+     - Rows ``lp_s21`` and ``lp_output_match`` at every corner.
+   * - 43
+     - (LP3) A parameter held high never makes an lp edge, so the mode's settling had no bench, and lp edges inside the enable or mode benches would spoil their 10 us reference windows.
+     - serious
+     - The deck ``benches/lp_mode.spice`` steps lp up and down with 10 us holds and once more while bypass is high, and its post step refuses a core that comes on then. The enable, power_up and mode benches run with lp held high through the deck parameter ``lp_pin``.
+     - Rows ``lp_mode_settle``, ``lp_settle``, ``lp_enable_current``, ``lp_startup``, ``lp_startup_current``, ``lp_bypass_settle``, ``lp_bypass_current`` and ``lp_mode_off`` at every corner, and tests of the lp_mode post on synthetic records.
+   * - 44
+     - (LP4) The model's level sweep, sized for high gain, would fit the low-power IIP3 across the onset of compression.
+     - serious
+     - In low power the sweep's steps sit 13 dB lower, -43 to -28 dBm, and the fit's residual, its cubic share and the gain change over the sweep are printed and bounded. The model takes its block values at the mode's bias from the same extracted core.
+     - Rows ``lp_iip3``, ``lp_iip3_residual``, ``lp_iip3_cubic``, ``lp_iip3_sweep`` and ``lp_model_nf`` at every corner, the mode's 1 dB compression point from ``make level_sweep`` (-11.5 dBm at worst, 16.5 dB over the sweep's top step), and the two-tone run in low power at ff_m20C_1v62 (doc/sweeps.rst).

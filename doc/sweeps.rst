@@ -164,19 +164,19 @@ In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is tak
 Compression points
 ------------------
 
-``make level_sweep`` runs ``benches/level_sweep.spice`` through ``signoff sim runs/level_sweep.toml level_sweep`` at the five corners on the three extracted blocks. A 2.44 GHz tone steps from -30 dBm of available input to -4 dBm in high gain and to +12 dBm in bypass, each level from its own operating point, and the post step takes the fundamental over the last eight cycles of a 6.5 ns record. The input 1 dB compression point is where the transducer gain first falls 1 dB under its value at -30 dBm, interpolated linearly between the two levels around it. The run of 2026-12-24 on the circuit of commit c6fed5d took 10 min 57 s on two cores.
+``make level_sweep`` runs ``benches/level_sweep.spice`` through ``signoff sim runs/level_sweep.toml level_sweep`` at the five corners on the three extracted blocks. A 2.44 GHz tone steps from -30 dBm of available input to -4 dBm in high gain and in low power and to +12 dBm in bypass, each level from its own operating point, and the post step takes the fundamental over the last eight cycles of a 6.5 ns record. The input 1 dB compression point is where the transducer gain first falls 1 dB under its value at -30 dBm, interpolated linearly between the two levels around it. The run of 2026-12-24 on the circuit of commit ee7b36c, with the low-power mode, took 28 min 16 s on two cores.
 
-============  ==============  ====================  ===========  =================
-corner        high gain (dB)  high gain P1dB (dBm)  bypass (dB)  bypass P1dB (dBm)
-============  ==============  ====================  ===========  =================
-tt_027C_1v80  13.46           -11.3                 -4.48        +4.5
-ss_085C_1v62  12.45           -11.7                 -5.26        +3.7
-ss_m20C_1v62  13.70           -12.0                 -4.52        +4.3
-ff_m20C_1v98  14.09           -10.9                 -3.91        +5.0
-ff_m20C_1v62  12.97           -11.5                 -4.25        +5.5
-============  ==============  ====================  ===========  =================
+============  ==============  ==========  ==============  ==========  ===========  ==========
+corner        high gain (dB)  P1dB (dBm)  low power (dB)  P1dB (dBm)  bypass (dB)  P1dB (dBm)
+============  ==============  ==========  ==============  ==========  ===========  ==========
+tt_027C_1v80  13.42           -11.5       12.59           -9.4        -4.74        +4.1
+ss_085C_1v62  12.41           -11.9       10.92           -8.3        -5.52        +3.4
+ss_m20C_1v62  13.57           -12.1       12.97           -11.5       -4.81        +4.1
+ff_m20C_1v98  13.99           -11.0       13.68           -10.5       -4.18        +4.6
+ff_m20C_1v62  13.02           -11.7       11.68           -7.8        -4.47        +5.1
+============  ==============  ==========  ==============  ==========  ===========  ==========
 
-High gain compresses by 1 dB between -12.0 and -10.9 dBm, so at the -10 dBm that an 802.11b receiver must take, the bypass mode is the one to use. In bypass the path's channel sits at the gate's 0 V, and the junctions of the switches, whose bodies are on rfgnd, start to conduct once the negative swing at the gate node nears 0.7 V, which sets the point between +3.7 and +5.5 dBm. ``doc/plots/gain_steps.png`` draws both modes from this run.
+The gains are those at -30 dBm. High gain compresses by 1 dB between -12.1 and -11.0 dBm, so at the -10 dBm that an 802.11b receiver must take, the bypass mode is the one to use. Low power compresses between -11.5 and -7.8 dBm, so the model's low-power IIP3 sweep, whose top step is -28 dBm, stays 16.5 dB or more under it. In bypass the path's channel sits at the gate's 0 V, and the junctions of the switches, whose bodies are on rfgnd, start to conduct once the negative swing at the gate node nears 0.7 V, which sets the point between +3.4 and +5.1 dBm. Before the low-power mode (commit c6fed5d) the points were -12.0 to -10.9 dBm in high gain and +3.7 to +5.5 dBm in bypass; the C1 switch and the low-power return moved them by up to 0.6 dB. ``doc/plots/gain_steps.png`` draws the three modes from this run.
 
 Two-tone intermodulation
 ------------------------
@@ -195,7 +195,18 @@ ff_m20C_1v62       -51.6 / -42.1 / -33.6    -4.2 / -4.0 / -3.2     2.76       -3
 ss_085C_1v98_low   -59.1 / -48.5 / -37.5    -0.5 / -0.7 / -1.2     3.13       -0.8            -0.7
 =================  =======================  =====================  =========  ==============  ==============
 
-Every run is on the transistors, with the extracted core and the bypass path open. The model reads 0.1 to 0.6 dB above the two-tone lines, and is highest against them at ff_m20C_1v62, the lowest overdrive, where the IM3 slope is also furthest from 3 (2.76). All six corners clear the IIP3 row of -12 dBm by more than 8 dB on both methods.
+Every run is on the transistors, with the extracted core and the bypass path open. The model reads 0.1 to 0.6 dB above the two-tone lines, and is highest against them at ff_m20C_1v62, the lowest overdrive, where the IM3 slope is also furthest from 3 (2.76). All six corners clear the IIP3 row of -12 dBm by more than 8 dB on both methods. These six runs predate the drawn bias and bypass blocks and were not repeated.
+
+In low power the same two tones ran at ff_m20C_1v62, the lowest overdrive, on the circuit of commit ee7b36c with all three blocks extracted (``signoff sim runs/two_tone.toml two_tone --corner ff_m20C_1v62 --at lp_pin=1 --at tone_volts=20m,35.57m,63.25m``, 5 min 22 s). ``runs/two_tone_record.py`` now holds this run, but the whole record was not run again.
+
+=================  =======================  =====================  =========  ==============  ==============
+corner and mode    IM3 at -30/-25/-20 dBm   IIP3 at each level     IM3 slope  IIP3, lines     IIP3, model
+                   (dBc)                    (dBm)                             (dBm)           (dBm)
+=================  =======================  =====================  =========  ==============  ==============
+ff_m20C_1v62, lp   -48.2 / -41.9 / -46.8    -5.9 / -4.0 / +3.4     1.13       -2.2            -5.5
+=================  =======================  =====================  =========  ==============  ==============
+
+IM3 falls again from -25 to -20 dBm a tone: M1 at about 5 uA/um sits off its g3 null, and the cubic term that grows at the higher levels cancels the weak-signal one there, so the three-level lines (slope 1.13) do not describe the weak-signal intercept. Through the two lower levels alone the lines give -5.0 dBm with a slope of 2.24, and the per-level values -5.9 and -4.0 dBm bracket the model's -5.5 dBm, which comes from steps of -43 to -28 dBm, under this region. The low-power row (-12 dBm) is cleared by 6 dB or more on every reading but the cancelling level's.
 
 Settling against Cblk
 ---------------------
@@ -457,8 +468,21 @@ Every bench also ran once at seven crossings that the specification's ranges all
      - 0.0008
      - 0.0130
 
+In low power, on the circuit of commit ee7b36c, only the enable and headroom benches ran at the seven crossings (``signoff sim runs/crossings.toml enable headroom --at lp_pin=1 -j 2``, 3 min 6 s on two cores); ``make crossings`` now runs every bench with every parameter that its rows set, lp_pin among them, but the whole target was not run on this circuit. The highest supply power in low power is 5.09 mW, with 2.57 mA and a core current of 2.35 mA, at ss_085C_1v98_low, and the smallest margin over Vdsat is 234 mV, at ff_085C_1v62_high, so the held cascode lift leaves the crossings' NMOS pairs well clear of the 100 mV row. The settling 1 us after en is 0.28% or better, the core current 1.63 mA or more, and the off current 0.28 uA or less, at ff_085C_1v62_low. ``signoff sim`` exits 1 on that run because it judges ``lp_power`` at the crossings too, where the row, bounded at the typical corner only, does not apply.
+
+======================  ================  =================  ================  ================  =================  ================  =================
+figure, low power       ff_085C_1v62_low  ff_085C_1v62_high  ss_085C_1v98_low  fs_085C_1v62_low  fs_085C_1v62_high  sf_085C_1v62_low  sf_085C_1v62_high
+======================  ================  =================  ================  ================  =================  ================  =================
+supply power (mW)       4.18              3.12               5.09              4.13              3.06               3.90              2.88
+core current (mA)       2.36              1.76               2.35              2.33              1.73               2.20              1.63
+Iref (uA)               69.6              51.2               70.1              69.6              51.1               65.3              47.7
+margin over Vdsat (mV)  236               234                260               256               277                253               251
+======================  ================  =================  ================  ================  =================  ================  =================
+
 Mismatch at the typical corner
 ------------------------------
+
+The thirty-sample record below was made in high gain on commit cb33a63. ``runs/seeds_record.py`` now also runs the enable, tone and sparam benches with lp high, but neither mode's thirty-sample record was run on the circuit with the low-power mode, for lack of time; the ten-sample mismatch rows of the sign-off run stay in high gain.
 
 ``make seeds`` (``runs/seeds_record.py``) runs thirty fixed-seed mismatch samples at tt_027C_1v80 with ``signoff sim --samples 30`` and its default seed, on lna_core, lna_bias and lna_bypass all from their capacitance extraction, so every device of the three drawn blocks is drawn again in each sample. It ran on 2026-12-24 on commit cb33a63 in 28 min 42 s on two cores. Each figure is read from the post step of every sample; the nominal column is the run without mismatch. The draw follows the extracted netlist's device order, so a change to any drawn block gives other samples: a run on the tree before the bias block's start-up fix read Iref from 94.0 to 121.8 uA with the same nominal value.
 

@@ -15,8 +15,8 @@ xrpar_lp length (um)   lp S21 (dB)     lp S22 (dB)
 
 More current raised S21 by 0.35 dB for 7%, at 3.58 mW against the 3.6 mW bound at tt, and left S22 as it was.
 
-The repair switches part of C1. In low power an nfet_01v8 on the out side opens and takes xc1_lp (7 x 7 um) out of the series arm, so C1 falls from 0.70 to about 0.56 pF. The smaller C1 steps the tap ratio up for the raised tank and lifts the tank's resonance back into the band. The switch sits at out's 0 V, so the full supply drives its gate, and it sits in an isolated p-well on vss, so out gains no junction on rfgnd. With C1 switched, the Rpar step helps both rows again. On the drawn blocks ``lp_s21`` reads 10.67 dB and ``lp_output_match`` -10.92 dB at ss_085C_1v62, the worst corner of each.
+The repair switches part of C1. In low power an nfet_01v8 on the out side opens and takes xc1_lp (7 x 7 um) out of the series arm, so C1 falls from 0.70 to about 0.56 pF. The smaller C1 steps the tap ratio up for the raised tank and lifts the tank's resonance back into the band. The switch sits at out's 0 V, so the full supply drives its gate, and it sits in an isolated p-well on vss, so out gains no junction on rfgnd. With C1 switched, the Rpar step helps both rows again. In the release run on the drawn blocks ``lp_s21`` reads 10.57 dB and ``lp_output_match`` -10.82 dB at ss_085C_1v62, the worst corner of each, after the low-power return was reordered (doc/notes/low_power_return_load.rst).
 
-In high gain the switch is closed and C1 is 16.5 x 16.5 um plus 7 x 7 um, which keeps S21 within 0.15 dB of its value before the mode was added at every corner (doc/sweeps.rst).
+In high gain the switch is closed and C1 is 16.5 x 16.5 um plus 7 x 7 um, which keeps S21 within 0.11 dB of its value before the mode was added at every corner.
 
-The figures come from ``signoff sim signoff/lovage_lna.toml sparam`` on the extracted blocks and from scratch runs of its extracted netlist with single devices changed, on 2026-12-24.
+The figures come from ``signoff sim signoff/lovage_lna.toml sparam`` on the extracted blocks, from scratch runs of its extracted netlist with single devices changed, and from ``signoff run signoff/lovage_lna.toml --release`` on commit ee7b36c, on 2026-12-24.
