@@ -231,7 +231,7 @@ def gain_steps(run, out, level_sweep):
         steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "lp", "bypass")}
 
     # high gain solid, low power dotted, bypass dashed, each 1 dB compression point marked
-    fig, axes = figure("Gain against input level at 2.44 GHz, high gain (solid), low power (dotted), bypass (dashed)")
+    fig, axes = figure("Gain at 2.44 GHz, high gain (solid), low power (dotted), bypass (dashed)")
     for corner, modes in steps.items():
         for mode, style in (("gain", "-"), ("lp", ":"), ("bypass", "--")):
             emf, output = modes[mode]
