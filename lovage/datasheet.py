@@ -4,6 +4,7 @@ import json
 import math
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import matplotlib
@@ -335,9 +336,10 @@ def main(argv):
 
     # draw every plot that has its inputs, then report the rest
     failed = []
-    for name, draw in PLOTS.items():
+    plots = {**PLOTS, "gain_steps": partial(gain_steps, level_sweep=level_sweep)}
+    for name, draw in plots.items():
         try:
-            for path in (draw(run, out, level_sweep) if name == "gain_steps" else draw(run, out)):
+            for path in draw(run, out):
                 say(f"wrote {path}")
         except MeasureError as error:
             failed.append(name)

@@ -248,8 +248,7 @@ def mode(folder):
 
     # high gain after each fall, held to the core current floor so a bias left off cannot pass
     cores = [value_at(time, wave["i_core"], edge + 10 * US) for edge in falls]
-    if not min(cores) >= CORE_FLOOR:
-        raise MeasureError(f"{path}: core current {min(cores) * 1e3:.4g} mA 10 us after bypass falls, under {CORE_FLOOR * 1e3:g} mA")
+    check_core(path, min(cores), on=True, where=" 10 us after bypass falls")
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in falls)
     leave = max(settling_time(time, wave["i_core"], edge, SETTLE_BAND) for edge in falls)
 
@@ -291,8 +290,7 @@ def lp_mode(folder):
     # on both sides of each edge with bypass low, held to the core current floor
     edges = (rises[0], falls[0])
     cores = [value_at(time, wave["i_core"], edge + 10 * US) for edge in edges]
-    if not min(cores) >= CORE_FLOOR:
-        raise MeasureError(f"{path}: core current {min(cores) * 1e3:.4g} mA 10 us after an lp edge, under {CORE_FLOOR * 1e3:g} mA")
+    check_core(path, min(cores), on=True, where=" 10 us after an lp edge")
     settle = max(settle_error_pct(time, wave["i_core"], edge) for edge in edges)
     settling = max(settling_time(time, wave["i_core"], edge, SETTLE_BAND) for edge in edges)
 
