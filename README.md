@@ -214,7 +214,7 @@ All four configurations were run with `signoff run --release` on commit ee7b36c,
 
 The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `python3 -m lovage.datasheet` drew the datasheet's plots from it and from the level sweep of the same circuit (`make level_sweep`, 28 min 16 s on two cores).
 
-`.ci/run` then ran on a fresh clone of commit ee7b36c with an empty HOME and a read-only copy of shared beside it, and exited 0 after 32 min 42 s on two cores. 125 tests passed, and all four configurations ended in SIGNOFF PASS with their faults caught; there the sign-off of lovage_lna took 13 min for its rows and 5 min for its faults, against 48 and 5 min in the release run above, which ran while no other job shared the cores, and the cause of that difference was not looked into. `make cpu` there took, in user CPU seconds for every run that each bench's rows ask for at tt (both modes where a row runs in low power too): noise 13.2, sparam 23.4, stability 30.5, enable 66.7, power_up 142.2, tone 216.4, headroom 15.7, model 145.5, bypass_sparam 21.7, bypass_tone 176.0, mode 78.2 and lp_mode 32.9. Per run, the benches stay near their cost before the low-power mode, and six of them stay over the plan's budget of 20 s a bench and 40 s a tone run (enable, power_up, tone, model, bypass_tone and mode); that cost was not worked down here. The two commits after it hold documents, plots, one row's about text and the title of the datasheet's gain plot, and CI was not run on them; `tests/test_datasheet.py` passed after the title change.
+`.ci/run` then ran on a fresh clone of commit ee7b36c with an empty HOME and a read-only copy of shared beside it, and exited 0 after 32 min 42 s on two cores. 125 tests passed, and all four configurations ended in SIGNOFF PASS with their faults caught; there the sign-off of lovage_lna took 13 min for its rows and 5 min for its faults, against 48 and 5 min in the release run above, which ran while no other job shared the cores, and the cause of that difference was not looked into. `make cpu` there took, in user CPU seconds for every run that each bench's rows ask for at tt (both modes where a row runs in low power too): noise 13.2, sparam 23.4, stability 30.5, enable 66.7, power_up 142.2, tone 216.4, headroom 15.7, model 145.5, bypass_sparam 21.7, bypass_tone 176.0, mode 78.2 and lp_mode 32.9. Per run, the benches stay near their cost before the low-power mode, and six of them stay over the plan's budget of 20 s a bench and 40 s a tone run (enable, power_up, tone, model, bypass_tone and mode); that cost was not worked down here. The commits after it hold documents, plots, one row's about text, the title of the datasheet's gain plot, and two changes to the measurement code that print the same figures (the mode and lp_mode post steps' core-current floor through `check_core`, and the gain plot's level-sweep folder passed through `functools.partial`). CI was not run on them; `tests/test_bypass.py`, `test_datasheet.py` and `test_transient.py` passed after them, the two post steps reprinted the release run's figures at ss_085C_1v62, and the redrawn plots were byte-identical.
 
 No row stands on an out-of-reach record, and no block of the amplifier is simulated from its schematic.
 
