@@ -1,26 +1,37 @@
 # lovage-lna bias block layout
 
-# mirror array: six rows of six 10-finger segments, each device twice in every row
-set mirror_rows {
-    {unit diode out out diode unit}
-    {diode out unit unit out diode}
-    {out unit diode diode unit out}
-    {out unit diode diode unit out}
-    {diode out unit unit out diode}
-    {unit diode out out diode unit}
-}
-set mirror_fingers 10
+# mirror row: twelve 6-finger islands, each device in four, mirrored about the centre
+set mirror_order {unit diode out out diode unit unit diode out out diode unit}
+set mirror_finger_width 50
+set mirror_fingers 6
 set mirror_pitch 2.29
 set segment_width [expr {0.65 + $mirror_pitch * $mirror_fingers}]
 set dummy_width [expr {0.65 + $mirror_pitch * 2}]
 set segment_gap 1.4
-set row_pitch 11.4
+
+# source switch and its replica: 6-finger islands at the right end of the mirror row
+set switch_order {replica switch switch}
+set switch_finger_width 40
+set switch_fingers 6
+set switch_pitch 0.54
+set switch_island_width [expr {0.65 + $switch_pitch * $switch_fingers}]
+set switch_gap 2.4
 
 # beta multiplier row: 2-finger segments, the unit device at a quarter from each end
 set beta_row {wide wide wide wide unit wide wide wide wide wide wide wide wide unit wide wide wide wide}
 set beta_pitch 0.48
 set beta_width [expr {0.29 + 2 * $beta_pitch}]
 set beta_gap 0.8
+
+# wide cascode: 2-finger islands, whose ends match the unit cascode's 4-finger island
+set cascode_islands 8
+set cascode_pitch 0.79
+set cascode_island_width [expr {0.29 + 2 * $cascode_pitch}]
+set cascode_gap 0.6
+
+# start-up hold capacitor, um
+set hold_width 42
+set hold_length 24
 
 # resistor lengths, um
 set rdrop_length 2.21
@@ -36,12 +47,27 @@ set rset_switch_fingers 4
 set lp_inverter_n_width 1
 set lp_inverter_p_width 2
 
-# outline and rings
+# x positions of the mirror row and the switch islands
 set ring_width 0.8
 set ring_left 0.25
 set x_array [expr {$ring_left + $ring_width + 1.0}]
-set array_width [expr {2 * $dummy_width + 6 * $segment_width + 7 * $segment_gap}]
-set ring_right [expr {$x_array + $array_width + 1.0 + $ring_width}]
+set x_dummy_left $x_array
+set x_segments {}
+for {set k 0} {$k < [llength $mirror_order]} {incr k} {
+    lappend x_segments [expr {$x_array + $dummy_width + $segment_gap + $k * ($segment_width + $segment_gap)}]
+}
+set x_active_right [expr {[lindex $x_segments end] + $segment_width}]
+set x_dummy_right [expr {$x_active_right + $segment_gap}]
+set x_array_right [expr {$x_dummy_right + $dummy_width}]
+set xc [expr {($x_array + $x_array_right) / 2.0}]
+set x_switch_islands {}
+foreach kind $switch_order {
+    lappend x_switch_islands [expr {$x_array_right + $switch_gap + [llength $x_switch_islands] * ($switch_island_width + $switch_gap)}]
+}
+set x_switch_right [expr {[lindex $x_switch_islands end] + $switch_island_width}]
+
+# outline and rings
+set ring_right [expr {$x_switch_right + 1.0 + $ring_width}]
 set cell_width [expr {$ring_right + 0.25}]
 
 # heights, um
@@ -52,17 +78,16 @@ set y_beta 3.2
 set unit_drain_y 7.2
 set wide_drain_y 8.2
 set p_ring_bottom 23.8
-set y_switch 26.0
-set y_mirror [expr {$y_switch + 12.6}]
-set y_top_row [expr {$y_mirror + 5 * $row_pitch}]
-set p_ring_top [expr {$y_top_row + 11.0 + 2.0}]
+set y_logic 26.0
+set y_mirror [expr {$y_logic + 6.4}]
+set p_ring_top [expr {$y_mirror + $mirror_finger_width + 3.0}]
 
 # channel tracks between the blocks, 0.6 um wide
 set channel {en 11.9 en_buf 13.0 en_n 14.1 kick 15.2 gate_n 16.3 cascode_gate 17.4 gate_p 18.5 ibias 19.6 mirror_source 20.7 lp 21.8 lp_n 22.9}
+set channel_right 156.0
 
-# met3 tracks over each mirror row and over the switch row, offset from the row origin
-set row_tracks {mirror_source 1.5 diode_source 3.3 ibias 5.1 cascode_gate 6.9 gate_p 8.7}
-set switch_tracks {mirror_source 1.5 diode_source 3.3 vdd 8.7}
+# met3 tracks across the middle of the mirror row, offset from the row origin
+set row_tracks {mirror_source 16.4 diode_source 18.2 ibias 20.0 cascode_gate 21.8 gate_p 23.6 vdd 25.4}
 
 cellname create lna_bias
 load lna_bias
@@ -151,60 +176,46 @@ proc ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# x positions of the mirror row
-set x_dummy_left $x_array
-set x_segments {}
-for {set k 0} {$k < 6} {incr k} {
-    lappend x_segments [expr {$x_array + $dummy_width + $segment_gap + $k * ($segment_width + $segment_gap)}]
-}
-set x_active_right [expr {[lindex $x_segments end] + $segment_width}]
-set x_dummy_right [expr {$x_active_right + $segment_gap}]
-set x_array_right [expr {$x_dummy_right + $dummy_width}]
-set xc [expr {($x_array + $x_array_right) / 2.0}]
-
-# place the mirror array
-puts "lna_bias: placing the mirror array"
+# place the mirror row between its dummies
+puts "lna_bias: placing the mirror row"
 set drains {unit cascode_gate diode gate_p out ibias}
 set sources {unit mirror_source diode diode_source out mirror_source}
-for {set r 0} {$r < 6} {incr r} {
-    set y [expr {$y_mirror + $r * $row_pitch}]
-    fet pfet_01v8_lvt xdummy_p[expr {2 * $r}] $x_dummy_left $y 10 2 2
-    fet pfet_01v8_lvt xdummy_p[expr {2 * $r + 1}] $x_dummy_right $y 10 2 2
-    foreach device [lindex $mirror_rows $r] x $x_segments k {0 1 2 3 4 5} {
-        fet pfet_01v8_lvt xpmos_${device}_$r$k $x $y 10 2 $mirror_fingers
-    }
+fet pfet_01v8_lvt xdummy_p0 $x_dummy_left $y_mirror $mirror_finger_width 2 2
+fet pfet_01v8_lvt xdummy_p1 $x_dummy_right $y_mirror $mirror_finger_width 2 2
+set k 0
+foreach device $mirror_order x $x_segments {
+    fet pfet_01v8_lvt xpmos_${device}_$k $x $y_mirror $mirror_finger_width 2 $mirror_fingers
+    incr k
 }
 
 # join every strip to its track, sources on even strips and drains on odd
-for {set r 0} {$r < 6} {incr r} {
-    set y [expr {$y_mirror + $r * $row_pitch}]
-    foreach {net offset} $row_tracks {
-        rect m3 [lindex $x_segments 0] [expr {$y + $offset - 0.5}] $x_active_right [expr {$y + $offset + 0.5}]
-    }
-    foreach device [lindex $mirror_rows $r] x $x_segments {
-        for {set j 0} {$j <= $mirror_fingers} {incr j} {
-            set net [dict get [expr {$j % 2 ? $drains : $sources}] $device]
-            tap_track [expr {$x + 0.325 + $mirror_pitch * $j}] [expr {$y + [dict get $row_tracks $net]}]
-        }
+foreach net {mirror_source diode_source} {
+    set ty [expr {$y_mirror + [dict get $row_tracks $net]}]
+    rect m3 [lindex $x_segments 0] [expr {$ty - 0.5}] $x_switch_right [expr {$ty + 0.5}]
+}
+foreach net {ibias cascode_gate gate_p} {
+    set ty [expr {$y_mirror + [dict get $row_tracks $net]}]
+    rect m3 [lindex $x_segments 0] [expr {$ty - 0.5}] $x_active_right [expr {$ty + 0.5}]
+}
+foreach device $mirror_order x $x_segments {
+    for {set j 0} {$j <= $mirror_fingers} {incr j} {
+        set net [dict get [expr {$j % 2 ? $drains : $sources}] $device]
+        tap_track [expr {$x + 0.325 + $mirror_pitch * $j}] [expr {$y_mirror + [dict get $row_tracks $net]}]
     }
 }
 
-# gate bands between the rows, one above the top row and one below the bottom row
+# gate bands below and above the row
 set x_band_left [expr {[lindex $x_segments 0] + 0.3}]
 set x_band_right [expr {$x_active_right - 0.3}]
-set bands [list [expr {$y_mirror - 0.3}] [expr {$y_mirror + 0.295}]]
-for {set r 0} {$r < 5} {incr r} {
-    set y [expr {$y_mirror + $r * $row_pitch}]
-    lappend bands [expr {$y + 10.705}] [expr {$y + $row_pitch + 0.295}]
-}
-lappend bands [expr {$y_top_row + 10.705}] [expr {$y_top_row + 11.3}]
+set y_band_top [expr {$y_mirror + $mirror_finger_width + 1.3}]
+set bands [list [expr {$y_mirror - 0.3}] [expr {$y_mirror + 0.295}] [expr {$y_band_top - 0.595}] $y_band_top]
 foreach {y1 y2} $bands {
     rect m1 $x_band_left $y1 $x_band_right $y2
 }
 
-# tie the dummies to the ring with a met1 column on each side
-rect m1 $ring_left [expr {$y_mirror - 0.3}] [expr {$x_dummy_left + 5.02}] [expr {$y_top_row + 11.3}]
-rect m1 [expr {$x_dummy_right + 0.21}] [expr {$y_mirror - 0.3}] $ring_right [expr {$y_top_row + 11.3}]
+# tie the dummies to the ring, the left one on the ring's side and the right one on its top
+rect m1 $ring_left [expr {$y_mirror - 0.3}] [expr {$x_dummy_left + 5.02}] $y_band_top
+rect m1 [expr {$x_dummy_right + 0.21}] [expr {$y_mirror - 0.3}] [expr {$x_dummy_right + 5.02}] $p_ring_top
 
 # n-well tap columns in the segment gaps, so that no p-diffusion lies 15 um or more from a tap
 foreach x [concat $x_segments [list $x_dummy_right]] {
@@ -214,8 +225,8 @@ foreach x [concat $x_segments [list $x_dummy_right]] {
     vias [expr {$cx - 0.13}] [expr {$y_mirror - 0.27}] [expr {$cx + 0.13}] [expr {$p_ring_top - 0.23}] nsc
 }
 
-# met4 risers from the rows down to the switch row and the channel
-set riser_list {gate_p 1.0 cascode_gate 1.0 mirror_source 2.0 diode_source 2.0 ibias 1.0}
+# met4 risers from the row down to the channel
+set riser_list {gate_p 1.0 cascode_gate 1.0 mirror_source 2.0 ibias 1.0}
 set group_width -0.6
 foreach {net width} $riser_list { set group_width [expr {$group_width + $width + 0.6}] }
 set x [expr {$xc - $group_width / 2.0}]
@@ -223,20 +234,12 @@ foreach {net width} $riser_list {
     dict set risers $net [list $x [expr {$x + $width}]]
     set x [expr {$x + $width + 0.6}]
 }
-foreach {net bottom} [list \
-        gate_p [expr {[channel_y gate_p] - 0.3}] \
-        cascode_gate [expr {[channel_y cascode_gate] - 0.3}] \
-        mirror_source [expr {[channel_y mirror_source] - 0.3}] \
-        diode_source [expr {$y_switch + 2.8}] \
-        ibias [expr {[channel_y ibias] - 0.3}]] {
+foreach {net width} $riser_list {
     lassign [dict get $risers $net] x1 x2
-    set top [expr {$y_top_row + [dict get $row_tracks $net] + 0.5}]
-    if {$net eq "gate_p"} { set top [expr {$y_top_row + 11.3}] }
-    rect m4 $x1 $bottom $x2 $top
-    for {set r 0} {$r < 6} {incr r} {
-        set ty [expr {$y_mirror + $r * $row_pitch + [dict get $row_tracks $net]}]
-        vias [expr {$x1 + 0.1}] [expr {$ty - 0.4}] [expr {$x2 - 0.1}] [expr {$ty + 0.4}] via3
-    }
+    set ty [expr {$y_mirror + [dict get $row_tracks $net]}]
+    set top [expr {$net eq "gate_p" ? $y_band_top : $ty + 0.5}]
+    rect m4 $x1 [expr {[channel_y $net] - 0.3}] $x2 $top
+    vias [expr {$x1 + 0.1}] [expr {$ty - 0.4}] [expr {$x2 - 0.1}] [expr {$ty + 0.4}] via3
 }
 
 # gate bands up to the gate_p riser
@@ -246,52 +249,27 @@ foreach {y1 y2} $bands {
     stack [expr {$x1 + 0.2}] [expr {$ym - 0.2}] [expr {$x2 - 0.2}] [expr {$ym + 0.2}] {via1 via2 via3}
 }
 
-# switch row: enable logic PMOS, the replica and the source switch
-puts "lna_bias: placing the switch row"
-# The sense pair sits at the right end of the row, above the start-up NMOS,
-# so that kick stays short.
-set x_logic_p {3.0 5.5 8.0 10.5 137.5 140.0}
-foreach {name w l} [list xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xlp_inv_p $lp_inverter_p_width 0.15 \
-        xsense_enable 0.42 0.15 xsense_pullup 0.42 0.5] x $x_logic_p {
-    fet pfet_01v8 $name $x $y_switch $w $l 1
-    dict set logic_p $name [list $x $w $l]
-}
-set x_replica 20.5
-set x_switch 35.7
-set replica_fingers 24
-set switch_fingers 48
-set switch_pitch 0.54
-fet pfet_01v8 xsource_replica $x_replica $y_switch 10 0.25 $replica_fingers
-fet pfet_01v8 xsource_switch $x_switch $y_switch 10 0.25 $switch_fingers
-set replica_right [expr {$x_replica + 0.65 + $switch_pitch * $replica_fingers}]
-set switch_right [expr {$x_switch + 0.65 + $switch_pitch * $switch_fingers}]
-
-# switch row tracks
-set vdd_y [expr {$y_switch + [dict get $switch_tracks vdd]}]
-set mirror_source_y [expr {$y_switch + [dict get $switch_tracks mirror_source]}]
-set diode_source_y [expr {$y_switch + [dict get $switch_tracks diode_source]}]
-rect m3 $ring_left [expr {$vdd_y - 0.5}] $ring_right [expr {$vdd_y + 0.5}]
-foreach x [list [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]] {
-    tap_track $x $vdd_y
-}
-rect m3 [expr {$x_switch + 0.5}] [expr {$mirror_source_y - 0.5}] [lindex [dict get $risers mirror_source] 1] [expr {$mirror_source_y + 0.5}]
-rect m3 [expr {$x_replica + 0.5}] [expr {$diode_source_y - 0.5}] [lindex [dict get $risers diode_source] 1] [expr {$diode_source_y + 0.5}]
-foreach net {mirror_source diode_source} {
-    lassign [dict get $risers $net] x1 x2
-    set ty [expr {$y_switch + [dict get $switch_tracks $net]}]
-    vias [expr {$x1 + 0.1}] [expr {$ty - 0.4}] [expr {$x2 - 0.1}] [expr {$ty + 0.4}] via3
-}
-for {set j 0} {$j <= $replica_fingers} {incr j} {
-    tap_track [expr {$x_replica + 0.325 + $switch_pitch * $j}] [expr {$j % 2 ? $diode_source_y : $vdd_y}]
-}
-for {set j 0} {$j <= $switch_fingers} {incr j} {
-    tap_track [expr {$x_switch + 0.325 + $switch_pitch * $j}] [expr {$j % 2 ? $mirror_source_y : $vdd_y}]
+# source switch and replica, sources on even strips up to a vdd track led to the ring
+puts "lna_bias: placing the source switch and its replica"
+set switch_drains {replica diode_source switch mirror_source}
+set vdd_row_y [expr {$y_mirror + [dict get $row_tracks vdd]}]
+rect m3 [lindex $x_switch_islands 0] [expr {$vdd_row_y - 0.5}] $ring_right [expr {$vdd_row_y + 0.5}]
+tap_track [expr {$ring_right - 0.4}] $vdd_row_y
+set k 0
+foreach kind $switch_order x $x_switch_islands {
+    fet pfet_01v8 xsource_${kind}_$k $x $y_mirror $switch_finger_width 0.25 $switch_fingers
+    for {set j 0} {$j <= $switch_fingers} {incr j} {
+        set net [expr {$j % 2 ? [dict get $switch_drains $kind] : "vdd"}]
+        tap_track [expr {$x + 0.325 + $switch_pitch * $j}] [expr {$y_mirror + [dict get $row_tracks $net]}]
+    }
+    incr k
 }
 
-# gate straps of the replica and the switch, joined at their left ends
-set strap_low [list [expr {$y_switch - 0.35}] [expr {$y_switch + 0.295}]]
-set strap_high [list [expr {$y_switch + 10.705}] [expr {$y_switch + 11.3}]]
-foreach {x_left x_right} [list $x_replica $replica_right $x_switch $switch_right] {
+# gate straps of the replica and of the two switch islands, joined at their left ends
+lassign $x_switch_islands x_replica x_switch
+set strap_low [list [expr {$y_mirror - 0.35}] [expr {$y_mirror + 0.295}]]
+set strap_high [list [expr {$y_mirror + $switch_finger_width + 0.705}] [expr {$y_mirror + $switch_finger_width + 1.3}]]
+foreach {x_left x_right} [list $x_replica [expr {$x_replica + $switch_island_width}] $x_switch $x_switch_right] {
     foreach strap [list $strap_low $strap_high] {
         rect m1 [expr {$x_left - 1.4}] [lindex $strap 0] [expr {$x_right - 0.3}] [lindex $strap 1]
     }
@@ -302,15 +280,44 @@ foreach {x_left x_right} [list $x_replica $replica_right $x_switch $switch_right
 set x_vss_line [expr {$x_replica - 1.1}]
 rect m2 [expr {$x_vss_line - 0.2}] [expr {$n_ring_top - 0.7}] [expr {$x_vss_line + 0.2}] [expr {[lindex $strap_high 1] - 0.05}]
 land $x_vss_line [expr {$n_ring_top - 0.4}]
-land $x_vss_line [expr {$y_switch - 0.03}]
-land $x_vss_line [expr {$y_switch + 11.0}]
+land $x_vss_line [expr {$y_mirror - 0.03}]
+land $x_vss_line [expr {$y_mirror + $switch_finger_width + 1.0}]
 
 # switch gate down to en_n
 set x_en_line [expr {$x_switch - 1.1}]
 rect m2 [expr {$x_en_line - 0.2}] [expr {[channel_y en_n] - 0.3}] [expr {$x_en_line + 0.2}] [expr {[lindex $strap_high 1] - 0.05}]
-land $x_en_line [expr {$y_switch - 0.03}]
-land $x_en_line [expr {$y_switch + 11.0}]
+land $x_en_line [expr {$y_mirror - 0.03}]
+land $x_en_line [expr {$y_mirror + $switch_finger_width + 1.0}]
 drop $x_en_line [channel_y en_n]
+
+# place the start-up hold capacitor over the upper half of the mirror row,
+# its top plate on cascode_gate and its bottom plate on the replica's vss line
+set x_hold [expr {$xc + 4.0}]
+set y_hold [expr {$y_mirror + 26.0}]
+place $x_hold $y_hold
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xhold w $hold_width l $hold_length wmax $hold_width lmax $hold_length
+lassign [dict get $risers cascode_gate] x1 x2
+rect m4 $x1 [expr {$y_mirror + [dict get $row_tracks cascode_gate]}] $x2 [expr {$y_hold + 1.6}]
+rect m4 $x1 [expr {$y_hold + 0.6}] [expr {$x_hold + 2.0}] [expr {$y_hold + 1.6}]
+set x_hold_strip [expr {$x_hold + $hold_width + 1.36}]
+rect m4 $x_hold_strip [expr {$y_hold + 0.5}] [expr {$x_vss_line + 0.35}] [expr {$y_hold + 1.3}]
+stack [expr {$x_vss_line - 0.3}] [expr {$y_hold + 0.6}] [expr {$x_vss_line + 0.3}] [expr {$y_hold + 1.2}] {via2 via3}
+
+# logic row: the enable logic PMOS under a vdd track tapped at both ring sides
+puts "lna_bias: placing the logic row"
+# The sense pair sits at the right end of the row, above the start-up NMOS,
+# so that kick stays short.
+set x_logic_p {3.0 5.5 8.0 10.5 137.5 140.0}
+foreach {name w l} [list xinv_p 2 0.15 xbuf_p 2 0.15 xoff_gate_p 1 0.15 xlp_inv_p $lp_inverter_p_width 0.15 \
+        xsense_enable 0.42 0.15 xsense_pullup 0.42 0.5] x $x_logic_p {
+    fet pfet_01v8 $name $x $y_logic $w $l 1
+    dict set logic_p $name [list $x $w $l]
+}
+set vdd_y [expr {$y_logic + 4.3}]
+rect m3 $ring_left [expr {$vdd_y - 0.5}] $ring_right [expr {$vdd_y + 0.5}]
+foreach x [list [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}]] {
+    tap_track $x $vdd_y
+}
 
 # Enable logic PMOS: source up to vdd, drain down to its track, gate taken
 # from the lower pad to a met2 line on the left of the device.
@@ -325,8 +332,8 @@ set pfet_nets {
 dict for {name nets} $pfet_nets {
     lassign [dict get $logic_p $name] x w l
     lassign $nets source drain gate
-    set strip_low [expr {$y_switch + 0.5}]
-    set strip_high [expr {$y_switch + 0.5 + $w}]
+    set strip_low [expr {$y_logic + 0.5}]
+    set strip_high [expr {$y_logic + 0.5 + $w}]
     set x_source [expr {$x + 0.325}]
     set x_drain [expr {$x + 0.325 + $l + 0.29}]
     set x_pad [expr {$x + 0.325 + ($l + 0.29) / 2.0}]
@@ -339,17 +346,17 @@ dict for {name nets} $pfet_nets {
         drop $x_drain [channel_y $drain]
     }
     set x_gate [expr {$x - 0.57}]
-    rect m1 [expr {$x_gate - 0.23}] [expr {$y_switch - 0.2}] [expr {$x_pad + 0.145}] [expr {$y_switch + 0.295}]
+    rect m1 [expr {$x_gate - 0.23}] [expr {$y_logic - 0.2}] [expr {$x_pad + 0.145}] [expr {$y_logic + 0.295}]
     rect m1 [expr {$x_pad - 0.145}] [expr {$strip_high + 0.205}] [expr {$x_pad + 0.145}] [expr {$strip_high + 0.75}]
-    rect m2 [expr {$x_gate - 0.13}] [expr {[channel_y $gate] - 0.2}] [expr {$x_gate + 0.13}] [expr {$y_switch + 0.2}]
-    land $x_gate [expr {$y_switch + 0.05}]
+    rect m2 [expr {$x_gate - 0.13}] [expr {[channel_y $gate] - 0.2}] [expr {$x_gate + 0.13}] [expr {$y_logic + 0.2}]
+    land $x_gate [expr {$y_logic + 0.05}]
     drop $x_gate [channel_y $gate]
 }
 
 # sense_mid between the sense devices
 lassign [dict get $logic_p xsense_enable] x_enable
 lassign [dict get $logic_p xsense_pullup] x_pullup
-rect m1 [expr {$x_enable + 0.65}] [expr {$y_switch + 0.55}] [expr {$x_pullup + 0.44}] [expr {$y_switch + 0.87}]
+rect m1 [expr {$x_enable + 0.65}] [expr {$y_logic + 0.55}] [expr {$x_pullup + 0.44}] [expr {$y_logic + 0.87}]
 
 # n-well over the PMOS block, tapped to vdd by its ring
 rect nwell 0 [expr {$p_ring_bottom - 0.25}] $cell_width [expr {$p_ring_top + 0.25}]
@@ -362,10 +369,10 @@ ring psd psc $ring_left $n_ring_bottom $ring_right $n_ring_top
 # kick runs only between the start-up NMOS and the sense pair. Drawn across
 # the cell, it carried 37 fF, 29 fF of it coupled to gate_n and en_n, and the
 # weak pull-up then started the bias late at 1.62 V and -20 C.
-set track_span {kick {122.9 144.9}}
+set track_span [list kick {122.9 144.9} en_n [list 1.5 [expr {$x_en_line + 0.3}]]]
 foreach {net y} $channel {
     set x1 1.5
-    set x2 [expr {$cell_width - 1.5}]
+    set x2 $channel_right
     if {[dict exists $track_span $net]} {
         lassign [dict get $track_span $net] x1 x2
     }
@@ -379,7 +386,7 @@ foreach net {gate_p cascode_gate mirror_source ibias} {
 
 # beta multiplier row between its dummies, then the cascodes
 puts "lna_bias: placing the NMOS block"
-set x_beta 53.0
+set x_beta 46.7
 fet nfet_01v8 xdummy_n0 $x_beta $y_beta 2 0.15 2
 set x_beta_segments {}
 set k 0
@@ -394,10 +401,14 @@ fet nfet_01v8 xdummy_n1 [expr {$x_beta_right + $beta_gap}] $y_beta 2 0.15 2
 
 set x_cascode_unit [expr {$x_beta_right + 2 * $beta_gap + $beta_width + 1.5}]
 set x_cascode_wide [expr {$x_cascode_unit + 0.29 + 4 * $beta_pitch + 1.6}]
-set cascode_pitch 0.79
 fet nfet_01v8 xcascode_unit $x_cascode_unit $y_beta 2 0.15 4
-fet nfet_01v8 xcascode_wide $x_cascode_wide $y_beta 5 0.5 16
-set cascode_wide_right [expr {$x_cascode_wide + 0.29 + 16 * $cascode_pitch}]
+set x_cascode_islands {}
+for {set k 0} {$k < $cascode_islands} {incr k} {
+    set x [expr {$x_cascode_wide + $k * ($cascode_island_width + $cascode_gap)}]
+    lappend x_cascode_islands $x
+    fet nfet_01v8 xcascode_wide_$k $x $y_beta 5 0.5 2
+}
+set cascode_wide_right [expr {[lindex $x_cascode_islands end] + $cascode_island_width}]
 
 # beta row strips: unit sources to the ring, wide sources to degen, drains up
 set strip_low [expr {$y_beta + 0.44}]
@@ -436,7 +447,7 @@ foreach x [list $x_beta [expr {$x_beta_right + $beta_gap}]] {
 }
 
 # degen, unit_drain and wide_drain tracks
-set x_rset 50.0
+set x_rset 43.7
 rect m3 [expr {$x_rset + 0.2}] [expr {$degen_y - 0.3}] [expr {$x_beta_right - 0.1}] [expr {$degen_y + 0.3}]
 rect m3 [lindex $x_beta_segments 4] [expr {$unit_drain_y - 0.3}] [expr {$x_cascode_unit + 2.21}] [expr {$unit_drain_y + 0.3}]
 rect m3 [lindex $x_beta_segments 0] [expr {$wide_drain_y - 0.3}] $cascode_wide_right [expr {$wide_drain_y + 0.3}]
@@ -452,13 +463,15 @@ for {set j 0} {$j <= 4} {incr j} {
         drop $cx $unit_drain_y
     }
 }
-for {set j 0} {$j <= 16} {incr j} {
-    set cx [expr {$x_cascode_wide + 0.145 + $cascode_pitch * $j}]
-    if {$j % 2} {
-        stub $cx $strip_low [expr {$y_beta + 5.44}] [expr {[channel_y gate_p] + 0.2}]
-        drop $cx [channel_y gate_p]
-    } else {
-        tap_track $cx $wide_drain_y
+foreach x $x_cascode_islands {
+    foreach j {0 1 2} {
+        set cx [expr {$x + 0.145 + $cascode_pitch * $j}]
+        if {$j % 2} {
+            stub $cx $strip_low [expr {$y_beta + 5.44}] [expr {[channel_y gate_p] + 0.2}]
+            drop $cx [channel_y gate_p]
+        } else {
+            tap_track $cx $wide_drain_y
+        }
     }
 }
 
@@ -625,7 +638,7 @@ set x_unit_track [lindex $x_beta_segments 4]
 tag unit_drain m3 $x_unit_track [expr {$unit_drain_y - 0.3}] [expr {$x_unit_track + 0.5}] [expr {$unit_drain_y + 0.3}]
 set x_wide_track [lindex $x_beta_segments 0]
 tag wide_drain m3 $x_wide_track [expr {$wide_drain_y - 0.3}] [expr {$x_wide_track + 0.5}] [expr {$wide_drain_y + 0.3}]
-tag sense_mid m1 [expr {$x_enable + 0.7}] [expr {$y_switch + 0.55}] [expr {$x_enable + 1.0}] [expr {$y_switch + 0.87}]
+tag sense_mid m1 [expr {$x_enable + 0.7}] [expr {$y_logic + 0.55}] [expr {$x_enable + 1.0}] [expr {$y_logic + 0.87}]
 
 # write the GDS
 select top cell
