@@ -12,10 +12,12 @@ xbias en_core lp_core ibias vddl vss lna_bias
 * bypass path and mode decode
 xbypass gate tank rpar_return en bypass lp en_core lp_core lp_core_n vddl vss rfgnd lna_bypass
 
-* gate resistance of M1, not simulated by the kit model or the capacitance extraction
-* 136 drawn fingers of 2 um, each contacted at one end: poly 214 ohm and contact 161 ohm a finger in parallel,
-* plus 0.3 ohm of straps and vias
-Rg rfin gate 3.05
+* gate resistance of M1 outside the core's RC extraction
+* The RC extraction already holds all of it. Magic puts each finger's gate terminal at the middle of its
+* channel, so it extracts the contact and poly head (221 ohm) and half of the 643 ohm of channel poly, where
+* the one-end contact gives a third. That is 4.0 ohm over the 136 fingers against 3.05 ohm distributed, so
+* Rg only joins the pad to the gate. Use 3.05 ohm here if the core is simulated from its capacitance extraction.
+Rg rfin gate 1m
 
 * drain coil, on chip, Q of 8 at 2.44 GHz
 * 5.6 nH centres the tank with the bypass path's off capacitance on it.

@@ -10,13 +10,17 @@
 * input device and cascode
 * Fingers are 2 um wide at L = 0.15 um, because the drawn gates are contacted at one end only.
 * The even count puts sources on both outer strips.
-xm1 mid gate src sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
-xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
+xm1 mid gate src sub sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 sa=0.31 sb=0.31 sd=0.33 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ 0.57 pF at the gate with pad, overlap and Miller, so Qs = 2.3
+xm2 tank ibias mid vss sky130_fd_pr__nfet_01v8 w=272 l=0.15 nf=136 sa=0.31 sb=0.31 sd=0.33 ad=39.44 as=40.02 pd=311.44 ps=316.02 $ same as M1, holds the Miller factor near 2
 
 * bias replica, N = 34
-* Keep Mb and Mbc in the form of M1 and M2. Plain ngspice outside the HSPICE mode reads a lone finger differently.
-xmb xb vbias vss sub sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, 13 uA/um at 108 uA
-xmbc vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 4 of 136 fingers, so Mb sees the Vds of M1
+* Each half is two fingers in the middle of one diffusion with 22 dummies either side, so that its ends
+* give the mean length-of-diffusion stress of M1's 136 fingers. Keep the drawn sa, sb and sd on all six
+* devices: the kit's model moves the mirror ratio by about 1.4 between bare islands and M1's diffusion.
+xmb_left xb vbias vss sub sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 sa=10.87 sb=10.87 sd=0.33 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 of 136 fingers, 13 uA/um at 108 uA with the right half
+xmb_right xb vbias vss sub sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 sa=10.87 sb=10.87 sd=0.33 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmbc_left vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 sa=10.87 sb=10.87 sd=0.33 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ so Mb sees the Vds of M1
+xmbc_right vbias ibias xb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 sa=10.87 sb=10.87 sd=0.33 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * cascode gate drop
 * Rc lifts the cascode gate by Iref Rc above vbias. A diode-connected Mbc would need 1.72 V at ss and -20 C, above the 1.62 V supply.
@@ -46,6 +50,6 @@ xc2 c2_mid vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 $ 0.55 pF, beside the 0.
 
 * divider damping
 * R2 gives the output port loss near 5 GHz. Without it K falls to 0.64 there with 2 nH vss bondwires.
-xr2 out c2_mid sky130_fd_pr__res_generic_po w=2.2 l=1 $ 22 ohm
+xr2 out c2_mid sky130_fd_pr__res_generic_po w=22 l=1.2 $ 2.6 ohm, and about 24 ohm more in its contact heads, which the RC view extracts
 
 .ends lna_core
