@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode lp_mode
 
-.PHONY: venv layout plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
+.PHONY: venv layout netlists plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
 
 venv: $(STAMP)
 
@@ -34,12 +34,19 @@ layout:
 		grep "^$$cell:" build/layout/$$cell.log; \
 	done
 
+# every drawn block's netlist from Magic's extraction, each finger given its drawn diffusion lengths; the core
+# keeps its wire resistance, with its substrate ring, the replica's inner node and M1's drains as one node each
+netlists: $(STAMP) layout
+	$(PYTHON) -m lovage.extract lna_bias
+	$(PYTHON) -m lovage.extract lna_bypass
+	$(PYTHON) -m lovage.extract lna_core --rc --lump sub xb mid
+
 # pictures of the drawn blocks for the documents
 plot: layout
 	klayout -zz -r layout/plot.py
 
 # Touchstone views of both modes at every corner, from the extracted blocks
-views: $(STAMP) layout
+views: $(STAMP) layout netlists
 	$(PYTHON) -m lovage.views
 
 # datasheet plots from the last sign-off run and the last level sweep, drawn without running either again
@@ -47,23 +54,27 @@ datasheet: $(STAMP)
 	$(PYTHON) -m lovage.datasheet build/signoff/lovage_lna doc/plots
 
 # whole sign-off of each configuration; the verdicts are collected so one failure does not hide the next
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout netlists
 	@status=0; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || status=1; \
 	done; exit $$status
 
 # measurement-code tests, then the sign-off
-test: layout unit signoff
+test: layout netlists unit signoff
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -v tests
 
-# CPU seconds of one run of each bench at the typical corner, without mismatch samples
-cpu: $(STAMP)
-	@for bench in $(BENCHES); do \
-		/usr/bin/time -f "$$bench: %U s user, %S s system" \
-			signoff sim $(CONFIG) $$bench --corner tt_027C_1v80 --samples 0 > /dev/null || exit 1; \
+# CPU seconds of each bench at the typical corner without mismatch samples, in all and for each of its runs (one
+# a mode or package parameter that its rows set)
+cpu: $(STAMP) netlists
+	@mkdir -p build/cpu; for bench in $(BENCHES); do \
+		/usr/bin/time -o build/cpu/$$bench.time -f "%U %S" \
+			signoff sim $(CONFIG) $$bench --corner tt_027C_1v80 --samples 0 --out build/cpu/$$bench > build/cpu/$$bench.log || exit 1; \
+		runs=$$(grep -c "^$$bench tt_027C_1v80" build/cpu/$$bench.log); \
+		read user system < build/cpu/$$bench.time; \
+		echo "$$bench: $$user s user, $$system s system, $$runs runs, $$(echo "$$user $$runs" | awk '{printf "%.1f", $$1 / $$2}') s user a run"; \
 	done
 
 pending:
@@ -72,7 +83,7 @@ pending:
 # recorded sweeps outside CI: Iref and core current against vdd, the vss and rfgnd bondwires, the substrate
 # estimate and the settling against Cblk
 CORNERS = tt_027C_1v80 ss_085C_1v62 ss_m20C_1v62 ff_m20C_1v98 ff_m20C_1v62
-sweeps: $(STAMP)
+sweeps: $(STAMP) netlists
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at vdd=1.62,1.8,1.98 | grep '^enable' || exit 1; \
 	done
@@ -95,29 +106,29 @@ sweeps: $(STAMP)
 space := $(empty) $(empty)
 comma := ,
 CROSSINGS = ff_085C_1v62_low ff_085C_1v62_high ss_085C_1v98_low fs_085C_1v62_low fs_085C_1v62_high sf_085C_1v62_low sf_085C_1v62_high
-crossings: $(STAMP)
+crossings: $(STAMP) netlists
 	@for bench in $(BENCHES); do \
 		signoff sim runs/crossings.toml $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 -j 2 | grep "^$$bench" || exit 1; \
 	done
 
 # two-tone intermodulation outside CI at -30, -25 and -20 dBm a tone, every corner and the highest-overdrive
 # crossing, beside the model's IIP3 at the same corners
-two_tone: $(STAMP)
+two_tone: $(STAMP) netlists
 	$(PYTHON) runs/two_tone_record.py
 
 # gain against input level up to each mode's 1 dB compression point at every corner, outside CI; the datasheet's
 # gain plot reads its runs
-level_sweep: $(STAMP) layout
+level_sweep: $(STAMP) layout netlists
 	signoff sim runs/level_sweep.toml level_sweep --samples 0 -j 2 --out build/level_sweep | grep '^level_sweep'
 
 # output match against tap ratio and tank loading outside CI
-output_sweep: $(STAMP)
+output_sweep: $(STAMP) netlists
 	runs/output_sweep.sh
 
 # bypass path outside CI: series and Rpar switch widths, Ld and Lg against both modes, and high-gain NF before the path
-bypass_sweep: $(STAMP) layout
+bypass_sweep: $(STAMP) layout netlists
 	runs/bypass_sweep.sh
 
 # thirty fixed-seed mismatch samples at the typical corner on the extracted blocks, outside CI
-seeds: $(STAMP) layout
+seeds: $(STAMP) layout netlists
 	$(PYTHON) runs/seeds_record.py

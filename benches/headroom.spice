@@ -18,8 +18,9 @@ xsrc emf rf_in source50
 xload rf_out load50
 
 * probe copies of the core and bias devices
-* Extraction renumbers the drawn blocks' devices, so each device is copied here, one finger pair of the same finger
-* width and length, and its terminals are set to the voltages of the blocks' nets after the first operating point.
+* Extraction renumbers the drawn blocks' devices, so each device is copied here with its finger width and length
+* and its drawn diffusion lengths (M1 and M2 as the replica, whose ends match theirs), and its terminals are set to
+* the voltages of the blocks' nets after the first operating point.
 Vm1_drain m1_drain 0 0
 Vm1_gate m1_gate 0 0
 Vm1_source m1_source 0 0
@@ -29,10 +30,10 @@ Vmb_drain mb_drain 0 0
 Vvbias vbias 0 0
 Vchip_vss chip_vss 0 0
 Vbody body 0 0
-xprobe_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_m2 m2_drain cascode_gate m1_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_mb mb_drain vbias chip_vss body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_mbc vbias cascode_gate mb_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xprobe_m1 m1_drain m1_gate m1_source body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=10.87 sb=10.87 sd=0.33
+xprobe_m2 m2_drain cascode_gate m1_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=10.87 sb=10.87 sd=0.33
+xprobe_mb mb_drain vbias chip_vss body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=10.87 sb=10.87 sd=0.33
+xprobe_mbc vbias cascode_gate mb_drain body sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=10.87 sb=10.87 sd=0.33
 
 * bias block nets
 Vgate_n gate_n 0 0
@@ -44,12 +45,12 @@ Vbias_cascode bias_cascode 0 0
 Vmirror_source mirror_source 0 0
 Vibias ibias 0 0
 Vlocal_supply local_supply 0 0
-xprobe_nmos_unit unit_drain gate_n chip_vss chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_cascode_unit gate_n bias_cascode unit_drain chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_nmos_wide wide_drain gate_n degen chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xprobe_cascode_wide gate_p bias_cascode wide_drain chip_vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xprobe_pmos_unit bias_cascode gate_p mirror_source local_supply sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xprobe_pmos_out ibias gate_p mirror_source local_supply sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xprobe_nmos_unit unit_drain gate_n chip_vss chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=0.31 sb=0.31 sd=0.33
+xprobe_cascode_unit gate_n bias_cascode unit_drain chip_vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.32 as=1.9 pd=9.32 ps=13.9 sa=0.31 sb=0.31 sd=0.33
+xprobe_nmos_wide wide_drain gate_n degen chip_vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 sa=0.31 sb=0.31 sd=0.33
+xprobe_cascode_wide gate_p bias_cascode wide_drain chip_vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 sa=0.29 sb=0.29 sd=0.29
+xprobe_pmos_unit bias_cascode gate_p mirror_source local_supply sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=6 ad=43.5 as=58 pd=301.74 ps=402.32 sa=0.29 sb=0.29 sd=0.29
+xprobe_pmos_out ibias gate_p mirror_source local_supply sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=6 ad=43.5 as=58 pd=301.74 ps=402.32 sa=0.29 sb=0.29 sd=0.29
 
 .control
 op
