@@ -25,10 +25,12 @@ xload rf_out load50
 set num_threads=1
 
 * bypass at -30, -15, -10, -7 and -5 dBm available
-* Each level restarts from a fresh operating point, so no run inherits the last one's state.
+* Each level restarts from a fresh operating point, so no run inherits the last one's state. The reset also drops
+* the save list, so it is given again after each one.
 foreach volts 0.02000 0.11247 0.20000 0.28251 0.35566
     alterparam tone_volts = $volts
     reset
+    save emf rf_out l.xboard.xlna.ld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)
@@ -36,11 +38,12 @@ foreach volts 0.02000 0.11247 0.20000 0.28251 0.35566
     write bypass_{$volts}.raw emf vout i_core
 end
 
-* high gain at -30, -20, -15 and -10 dBm
+* high gain at -30 and -10 dBm, the two steps that its figures read
 alterparam bypass_volts = 0
-foreach volts 0.02000 0.06325 0.11247 0.20000
+foreach volts 0.02000 0.20000
     alterparam tone_volts = $volts
     reset
+    save emf rf_out l.xboard.xlna.ld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)

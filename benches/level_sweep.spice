@@ -25,10 +25,12 @@ xload rf_out load50
 set num_threads=1
 
 * bypass at -30, -10, -5, 0, 2, 4, 6, 8, 10 and 12 dBm available
-* Each level restarts from a fresh operating point, so no run inherits the last one's state.
+* Each level restarts from a fresh operating point, so no run inherits the last one's state. The reset also drops
+* the save list, so it is given again after each one.
 foreach volts 0.02000 0.20000 0.35566 0.63246 0.79621 1.00237 1.26191 1.58866 2.00000 2.51785
     alterparam tone_volts = $volts
     reset
+    save emf rf_out l.xboard.xlna.ld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)
@@ -41,6 +43,7 @@ alterparam bypass_volts = 0
 foreach volts 0.02000 0.06325 0.10024 0.12619 0.15887 0.20000 0.25179 0.31698 0.39905
     alterparam tone_volts = $volts
     reset
+    save emf rf_out l.xboard.xlna.ld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)
@@ -53,6 +56,7 @@ alterparam lp_pin = 1
 foreach volts 0.02000 0.03991 0.06325 0.07962 0.10024 0.12619 0.15887 0.20000 0.25179 0.31698 0.39905
     alterparam tone_volts = $volts
     reset
+    save emf rf_out l.xboard.xlna.ld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)

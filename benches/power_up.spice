@@ -5,25 +5,20 @@ lovage-lna start-up with en high, fast and slow supply ramps
 .include cells/lna.spice
 .include benches/board.spice
 
-* two amplifiers, one per ramp, with en tied to their own supply
-Vfast supply_fast 0 pwl(0 0 1u {vdd})
-Ren_fast supply_fast en_fast 1k
-Rbypass_fast bypass_fast 0 1k
-xlp_fast supply_fast lp_fast lp_level
-xfast rf_in_fast rf_out_fast supply_fast en_fast bypass_fast lp_fast board
-Vsrc_fast emf_fast 0 dc 0
-xsrc_fast emf_fast rf_in_fast source50
-xload_fast rf_out_fast load50
+* supply ramp time, 1 us, then 10 ms as from a slow regulator
+.param ramp=1u
 
-* a 10 ms ramp, as from a slow regulator
-Vslow supply_slow 0 pwl(0 0 10m {vdd})
-Ren_slow supply_slow en_slow 1k
-Rbypass_slow bypass_slow 0 1k
-xlp_slow supply_slow lp_slow lp_level
-xslow rf_in_slow rf_out_slow supply_slow en_slow bypass_slow lp_slow board
-Vsrc_slow emf_slow 0 dc 0
-xsrc_slow emf_slow rf_in_slow source50
-xload_slow rf_out_slow load50
+* supply with en tied to it, bypass low
+Vsup supply 0 pwl(0 0 {ramp} {vdd})
+Ren supply en 1k
+Rbypass bypass 0 1k
+xlp supply lp lp_level
+xboard rf_in rf_out supply en bypass lp board
+
+* quiet 50 ohm source and load
+Vsrc emf 0 dc 0
+xsrc emf rf_in source50
+xload rf_out load50
 
 * damp the trapezoidal ringing of the bondwires against the decoupling
 .options method=gear
@@ -41,24 +36,30 @@ Esense_gate sense_gate 0 en_n 0 1
 Esense_source sense_source 0 local_supply 0 1
 xsense_enable sense_drain sense_gate sense_source sense_source sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends startup_probe
-xprobe_fast xfast.xlna.xbias.kick xfast.xlna.xbias.gate_p xfast.xlna.xbias.sense_mid xfast.xlna.xbias.en_n xfast.xlna.vddl xfast.vss startup_probe
-xprobe_slow xslow.xlna.xbias.kick xslow.xlna.xbias.gate_p xslow.xlna.xbias.sense_mid xslow.xlna.xbias.en_n xslow.xlna.vddl xslow.vss startup_probe
+xprobe xboard.xlna.xbias.kick xboard.xlna.xbias.gate_p xboard.xlna.xbias.sense_mid xboard.xlna.xbias.en_n xboard.xlna.vddl xboard.vss startup_probe
 
 .control
-save supply_fast supply_slow vfast#branch vslow#branch l.xfast.xlna.ld#branch l.xslow.xlna.ld#branch e.xprobe_fast.estart_drain#branch e.xprobe_fast.esense_source#branch e.xprobe_slow.estart_drain#branch e.xprobe_slow.esense_source#branch
-tran 10n 10.012m 0 5u uic
+set num_threads=1
 
-* write each amplifier under the same vector names
-let supply = v(supply_fast)
-let i_supply = -vfast#branch
-let i_core = -l.xfast.xlna.ld#branch
-let i_startup = abs(e.xprobe_fast.estart_drain#branch) + abs(e.xprobe_fast.esense_source#branch)
+* fast ramp from the zero state, with every supply at 0 V
+* Steps are held to 20 ns, as in the enable bench. With 5 us allowed, the steps after the start-up edge grow to
+* 0.4 us and overshoot the settled current by 0.2% in low power at tt, eight times the settling error of fine steps.
+save supply vsup#branch l.xboard.xlna.ld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
+tran 10n 12u 0 20n uic
+let i_supply = -vsup#branch
+let i_core = -l.xboard.xlna.ld#branch
+let i_startup = abs(e.xprobe.estart_drain#branch) + abs(e.xprobe.esense_source#branch)
 write power_up_fast.raw supply i_supply i_core i_startup
 
-let supply = v(supply_slow)
-let i_supply = -vslow#branch
-let i_core = -l.xslow.xlna.ld#branch
-let i_startup = abs(e.xprobe_slow.estart_drain#branch) + abs(e.xprobe_slow.esense_source#branch)
+* slow ramp in a run of its own
+* Each ramp has its own run, so the fast one is not carried through the slow one's 10 ms.
+alterparam ramp = 10m
+reset
+save supply vsup#branch l.xboard.xlna.ld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
+tran 10n 10.012m 0 5u uic
+let i_supply = -vsup#branch
+let i_core = -l.xboard.xlna.ld#branch
+let i_startup = abs(e.xprobe.estart_drain#branch) + abs(e.xprobe.esense_source#branch)
 write power_up_slow.raw supply i_supply i_core i_startup
 .endc
 .end

@@ -22,6 +22,8 @@ xsrc emf rf_in source50
 xload rf_out load50
 
 .control
+set num_threads=1
+save emf rf_out l.xboard.xlna.ld#branch
 op
 let i_core = -l.xboard.xlna.ld#branch
 write op.raw i_core

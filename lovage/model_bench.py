@@ -29,13 +29,19 @@ TONE_SPAN = 10 / post.TONE_HZ
 NGSPICE_SECONDS = 600
 RPAR_PROBE_VOLTS = 0.01
 
+# low-power sweep placement
+PROBE_DBM = (-38.0, -28.0)
+CUBIC_COMPRESSION_DB = 9.64
+TOP_UNDER_COMPRESSION_DB = 11.0
+TOP_RISE_DB = (1.0, 12.0)
+
 
 def say(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def compose(deck, header, cells, folder, extra=None):
-    """Deck text with the corner's header and cells in place of its own cell includes."""
+def compose(deck, header, cells, folder, extra=None, levels=None):
+    """Deck text with the corner's header and cells in place of its own cell includes, and its levels if given."""
     text = (ROOT / deck).read_text().splitlines()
     body = [text[0], f".include {header}", f".include {cells}"]
     for line in text[1:]:
@@ -44,6 +50,8 @@ def compose(deck, header, cells, folder, extra=None):
             continue
         if include:
             line = f".include {ROOT / include.group(1)}"
+        if levels is not None and re.match(r"\s*foreach\s+volts\s", line):
+            line = "foreach volts " + " ".join(levels)
         body.append(line)
         if extra and line.strip() == extra[0]:
             body.append(extra[1])
@@ -111,13 +119,42 @@ def sweep_levels(deck):
 
 
 def sweep(folder, levels):
-    """Emf and output phasors at each level of the sweep."""
+    """Emf and output phasors at each level of the sweep, weakest first."""
     emf, output = [], []
     for level in levels:
         time, wave = post.read_transient(folder / f"sweep_{level}.raw", ["emf", "vout"])
         emf.append(tone_phasor(time, wave["emf"], post.TONE_HZ, TONE_SPAN))
         output.append(tone_phasor(time, wave["vout"], post.TONE_HZ, TONE_SPAN))
-    return np.array(emf), np.array(output)
+    order = np.argsort(np.abs(emf))
+    return np.array(emf)[order], np.array(output)[order]
+
+
+def emf_volts(level_dbm):
+    """Emf amplitude, as the sweep deck writes it, of a 50 ohm source of this available power."""
+    return f"{math.sqrt(8 * rf.Z0 * 1e-3 * 10 ** (level_dbm / 10)):.5f}"
+
+
+def low_power(header):
+    """Whether the corner's header sets the lp pin high."""
+    pins = re.findall(r"^\.param\s+lp_pin\s*=\s*(\S+)", Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    return bool(pins) and float(pins[-1]) > 0.5
+
+
+def placed_levels(emf, output):
+    """The two upper steps of the low-power sweep, placed from the cubic through the two probe steps.
+
+    A cubic compresses by 1 dB about 9.64 dB under its intercept, so the top step goes 11 dB under that, where the
+    cubic changes the gain by about 0.075 dB, and the middle step half-way from the probe's top to it.
+    """
+    basis = np.stack([emf, np.abs(emf) ** 2 * emf], axis=1)
+    c1, c3 = np.linalg.solve(basis, output)
+    compression = model.iip3_dbm(c1, c3) - CUBIC_COMPRESSION_DB
+    probe_top = float(rf.available_dbm(emf[-1]))
+
+    # keep the placed steps above the probe and within reach of it, whatever a flat probe reads
+    low, high = TOP_RISE_DB
+    top = min(max(compression - TOP_UNDER_COMPRESSION_DB, probe_top + low), probe_top + high)
+    return [emf_volts((probe_top + top) / 2), emf_volts(top)]
 
 
 def linearity(emf, output):
@@ -135,6 +172,8 @@ def linearity(emf, output):
         "oip3_dbm": float(intercept + gain),
         "expansion": bool(np.real(c3 / c1) > 0),
         "top_dbm": float(rf.available_dbm(emf[-1])),
+        "compression_dbm": float(intercept - CUBIC_COMPRESSION_DB),
+        "top_under_compression_db": float(intercept - CUBIC_COMPRESSION_DB - rf.available_dbm(emf[-1])),
         "top_gain_change_db": float(abs(gains[-1] - gains[0])),
         "fit_residual_db": quality["fit_residual_db"],
         "cubic_share_db": quality["cubic_share_db"],
@@ -142,9 +181,35 @@ def linearity(emf, output):
     }
 
 
+def level_sweep(directory, header, cells):
+    """Emf and output phasors of the level sweep; in low power two probe steps place the two upper ones."""
+    folder = directory / "sweep"
+    folder.mkdir(exist_ok=True)
+    if not low_power(header):
+        levels = sweep_levels(SWEEP_DECK)
+        run(compose(SWEEP_DECK, header, cells, folder), folder)
+        return sweep(folder, levels)
+
+    # probe steps first, in a folder of their own
+    probe_folder = directory / "probe"
+    probe_folder.mkdir(exist_ok=True)
+    probe = [emf_volts(level) for level in PROBE_DBM]
+    run(compose(SWEEP_DECK, header, cells, probe_folder, levels=probe), probe_folder)
+    probe_emf, probe_output = sweep(probe_folder, probe)
+
+    # placed steps
+    placed = placed_levels(probe_emf, probe_output)
+    say(f"low power: probe steps at {', '.join(probe)} V, placed steps at {', '.join(placed)} V")
+    run(compose(SWEEP_DECK, header, cells, folder, levels=placed), folder)
+    placed_emf, placed_output = sweep(folder, placed)
+    emf = np.concatenate([probe_emf, placed_emf])
+    order = np.argsort(np.abs(emf))
+    return emf[order], np.concatenate([probe_output, placed_output])[order]
+
+
 def measure(directory, header, cells, celsius):
     kelvin = celsius + model.CELSIUS
-    folders = {name: directory / name for name in ("core", "noise", "sweep")}
+    folders = {name: directory / name for name in ("core", "noise")}
     for folder in folders.values():
         folder.mkdir(exist_ok=True)
 
@@ -154,7 +219,6 @@ def measure(directory, header, cells, celsius):
     probe = f"Vrpar rpar_probe 0 dc {{vdd + {RPAR_PROBE_VOLTS:g}}}"
     run(compose(CORE_DECK, header, cells, folders["core"], (probe, rpar_line)), folders["core"])
     run(compose(NOISE_DECK, header, cells, folders["noise"]), folders["noise"])
-    run(compose(SWEEP_DECK, header, cells, folders["sweep"]), folders["sweep"])
 
     # core parameters at 2.44 GHz
     post.check_bias(folders["core"])
@@ -174,8 +238,7 @@ def measure(directory, header, cells, celsius):
     error = np.abs(model_nf - transistor_nf)
 
     # IIP3 from the level sweep
-    emf, output = sweep(folders["sweep"], sweep_levels(SWEEP_DECK))
-    fit = linearity(emf, output)
+    fit = linearity(*level_sweep(directory, header, cells))
     figures = {
         "iip3_dbm": fit["iip3_dbm"],
         "nf_error_db": worst_in_band(frequency, error, post.BLUETOOTH, "max"),
@@ -185,6 +248,8 @@ def measure(directory, header, cells, celsius):
         "transistor_nf_max_db": worst_in_band(frequency, transistor_nf, post.BLUETOOTH, "max"),
         "gain_db": fit["gain_db"],
         "top_dbm": fit["top_dbm"],
+        "compression_dbm": fit["compression_dbm"],
+        "top_under_compression_db": fit["top_under_compression_db"],
         "top_gain_change_db": fit["top_gain_change_db"],
         "fit_residual_db": fit["fit_residual_db"],
         "cubic_share_db": fit["cubic_share_db"],

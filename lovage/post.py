@@ -16,7 +16,6 @@ from lovage.transient import (US, check_time, crossings, fall_time, first_reach,
 BLUETOOTH = (2.40e9, 2.48e9)
 STABILITY_BAND = (0.1e9, 10e9)
 TONE_HZ = 2.44e9
-TONE_SPAN = 10e-9
 STEP_SPAN = 8 / TONE_HZ
 STEP_REFERENCE_DBM = -30
 STEP_STRONG_DBM = -10
@@ -346,8 +345,8 @@ def tone(folder):
     check_bias(folder)
     path = folder / "tone.raw"
     time, wave = read_transient(path, ["emf", "vout"])
-    emf = tone_amplitude(time, wave["emf"], TONE_HZ, TONE_SPAN)
-    out = tone_amplitude(time, wave["vout"], TONE_HZ, TONE_SPAN)
+    emf = tone_amplitude(time, wave["emf"], TONE_HZ, STEP_SPAN)
+    out = tone_amplitude(time, wave["vout"], TONE_HZ, STEP_SPAN)
     if emf == 0 or out == 0:
         raise MeasureError(f"{path}: no tone at {TONE_HZ / 1e9:g} GHz in emf or vout")
     return {"gain_db": float(rf.transducer_gain_db(emf, out))}

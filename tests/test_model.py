@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -11,7 +12,7 @@ import skrf
 from scipy.constants import k as BOLTZMANN
 
 from conftest import ROOT, say
-from lovage import MeasureError, model, model_bench, netlist, rawfile
+from lovage import MeasureError, model, model_bench, netlist, rawfile, rf
 
 OMEGA = 2 * np.pi * 2.44e9
 BAND = skrf.Frequency.from_f(np.linspace(2.40e9, 2.48e9, 5), unit="hz")
@@ -209,6 +210,43 @@ def test_twice_the_cubic_term_is_seen(tmp_path):
     assert fit["iip3_dbm"] == pytest.approx(known_iip3_dbm(2.5, -2.0) - 10 * math.log10(2), abs=0.1)
 
 
+def probe_steps(a1, a3):
+    """Fundamental phasors of a1 e + a3 e^3 at the low-power probe levels."""
+    emf = np.array([float(model_bench.emf_volts(level)) for level in model_bench.PROBE_DBM], dtype=complex)
+    return emf, a1 * emf + 0.75 * a3 * np.abs(emf) ** 2 * emf
+
+
+def test_low_power_top_sits_under_the_cubic_compression_point():
+    a1, a3 = 2.5, -20.0
+    placed = [float(volts) for volts in model_bench.placed_levels(*probe_steps(a1, a3))]
+    top, middle = (float(rf.available_dbm(volts)) for volts in (placed[1], placed[0]))
+    compression = known_iip3_dbm(a1, a3) - model_bench.CUBIC_COMPRESSION_DB
+    say(f"intercept {known_iip3_dbm(a1, a3):.2f} dBm, top step {top:.2f} dBm, middle {middle:.2f} dBm")
+    assert top == pytest.approx(compression - model_bench.TOP_UNDER_COMPRESSION_DB, abs=0.01)
+    assert middle == pytest.approx((top + model_bench.PROBE_DBM[-1]) / 2, abs=0.01)
+
+    # the cubic's own gain change at that top step stays under the 0.1 dB of the sweep row
+    emf = float(placed[1])
+    change = -20 * math.log10(1 + 0.75 * a3 * emf**2 / a1)
+    assert 0.05 < change < 0.1
+
+
+@pytest.mark.parametrize("a3, rise", [(-2000.0, 1.0), (-0.01, 12.0)], ids=["early", "flat"])
+def test_low_power_top_stays_near_the_probe(a3, rise):
+    placed = model_bench.placed_levels(*probe_steps(2.5, a3))
+    top = float(rf.available_dbm(float(placed[1])))
+    assert top == pytest.approx(model_bench.PROBE_DBM[-1] + rise, abs=0.01)
+
+
+def test_sweep_prints_its_compression_point(tmp_path):
+    a1, a3 = 2.5, -2.0
+    levels = write_sweep(tmp_path, a1, a3)
+    fit = model_bench.linearity(*model_bench.sweep(tmp_path, levels))
+    expected = known_iip3_dbm(a1, a3) - model_bench.CUBIC_COMPRESSION_DB
+    assert fit["compression_dbm"] == pytest.approx(expected, abs=0.1)
+    assert fit["top_under_compression_db"] == pytest.approx(fit["compression_dbm"] - fit["top_dbm"], abs=1e-9)
+
+
 def test_fit_term_is_not_taken_for_a3():
     # the fundamental of a1 e + a3 e^3 carries (3/4) a3, which must not be read as a3 itself
     a1, a3 = 2.5, -2.0
@@ -275,6 +313,24 @@ def test_missing_element_fails():
 
 
 # Decks of the model bench
+
+def test_low_power_read_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    assert not model_bench.low_power(header)
+    header.write_text(".temp 27\n.param vdd=1.8\n.param lp_pin=1\n")
+    assert model_bench.low_power(header)
+
+
+def test_given_levels_replace_the_deck_own(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param lp_pin=1\n")
+    levels = [model_bench.emf_volts(level) for level in model_bench.PROBE_DBM]
+    deck = model_bench.compose(model_bench.SWEEP_DECK, header, tmp_path / "cells.spice", tmp_path, levels=levels)
+    found = re.findall(r"^\s*foreach\s+volts\s+(.+)$", deck.read_text(), re.MULTILINE)
+    say(f"probe levels {levels}, deck steps {found}")
+    assert found == [" ".join(levels)]
+
 
 def test_corner_parameters_come_after_the_deck_own(tmp_path):
     header = tmp_path / "header.spice"

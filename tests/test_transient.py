@@ -171,7 +171,8 @@ def test_tone_amplitude_and_gain(tmp_path):
 
 
 def test_tone_short_record_fails(tmp_path):
-    time, waves = tone_waves(5e-9)
+    # the post step reads the last 8 cycles, 3.28 ns
+    time, waves = tone_waves(3e-9)
     write_transient(tmp_path / "tone.raw", time, waves)
     assert_fails(run_post("tone", tmp_path), "shorter than")
 
