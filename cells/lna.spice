@@ -3,6 +3,9 @@
 * substrate resistance estimate, swept outside CI
 .param rsub=200
 
+* gate resistance outside the RC view of the core; 3.05 ohm for a run on its capacitance extraction
+.param rgate=1m
+
 .subckt lna rfin rfsrc rfout rfgnd en bypass lp vdd vss
 
 * core and bias
@@ -16,13 +19,14 @@ xbypass gate tank rpar_return en bypass lp en_core lp_core lp_core_n vddl vss rf
 * The RC extraction already holds all of it. Magic puts each finger's gate terminal at the middle of its
 * channel, so it extracts the contact and poly head (221 ohm) and half of the 643 ohm of channel poly, where
 * the one-end contact gives a third. That is 4.0 ohm over the 136 fingers against 3.05 ohm distributed, so
-* Rg only joins the pad to the gate. Use 3.05 ohm here if the core is simulated from its capacitance extraction.
-Rg rfin gate 1m
+* Rg only joins the pad to the gate.
+Rg rfin gate {rgate}
 
 * drain coil, on chip, Q of 8 at 2.44 GHz
-* 5.6 nH centres the tank with the bypass path's off capacitance on it.
-Ld tank ld_mid 5.6n
-Rld ld_mid vddl 10.7
+* 5.3 nH centres the tank on the core's RC view with the bypass path's off capacitance on it. 5.6 nH, chosen
+* on the capacitance view, left bypass S21 at -6.06 dB and low-power S21 at 10.09 dB at ss_085C_1v62.
+Ld tank ld_mid 5.3n
+Rld ld_mid vddl 10.2
 
 * tank loading
 * Rpar brings the tank's loaded Q near 1.5, so the output match holds over the MIM corners and the band.

@@ -234,7 +234,7 @@ def main(argv):
     if len(argv) > 1:
         say("usage: python3 -m lovage.wiring [RC_NETLIST]", sys.stderr)
         return 2
-    path = Path(argv[0] if argv else "build/extracted/lna_core.spice")
+    path = Path(argv[0] if argv else "build/netlists/lna_core.spice")
     try:
         say(f"reading {path}")
         network = read(path)
