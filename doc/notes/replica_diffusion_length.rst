@@ -27,6 +27,22 @@ Each half of Mb and of Mbc is now one generated device of 46 fingers, its two wo
 
 The dummies no longer carry vss to the M2 row's well taps, so the taps reach the vss bus through met2 columns at the ends of the row. Ccas and Cb keep their places about M1's centre, and Ccas now overhangs the left half, so the core keeps its 17,435 um² although the rows are 35 um wider.
 
-cells/lna_core.spice carries the drawn sa, sb and sd on M1, M2 and the four replica halves, which LVS merges as parallel devices. The extracted netlist still has no lengths, and reads 1.023 to 1.061 over the three corners in the sign-off run. The fault replica_islands draws the halves with no dummies, which LVS passes, so only a view with the drawn lengths can catch it.
+cells/lna_core.spice carries the drawn sa, sb and sd on M1, M2 and the four replica halves, which LVS merges as parallel devices. Neither Magic's extraction nor netgen keeps them, so the project's own extraction (``make netlists``, ``lovage.extract``) writes each extracted finger's sa, sb and sd from the GDS, and every configuration simulates that netlist. On it, with the core's wire resistance, the row ``mirror_ratio`` of signoff/lna_core.toml reads:
 
-The figures come from ``signoff sim signoff/lna_core.toml lna_core_mirror --schematic`` and ``signoff run signoff/lna_core.toml`` on 2026-12-24.
+.. list-table::
+   :header-rows: 1
+
+   * - project's extraction, drawn lengths and wire resistance
+     - tt_027C_1v80
+     - ss_085C_1v62
+     - ff_m20C_1v98
+   * - two-finger islands, the core as landed before
+     - 1.444
+     - 1.380
+     - 1.518
+   * - one diffusion with 22 dummies either side
+     - 1.002
+     - 0.991
+     - 1.020
+
+The fault ``replica_islands`` draws the halves with no dummies, which DRC and LVS pass. On the view with the drawn lengths it reads 1.376 to 1.515 and fails ``mirror_ratio``.
