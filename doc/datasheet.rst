@@ -42,7 +42,7 @@ Lg, Ls and Cblk are one value each at every corner and in every mode. Cblk may b
 Package requirement
 -------------------
 
-Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K. The cascode M2 sits in an isolated p-well on vss, so its drain junctions do not feed the tank onto rfgnd, and every ground wire can take twice the board's inductance. At 2 nH on each vss and rfgnd wire K is 1.27 or more in high gain and 1.30 or more in low power, and at 3 nH on each rfgnd wire 1.11 or more (doc/notes/rfgnd_wire_margin.rst).
+Chip vss carries the tank's return current, so the bondwires on vss and rfgnd set S12 and K. The cascode M2 sits in an isolated p-well on vss, so its drain junctions do not feed the tank onto rfgnd, and every ground wire can take twice the board's inductance. At 2 nH on each vss and rfgnd wire K is 1.31 or more in high gain and 1.37 or more in low power. At 3 nH on each rfgnd wire it read 1.11 or more in high gain before the low-power mode was added, and low power falls to 0.66 at ff_m20C_1v98 there (doc/notes/rfgnd_wire_margin.rst).
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ Chip vss carries the tank's return current, so the bondwires on vss and rfgnd se
      - at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98, recorded before the blocks were drawn
    * - two rfgnd wires, each
      - 1 nH, and 2 nH in the row ``k_ground_package`` with the vss wires at 2 nH as well
-     - K is 1.27 or more with every ground wire at 2 nH, and 1.11 or more at 3 nH at ss_m20C_1v62 and ff_m20C_1v98 (``make sweeps``)
+     - K is 1.31 or more with every ground wire at 2 nH in both active modes. At 3 nH ``make sweeps`` read 1.11 or more in high gain before the low-power mode was added, and low power reads down to 0.66 at ff_m20C_1v98 in a scratch run of the tree before this release, so the package is signed off at 2 nH only
    * - rfsrc wire
      - the 1.2 nH of Ls, Q 15
      -
@@ -66,7 +66,7 @@ Chip vss carries the tank's return current, so the bondwires on vss and rfgnd se
 Performance
 -----------
 
-The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff 1.6c, 2026-12-24), run on the commit named in the README's release table. The view column says what was simulated. "Extracted" means lna_core, lna_bias and lna_bypass all from their capacitance extraction (``build/layout/lna_core.gds``, ``lna_bias.gds`` and ``lna_bypass.gds``), with the wiring between the blocks, which is not drawn, as the wire-load estimates of ``cells/lna.spice``, on the board of ``benches/board.spice``. No block is simulated from its schematic. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner. The rows below are in high gain, with bypass and lp low.
+The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff 1.6c, 2026-12-25), run on the commit that doc/release.rst names. The view column says what was simulated. "Extracted" means lna_core, lna_bias and lna_bypass all from the project's own extraction of ``build/layout/lna_core.gds``, ``lna_bias.gds`` and ``lna_bypass.gds`` (``make netlists``), in which every finger carries its drawn diffusion lengths and the core keeps its wire resistance, with the wiring between the blocks, which is not drawn, as the wire-load estimates of ``cells/lna.spice``, on the board of ``benches/board.spice``. No block is simulated from its schematic. "Model" is the two-port model of ``lovage/model.py`` with its parameters from block runs of the extracted core at the same corner. Every row is met at every corner. The rows below are in high gain, with bypass and lp low.
 
 .. list-table::
    :header-rows: 1
@@ -82,59 +82,59 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
    * - NF over the band (dB)
      - at most 3.5
      - extracted, .noise
-     - 1.68
-     - 2.24
-     - 1.45
-     - 1.28
-     - 1.44
+     - 1.74
+     - 2.31
+     - 1.50
+     - 1.33
+     - 1.50
    * - S21 over the band (dB)
      - at least 10
      - extracted
-     - 13.3
-     - 12.2
-     - 13.5
-     - 13.9
-     - 12.8
+     - 12.9
+     - 11.9
+     - 13.0
+     - 13.4
+     - 12.4
    * - S11 over the band (dB)
      - at most -8
      - extracted
-     - -15.4
-     - -14.8
-     - -15.5
-     - -15.3
-     - -15.0
+     - -13.5
+     - -13.1
+     - -13.6
+     - -13.3
+     - -13.1
    * - S12 over the band (dB)
      - at most -30
      - extracted
-     - -37.9
-     - -39.1
-     - -38.1
+     - -37.3
+     - -38.3
+     - -37.7
+     - -36.3
      - -36.8
-     - -37.6
    * - IIP3 at 2.44 GHz (dBm)
      - at least -12
      - model, fit to transistor runs
-     - -2.2
-     - -2.7
-     - -2.5
-     - -1.5
-     - -3.2
+     - -2.6
+     - -2.9
+     - -2.9
+     - -2.0
+     - -3.6
    * - model NF error over the band (dB)
      - at most 0.5
      - model against extracted
-     - 0.060
-     - 0.079
-     - 0.054
-     - 0.043
-     - 0.051
+     - 0.115
+     - 0.153
+     - 0.107
+     - 0.089
+     - 0.098
    * - Rollett K, 0.1 to 10 GHz
      - above 1
      - extracted
-     - 1.73
-     - 1.80
-     - 1.60
-     - 1.67
-     - 1.89
+     - 1.79
+     - 1.76
+     - 1.71
+     - 1.85
+     - 1.96
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
      - extracted
@@ -142,95 +142,95 @@ The figures come from ``signoff run signoff/lovage_lna.toml --release`` (signoff
      - 0.993
      - 0.992
      - 0.992
-     - 0.994
+     - 0.993
    * - S22 over the band (dB)
      - at most -10
      - extracted
-     - -15.5
-     - -12.2
+     - -19.5
      - -15.1
-     - -13.6
-     - -14.0
+     - -14.7
+     - -12.5
+     - -18.0
    * - S12, vss wires at 2 nH (dB)
      - at most -30
      - extracted
+     - -35.1
+     - -36.4
      - -35.5
-     - -36.8
-     - -35.6
-     - -34.3
-     - -35.4
+     - -34.0
+     - -34.8
    * - K, vss wires at 2 nH
      - above 1
      - extracted
+     - 1.42
+     - 1.42
      - 1.37
-     - 1.41
-     - 1.31
-     - 1.34
-     - 1.45
+     - 1.43
+     - 1.49
    * - K, vss and rfgnd wires at 2 nH
      - at least 1
      - extracted
-     - 1.33
-     - 1.37
-     - 1.27
-     - 1.30
-     - 1.39
+     - 1.35
+     - 1.35
+     - 1.31
+     - 1.36
+     - 1.41
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
      - extracted, transient
-     - 13.4
-     - 12.4
-     - 13.6
-     - 14.0
      - 13.0
+     - 12.1
+     - 13.1
+     - 13.4
+     - 12.6
    * - settling 1 us after en (%)
      - at most 2
      - extracted, transient
      - 0.0004
-     - 0.0018
-     - 0.0001
-     - 0.0001
      - 0.0015
+     - 0.0001
+     - 0.0001
+     - 0.0013
    * - core current 10 us after en (mA)
      - at least 1
      - extracted, transient
-     - 3.67
-     - 3.32
-     - 3.79
-     - 4.21
-     - 2.84
+     - 3.54
+     - 3.22
+     - 3.65
+     - 4.03
+     - 2.74
    * - settling 1 us after power-up (%)
      - at most 2
      - extracted, transient
      - 0.035
-     - 0.054
+     - 0.037
      - 0.042
-     - 0.038
-     - 0.050
+     - 0.037
+     - 0.039
    * - core current 10 us after power-up (mA)
      - at least 1
      - extracted, transient
-     - 3.67
-     - 3.32
-     - 3.79
-     - 4.21
-     - 2.84
+     - 3.54
+     - 3.22
+     - 3.65
+     - 4.03
+     - 2.74
    * - supply current with en low (nA)
      - at most 1000
      - extracted, transient
-     - 4.47
-     - 8.02
-     - 1.17
-     - 4.69
-     - 2.37
+     - 16.03
+     - 34.37
+     - 0.51
+     - 16.24
+     - 6.49
    * - smallest margin over Vdsat (mV)
      - at least 100
      - extracted, operating point
+     - 236
+     - 216
+     - 206
+     - 260
      - 231
-     - 210
-     - 200
-     - 254
-     - 228
    * - supply power (mW)
      - at most 12, typical only
      - extracted, transient
@@ -285,131 +285,131 @@ The figures below come from the same sign-off run. S-parameters and NF are the w
      - ff_m20C_1v98
      - ff_m20C_1v62
    * - high gain: S21 (dB)
-     - 13.3
-     - 12.2
-     - 13.5
-     - 13.9
-     - 12.8
-   * - high gain: NF (dB)
-     - 1.68
-     - 2.24
-     - 1.45
-     - 1.28
-     - 1.44
-   * - high gain: S11 (dB)
-     - -15.4
-     - -14.8
-     - -15.5
-     - -15.3
-     - -15.0
-   * - high gain: S22 (dB)
-     - -15.5
-     - -12.2
-     - -15.1
-     - -13.6
-     - -14.0
-   * - high gain: IIP3, model (dBm)
-     - -2.2
-     - -2.7
-     - -2.5
-     - -1.5
-     - -3.2
-   * - high gain: compression at -10 dBm (dB)
-     - 1.34
-     - 1.47
-     - 1.66
-     - 1.23
-     - 1.32
-   * - high gain: supply current (mA)
-     - 4.07
-     - 3.67
-     - 4.21
-     - 4.67
-     - 3.13
-   * - low power: S21 (dB)
-     - 12.4
-     - 10.6
      - 12.9
-     - 13.6
-     - 11.4
+     - 11.9
+     - 13.0
+     - 13.4
+     - 12.4
+   * - high gain: NF (dB)
+     - 1.74
+     - 2.31
+     - 1.50
+     - 1.33
+     - 1.50
+   * - high gain: S11 (dB)
+     - -13.5
+     - -13.1
+     - -13.6
+     - -13.3
+     - -13.1
+   * - high gain: S22 (dB)
+     - -19.5
+     - -15.1
+     - -14.7
+     - -12.5
+     - -18.0
+   * - high gain: IIP3, model (dBm)
+     - -2.6
+     - -2.9
+     - -2.9
+     - -2.0
+     - -3.6
+   * - high gain: compression at -10 dBm (dB)
+     - 1.49
+     - 1.59
+     - 1.83
+     - 1.37
+     - 1.50
+   * - high gain: supply current (mA)
+     - 3.93
+     - 3.57
+     - 4.06
+     - 4.49
+     - 3.03
+   * - low power: S21 (dB)
+     - 12.0
+     - 10.4
+     - 12.3
+     - 12.9
+     - 11.1
    * - low power: NF (dB)
-     - 2.17
-     - 3.00
-     - 1.87
-     - 1.58
-     - 1.91
+     - 2.24
+     - 3.08
+     - 1.93
+     - 1.64
+     - 1.98
    * - low power: S11 (dB)
-     - -11.4
-     - -10.9
-     - -11.9
-     - -11.9
-     - -10.4
-   * - low power: S22 (dB)
-     - -16.3
+     - -10.3
+     - -10.1
      - -10.8
-     - -20.1
-     - -14.3
-     - -13.0
+     - -10.7
+     - -9.6
+   * - low power: S22 (dB)
+     - -19.1
+     - -14.1
+     - -13.9
+     - -11.0
+     - -17.8
    * - low power: IIP3, model (dBm)
+     - -4.9
+     - -4.5
+     - -4.8
      - -4.7
-     - -4.1
-     - -4.4
-     - -4.3
      - -5.5
    * - low power: supply current (mA)
-     - 1.94
-     - 1.76
-     - 1.96
-     - 2.22
-     - 1.49
+     - 1.89
+     - 1.72
+     - 1.91
+     - 2.16
+     - 1.46
    * - bypass: S21 (dB)
-     - -4.96
-     - -5.80
-     - -4.99
-     - -4.31
-     - -4.70
+     - -5.07
+     - -5.83
+     - -5.13
+     - -4.50
+     - -4.79
    * - bypass: NF (dB)
-     - 4.18
-     - 5.57
-     - 3.63
-     - 3.05
-     - 3.53
+     - 4.52
+     - 5.81
+     - 4.00
+     - 3.42
+     - 3.81
    * - bypass: S11 (dB)
-     - -10.9
+     - -11.2
+     - -10.0
+     - -11.8
+     - -13.8
      - -9.8
-     - -11.4
-     - -13.1
-     - -9.6
    * - bypass: S22 (dB)
-     - -7.9
-     - -7.8
-     - -7.2
-     - -7.8
-     - -8.3
+     - -9.2
+     - -9.0
+     - -8.5
+     - -8.9
+     - -9.6
    * - bypass: IIP3 (dBm)
-     - 15.4
-     - 14.9
-     - 15.8
-     - 15.8
-     - 17.0
+     - 15.1
+     - 14.5
+     - 15.6
+     - 15.5
+     - 16.7
    * - bypass: compression at -10 dBm (dB)
      - 0.013
-     - 0.018
-     - 0.014
+     - 0.019
+     - 0.015
      - 0.007
      - 0.010
    * - bypass: supply current (nA)
-     - 4.5
-     - 8.1
-     - 1.2
-     - 4.7
-     - 2.4
+     - 16.1
+     - 34.5
+     - 0.5
+     - 16.2
+     - 6.5
    * - off: supply current, bypass high (nA)
-     - 4.29
-     - 8.04
-     - 1.17
-     - 4.92
-     - 2.34
+     - 17.7
+     - 38.5
+     - 0.5
+     - 18.4
+     - 7.2
 
 The bypass rows, the project's own, hold at every corner:
 
@@ -427,67 +427,67 @@ The bypass rows, the project's own, hold at every corner:
    * - bypass S21 over the band (dB)
      - at least -6
      - bypass, extracted
-     - -4.96
-     - -5.80
-     - -4.99
-     - -4.31
-     - -4.70
+     - -5.07
+     - -5.83
+     - -5.13
+     - -4.50
+     - -4.79
    * - bypass S11 over the band (dB)
      - at most -8
      - bypass, extracted
-     - -10.9
+     - -11.2
+     - -10.0
+     - -11.8
+     - -13.8
      - -9.8
-     - -11.4
-     - -13.1
-     - -9.6
    * - bypass compression at -10 dBm (dB)
      - at most 0.5
      - bypass, extracted, transient
      - 0.013
-     - 0.018
-     - 0.014
+     - 0.019
+     - 0.015
      - 0.007
      - 0.010
    * - bypass IIP3 at 2.44 GHz (dBm)
      - at least +5
      - bypass, extracted, transient
-     - 15.4
-     - 14.9
-     - 15.8
-     - 15.8
-     - 17.0
+     - 15.1
+     - 14.5
+     - 15.6
+     - 15.5
+     - 16.7
    * - bypass K, 0.1 to 10 GHz
      - at least 1
      - bypass, extracted
-     - 1.41
-     - 1.58
-     - 1.40
-     - 1.28
-     - 1.32
+     - 1.48
+     - 1.64
+     - 1.48
+     - 1.35
+     - 1.38
    * - supply current in bypass (nA)
      - at most 10000
      - extracted, transient
-     - 4.5
-     - 8.1
-     - 1.2
-     - 4.7
-     - 2.4
+     - 16.1
+     - 34.5
+     - 0.5
+     - 16.2
+     - 6.5
    * - settling 1 us after bypass falls (%)
      - at most 2
      - extracted, transient
-     - 0.0055
+     - 0.0056
      - 0.0150
      - 0.0010
      - 0.0013
-     - 0.0173
+     - 0.0175
    * - supply current, en low, bypass high (nA)
      - at most 1000
      - extracted, transient
-     - 4.29
-     - 8.04
-     - 1.17
-     - 4.92
-     - 2.34
+     - 17.74
+     - 38.54
+     - 0.51
+     - 18.40
+     - 7.18
 
 Bypass S22 is -7.2 to -8.3 dB, because the divider was sized for the tank with the core on. The cubic fit in bypass leaves a residual of 0.0027 dB or less, against a cubic term of 0.055 to 0.088 dB at the strongest step (-5 dBm), so the fit sees the bypass path's own compression and not the transient's numerical floor. Adding the low-power return and the C1 switch cost bypass S21 0.2 to 0.3 dB, after the repair of doc/notes/low_power_return_load.rst, and bypass reads the same with lp high, within 0.015 dB (rows ``lp_bypass_s21`` and ``lp_bypass_s11``).
 
@@ -507,59 +507,59 @@ The low-power rows, the project's own, hold at every corner. Each is the high-ga
    * - NF over the band (dB)
      - at most 3.5
      - low power, extracted, .noise
-     - 2.17
-     - 3.00
-     - 1.87
-     - 1.58
-     - 1.91
+     - 2.24
+     - 3.08
+     - 1.93
+     - 1.64
+     - 1.98
    * - S21 over the band (dB)
      - at least 10
      - low power, extracted
-     - 12.4
-     - 10.6
+     - 12.0
+     - 10.4
+     - 12.3
      - 12.9
-     - 13.6
-     - 11.4
+     - 11.1
    * - S11 over the band (dB)
      - at most -8
      - low power, extracted
-     - -11.4
-     - -10.9
-     - -11.9
-     - -11.9
-     - -10.4
+     - -10.3
+     - -10.1
+     - -10.8
+     - -10.7
+     - -9.6
    * - S12 over the band (dB)
      - at most -30
      - low power, extracted
-     - -36.8
-     - -37.5
-     - -37.2
-     - -36.2
-     - -36.4
+     - -36.3
+     - -36.9
+     - -37.0
+     - -35.8
+     - -35.7
    * - S22 over the band (dB)
      - at most -10
      - low power, extracted
-     - -16.3
-     - -10.8
-     - -20.1
-     - -14.3
-     - -13.0
+     - -19.1
+     - -14.1
+     - -13.9
+     - -11.0
+     - -17.8
    * - S12, vss wires at 2 nH (dB)
      - at most -30
      - low power, extracted
-     - -34.9
-     - -35.9
+     - -34.6
+     - -35.5
      - -35.1
-     - -34.0
-     - -34.7
+     - -33.8
+     - -34.2
    * - Rollett K, 0.1 to 10 GHz
      - above 1
      - low power, extracted
-     - 1.76
-     - 1.86
-     - 1.61
-     - 1.69
-     - 1.93
+     - 1.89
+     - 1.89
+     - 1.78
+     - 1.91
+     - 2.06
    * - abs(Delta), 0.1 to 10 GHz
      - below 1
      - low power, extracted
@@ -567,79 +567,87 @@ The low-power rows, the project's own, hold at every corner. Each is the high-ga
      - 0.990
      - 0.989
      - 0.989
-     - 0.991
+     - 0.990
    * - K, vss wires at 2 nH
      - above 1
      - low power, extracted
-     - 1.42
      - 1.50
-     - 1.35
-     - 1.37
-     - 1.51
+     - 1.53
+     - 1.44
+     - 1.48
+     - 1.59
    * - K, vss and rfgnd wires at 2 nH
      - at least 1
      - low power, extracted
+     - 1.42
+     - 1.44
      - 1.37
-     - 1.43
-     - 1.30
-     - 1.33
-     - 1.45
+     - 1.40
+     - 1.49
    * - tone gain, -30 dBm at 2.44 GHz (dB)
      - at least 10
      - low power, extracted, transient
-     - 12.6
-     - 10.9
+     - 12.1
+     - 10.7
+     - 12.4
      - 13.0
-     - 13.7
-     - 11.7
+     - 11.3
    * - IIP3 at 2.44 GHz (dBm)
      - at least -12
      - model at the mode's bias
+     - -4.9
+     - -4.5
+     - -4.8
      - -4.7
-     - -4.1
-     - -4.4
-     - -4.3
      - -5.5
    * - IIP3 fit, worst residual (dB)
      - at most 0.01
      - model
-     - 0.0033
-     - 0.0060
-     - 0.0036
-     - 0.0025
-     - 0.0018
+     - 0.0010
+     - 0.0011
+     - 0.0028
+     - 0.0013
+     - 0.0008
    * - IIP3 fit, cubic share over residual
      - at least 4
      - model
-     - 12.1
-     - 5.9
-     - 10.3
-     - 14.5
-     - 26.9
+     - 75.0
+     - 72.0
+     - 28.7
+     - 60.3
+     - 96.7
    * - IIP3 sweep, gain change (dB)
      - at most 0.1
      - model
-     - 0.033
-     - 0.030
-     - 0.032
-     - 0.028
-     - 0.034
+     - 0.069
+     - 0.073
+     - 0.074
+     - 0.065
+     - 0.059
+   * - IIP3 sweep, top step under the compression (dB)
+     - at least 10
+     - model
+     - 10.9
+     - 10.9
+     - 10.7
+     - 10.8
+     - 11.1
    * - model NF error over the band (dB)
      - at most 0.5
      - model against extracted
-     - 0.072
-     - 0.095
-     - 0.066
-     - 0.053
-     - 0.067
+     - 0.136
+     - 0.180
+     - 0.123
+     - 0.098
+     - 0.122
    * - smallest margin over Vdsat (mV)
      - at least 100
      - low power, extracted, operating point
-     - 249
-     - 237
-     - 205
-     - 264
-     - 238
+     - 251
+     - 240
+     - 208
+     - 265
+     - 239
    * - supply power (mW)
      - at most 3.6, typical only
      - low power, extracted, transient
@@ -651,93 +659,93 @@ The low-power rows, the project's own, hold at every corner. Each is the high-ga
    * - settling 1 us after en (%)
      - at most 2
      - low power, extracted, transient
-     - 0.033
-     - 0.366
-     - 0.004
+     - 0.018
+     - 0.232
+     - 0.003
      - 0.001
-     - 0.326
+     - 0.184
    * - core current 10 us after en (mA)
      - at least 1
      - low power, extracted, transient
-     - 1.78
-     - 1.61
-     - 1.79
-     - 2.03
-     - 1.37
+     - 1.73
+     - 1.58
+     - 1.75
+     - 1.97
+     - 1.34
    * - settling 1 us after power-up (%)
      - at most 2
      - low power, extracted, transient
-     - 0.211
-     - 0.504
-     - 0.196
-     - 0.069
-     - 0.060
+     - 0.037
+     - 0.038
+     - 0.040
+     - 0.042
+     - 0.041
    * - core current 10 us after power-up (mA)
      - at least 1
      - low power, extracted, transient
-     - 1.78
-     - 1.61
-     - 1.79
-     - 2.03
-     - 1.37
+     - 1.73
+     - 1.58
+     - 1.75
+     - 1.97
+     - 1.34
    * - supply current with en low (nA)
      - at most 1000
      - lp high, extracted, transient
-     - 4.47
-     - 8.03
-     - 1.17
-     - 4.70
-     - 2.37
+     - 16.03
+     - 34.37
+     - 0.51
+     - 16.24
+     - 6.49
    * - settling 1 us after an lp edge (%)
      - at most 2
      - extracted, transient
-     - 0.0023
-     - 0.0184
-     - 0.0001
-     - 0.0001
-     - 0.0136
+     - 0.0031
+     - 0.0244
+     - 0.0002
+     - 0.0002
+     - 0.0180
    * - settling 1 us after bypass falls into low power (%)
      - at most 2
      - extracted, transient
-     - 0.044
-     - 0.385
-     - 0.006
-     - 0.004
-     - 0.361
+     - 0.029
+     - 0.256
+     - 0.005
+     - 0.003
+     - 0.213
    * - supply current in bypass, lp high (nA)
      - at most 10000
      - extracted, transient
-     - 4.5
-     - 8.1
-     - 1.2
-     - 4.7
-     - 2.4
+     - 16.1
+     - 34.5
+     - 0.5
+     - 16.2
+     - 6.5
    * - supply current, en low, bypass and lp high (nA)
      - at most 1000
      - extracted, transient
-     - 4.29
-     - 8.04
-     - 1.17
-     - 4.92
-     - 2.34
+     - 17.74
+     - 38.54
+     - 0.51
+     - 18.40
+     - 7.18
    * - bypass S21, lp high (dB)
      - at least -6
      - bypass, extracted
-     - -4.95
-     - -5.79
-     - -4.98
-     - -4.30
-     - -4.69
+     - -5.06
+     - -5.81
+     - -5.12
+     - -4.49
+     - -4.78
    * - bypass S11, lp high (dB)
      - at most -8
      - bypass, extracted
-     - -10.9
+     - -11.2
+     - -10.0
+     - -11.8
+     - -13.8
      - -9.8
-     - -11.4
-     - -13.1
-     - -9.6
 
-The supply power in low power is 3.49 mW at tt_027C_1v80, 48% of high gain's 7.32 mW. NF at ss_085C_1v62 is 3.00 dB, 0.76 dB above high gain's, and S21 there 10.6 dB, 1.6 dB under it. The model's IIP3 in low power comes from the same single-tone sweep as in high gain with every step 13 dB lower, -43 to -28 dBm, at least 10 dB under the mode's 1 dB compression point (Compression points), so the cubic is fitted to the weak-signal curve and not across the onset of compression. The sweep's gain changes by 0.034 dB or less from its weakest to its strongest step, and the fit's worst residual is 0.006 dB, against a cubic term of 0.036 dB at ss_085C_1v62, the corner with the least margin on that ratio.
+The supply power in low power is 3.41 mW at tt_027C_1v80, 48% of high gain's 7.08 mW. NF at ss_085C_1v62 is 3.08 dB, 0.77 dB above high gain's, and S21 there 10.4 dB, 1.5 dB under it. The model's IIP3 in low power comes from a single-tone sweep placed at each corner from the mode's compression point. Two probe steps at -38 and -28 dBm give a cubic whose 1 dB compression point lies 9.64 dB under its intercept, and the sweep's top step is placed 11 dB under that point, 10.7 to 11.1 dB under it at the five corners (row ``lp_iip3_placement``), so the cubic is fitted to the weak-signal curve and not across the onset of compression (doc/notes/low_power_sweep_placement.rst). The fit's cubic share is 29 to 97 times its worst residual (row ``lp_iip3_cubic``, at least 4), and 17.2 at ff_085C_1v98_low, a hot corner outside the five.
 
 Compression points
 ~~~~~~~~~~~~~~~~~~
@@ -757,18 +765,18 @@ High gain compresses by 1 dB below the -10 dBm that an 802.11b receiver must tak
 Mode changes
 ~~~~~~~~~~~~
 
-The ``mode`` bench ramps the supply with en low and bypass high, raises en, and steps bypass low, high and low again. Leaving bypass is an enable of the bias: the core current is within 2% of its final value 0.34 to 0.52 us after bypass falls, and within 0.018% or better at 1 us (row: 2%). Entering bypass, the core current falls under 1% of its high-gain value 20 to 84 ns after bypass rises. The switch gates follow through 20 kOhm against about 60 fF, a time constant near 1.2 ns, so the path itself settles well within that time. The same bench with lp held high leaves bypass into low power, where half the current charges Cb and Ccas, so it takes 0.48 to 0.81 us (row ``lp_bypass_settle``: 0.39% or better at 1 us).
+The ``mode`` bench ramps the supply with en low and bypass high, raises en, and steps bypass low, high and low again. Leaving bypass is an enable of the bias: the core current is within 2% of its final value 0.32 to 0.51 us after bypass falls, and within 0.018% or better at 1 us (row: 2%). Entering bypass, the core current falls under 1% of its high-gain value 23 to 85 ns after bypass rises. The switch gates follow through 20 kOhm against about 60 fF, a time constant near 1.2 ns, so the path itself settles well within that time. The same bench with lp held high leaves bypass into low power, where half the current charges Cb and Ccas, so it takes 0.43 to 0.75 us (row ``lp_bypass_settle``: 0.26% or better at 1 us).
 
-The ``lp_mode`` bench raises en with lp low, steps lp high and low again with 10 us holds, raises bypass, and then steps lp high once more while bypass is high. Its post step refuses a record in which the core comes on at that last edge, and there the core current stays under 0.94 uA. After either lp edge with bypass low, the core current is within 2% of its value 10 us later after 0.29 to 0.45 us, and within 0.018% or better at 1 us (row ``lp_mode_settle``: 2%).
+The ``lp_mode`` bench raises en with lp low, steps lp high and low again with 10 us holds, raises bypass, and then steps lp high once more while bypass is high. Its post step refuses a record in which the core comes on at that last edge, and there the core current stays under 1.1 uA. After either lp edge with bypass low, the core current is within 2% of its value 10 us later after 0.31 to 0.47 us, and within 0.025% or better at 1 us (row ``lp_mode_settle``: 2%).
 
 ======================================  ============  ============  ============  ============  ============
 figure                                  tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
 ======================================  ============  ============  ============  ============  ============
-leave bypass, within 2% (us)            0.42          0.52          0.38          0.34          0.52
-enter bypass, core under 1% (ns)        50            84            20            24            81
-leave bypass into low power (us)        0.63          0.81          0.57          0.48          0.80
-enter bypass from low power (ns)        95            119           92            74            137
-lp edge, within 2%, worse edge (us)     0.37          0.45          0.30          0.29          0.43
+leave bypass, within 2% (us)            0.41          0.51          0.37          0.32          0.49
+enter bypass, core under 1% (ns)        50            85            23            24            82
+leave bypass into low power (us)        0.57          0.75          0.54          0.43          0.73
+enter bypass from low power (ns)        97            121           94            76            139
+lp edge, within 2%, worse edge (us)     0.39          0.47          0.32          0.31          0.45
 ======================================  ============  ============  ============  ============  ============
 
 Model
@@ -779,24 +787,24 @@ The model joins noisy two-ports in scikit-rf: Cblk, Lg and the rfin pad, the gat
 =========================  =============  =============  =============  =============  =============
 value, model bench         tt_027C_1v80   ss_085C_1v62   ss_m20C_1v62   ff_m20C_1v98   ff_m20C_1v62
 =========================  =============  =============  =============  =============  =============
-gm of M1 (mS)              47.0           38.7           50.2           57.9           43.8
-Cgs (fF)                   256            254            265            257            253
-Cgd (fF)                   96.5           94.2           94.6           98.9           99.0
-gds (mS)                   3.43           2.56           3.55           4.73           3.72
-gamma of M1                1.67           1.78           1.68           1.56           1.52
-gate shunt (kOhm)          10.5           11.5           8.68           9.33           12.0
-Rpar with switch (ohm)     707            838            664            595            775
-model NF, worst (dB)       1.62           2.16           1.40           1.24           1.39
-model S21, worst (dB)      13.4           12.4           13.6           14.1           13.0
-model S11, worst (dB)      -17.6          -17.3          -17.5          -16.6          -17.4
-low power: gm of M1 (mS)   27.4           22.7           29.3           33.8           24.7
-low power: gamma of M1     1.54           1.67           1.56           1.42           1.36
-low power: Rpar (ohm)      2654           3158           2496           2223           2901
-low power: model NF (dB)   2.10           2.91           1.80           1.53           1.84
-low power: model S21 (dB)  12.8           11.0           13.2           13.9           11.8
+gm of M1 (mS)              43.1           36.1           45.8           52.2           40.3
+Cgs (fF)                   243            244            251            242            241
+Cgd (fF)                   97.1           94.7           95.2           99.8           99.7
+gds (mS)                   3.12           2.36           3.20           4.23           3.40
+gamma of M1                1.83           1.90           1.85           1.76           1.67
+gate shunt (kOhm)          9.27           10.3           7.94           8.15           10.1
+Rpar with switch (ohm)     704            834            657            592            771
+model NF, worst (dB)       1.63           2.15           1.40           1.24           1.40
+model S21, worst (dB)      13.1           12.2           13.2           13.6           12.7
+model S11, worst (dB)      -14.7          -14.6          -14.8          -14.1          -14.5
+low power: gm of M1 (mS)   25.9           21.6           27.6           31.6           23.4
+low power: gamma of M1     1.64           1.74           1.67           1.55           1.46
+low power: Rpar (ohm)      2592           3079           2394           2172           2831
+low power: model NF (dB)   2.10           2.90           1.81           1.54           1.86
+low power: model S21 (dB)  12.4           10.9           12.6           13.1           11.5
 =========================  =============  =============  =============  =============  =============
 
-IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier in high gain, and 13 dB lower in low power, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst). Those runs and the model values that they were compared with were made before lna_bias and lna_bypass were drawn and before M2 moved into its isolated well. The model's IIP3 now reads -3.2 to -1.5 dBm in high gain and -5.5 to -4.1 dBm in low power. In low power a two-tone run at ff_m20C_1v62 on the extracted blocks reads -5.9 and -4.0 dBm at -30 and -25 dBm a tone, beside the model's -5.5 dBm, while at -20 dBm the IM3 products pass through a cancellation of the cubic terms (doc/sweeps.rst).
+IIP3 comes from a single 2.44 GHz tone at -30, -25, -20 and -15 dBm available on the whole amplifier in high gain, and at -38 and -28 dBm and two steps placed from the mode's compression point in low power, each level from its own operating point, with the fundamental taken over the last 10 whole cycles of a 7 ns record. A cubic c1 E + c3 E^3 is fitted to the fundamental against the emf. The fundamental of a1 x + a3 x^3 carries (3/4) a3, so the intercept amplitude is the square root of c1 over c3. The fit sees compression at every corner. Outside CI, two-tone runs on the transistors read 0.1 to 0.6 dB below the model at the five corners and at ss_085C_1v98_low, the highest overdrive (``make two_tone``, doc/sweeps.rst). Those runs and the model values that they were compared with were made before lna_bias and lna_bypass were drawn and before M2 moved into its isolated well. The model's IIP3 now reads -3.6 to -2.0 dBm in high gain and -5.5 to -4.5 dBm in low power, on the RC view of the core with the drawn lengths. The model's NF lies 0.09 to 0.15 dB under the transistors' in high gain, against 0.04 to 0.08 dB on the capacitance view, because the wire resistance of the core that the RC view adds is not one of its two-port's elements. In low power a two-tone run at ff_m20C_1v62 on the extracted blocks reads -5.9 and -4.0 dBm at -30 and -25 dBm a tone, beside the model's -5.5 dBm, while at -20 dBm the IM3 products pass through a cancellation of the cubic terms (doc/sweeps.rst).
 
 Two-port views
 --------------
@@ -852,22 +860,22 @@ Design choices
 --------------
 
 Input device width
-   The input device is sized by power-constrained noise optimization, with Qs = 1/(omega Cgs Rs) taken between 2 and 3. A larger Qs would need a larger gate coil with more loss. The hand equation W = 3/(2 omega L Cox Rs Qs) gives about 620 um at Qs of 2.5, but it leaves out the overlap capacitances and the Miller term of Cgd. With those counted, M1 is 272 um (136 fingers of 2 um at L = 0.15 um) and the whole gate, pad included, is near 0.57 pF, for an effective Qs of 2.3. The 2 um fingers keep the gate resistance at 3.05 ohm with the kit's one-end gate contacts.
+   The input device is sized by power-constrained noise optimization, with Qs = 1/(omega Cgs Rs) taken between 2 and 3. A larger Qs would need a larger gate coil with more loss. The hand equation W = 3/(2 omega L Cox Rs Qs) gives about 620 um at Qs of 2.5, but it leaves out the overlap capacitances and the Miller term of Cgd. With those counted, M1 is 272 um (136 fingers of 2 um at L = 0.15 um) and the whole gate, pad included, is near 0.57 pF, for an effective Qs of 2.3. The 2 um fingers keep the gate resistance near 3 ohm with the kit's one-end gate contacts. The core's RC extraction holds all of it, each finger's contact, poly head and half its channel poly, 4.0 ohm over the 136 fingers, about 0.9 ohm over the distributed value, so the upper level adds no estimate of its own.
 
 Input match
    The textbook real part gm Ls/Cgs would be 50 ohm with Ls near 0.27 nH at the model's tt values. The rfin pad, the Miller part of Cgd and the gate's wiring shunt the gate outside that branch, so Ls and Lg come from the full gate admittance and Ls is 1.2 nH. Lg is one stock 0402 value (8.2 nH) at every corner. It was chosen again with the bypass path on the gate. 7.5 nH lowers NF by 0.05 dB at ss_085C_1v62 but leaves S11 near -11.2 dB, within 1.2 dB of the stretch row and the spread of a stock 0402 part, and 8.7 nH costs 0.07 dB of NF (doc/sweeps.rst).
 
 Coils
-   Lg is off chip, a 0402 inductor modelled with Q 30, because its loss adds straight to the noise figure and an on-chip coil is modelled here with Q 8. Ls is the rfsrc bondwire with Q 15. The drain coil Ld is on chip (5.6 nH, Q 8), since its loss sits after the gain of M1. 5.6 nH centres the tank with the bypass path's off capacitance on it.
+   Lg is off chip, a 0402 inductor modelled with Q 30, because its loss adds straight to the noise figure and an on-chip coil is modelled here with Q 8. Ls is the rfsrc bondwire with Q 15. The drain coil Ld is on chip (5.3 nH, Q 8), since its loss sits after the gain of M1. 5.3 nH centres the tank on the core's RC view with the bypass path's off capacitance on it; the 5.6 nH chosen on the capacitance view left bypass S21 at -6.06 dB at ss_085C_1v62.
 
 Divider
-   C1 (0.70 pF, a 16.5 um and a 7 um MIM, the smaller one switched out in low power) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -10.7 dB, at ss_085C_1v62, with the drawn blocks), and R2 (22 ohm) in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
+   C1 (0.70 pF, a 16.5 um and a 7 um MIM, the smaller one switched out in low power) and C2 (0.55 pF beside the 0.15 pF pad) match the tank to the 50 ohm mixer input with a tap ratio n = (1 + C2/C1)^2 near 4. Rpar across Ld, a 542 ohm res_high_po in series with the bypass block's return switch (163 to 206 ohm), about 700 ohm in all, lowers the loaded Q to about 1.5, so the match holds over the MIM corners and the band (S22 at most -12.5 dB, at ff_m20C_1v98, on the RC view), and R2 in series with C2 gives the output port loss near 5 GHz for K above 1 with 2 nH vss wires. R2 is a res_generic_po 22 um wide and 1.2 um long, whose contact heads give most of its 32 ohm (doc/notes/damping_resistor_heads.rst). S21 is kept near 14 dB rather than at its maximum, to keep the tank swing low for IIP3.
 
 Bias
-   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 0.9 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. In low power Rset doubles and Iref falls to 46%, while Rc and the bias block's matching drop each gain a switched second resistor, so the cascode gate keeps its 0.36 V lift. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 0.63 uA or less afterwards at the five corners (0.83 uA at the ss_085C_1v98_low crossing), from ``signoff sim`` of the power_up bench on the extracted blocks. Its pull-up is sized so that the bias starts within 1 us of a fast supply ramp with the drawn block's wiring on kick, and was made twice as strong for the low-power mode, whose half current charges Ccas more slowly (doc/notes/bias_startup_drawn.rst, doc/notes/low_power_start_up.rst). The sense branch then draws up to 1.6 uA in high gain and 2.5 uA in low power once the bias runs, at ff_m20C_1v98.
+   A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 0.9 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34, each half's two fingers inside a diffusion of 46 so that they see M1's diffusion stress), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. In low power Rset doubles and Iref falls to 46%, while Rc and the bias block's matching drop each gain a switched second resistor, so the cascode gate keeps its 0.36 V lift. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 2.2 uA or less in high gain and 3.1 uA or less in low power once the bias runs, at ff_m20C_1v98, from the power_up bench of the release run. A 2 pF MIM on the bias block's cascode gate holds gate_n near 0.24 V during a 1 us supply ramp, so the bias starts before the ramp ends in low power at -20 C with high passives, where it otherwise read 2.74% at 1 us (doc/notes/low_power_start_up_cold.rst).
 
 Enable
-   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 8.1 nA or less, whatever lp says. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0018% of its final value 1 us later in high gain and 0.37% in low power.
+   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 38.5 nA or less, whatever lp says, against 8.1 nA before the bias block was redrawn with wider fingers; the cause of the rise was not looked into. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0015% of its final value 1 us later in high gain and 0.23% in low power.
 
 Bypass path
    The path is a T switch of nfet_01v8: 32 um series switches at each end and a 6 um shunt from the middle to rfgnd, with every gate fed through 20 kOhm of res_high_po so that it follows the signal. With the path open the pad already shows about 515 fF at ss_085C_1v62 (the pad, the off M1 and the wiring), which is what Cblk and Lg resonate, so the path must look resistive from the gate. Narrower switches match better but lose more in their on-resistance, and 32 um balances the two. Only the tank side has a dc block (3.2 pF), because a block on the gate side would be recharged through Rfeed at every return to high gain. Its bias resistor holds the block side at vdd in high gain, which reverse-biases the off switch's junction on the tank, and at 0 V in bypass. The shunt, the nfet bodies and the resistor bodies of the block return to rfgnd, since chip vss carries the tank's return current. Rpar opens in bypass, and without that bypass S21 falls to -6.3 dB at ss_085C_1v62. The off path costs 0.053 dB of high-gain NF at ss_085C_1v62. Both figures come from the bypass sweep on the blocks' schematics (doc/sweeps.rst).
@@ -880,13 +888,13 @@ Application notes
 
 Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst, recorded before lna_bias and lna_bypass were drawn). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
 
-The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 4.07 mA from 1.8 V at tt in high gain (core 3.67 mA and bias) and 1.94 mA in low power (core 1.78 mA).
+The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 3.93 mA from 1.8 V at tt in high gain (core 3.54 mA and bias) and 1.89 mA in low power (core 1.73 mA).
 
-Select low power with lp while the link budget allows 3 dB of NF at the hot, slow corner and 10.6 dB of gain, for example while listening for Bluetooth Low Energy. A change of lp settles within 0.45 us and can be made with en high.
+Select low power with lp while the link budget allows 3.1 dB of NF at the hot, slow corner and 10.4 dB of gain, for example while listening for Bluetooth Low Energy. A change of lp settles within 0.47 us and can be made with en high.
 
-Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.51 dB at -15 dBm of input at tt (the model bench's level sweep) and by 1.2 to 1.7 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm and by under 0.1 dB at -5 dBm. The gain step is about 18 dB, and NF in bypass is 3.0 to 5.6 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.52 us, or 0.81 us when bypass falls into low power, and en low overrides bypass and lp.
+Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.48 dB at -15 dBm of input at tt (the model bench's level sweep) and by 1.4 to 1.8 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm. The gain step is about 18 dB, and NF in bypass is 3.4 to 5.8 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.51 us, or 0.75 us when bypass falls into low power, and en low overrides bypass and lp.
 
 Limits of this sheet
 --------------------
 
-The three blocks are drawn and simulated from their extraction in all three modes, but the wiring between them is not drawn and stands as estimated wire loads on the nets between the blocks. The coils, pads, gate resistance and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and the extraction is capacitance only. The two-tone records, the crossings, the bypass sweep and the Cblk sweep run outside CI and are recorded in doc/sweeps.rst; apart from the mismatch record and the crossings of the enable and power_up benches, they were made before lna_bias and lna_bypass were drawn. Drawing them cost margin in both modes' output match and in bypass: high-gain S22 at ss_085C_1v62 moved from -14.6 to -10.7 dB (limit -10 dB), bypass S21 there from -5.11 to -5.64 dB (limit -6 dB), and bypass S11 at ff_m20C_1v62 from -11.0 to -9.0 dB (limit -8 dB). The drawn bypass block puts about 47 fF more on the tank than its schematic, mostly the dc block's switch-side plate to rfgnd, which lowers the tank's centre by about 3% (doc/notes/drawn_bypass_tank_load.rst); Ld and Lg were not chosen again on the drawn blocks.
+The three blocks are drawn and simulated from the project's extraction in all three modes, with every finger's drawn diffusion lengths and the core's wire resistance, but the wiring between the blocks is not drawn and stands as estimated wire loads on the nets between them. The coils, pads and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and lna_bias and lna_bypass are extracted with capacitance only. The RC view of the core holds the whole gate resistance of M1 as Magic places it, about 0.9 ohm over the distributed value of one-end contacts, and the res_high_po resistors' heads may count twice, once in the kit's model and once in the extraction; neither was corrected. The records outside CI in doc/sweeps.rst were made before this release except the crossings and cold corners of the low-power start-up and the hot corners of the low-power IIP3 fit, which ran on it; the compression points, the two-tone runs, the views, the Cblk sweep, the mismatch record and the ground-wire sweeps predate the RC view, the drawn lengths, the redrawn bias block and Ld of 5.3 nH. Low-power S21 at ss_085C_1v62 has 0.38 dB of margin and bypass S21 there 0.17 dB (doc/release.rst).

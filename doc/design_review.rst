@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. Findings 37 to 39 come from the review of the bypass mode (R5 to R7 there), which ran the landed tree, and findings 40 to 44 from the review of the ground margin and low-power plan (G1 and LP1 to LP4), worked by reading and hand calculation. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. Findings 1 to 11 were worked by hand from the kit's model cards, with no simulation, and the plan was changed. Findings 12 and 13 came from a second reading of the plan, also without simulation. The first cut changed the architecture in two places (the replica stack and the output divider), so those changes were reviewed the same way by a reader with no part in the design, who ran the schematic at the five corners and four crossings to break them. Findings 14 to 16 are that review's. Findings 17 to 25 and 27 come from the review of the first landing (L1 to L10 there), which ran the schematic at single corners, and finding 26 was met on the extracted core. Findings 28 to 31 come from the review of the drawn core and the model (R1 to R4 there), and findings 32 to 35 from the review of the bypass plan (B1 to B4), whose reader built a stand-in T switch around the extracted core. Finding 36 is finding L7 again, met when lna_bias and lna_bypass were drawn. Findings 37 to 39 come from the review of the bypass mode (R5 to R7 there), which ran the landed tree, findings 40 to 44 from the review of the ground margin and low-power plan (G1 and LP1 to LP4), worked by reading and hand calculation, and findings 45 to 49 from the review of the drawn blocks, the ground margin and the low-power mode (R8, R9, R12 and R13 there) and of the macro plan (M5), which ran the landed tree and the kit's models. Findings 50 to 56 (R10, R11, R14 and M1 to M4 there) are for the whole macro, which is not drawn yet, and stand in ``signoff/pending``. The last column names the bench, row or run that covers each finding. Where that run is not built yet, the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -233,3 +233,64 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - In low power the sweep's steps sit 13 dB lower, -43 to -28 dBm, and the fit's residual, its cubic share and the gain change over the sweep are printed and bounded. The model takes its block values at the mode's bias from the same extracted core.
      - Rows ``lp_iip3``, ``lp_iip3_residual``, ``lp_iip3_cubic``, ``lp_iip3_sweep`` and ``lp_model_nf`` at every corner, the mode's 1 dB compression point from ``make level_sweep`` (-11.5 dBm at worst, 16.5 dB over the sweep's top step), and the two-tone run in low power at ff_m20C_1v62 (doc/sweeps.rst).
+   * - 45
+     - (R8) The replica's fingers were 2-finger islands 0.31 um from their diffusion ends while M1's sit in one diffusion of 136, and by the kit's length-of-diffusion model M1 carried 1.44 times 34 Iref at tt. Neither Magic's extraction nor netgen keeps sa, sb or sd, so no view saw it.
+     - serious
+     - Each half of Mb and Mbc sits inside a diffusion of 46 fingers with 22 dummies either side, so the mean 1/(sa + L/2) + 1/(sb + L/2) is 0.179 per um against M1's 0.180 (doc/notes/replica_diffusion_length.rst). The bias block's ratioed sets are drawn as islands of equal stress (mirror, source switch and replica, the beta pair; the cascodes 3% apart). ``lovage.extract`` writes every extracted finger's sa, sb and sd from the GDS, and every configuration simulates that netlist through ``extracted``.
+     - Row ``mirror_ratio`` of signoff/lna_core.toml on the view with the drawn lengths: 1.003, 0.991 and 1.021 at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98, against 1.444, 1.380 and 1.518 for the core as landed before. Rows ``iref`` and ``iref_lp`` of signoff/lna_bias.toml. Fault ``replica_islands`` (the halves drawn with no dummies, which DRC and LVS pass) fails ``mirror_ratio``. Tests of the length reading on drawn gates in both orientations.
+   * - 46
+     - (R9) The core's wiring resistance, which the capacitance extraction drops, put 12 to 16 ohm on the plate returns and cost about 0.45 dB of NF and 1.2 dB of S21.
+     - serious
+     - The plates return through a met5 band with via arrays, ibias runs in met5 over a met4 strap, and signoff/lna_core.toml and signoff/lovage_lna.toml simulate the core with its wire resistance, folded to its kept nodes (doc/notes/rc_extraction_cost.rst). The RC view showed R2's contact heads at 146 ohm, so R2 is drawn 22 um wide (doc/notes/damping_resistor_heads.rst). Magic's RC view holds the whole gate resistance of M1's fingers, so Rg is 1 mOhm.
+     - Rows ``cascode_gate_impedance`` (at most 8 ohm) and ``divider_damping`` (20 to 45 ohm) of signoff/lna_core.toml, and every row of signoff/lovage_lna.toml on the RC view. ``python3 -m lovage.wiring``: plate returns 0.42 to 1.59 ohm (budget 3), gate and ibias beyond the fingers 0.41 and 0.88 ohm (budget 1), src to the worst finger 1.49 ohm, over its 0.5 ohm budget and unmet (doc/notes/core_wiring_resistance.rst).
+   * - 47
+     - (R12) The extracted bias block held 543 transistors, and CI took 296 min of user CPU on a shared machine.
+     - moderate
+     - The mirror is drawn with 50 um fingers and the source switch and its replica with 40 um fingers, 181 extracted transistors. The transient benches save only what their post steps read, tone reads an 8 ns record, bypass_tone drops two high-gain steps that no figure read, and power_up runs each ramp on its own with 20 ns steps.
+     - ``make cpu`` at the end of ``.ci/run``, and the CI times in doc/release.rst. Every bench runs within 60 s of user CPU a run at tt but the model bench (96.8 s) and bypass_tone (135.4 s), which stand in ``signoff/pending``; each of their level steps restarts the kit's models with ``reset``.
+   * - 48
+     - (R13) At a held-out hot corner the low-power IIP3 fit's cubic share fell to 3.6 times its residual, under the row's 4, and at a held-out cold corner lp_startup read 1.45%.
+     - moderate
+     - The low-power sweep is placed at each corner from a two-step probe, its top step 11 dB under the probe cubic's compression point (doc/notes/low_power_sweep_placement.rst). The power_up bench's fast ramp runs with 20 ns steps, which removed a 0.2% overshoot of coarse steps (doc/notes/power_up_fast_steps.rst), and a 2 pF hold on the bias block's cascode gate lets the bias start before a 1 us ramp ends at -20 C with high passives (doc/notes/low_power_start_up_cold.rst).
+     - Rows ``lp_iip3_cubic`` (at least 4) and the new ``lp_iip3_placement`` (at least 10 dB under the compression point) and ``lp_startup`` at the five corners; power_up in low power at the seven crossings and at four cold corners outside the project's five (doc/sweeps.rst).
+   * - 49
+     - (M5) The faults that patch cells/lna.spice, or a replica's lengths typed into a schematic, catch nothing once the macro's extraction replaces the schematics.
+     - serious
+     - The drawn lengths reach the simulated netlists from the GDS (row 45), and the replica fault is a slip in layout/lna_core.tcl. The faults ``drain_coil_resistance`` and ``lp_bias_tied_low`` still patch cells/lna.spice, which is simulated until the macro is drawn.
+     - Fault ``replica_islands`` caught by ``mirror_ratio``. The moved circuit faults stand in ``signoff/pending`` with the macro.
+
+   * - 50
+     - (R10) gate, tank and rpar_return carry no wire model, and the pins that they join lie far apart.
+     - serious
+     - The whole macro drawn and every row simulated on its extraction.
+     - Not built yet, in ``signoff/pending``.
+   * - 51
+     - (R11) Drawing the blocks and adding low power used up most of the bypass and low-power margins, and Ld and Lg were never chosen again.
+     - serious
+     - The tank chosen again with the drawn coil, to 0.5 dB of margin on every NF, S-parameter and gain row.
+     - Not built yet, in ``signoff/pending``. On the RC view of this release low-power S21 at ss_085C_1v62 has 0.09 dB of margin.
+   * - 52
+     - (R14) The rfgnd loop returns between 2.5 and 3 nH of ground wire, near 2.85 GHz, in both active modes.
+     - serious
+     - Find what still couples the tank or the output to rfgnd in the drawn macro, and hold K of at least 1 with every ground wire at 3 nH.
+     - Not built yet, in ``signoff/pending``.
+   * - 53
+     - (M1) The kit's coil is met3, whose resistance puts its Q near 4, not its model's 13.
+     - serious
+     - A coil of the project's own on met5 over met4, with a model from its drawn geometry.
+     - Not built yet, in ``signoff/pending``.
+   * - 54
+     - (M2) signoff's LVS of a macro that holds a coil cannot pass, and moving ideal elements out for LVS drops the gate resistance's noise.
+     - serious
+     - The signed-off macro holds everything but the coil, and the ideal estimates move to a level above it.
+     - Not built yet, in ``signoff/pending``.
+   * - 55
+     - (M3) Magic's one substrate node ties rfgnd to vss in the flattened macro.
+     - serious
+     - One ground domain under the substrate-isolation layer, the substrate resistance kept as an estimate above the macro.
+     - Not built yet, in ``signoff/pending``.
+   * - 56
+     - (M4) A uniform margin turns the error, compression and abs(Delta) rows into zero or impossible bounds.
+     - serious
+     - Margins only on the NF, S-parameter and gain rows, and 1.1 on K with 2 nH ground wires.
+     - Not built yet, in ``signoff/pending``.

@@ -1,7 +1,59 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+These runs sit outside CI, and each make target below repeats one of them. The first two sections ran on 2026-12-25 on the release tree, whose blocks are simulated from the project's extraction with every finger's drawn diffusion lengths and the core's wire resistance. Every other section predates that release. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+
+Drain coil on the RC view
+-------------------------
+
+With the core's wire resistance and every finger's drawn diffusion lengths in the simulated view (``make netlists``), the drain coil was chosen again at ss_085C_1v62, the corner with the least margin on low-power and bypass S21, in scratch copies of the tree with Ld set in ``cells/lna.spice`` and Rld scaled with it for a Q of 8 (``signoff sim`` of sparam and bypass_sparam, 2026-12-25, on the release's blocks with Ld as given).
+
+========  ==================  ==================  ==================
+Ld (nH)   S21 / S22 (dB)      low power S21 /     bypass S21 /
+                              S22 (dB)            S11 (dB)
+========  ==================  ==================  ==================
+5.30      11.91 / -15.1       10.40 / -14.1       -5.82 / -10.0
+5.45      11.83 / -13.2       10.26 / -12.1       -5.94 / -9.5
+5.60      11.72 / -11.8       10.09 / -10.5       -6.06 / -9.1
+5.75      11.61 / -10.7       9.90 / -9.3         not run
+========  ==================  ==================  ==================
+
+5.3 nH was taken. At the five corners it gives worst high-gain S22 of -12.5 dB and low-power S22 of -11.0 dB, both at ff_m20C_1v98, where 5.45 nH gives -13.6 and -13.2 dB, and bypass S11 of -9.8 dB at ff_m20C_1v62 against -9.2 dB. Widening the bypass block's series switches from 32 to 38 um instead moved bypass S21 at ss_085C_1v62 by 0.01 dB and took low-power S21 there to 9.999 dB, so that change was not kept.
+
+Low-power start-up and IIP3 fit
+-------------------------------
+
+The power_up bench in low power on the release tree (commit 22c20dc) at the seven crossings and at four cold corners outside the project's five (``signoff sim runs/crossings.toml power_up --at lp_pin=1``, and a scratch configuration with the cold corners), against the row ``lp_startup`` of 2%:
+
+==================  ==========================  =========
+corner              settling 1 us after (%)     core (mA)
+==================  ==========================  =========
+ff_085C_1v62_low    0.032                       2.30
+ff_085C_1v62_high   0.033                       1.73
+ss_085C_1v98_low    0.033                       2.29
+fs_085C_1v62_low    0.034                       2.27
+fs_085C_1v62_high   0.034                       1.70
+sf_085C_1v62_low    0.032                       2.15
+sf_085C_1v62_high   0.033                       1.60
+ss_m20C_1v62_high   0.079                       1.29
+ss_m20C_1v98_low    0.043                       1.92
+ss_m20C_1v98_high   0.046                       1.42
+ff_m20C_1v98_high   0.045                       1.47
+==================  ==========================  =========
+
+Without the 2 pF hold on the bias block's cascode gate, ss_m20C_1v62_high read 2.74% (doc/notes/low_power_start_up_cold.rst).
+
+The model bench in low power at two hot corners outside the project's five (a scratch configuration), with the sweep placed from the mode's compression point (rows ``lp_iip3_cubic``, at least 4, and ``lp_iip3_placement``, at least 10 dB):
+
+==================  ==========  =================  ====================
+corner              IIP3 (dBm)  cubic / residual   top step under the
+                                                   compression (dB)
+==================  ==========  =================  ====================
+ff_085C_1v98_low    -3.15       17.2               10.4
+ss_085C_1v98_high   -4.61       44.6               10.8
+==================  ==========  =================  ====================
+
+Both ran on the release tree (commit 22c20dc).
 
 Bypass path
 -----------

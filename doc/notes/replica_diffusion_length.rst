@@ -41,8 +41,8 @@ cells/lna_core.spice carries the drawn sa, sb and sd on M1, M2 and the four repl
      - 1.380
      - 1.518
    * - one diffusion with 22 dummies either side
-     - 1.002
+     - 1.003
      - 0.991
-     - 1.020
+     - 1.021
 
 The fault ``replica_islands`` draws the halves with no dummies, which DRC and LVS pass. On the view with the drawn lengths it reads 1.376 to 1.515 and fails ``mirror_ratio``.

@@ -30,7 +30,7 @@ M2's drain junctions (39 um2 and 311 um of edge on the tank) carry the largest s
 Fix
 ---
 
-The M2 row (M2, the two Mbc halves and their dummies) now sits in an isolated p-well on vss, inside a deep n-well tied to ibias (``layout/lna_core.tcl``). The drain junctions then return to vss, which already carries the tank's return through the supply decoupling, and no longer to rfgnd. Both devices keep the body voltage that they had, since vss and rfgnd are both at 0 V, so the bias, the replica ratio and the headroom are unchanged. ibias is the highest node inside the block and stays at or above 0 V in every state, and Ccas holds it still. The extraction gives the deep n-well 101 fF to the substrate and 520 fF to vss, both on ibias beside Ccas's 9.8 pF.
+The M2 row (M2, the two Mbc halves and their dummies) now sits in an isolated p-well on vss, inside a deep n-well tied to ibias (``layout/lna_core.tcl``). The drain junctions then return to vss, which already carries the tank's return through the supply decoupling, and no longer to rfgnd. Both devices keep the body voltage that they had, since vss and rfgnd are both at 0 V, so the bias, the replica ratio and the headroom are unchanged. ibias is the highest node inside the block while the bias runs, and Ccas holds it still. With the amplifier off or in bypass the bias block's xoff_out holds ibias at vss, so the deep n-well's junction is then at zero bias, never forward-biased. The extraction gives the deep n-well 101 fF to the substrate and 520 fF to vss, both on ibias beside Ccas's 9.8 pF.
 
 Two repairs were compared first on scratch copies of the landed extraction. Four rfgnd wires, two either side of rfin with their mutual coupling, gave K of 1.38 or more at 2 nH at every corner and 0.48 at 3 nH. The isolated well (emulated by moving the bodies, with the kit's well junction diodes added) gave 1.32 at 2 nH and 1.06 at 3 nH. The well was chosen because it removes the loop rather than moving its cliff, and it needs no extra pads.
 

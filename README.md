@@ -5,7 +5,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 ```
   board and package                          |  chip (lna)
                                              |
-  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad -- Rg est -- gate --------+-- lna_bypass --+-- tank -- Ld (Q 8) -- vddl
+  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad ------------ gate --------+-- lna_bypass --+-- tank -- Ld (Q 8) -- vddl
   source                                     |  (shield on rfgnd)  lna_core   |  (T switch)    |         \ Rpar -- return switch
   package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src          |                +-- out --- rfout pad -- 50 ohm load
   package ground -- 2 bondwires ---------- rfgnd pads ---------- sub, bypass block's sub                       (mixer input)
@@ -19,16 +19,16 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 |---|---|---|
 | M1, M2 | 136 fingers of 2 um at L = 0.15 um (272 um) | the whole gate capacitance (0.57 pF with pad, overlap and Miller) gives an effective Qs of 2.3, and 2 um fingers keep the gate resistance near 3 ohm with the kit's one-end gate contacts |
 | core current | 3.6 mA at tt (13 uA/um) | 34 times Iref of 112 uA from the beta multiplier |
-| Mb, Mbc | 4 fingers each, N = 34 | same finger and current density as M1 and M2 |
+| Mb, Mbc | 4 fingers each, N = 34, in two halves, each half's 2 fingers inside a diffusion of 46 with 22 dummies either side | same finger and current density as M1 and M2, and the same diffusion stress: the kit's model averages 1/(sa + L/2) + 1/(sb + L/2) over the fingers, 0.179 per um for a half against 0.180 for M1, where bare 2-finger islands gave 3.75 and 1.44 times the current |
 | Rc | 3.4 kOhm (res_high_po with its pfet_01v8 switch closed), 7.4 kOhm in low power | lifts the cascode gate 0.36 V above vbias in both modes, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
-| Rg | 3.05 ohm estimate | 136 drawn fingers contacted at one end, with their straps |
+| Rg | none outside the core | the core's RC extraction holds each finger's contact, poly head and half its channel poly, 4.0 ohm over 136 fingers, about 0.9 ohm more than the distributed value of one-end contacts |
 | Lg | 8.2 nH, 0402, Q 30 | one stock value at every corner, set on the extracted core and chosen again with the bypass path on the gate |
 | Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
 | Ld, Rpar | 5.6 nH on chip, Q 8, with 542 ohm (res_high_po) and the bypass block's return switch, about 700 ohm, across it | loaded Q near 1.5, so the output match holds over the MIM corners; 5.6 nH centres the tank with the bypass path on it |
-| C1, C2, R2 | 0.70 pF, 0.55 pF, 22 ohm; C1 about 0.56 pF in low power | match the tank to the 50 ohm mixer input, and R2 damps the output port near 5 GHz for K above 1; the smaller C1 matches the raised tank in low power |
+| C1, C2, R2 | 0.70 pF, 0.55 pF, 32 ohm (res_generic_po 22 by 1.2 um, 2.6 ohm of body and 29 ohm in its contact heads); C1 about 0.56 pF in low power | match the tank to the 50 ohm mixer input, and R2 damps the output port near 5 GHz for K above 1; the smaller C1 matches the raised tank in low power |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
-| bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low |
+| bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, fingers of 50 um in 6-finger islands, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low; wide fingers keep the extracted bias block at 181 devices |
 | Rdamp, vddl decoupling | 4.8 ohm (res_generic_po), 25 pF (cap_mim_m3_1) | damp the supply bondwire while Ld returns through undamped MIM |
 | bypass series switches | nfet_01v8, 32 um each, gates through 20 kOhm | 24 ohm on at tt and 33 ohm at ss_085C_1v62; narrower switches match better and lose more |
 | M2 row well | M2, Mbc and their dummies in an isolated p-well on vss, inside a deep n-well on ibias | keeps M2's drain junctions, the tank's largest path into the substrate, off rfgnd, so every ground wire can take 2 nH |
@@ -37,6 +37,7 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Rpar return switch | pfet_01v8, 20 um, 163 to 206 ohm on | opens Rpar in bypass, which the bypass match and gain need |
 | low-power Rpar return | pfet_01v8, 5 um, then 1.5 kOhm (res_high_po) to vdd, about 2.7 kOhm with Rpar | raises the tank to about 550 ohm for gain at the lower gm; the switch sits on rpar_return so that the resistor adds no load there in bypass |
 | Rset | about 1 kOhm, doubled in low power | Iref and the bias branches fall to 46%, so the supply power is under half of high gain's |
+| start-up hold | 2 pF (cap_mim_m3_1) on the bias block's cascode gate | keeps gate_n near 0.24 V during a 1 us supply ramp, so the bias starts before the ramp ends at -20 C, 1.62 V and high passives in low power |
 
 Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of M1 and Mb, is tied to rfgnd too (the core's port sub). M2 and Mbc sit in an isolated p-well on vss instead, because M2's drain junctions on the ring would feed the tank onto rfgnd, and the rfgnd wires would close a loop back to the gate through the rfin shield (`doc/notes/rfgnd_wire_margin.rst`). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
 
@@ -45,68 +46,70 @@ Chip vss carries the tank's return current, so nothing on the input side is refe
 | bondwires | signed off | recorded margin |
 |---|---|---|
 | six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package`, `k_package` and `k_ground_package` | at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98, recorded before the blocks were drawn |
-| two rfgnd wires, each | 1 nH, and 2 nH in the row `k_ground_package`, with the vss wires at 2 nH as well | K is 1.29 or more with every ground wire at 2 nH, and 1.11 or more at 3 nH at ss_m20C_1v62 and ff_m20C_1v98 (`make sweeps`, doc/notes/rfgnd_wire_margin.rst) |
+| two rfgnd wires, each | 1 nH, and 2 nH in the row `k_ground_package`, with the vss wires at 2 nH as well | K is 1.31 or more with every ground wire at 2 nH in both active modes (release run). At 3 nH `make sweeps` read 1.11 or more in high gain before the low-power mode was added, and low power reads down to 0.66 at ff_m20C_1v98 in a scratch run of the landed tree, so the package is signed off at 2 nH only (doc/notes/rfgnd_wire_margin.rst) |
 | rfsrc wire | the 1.2 nH of Ls, Q 15 | |
 | vdd wire | 1 nH | |
 
 ## Results
 
-The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on the commit named in the release table below, on 2026-12-24. lna_core, lna_bias and lna_bypass are all simulated from their capacitance extraction (`build/layout/*.gds`), and `signoff sim` and `signoff run` print no "Schematic of" for any cell. The wiring between the blocks is not drawn and stands as the wire-load estimates of `cells/lna.spice`, and the coils, pads, Rg and Rsub are its estimates too. The supply power row applies at the typical corner only. The high-gain rows run with bypass and lp low. The low-power rows shown are a selection of the mode's 29 rows, each a high-gain row run again with lp high under the same limit, except the supply power; `doc/datasheet.rst` gives them all. The last seven rows are the bypass mode's own.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on 2026-12-25, on the commit that `doc/release.rst` names. lna_core, lna_bias and lna_bypass are simulated from the project's own extraction (`make netlists`), in which every finger carries its drawn diffusion lengths and the core keeps its wire resistance, and `signoff sim` and `signoff run` print no "Schematic of" for any cell. The wiring between the blocks is not drawn and stands as the wire-load estimates of `cells/lna.spice`, and the coils, pads and Rsub are its estimates too. The supply power row applies at the typical corner only. The high-gain rows run with bypass and lp low. The low-power rows shown are a selection of the mode's 30 rows, each a high-gain row run again with lp high under the same limit, except the supply power and the bounds on the mode's IIP3 fit; `doc/datasheet.rst` gives them all. The last seven rows are the bypass mode's own.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.68 | 2.24 | 1.45 | 1.28 | 1.44 |
-| S21 over the band (dB) | at least 10 | 13.3 | 12.2 | 13.5 | 13.9 | 12.8 |
-| S11 over the band (dB) | at most -8 | -15.4 | -14.8 | -15.5 | -15.3 | -15.0 |
-| S12 over the band (dB) | at most -30 | -37.9 | -39.1 | -38.1 | -36.8 | -37.6 |
-| S22 over the band (dB) | at most -10 | -15.5 | -12.2 | -15.1 | -13.6 | -14.0 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.73 | 1.80 | 1.60 | 1.67 | 1.89 |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.994 |
-| S12, vss wires at 2 nH (dB) | at most -30 | -35.5 | -36.8 | -35.6 | -34.3 | -35.4 |
-| K, vss wires at 2 nH | above 1 | 1.37 | 1.41 | 1.31 | 1.34 | 1.45 |
-| K, vss and rfgnd wires at 2 nH | at least 1 | 1.33 | 1.37 | 1.27 | 1.30 | 1.39 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 13.4 | 12.4 | 13.6 | 14.0 | 13.0 |
-| core current (mA) | at least 1 | 3.67 | 3.32 | 3.79 | 4.21 | 2.84 |
-| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0018 | 0.0001 | 0.0001 | 0.0015 |
-| settling 1 us after power-up (%) | at most 2 | 0.035 | 0.054 | 0.042 | 0.038 | 0.050 |
-| supply current with en low (nA) | at most 1000 | 4.47 | 8.02 | 1.17 | 4.69 | 2.37 |
-| smallest margin over Vdsat (mV) | at least 100 | 231 | 210 | 200 | 254 | 228 |
-| supply power (mW) | at most 12 | 7.32 |  |  |  |  |
-| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.2 | -2.7 | -2.5 | -1.5 | -3.2 |
-| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.060 | 0.079 | 0.054 | 0.043 | 0.051 |
-| low power: NF over the band (dB) | at most 3.5 | 2.17 | 3.00 | 1.87 | 1.58 | 1.91 |
-| low power: S21 over the band (dB) | at least 10 | 12.4 | 10.6 | 12.9 | 13.6 | 11.4 |
-| low power: S11 over the band (dB) | at most -8 | -11.4 | -10.9 | -11.9 | -11.9 | -10.4 |
-| low power: S12 over the band (dB) | at most -30 | -36.8 | -37.5 | -37.2 | -36.2 | -36.4 |
-| low power: S22 over the band (dB) | at most -10 | -16.3 | -10.8 | -20.1 | -14.3 | -13.0 |
-| low power: K, vss and rfgnd wires at 2 nH | at least 1 | 1.37 | 1.43 | 1.30 | 1.33 | 1.45 |
-| low power: tone gain at 2.44 GHz (dB) | at least 10 | 12.6 | 10.9 | 13.0 | 13.7 | 11.7 |
-| low power: IIP3 at 2.44 GHz, model (dBm) | at least -12 | -4.7 | -4.1 | -4.4 | -4.3 | -5.5 |
-| low power: smallest margin over Vdsat (mV) | at least 100 | 249 | 237 | 205 | 264 | 238 |
-| low power: settling 1 us after power-up (%) | at most 2 | 0.211 | 0.504 | 0.196 | 0.069 | 0.060 |
-| low power: settling 1 us after an lp edge (%) | at most 2 | 0.0023 | 0.0184 | 0.0001 | 0.0001 | 0.0136 |
-| low power: supply power (mW) | at most 3.6 | 3.49 |  |  |  |  |
-| bypass S21 over the band (dB) | at least -6 | -4.96 | -5.80 | -4.99 | -4.31 | -4.70 |
-| bypass S11 over the band (dB) | at most -8 | -10.9 | -9.8 | -11.4 | -13.1 | -9.6 |
-| bypass compression at -10 dBm (dB) | at most 0.5 | 0.013 | 0.018 | 0.014 | 0.007 | 0.010 |
-| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.4 | 14.9 | 15.8 | 15.8 | 17.0 |
-| bypass K, 0.1 to 10 GHz | at least 1 | 1.41 | 1.58 | 1.40 | 1.28 | 1.32 |
-| supply current in bypass (nA) | at most 10000 | 4.5 | 8.1 | 1.2 | 4.7 | 2.4 |
-| settling 1 us after bypass falls (%) | at most 2 | 0.0055 | 0.0150 | 0.0010 | 0.0013 | 0.0173 |
-| supply current, en low and bypass high (nA) | at most 1000 | 4.29 | 8.04 | 1.17 | 4.92 | 2.34 |
+| NF over the band (dB) | at most 3.5 | 1.74 | 2.31 | 1.50 | 1.33 | 1.50 |
+| S21 over the band (dB) | at least 10 | 12.9 | 11.9 | 13.0 | 13.4 | 12.4 |
+| S11 over the band (dB) | at most -8 | -13.5 | -13.1 | -13.6 | -13.3 | -13.1 |
+| S12 over the band (dB) | at most -30 | -37.3 | -38.3 | -37.7 | -36.3 | -36.8 |
+| S22 over the band (dB) | at most -10 | -19.5 | -15.1 | -14.7 | -12.5 | -18.0 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.79 | 1.76 | 1.71 | 1.85 | 1.96 |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.993 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -35.1 | -36.4 | -35.5 | -34.0 | -34.8 |
+| K, vss wires at 2 nH | above 1 | 1.42 | 1.42 | 1.37 | 1.43 | 1.49 |
+| K, vss and rfgnd wires at 2 nH | at least 1 | 1.35 | 1.35 | 1.31 | 1.36 | 1.41 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.0 | 12.1 | 13.1 | 13.4 | 12.6 |
+| core current (mA) | at least 1 | 3.54 | 3.22 | 3.65 | 4.03 | 2.74 |
+| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0015 | 0.0001 | 0.0001 | 0.0013 |
+| settling 1 us after power-up (%) | at most 2 | 0.035 | 0.037 | 0.042 | 0.037 | 0.039 |
+| supply current with en low (nA) | at most 1000 | 16.03 | 34.37 | 0.51 | 16.24 | 6.49 |
+| smallest margin over Vdsat (mV) | at least 100 | 236 | 216 | 206 | 260 | 231 |
+| supply power (mW) | at most 12 | 7.08 |  |  |  |  |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.6 | -2.9 | -2.9 | -2.0 | -3.6 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.115 | 0.153 | 0.107 | 0.089 | 0.098 |
+| low power: NF over the band (dB) | at most 3.5 | 2.24 | 3.08 | 1.93 | 1.64 | 1.98 |
+| low power: S21 over the band (dB) | at least 10 | 12.0 | 10.4 | 12.3 | 12.9 | 11.1 |
+| low power: S11 over the band (dB) | at most -8 | -10.3 | -10.1 | -10.8 | -10.7 | -9.6 |
+| low power: S12 over the band (dB) | at most -30 | -36.3 | -36.9 | -37.0 | -35.8 | -35.7 |
+| low power: S22 over the band (dB) | at most -10 | -19.1 | -14.1 | -13.9 | -11.0 | -17.8 |
+| low power: K, vss and rfgnd wires at 2 nH | at least 1 | 1.42 | 1.44 | 1.37 | 1.40 | 1.49 |
+| low power: tone gain at 2.44 GHz (dB) | at least 10 | 12.1 | 10.7 | 12.4 | 13.0 | 11.3 |
+| low power: IIP3 at 2.44 GHz, model (dBm) | at least -12 | -4.9 | -4.5 | -4.8 | -4.7 | -5.5 |
+| low power: smallest margin over Vdsat (mV) | at least 100 | 251 | 240 | 208 | 265 | 239 |
+| low power: settling 1 us after power-up (%) | at most 2 | 0.037 | 0.038 | 0.040 | 0.042 | 0.041 |
+| low power: settling 1 us after an lp edge (%) | at most 2 | 0.0031 | 0.0244 | 0.0002 | 0.0002 | 0.0180 |
+| low power: supply power (mW) | at most 3.6 | 3.41 |  |  |  |  |
+| bypass S21 over the band (dB) | at least -6 | -5.07 | -5.83 | -5.13 | -4.50 | -4.79 |
+| bypass S11 over the band (dB) | at most -8 | -11.2 | -10.0 | -11.8 | -13.8 | -9.8 |
+| bypass compression at -10 dBm (dB) | at most 0.5 | 0.013 | 0.019 | 0.015 | 0.007 | 0.010 |
+| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.1 | 14.5 | 15.6 | 15.5 | 16.7 |
+| bypass K, 0.1 to 10 GHz | at least 1 | 1.48 | 1.64 | 1.48 | 1.35 | 1.38 |
+| supply current in bypass (nA) | at most 10000 | 16.1 | 34.5 | 0.5 | 16.2 | 6.5 |
+| settling 1 us after bypass falls (%) | at most 2 | 0.0056 | 0.0150 | 0.0010 | 0.0013 | 0.0175 |
+| supply current, en low and bypass high (nA) | at most 1000 | 17.74 | 38.54 | 0.51 | 18.40 | 7.18 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80 in high gain, drawing every device of the three extracted blocks, the tone gain lies between 12.91 and 13.76 dB (at least 10 dB) and S11 between -15.71 and -14.86 dB (at most -8 dB); thirty samples outside CI give the spread of Iref, the core current, the tone gain, S11 and bypass S21 (`make seeds`, `doc/sweeps.rst`). The IIP3 rows judge the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.2 to -1.5 dBm in high gain and -5.5 to -4.1 dBm in low power, where the sweep sits 13 dB lower and its residual, cubic share and gain change are bounded by rows of their own. In high gain the tone gain falls by 1.23 to 1.66 dB at -10 dBm of input, while bypass falls by 0.018 dB or less. The input 1 dB compression point is -12.1 to -11.0 dBm in high gain, -11.5 to -7.8 dBm in low power and +3.4 to +5.1 dBm in bypass, where the switch junctions on rfgnd start to conduct near 0.7 V of negative swing at the gate node (`make level_sweep` on the extracted blocks, 28 min 16 s on two cores, `doc/sweeps.rst`). The highest supply power over the corners and the seven crossings was 10.95 mW, with 5.53 mA, at ss_085C_1v98_low in high gain before the low-power mode was added (`signoff sim runs/crossings.toml enable` on the extracted blocks); in low power it is 5.09 mW, with 2.57 mA, at the same crossing, and the smallest margin over Vdsat at the crossings in low power is 234 mV (`signoff sim runs/crossings.toml enable headroom --at lp_pin=1`). The faults of this configuration are each caught: `well_tap_on_ring` (the isolated p-well under M2 tied back to the core's ring in `layout/lna_core.tcl`, fails `k_ground_package`, K 0.14 at ss_m20C_1v62), `startup_swapped` (the drawn start-up device's drain and gate swapped in `layout/lna_bias.tcl`, fails `startup_current` at ss_m20C_1v62), `drain_coil_resistance` (fails `s21`), `bypass_shunt_phase` (the drawn shunt's gate resistor on the series switches' feed line in `layout/lna_bypass.tcl`, fails `bypass_s21`) and `lp_bias_tied_low` (the bias block's lp input tied to vss in `cells/lna.spice`, fails `lp_power` with 6.98 mW at tt_027C_1v80). Against the circuit before the low-power mode, on the same benches and extracted blocks, high-gain NF moved by +0.016 dB or less and S21 by -0.10 to +0.07 dB at every corner, while bypass S21 lost 0.2 to 0.3 dB (`doc/notes/low_power_return_load.rst`). The notes `doc/notes/cascode_lift_switch.rst`, `low_power_output_match.rst` and `low_power_start_up.rst` give the other design failures met on the way. `doc/datasheet.rst` gives every row with its view, the three modes, the model's values, the design choices and the plots.
+In ten fixed-seed mismatch samples at tt_027C_1v80 in high gain, drawing every device of the three extracted blocks, the tone gain lies between 12.38 and 13.28 dB (at least 10 dB) and S11 between -13.66 and -12.91 dB (at most -8 dB). The IIP3 rows judge the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.6 to -2.0 dBm in high gain and -5.5 to -4.5 dBm in low power, where the sweep is placed at each corner from the mode's compression point, its top step 10.4 dB or more under it, and its residual, cubic share and gain change are bounded by rows of their own. The faults of this configuration are each caught: `drain_coil_resistance` (fails `s21`), `replica_islands` (the replica drawn as bare islands in `layout/lna_core.tcl`, which LVS passes, fails `lp_power` with 5.08 mW at tt_027C_1v80) and `lp_bias_tied_low` (the bias block's lp input tied to vss in `cells/lna.spice`, fails `lp_power` with 6.77 mW). The faults whose slips change a block's wiring are caught by that block's LVS, since a view that does not match its schematic is never simulated. Against the tree before (the capacitance views with the replica as islands, the bias of 543 devices and Ld of 5.6 nH), high-gain NF rose by 0.05 to 0.07 dB and S21 fell by 0.28 to 0.53 dB at the five corners, and `doc/release.rst` gives the other figures that moved. The records outside CI in `doc/sweeps.rst` that predate this release are listed there as such. `doc/datasheet.rst` gives every row with its view, the three modes, the model's values, the design choices and the plots.
 
-Each drawn block also passes a configuration of its own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, its extraction, and one row on the extracted block alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98 (two for lna_bias, one in each bias mode).
+Each drawn block also passes a configuration of its own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, its extraction, and its rows on the extracted block alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98 (three for lna_core, on its RC extraction, two for lna_bias, one in each bias mode, and one for lna_bypass).
 
 | block | configuration | row | limit | tt_027C_1v80 | ss_085C_1v62 | ff_m20C_1v98 | area (signoff) |
 |---|---|---|---|---|---|---|---|
-| lna_core | signoff/lna_core.toml | mirror ratio I(M1)/(34 Iref) | 0.95 to 1.10 | 1.039 | 1.023 | 1.061 | 17,438 um2 (0.017 mm2) |
-| lna_bias | signoff/lna_bias.toml | Iref into a copy of the core's replica stack (uA) | 95 to 135 | 113.3 | 102.8 | 129.3 | 18,011 um2 (0.018 mm2, budget 0.025) |
-| lna_bias | signoff/lna_bias.toml | the same with lp high, row `iref_lp` (uA) | 44 to 63 | 52.1 | 47.7 | 58.9 | |
-| lna_bypass | signoff/lna_bypass.toml | on-resistance of the path in bypass (ohm) | at most 75 | 45.8 | 64.1 | 28.7 | 3,158 um2 (0.0032 mm2, budget 0.005) |
+| lna_core | signoff/lna_core.toml | mirror ratio I(M1)/(34 Iref) | 0.95 to 1.10 | 1.003 | 0.991 | 1.021 | 17,435 um2 (0.017 mm2) |
+| lna_core | signoff/lna_core.toml | impedance at the cascode gate, 2.44 GHz (ohm) | at most 8 | 6.13 | 5.58 | 6.79 | |
+| lna_core | signoff/lna_core.toml | series resistance of the divider damping, 2.44 GHz (ohm) | 20 to 45 | 31.9 | 32.4 | 31.5 | |
+| lna_bias | signoff/lna_bias.toml | Iref into a copy of the core's replica stack (uA) | 95 to 135 | 112.6 | 102.3 | 128.2 | 19,184 um2 (0.019 mm2, budget 0.025) |
+| lna_bias | signoff/lna_bias.toml | the same with lp high, row `iref_lp` (uA) | 44 to 63 | 51.8 | 47.5 | 58.3 | |
+| lna_bypass | signoff/lna_bypass.toml | on-resistance of the path in bypass (ohm) | at most 75 | 46.2 | 64.6 | 29.0 | 3,158 um2 (0.0032 mm2, budget 0.005) |
 
-The planted layout faults `replica_gate_bars` (lna_core) and `bypass_shunt_open` (lna_bypass, the shunt's source cuts to the ring removed) are each caught by LVS.
+The block configurations carry the layout faults whose slips change a block's wiring, each caught by LVS: `replica_gate_bars` and `well_tap_on_ring` (lna_core), `startup_swapped` (lna_bias), and `bypass_shunt_open` and `bypass_shunt_phase` (lna_bypass). The fault `replica_islands` draws the replica back as bare two-finger islands, which LVS passes, and fails `mirror_ratio` with 1.376 to 1.515.
 
 `doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid with the rfgnd wires from 1 to 3 nH, the substrate estimate, the output match sweep, each mode's 1 dB compression point, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
@@ -146,10 +149,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it runs |
 |---|---|
-| `make signoff` | the layout, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias and lna_bypass each alone (DRC, LVS, extraction and the block's own row; lna_core and lna_bypass with a layout fault) and lovage_lna (every bench at the five corners, with the mismatch samples, on all three extracted blocks) |
-| `make test` | the layout, the measurement-code tests (pytest), then the whole sign-off |
+| `make signoff` | the layout and the netlists, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias and lna_bypass each alone (DRC, LVS, extraction and the block's own rows; lna_core and lna_bypass with their layout faults) and lovage_lna (every bench at the five corners, with the mismatch samples, on all three extracted blocks) |
+| `make test` | the layout, the netlists, the measurement-code tests (pytest), then the whole sign-off |
 
-Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`, and `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from them. `make views` writes the Touchstone views of the three modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of one `signoff sim` run of each bench at the typical corner. `make sweeps`, `make crossings`, `make two_tone`, `make level_sweep`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`. `make netlists` extracts each of them with Magic and writes `build/netlists/CELL.spice`, in which `lovage.extract` has given every finger its drawn sa, sb and sd from the GDS (the core with its wire resistance, folded to the nodes that devices, ports and coupling capacitors touch), and every configuration simulates those netlists through signoff's `extracted` key. `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from the GDS. `make views` writes the Touchstone views of the three modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of each bench at the typical corner, in all and for each of its runs. `make sweeps`, `make crossings`, `make two_tone`, `make level_sweep`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
@@ -162,13 +165,14 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | stability | .sp from 0.1 to 10 GHz, in the mode that the deck parameter bypass_pin sets (0 by default) | k_min, delta_max |
 | bypass_stability | the stability deck at bypass_pin = 1, whose post refuses a run unless en and bypass are high and the core is off | k_min, delta_max |
 | enable | transient: supply ramp with en low, then en high, low and high again | settle_error_pct, power_mw, supply_ma, core_ma, off_ua, iref_ua |
-| power_up | transient with en high: a 1 us and a 10 ms supply ramp, the worse figures | settle_error_pct, core_ma, startup_ua |
-| tone | transient from the operating point, -30 dBm at 2.44 GHz, 30 ns | gain_db |
+| power_up | transient with en high: a 1 us supply ramp with steps held to 20 ns, then a 10 ms ramp in a run of its own, the worse figures | settle_error_pct, core_ma, startup_ua |
+| tone | transient from the operating point, -30 dBm at 2.44 GHz, 8 ns, gain over the last 8 cycles | gain_db |
 | headroom | operating point | margin_min_mv, the smallest Vds over Vdsat of M1, M2, the replica and the bias devices |
 | lna_core_mirror | operating point of lna_core alone with 110 uA into ibias | mirror_ratio |
-| model | command bench `python3 -m lovage.model_bench`: the extracted core as a five-port (`benches/model_core.spice`), the noise deck, and a single-tone level sweep (`benches/model_sweep.spice`), with the two-port model of `lovage/model.py` | iip3_dbm, nf_error_db, nf_max_db, s21_min_db, s11_max_db, the fit's fit_residual_db, cubic_share_db, cubic_to_residual and top_gain_change_db, and the extracted device values |
+| lna_core_returns | .ac at 2.44 GHz of lna_core alone, biased as in the mirror bench with the tank at AC ground: a test current into ibias, then into c2_mid with out held at ground | cascode_gate_ohm, damping_ohm |
+| model | command bench `python3 -m lovage.model_bench`: the extracted core as a five-port (`benches/model_core.spice`), the noise deck, and a single-tone level sweep (`benches/model_sweep.spice`), with the two-port model of `lovage/model.py` | iip3_dbm, nf_error_db, nf_max_db, s21_min_db, s11_max_db, the fit's fit_residual_db, cubic_share_db, cubic_to_residual and top_gain_change_db, in low power the probe's compression_dbm and the sweep's top_under_compression_db, and the extracted device values |
 | bypass_sparam | .sp over 2.40 to 2.48 GHz and .noise, bypass high | s21_min_db, s11_max_db, s12_max_db, s22_max_db, nf_max_db |
-| bypass_tone | transient level steps at 2.44 GHz, -30 to -5 dBm in bypass and -30 to -10 dBm in high gain, each from its own operating point | gain_db, compression_db, iip3_dbm, fit_residual_db, cubic_share_db, high_gain_db, high_gain_compression_db |
+| bypass_tone | transient level steps at 2.44 GHz, -30 to -5 dBm in bypass and -30 and -10 dBm in high gain, each from its own operating point | gain_db, compression_db, iip3_dbm, fit_residual_db, cubic_share_db, high_gain_db, high_gain_compression_db |
 | mode | transient: supply ramp with en low and bypass high, then en high, and bypass low, high and low again | settle_error_pct, core_ma, leave_bypass_us, enter_bypass_us, bypass_ua, off_ua |
 | lp_mode | transient: en high with lp low, then lp high and low with 10 us holds, bypass high, and lp high once more with bypass high; the post refuses a core that comes on at that edge | settle_error_pct, settling_us, low_power_ma, high_gain_ma, bypass_core_ua, bypass_ua |
 | two_tone | transient, two tones at 2.40 and 2.44 GHz, outside CI | iip3_dbm, im3_dbc, gain_db, tone_dbm |
@@ -177,19 +181,19 @@ Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice
 | lna_bias_iref | transient of lna_bias alone: a 1 us supply ramp with en tied high, into a copy of the core's Rc, Mbc and Mb | iref_ua, 20 us after the ramp |
 | lna_bypass_ron | operating point and .ac of lna_bypass alone in bypass, tank held at the supply, Rfeed on the gate and Rpar returned | path_ohm, the real part of the gate node's impedance at 2.44 GHz |
 
-The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from rc_lp to vbias across the core's xrc, which carries Iref in either mode, over a copy of xrc in the bench. Every bench that instantiates the board holds lp at the deck parameter `lp_pin` times its supply (`benches/board.spice`, 0 by default), and the `lp_` rows set it to 1. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), `k_ground_package` (K with every vss and rfgnd bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and `bypass_k` (K at least 1 in bypass), the low-power mode's 29 `lp_` rows (each high-gain row again with lp high, `lp_power` at most 3.6 mW at tt, `lp_mode_settle` at most 2% 1 us after an lp edge, and bounds on the low-power IIP3 fit) and, in the blocks' own configurations, `mirror_ratio` (`signoff/lna_core.toml`, 0.95 to 1.10), `iref` and `iref_lp` (`signoff/lna_bias.toml`, 95 to 135 uA and 44 to 63 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
+The small-signal, tone, headroom and two-tone benches refuse an operating point whose core current is under 1 mA, so a bias left in its zero-current state can't pass them, and the bypass benches refuse a core current over 10 uA in bypass. The enable bench reads Iref through nets, as the drop from rc_lp to vbias across the core's xrc, which carries Iref in either mode, over a copy of xrc in the bench. Every bench that instantiates the board holds lp at the deck parameter `lp_pin` times its supply (`benches/board.spice`, 0 by default), and the `lp_` rows set it to 1. The noise bench refuses a run whose source resistor was not at 290 K. Extraction renumbers every drawn block's devices, so no bench reads a device by name (design review finding 36). The headroom bench copies M1, M2, Mb and Mbc and the bias block's mirror and beta multiplier devices outside the blocks, biases the copies from the blocks' nets and reads their Vds and Vdsat; the power_up bench reads the start-up current through copies of the start-up pull-down and its sense switch, biased the same way; and the bypass benches drive and read the switch path only through lna_bypass's ports. The project's own rows are `off_current` (supply current with en low at most 1 uA), `headroom` (100 mV over Vdsat on every signal-path and bias device), `output_match` (S22 at most -10 dB), `s12_package` and `k_package` (S12 and K with every vss bondwire at 2 nH), `k_ground_package` (K with every vss and rfgnd bondwire at 2 nH), the bypass mode's `bypass_s21` (at least -6 dB), `bypass_s11` (at most -8 dB), `bypass_compression` (at most 0.5 dB at -10 dBm), `bypass_iip3` (at least +5 dBm), `bypass_current` (at most 10 uA), `mode_settle` (at most 2% 1 us after bypass falls) and `mode_off` (at most 1 uA with en low and bypass high) and `bypass_k` (K at least 1 in bypass), the low-power mode's 30 `lp_` rows (each high-gain row again with lp high, `lp_power` at most 3.6 mW at tt, `lp_mode_settle` at most 2% 1 us after an lp edge, and bounds on the low-power IIP3 fit and the placement of its sweep) and, in the blocks' own configurations, `mirror_ratio`, `cascode_gate_impedance` and `divider_damping` (`signoff/lna_core.toml`, 0.95 to 1.10, at most 8 ohm and 20 to 45 ohm), `iref` and `iref_lp` (`signoff/lna_bias.toml`, 95 to 135 uA and 44 to 63 uA) and `path_resistance` (`signoff/lna_bypass.toml`, at most 75 ohm). The reason for each block row's limits stands beside the row.
 
 ## Views
 
-`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`, `low_power`) at each of the five corners, and writes fifteen Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner. The run of 2026-12-24 on the circuit of commit 664ea9d took 3 min 1 s on two cores, for the two modes that existed then; the datasheet gives each view's S21 and NF at 2.44 GHz from it. `make views` was not run on the circuit with the low-power mode.
+`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`, `low_power`) at each of the five corners, and writes fifteen Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner. The run of 2026-12-24 on the circuit of commit 664ea9d took 3 min 1 s on two cores, for the two modes that existed then; the datasheet gives each view's S21 and NF at 2.44 GHz from it. `make views` was not run on the circuit with the low-power mode, nor on this release's views with the drawn lengths and the core's wire resistance.
 
 ## Layout
 
-`layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers with the two halves of Mb 35.9 um either side of its centre and dummies at both ends of each, and M2 and Mbc form a second row in the same order. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.004 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it. The M2 row lies in a deep n-well with an n-well ring, tapped to ibias on its left side, and p-well taps above and below the row join its dummies' columns to the vss bus, so M2's and Mbc's bodies are on vss and not on the ring.
+`layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers. Each half of Mb sits in the middle of a diffusion of 46 fingers beside it, with 22 dummies on either side, so that its two fingers see the diffusion stress of M1's, and the halves lie symmetrically about M1's centre. M2 and Mbc form a second row in the same order. R2 is drawn 22 um wide above C2, because its contact heads hold most of its resistance. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.004 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it. The M2 row lies in a deep n-well with an n-well ring, tapped to ibias on its left side, and p-well taps above and below the row join its dummies' columns to the vss bus, so M2's and Mbc's bodies are on vss and not on the ring.
 
 ![lna_core layout](doc/layout_lna_core.png)
 
-`layout/lna_bias.tcl` draws the bias block, 165.7 by 106.4 um (0.0176 mm2 of the 0.025 mm2 budget). The PMOS mirror's unit, diode and output devices are an array of six rows of six 10-finger segments, each device twice in every row and placed common-centroid, with dummies at both ends of each row. The beta multiplier's unit and wide NMOS share one row of 2-finger segments, the unit device at a quarter from each end and the wide device interdigitated around it, with dummies at the ends. A switch row with the enable logic's PMOS and the mirror's source switch lies under the mirror array, and the beta multiplier's cascodes, Rset, the drop resistor and the enable logic's and start-up's NMOS sit beside the beta row. The PMOS block's n-well is tapped to vdd by its ring, and a substrate tap ring, the vss port, surrounds the NMOS block.
+`layout/lna_bias.tcl` draws the bias block, 224.3 by 85.4 um (0.019 mm2 of the 0.025 mm2 budget), 181 transistors when extracted. The PMOS mirror's unit, diode and output devices are one row of twelve 6-finger islands of 50 um fingers at L = 2 um, in the order unit, diode, out, out, diode, unit and then the same six again, so each device sits in four islands placed common-centroid, with dummies at both ends of the row. The source switch and its replica are three identical 6-finger islands of 40 um fingers at the row's right end. The beta multiplier's unit and wide NMOS share one row of 2-finger islands, the unit device at a quarter from each end and the wide device interdigitated around it, and every ratioed set is drawn in islands of the same diffusion stress. A 2 pF MIM over the mirror row holds the cascode gate during a fast supply ramp. The enable logic's PMOS lie in a row under the mirror, and the beta multiplier's cascodes, Rset, the drop resistor and the enable logic's and start-up's NMOS sit beside the beta row. The PMOS block's n-well is tapped to vdd by its ring, and a substrate tap ring, the vss port, surrounds the NMOS block.
 
 ![lna_bias layout](doc/layout_lna_bias.png)
 
@@ -203,20 +207,7 @@ The outlines are those that the scripts print in `make layout`. The pictures are
 
 ## Release
 
-All four configurations were run with `signoff run --release` on commit ee7b36c, on 2026-12-24, with `signoff/pending` empty, on this machine's two cores.
-
-| configuration | verdict | what it ran |
-|---|---|---|
-| signoff/lna_core.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the mirror row at three corners, and the layout fault `replica_gate_bars`, caught by LVS; 20 s |
-| signoff/lna_bias.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction and the rows `iref` and `iref_lp` at three corners; it has no fault of its own, and its layout fault `startup_swapped` runs in signoff/lovage_lna.toml; 15 s |
-| signoff/lna_bypass.toml | SIGNOFF PASS | lock, DRC (KLayout and Magic), LVS, extraction, the `path_resistance` row at three corners, and the layout fault `bypass_shunt_open`, caught by LVS; 13 s |
-| signoff/lovage_lna.toml | SIGNOFF PASS | lock, 61 rows at five corners (the 18 of the specification, 14 of the project's own in high gain and bypass, and 29 in low power) with the mismatch samples and the 2 nH package rows in both modes, both stretch rows met, every block from its extraction (no "Schematic of" printed), and the faults `well_tap_on_ring` (fails `k_ground_package`), `startup_swapped` (fails `startup_current`), `drain_coil_resistance` (fails `s21`), `bypass_shunt_phase` (fails `bypass_s21`) and `lp_bias_tied_low` (fails `lp_power`) caught; 52 min 58 s |
-
-The tables of this file and of the datasheet were written from that run's values.csv and post logs, and `python3 -m lovage.datasheet` drew the datasheet's plots from it and from the level sweep of the same circuit (`make level_sweep`, 28 min 16 s on two cores).
-
-`.ci/run` then ran on a fresh clone of commit ee7b36c with an empty HOME and a read-only copy of shared beside it, and exited 0 after 32 min 42 s on two cores. 125 tests passed, and all four configurations ended in SIGNOFF PASS with their faults caught; there the sign-off of lovage_lna took 13 min for its rows and 5 min for its faults, against 48 and 5 min in the release run above, which ran while no other job shared the cores, and the cause of that difference was not looked into. `make cpu` there took, in user CPU seconds for every run that each bench's rows ask for at tt (both modes where a row runs in low power too): noise 13.2, sparam 23.4, stability 30.5, enable 66.7, power_up 142.2, tone 216.4, headroom 15.7, model 145.5, bypass_sparam 21.7, bypass_tone 176.0, mode 78.2 and lp_mode 32.9. Per run, the benches stay near their cost before the low-power mode, and six of them stay over the plan's budget of 20 s a bench and 40 s a tone run (enable, power_up, tone, model, bypass_tone and mode); that cost was not worked down here. The commits after it hold documents, plots, one row's about text, the title of the datasheet's gain plot, and two changes to the measurement code that print the same figures (the mode and lp_mode post steps' core-current floor through `check_core`, and the gain plot's level-sweep folder passed through `functools.partial`). CI was not run on them; `tests/test_bypass.py`, `test_datasheet.py` and `test_transient.py` passed after them, the two post steps reprinted the release run's figures at ss_085C_1v62, and the redrawn plots were byte-identical.
-
-No row stands on an out-of-reach record, and no block of the amplifier is simulated from its schematic.
+Every configuration ends in SIGNOFF PASS under `signoff run --release`. `doc/release.rst` names the commit, gives what each run checked, what the drawn views moved against the tree before, and the CPU time of every bench and of CI.
 
 ## Documents
 
@@ -224,6 +215,7 @@ No row stands on an out-of-reach record, and no block of the amplifier is simula
 - `doc/design_review.rst` holds the design review's findings, each with its fix and the run that covers it.
 - `doc/notes/` holds a short note for each design failure met so far, with its cause and fix.
 - `doc/sweeps.rst` records the runs outside CI.
+- `doc/release.rst` records the release runs and the CPU time of the benches and of CI.
 
 ## References
 
