@@ -268,7 +268,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - (R11) Drawing the blocks and adding low power used up most of the bypass and low-power margins, and Ld and Lg were never chosen again.
      - serious
      - The tank chosen again with the drawn coil, to 0.5 dB of margin on every NF, S-parameter and gain row.
-     - Not built yet, in ``signoff/pending``. On the RC view of this release low-power S21 at ss_085C_1v62 has 0.09 dB of margin.
+     - Not built yet, in ``signoff/pending``. On the RC view of this release low-power S21 at ss_085C_1v62 has 0.38 dB of margin and bypass S21 there 0.17 dB.
    * - 52
      - (R14) The rfgnd loop returns between 2.5 and 3 nH of ground wire, near 2.85 GHz, in both active modes.
      - serious
