@@ -81,3 +81,5 @@ CI
 --
 
 Before this release, ``.ci/run`` on a fresh clone of the landed tree with an empty HOME took 57 min 38 s of wall time and 7,685 s (128 min) of user CPU on this machine's eight cores, while three other jobs ran beside it; 125 tests passed and the four configurations ended in SIGNOFF PASS.
+
+After this release, ``.ci/run`` on a fresh clone of commit 0dbddc2 with an empty HOME took 31 min 24 s of wall time and 6,311 s (105 min) of user CPU on the same eight cores, while a level sweep on two cores and two helpers' layout runs shared the machine; 157 tests passed and the four configurations ended in SIGNOFF PASS. User CPU is within the budget of 120 minutes. The wall time is 1 min 24 s over the 30 minutes that eight cores would give alone, which this run, on a shared machine, neither shows nor rules out. ``make cpu`` in that run read 61.7 s a run for mode and 72.1 s for lp_mode, against 49.9 s and 51.5 s alone, so those two are near the budget of 60 s under load, beside the model bench (105.3 s) and bypass_tone (144.4 s) in ``signoff/pending``.
