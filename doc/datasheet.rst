@@ -3,7 +3,7 @@ lovage-lna datasheet
 
 lovage-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band (Bluetooth and 802.11b) on SKY130, for the receiver of a wearable health monitor. It runs from 1.8 V and drives the 50 ohm input of the following mixer. An nfet_01v8 input device with inductive source degeneration drives an nfet_01v8 cascode, whose drain tank is matched to 50 ohm by a MIM capacitor divider. A constant-gm beta multiplier with start-up biases the core through a replica stack, and an enable pin powers the whole amplifier down. A bypass pin selects a gain step for strong signals: the core and its bias turn off, and a switch path carries the signal from the gate to the tank. An lp pin selects a low-power mode for Bluetooth Low Energy, at under half the supply power of high gain.
 
-In high gain, across the band and the five sign-off corners, NF is 2.24 dB or less, S21 is 12.2 to 13.9 dB and S11 is -14.8 dB or better, the input 1 dB compression point is -12.1 dBm or higher, and the amplifier takes 7.32 mW from 1.8 V at the typical corner. In low power it takes 3.49 mW there, and NF is 3.00 dB or less, S21 10.6 to 13.6 dB and S11 -10.4 dB or better. In bypass, S21 is -5.5 to -4.1 dB, S11 is -9.3 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, the input 1 dB compression point is +3.7 dBm or higher, and the supply current is under 10 nA. K stays above 1 with every ground bondwire at twice the board's inductance.
+In high gain, across the band and the five sign-off corners, NF is 2.24 dB or less, S21 is 12.2 to 13.9 dB and S11 is -14.8 dB or better, the input 1 dB compression point is -12.6 dBm or higher, and the amplifier takes 7.32 mW from 1.8 V at the typical corner. In low power it takes 3.49 mW there, and NF is 3.00 dB or less, S21 10.6 to 13.6 dB and S11 -10.4 dB or better. In bypass, S21 is -5.5 to -4.1 dB, S11 is -9.3 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, the input 1 dB compression point is +3.2 dBm or higher, and the supply current is under 10 nA. K stays above 1 with every ground bondwire at twice the board's inductance.
 
 Pins
 ----
@@ -750,17 +750,17 @@ The supply power in low power is 3.41 mW at tt_027C_1v80, 48% of high gain's 7.0
 Compression points
 ~~~~~~~~~~~~~~~~~~
 
-The input 1 dB compression point is the available input power at which the tone gain at 2.44 GHz first falls 1 dB under its value at -30 dBm. It comes from ``make level_sweep``, a record outside CI on the three extracted blocks: level steps from -30 dBm to -4 dBm in high gain and in low power and to +12 dBm in bypass, each from its own operating point, interpolated between the two steps around the point (doc/sweeps.rst). The gain plot in Plots draws every step and marks each point.
+The input 1 dB compression point is the available input power at which the tone gain at 2.44 GHz first falls 1 dB under its value at -30 dBm. It comes from ``make level_sweep``, a record outside CI run on 2026-12-25 on the release tree, with the drawn lengths and the core's RC view: level steps from -30 dBm to -4 dBm in high gain and in low power and to +12 dBm in bypass, each from its own operating point, interpolated between the two steps around the point (doc/sweeps.rst). The gain plot in Plots draws every step and marks each point.
 
 =====================  ============  ============  ============  ============  ============
 figure                 tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
 =====================  ============  ============  ============  ============  ============
-high gain, P1dB (dBm)  -11.5         -11.9         -12.1         -11.0         -11.7
-low power, P1dB (dBm)  -9.4          -8.3          -11.5         -10.5         -7.8
-bypass, P1dB (dBm)     +4.1          +3.4          +4.1          +4.6          +5.1
+high gain, P1dB (dBm)  -11.9         -12.3         -12.6         -11.5         -12.4
+low power, P1dB (dBm)  -9.9          -9.0          -11.8         -11.1         -8.4
+bypass, P1dB (dBm)     +4.0          +3.2          +3.9          +4.4          +4.9
 =====================  ============  ============  ============  ============  ============
 
-High gain compresses by 1 dB below the -10 dBm that an 802.11b receiver must take, so strong signals need the bypass mode. Low power compresses later than high gain at four corners, because its gain is lower and its tank swings less, but at ss_m20C_1v62 it comes within 0.6 dB of high gain. Its highest step in the model's IIP3 sweep, -28 dBm, lies 16.5 dB or more under these points. In bypass the path's channel sits at the gate's 0 V, and the switch junctions, whose bodies are on rfgnd, begin to conduct once the negative swing at the gate node nears 0.7 V, which sets the bypass point.
+High gain compresses by 1 dB below the -10 dBm that an 802.11b receiver must take, so strong signals need the bypass mode. Low power compresses later than high gain at every corner, because its gain is lower and its tank swings less, but at ff_m20C_1v98 it comes within 0.4 dB of high gain. In bypass the path's channel sits at the gate's 0 V, and the switch junctions, whose bodies are on rfgnd, begin to conduct once the negative swing at the gate node nears 0.7 V, which sets the bypass point.
 
 Mode changes
 ~~~~~~~~~~~~
@@ -897,4 +897,4 @@ Drive bypass from the receiver's gain control. In high gain the tone gain falls 
 Limits of this sheet
 --------------------
 
-The three blocks are drawn and simulated from the project's extraction in all three modes, with every finger's drawn diffusion lengths and the core's wire resistance, but the wiring between the blocks is not drawn and stands as estimated wire loads on the nets between them. The coils, pads and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and lna_bias and lna_bypass are extracted with capacitance only. The RC view of the core holds the whole gate resistance of M1 as Magic places it, about 0.9 ohm over the distributed value of one-end contacts, and the res_high_po resistors' heads may count twice, once in the kit's model and once in the extraction; neither was corrected. The records outside CI in doc/sweeps.rst were made before this release except the crossings and cold corners of the low-power start-up and the hot corners of the low-power IIP3 fit, which ran on it; the compression points, the two-tone runs, the views, the Cblk sweep, the mismatch record and the ground-wire sweeps predate the RC view, the drawn lengths, the redrawn bias block and Ld of 5.3 nH. Low-power S21 at ss_085C_1v62 has 0.38 dB of margin and bypass S21 there 0.17 dB (doc/release.rst).
+The three blocks are drawn and simulated from the project's extraction in all three modes, with every finger's drawn diffusion lengths and the core's wire resistance, but the wiring between the blocks is not drawn and stands as estimated wire loads on the nets between them. The coils, pads and substrate path are lumped estimates from ``cells/lna.spice`` and ``benches/board.spice``, and lna_bias and lna_bypass are extracted with capacitance only. The RC view of the core holds the whole gate resistance of M1 as Magic places it, about 0.9 ohm over the distributed value of one-end contacts, and the res_high_po resistors' heads may count twice, once in the kit's model and once in the extraction; neither was corrected. The records outside CI in doc/sweeps.rst were made before this release except the crossings and cold corners of the low-power start-up, the hot corners of the low-power IIP3 fit and the compression points, which ran on it; the two-tone runs, the views, the Cblk sweep, the mismatch record and the ground-wire sweeps predate the RC view, the drawn lengths, the redrawn bias block and Ld of 5.3 nH. Low-power S21 at ss_085C_1v62 has 0.38 dB of margin and bypass S21 there 0.17 dB (doc/release.rst).

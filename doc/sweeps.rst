@@ -1,7 +1,7 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. The first two sections ran on 2026-12-25 on the release tree, whose blocks are simulated from the project's extraction with every finger's drawn diffusion lengths and the core's wire resistance. Every other section predates that release. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+These runs sit outside CI, and each make target below repeats one of them. The first two sections and the compression points ran on 2026-12-25 on the release tree, whose blocks are simulated from the project's extraction with every finger's drawn diffusion lengths and the core's wire resistance. Every other section predates that release. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
 
 Drain coil on the RC view
 -------------------------
@@ -216,19 +216,19 @@ In this table "ff -20 C" is ff_m20C_1v98 for every column but IIP3, which is tak
 Compression points
 ------------------
 
-``make level_sweep`` runs ``benches/level_sweep.spice`` through ``signoff sim runs/level_sweep.toml level_sweep`` at the five corners on the three extracted blocks. A 2.44 GHz tone steps from -30 dBm of available input to -4 dBm in high gain and in low power and to +12 dBm in bypass, each level from its own operating point, and the post step takes the fundamental over the last eight cycles of a 6.5 ns record. The input 1 dB compression point is where the transducer gain first falls 1 dB under its value at -30 dBm, interpolated linearly between the two levels around it. The run of 2026-12-24 on the circuit of commit ee7b36c, with the low-power mode, took 28 min 16 s on two cores.
+``make level_sweep`` runs ``benches/level_sweep.spice`` through ``signoff sim runs/level_sweep.toml level_sweep`` at the five corners on the three extracted blocks. A 2.44 GHz tone steps from -30 dBm of available input to -4 dBm in high gain and in low power and to +12 dBm in bypass, each level from its own operating point, and the post step takes the fundamental over the last eight cycles of a 6.5 ns record. The input 1 dB compression point is where the transducer gain first falls 1 dB under its value at -30 dBm, interpolated linearly between the two levels around it. The run of 2026-12-25 on the release tree (commit 0dbddc2), with the drawn lengths and the core's RC view, took about 27 minutes on two cores while CI shared the machine.
 
 ============  ==============  ==========  ==============  ==========  ===========  ==========
 corner        high gain (dB)  P1dB (dBm)  low power (dB)  P1dB (dBm)  bypass (dB)  P1dB (dBm)
 ============  ==============  ==========  ==============  ==========  ===========  ==========
-tt_027C_1v80  13.42           -11.5       12.59           -9.4        -4.74        +4.1
-ss_085C_1v62  12.41           -11.9       10.92           -8.3        -5.52        +3.4
-ss_m20C_1v62  13.57           -12.1       12.97           -11.5       -4.81        +4.1
-ff_m20C_1v98  13.99           -11.0       13.68           -10.5       -4.18        +4.6
-ff_m20C_1v62  13.02           -11.7       11.68           -7.8        -4.47        +5.1
+tt_027C_1v80  12.96           -11.9       12.10           -9.9        -4.88        +4.0
+ss_085C_1v62  12.10           -12.3       10.67           -9.0        -5.56        +3.2
+ss_m20C_1v62  13.05           -12.6       12.35           -11.8       -4.97        +3.9
+ff_m20C_1v98  13.42           -11.5       12.98           -11.1       -4.39        +4.4
+ff_m20C_1v62  12.58           -12.4       11.27           -8.4        -4.58        +4.9
 ============  ==============  ==========  ==============  ==========  ===========  ==========
 
-The gains are those at -30 dBm. High gain compresses by 1 dB between -12.1 and -11.0 dBm, so at the -10 dBm that an 802.11b receiver must take, the bypass mode is the one to use. Low power compresses between -11.5 and -7.8 dBm, so the model's low-power IIP3 sweep, whose top step is -28 dBm, stays 16.5 dB or more under it. In bypass the path's channel sits at the gate's 0 V, and the junctions of the switches, whose bodies are on rfgnd, start to conduct once the negative swing at the gate node nears 0.7 V, which sets the point between +3.4 and +5.1 dBm. Before the low-power mode (commit c6fed5d) the points were -12.0 to -10.9 dBm in high gain and +3.7 to +5.5 dBm in bypass; the C1 switch and the low-power return moved them by up to 0.6 dB. ``doc/plots/gain_steps.png`` draws the three modes from this run.
+The gains are those at -30 dBm. High gain compresses by 1 dB between -12.6 and -11.5 dBm, so at the -10 dBm that an 802.11b receiver must take, the bypass mode is the one to use. Low power compresses between -11.8 and -8.4 dBm. The model's low-power IIP3 sweep places its top step from the cubic of two probe steps (row ``lp_iip3_placement``). In bypass the path's channel sits at the gate's 0 V, and the junctions of the switches, whose bodies are on rfgnd, start to conduct once the negative swing at the gate node nears 0.7 V, which sets the point between +3.2 and +4.9 dBm. The run of 2026-12-24 on commit ee7b36c, before the drawn lengths and the RC view, read -12.1 to -11.0 dBm in high gain, -11.5 to -7.8 dBm in low power and +3.4 to +5.1 dBm in bypass. Before the low-power mode (commit c6fed5d) the points were -12.0 to -10.9 dBm in high gain and +3.7 to +5.5 dBm in bypass. ``doc/plots/gain_steps.png`` draws the three modes from this run.
 
 Two-tone intermodulation
 ------------------------
