@@ -21,31 +21,37 @@ $(STAMP): requirements.txt
 	touch $@
 
 # every drawn block from its Magic script; always rerun, since a planted fault patches a script in a copy
+# The macro reads the blocks' GDS, so its script runs last, and it writes the assembly with the coil as well.
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS = $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS = $(filter-out lna,$(basename $(notdir $(wildcard layout/*.tcl)))) lna
 
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/lna_assembly.gds
 	@for cell in $(LAYOUTS); do \
 		rm -f build/layout/$$cell.gds; \
 		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
 		test -f build/layout/$$cell.gds || { cat build/layout/$$cell.log; echo "make: layout/$$cell.tcl wrote no GDS"; exit 1; }; \
 		grep "^$$cell:" build/layout/$$cell.log; \
 	done
+	@test -f build/layout/lna_assembly.gds || { tail -20 build/layout/lna.log; echo "make: layout/lna.tcl wrote no lna_assembly.gds"; exit 1; }
 
 # every drawn block's netlist from Magic's extraction, each finger given its drawn diffusion lengths; the core
-# keeps its wire resistance, with its substrate ring, the replica's inner node and M1's drains as one node each
+# keeps its wire resistance, with its substrate ring, the replica's inner node and M1's drains as one node each,
+# and the macro holds the core's RC netlist in place of its own extraction of the core
 netlists: $(STAMP) layout
 	$(PYTHON) -m lovage.extract lna_bias
 	$(PYTHON) -m lovage.extract lna_bypass
 	$(PYTHON) -m lovage.extract lna_core --rc --lump sub xb mid
+	$(PYTHON) -m lovage.extract lna --blocks xcore=build/netlists/lna_core.spice
 
 # pictures of the drawn blocks for the documents
 plot: layout
 	klayout -zz -r layout/plot.py
 
-# Touchstone views of both modes at every corner, from the extracted blocks
+# views for an SoC: the assembly's LEF from the layout step, its CDL netlist, and the Touchstone views of every
+# mode at every corner from the macro's extraction
 views: $(STAMP) layout netlists
 	$(PYTHON) -m lovage.views
 
@@ -92,11 +98,12 @@ sweeps: $(STAMP) netlists
 	done
 	@for corner in $(CORNERS); do \
 		for bench in sparam stability; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at rsub=30,100,200,1000 --at lvss=1n,2n | grep "^$$bench" || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --at rsub=30,100,200,1000,1g --at lvss=1n,2n | grep "^$$bench" || exit 1; \
 		done; \
 	done
 	@for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n,2.5n,3n --at lvss=1n,2n | grep '^stability' || exit 1; \
+		signoff sim $(CONFIG) stability --corner $$corner --samples 0 --at lgnd=1n,1.5n,2n,2.5n,3n --at lvss=1n,2n,3n --at lp_pin=0,1 | grep '^stability' || exit 1; \
+		signoff sim $(CONFIG) bypass_stability --corner $$corner --samples 0 --at lgnd=1n,2n,3n --at lvss=1n,2n,3n --at bypass_pin=1 | grep '^bypass_stability' || exit 1; \
 	done
 	@for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) enable --corner $$corner --samples 0 --at cblk=3.3p,4.7p,5.6p,6.8p,8.2p,10p,22p | grep '^enable' || exit 1; \

@@ -1,4 +1,4 @@
-"""Layout pictures of the drawn blocks"""
+"""Layout pictures of the drawn blocks and the macro"""
 
 import os
 import sys
@@ -8,13 +8,16 @@ try:
 except ImportError:
     import pya as lay
 
-CELLS = ["lna_core", "lna_bias", "lna_bypass"]
+CELLS = ["lna_core", "lna_bias", "lna_bypass", "lna_assembly"]
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1100
 
 # metal, poly, diffusion and port labels only, so the straps stay readable
 SHOWN = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44),
          (68, 5), (69, 5), (70, 5), (71, 5)}
+
+# the assembly's pads, coil and returns are on metal5
+ALSO_SHOWN = {"lna_assembly": {(72, 20), (72, 5), (76, 20)}}
 
 
 def draw(cell):
@@ -37,7 +40,7 @@ def draw(cell):
     props = view.begin_layers()
     while not props.at_end():
         node = props.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in SHOWN | ALSO_SHOWN.get(cell, set())
         view.set_layer_properties(props, node)
         props.next()
 
