@@ -71,7 +71,7 @@ Lgnd2 rfgnd gnd2 {lgnd}
 Rgnd2 gnd2 0 0.1
 Kgnd Lgnd1 Lgnd2 {kvss/2}
 
-xlna rfin rfsrc rf_out rfgnd en bypass lp vdd vss lna
+xlna rfin rfsrc rf_out rfgnd en bypass lp vdd vss lna_top
 
 .ends board
 

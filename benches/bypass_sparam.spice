@@ -3,6 +3,8 @@ lovage-lna S-parameters and noise figure in bypass
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply, enable and bypass high
@@ -25,7 +27,7 @@ xload noise_out load50
 .control
 set num_threads=1
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 let i_supply = -vsup#branch
 write op.raw i_core i_supply
 

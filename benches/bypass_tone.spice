@@ -3,6 +3,8 @@ lovage-lna gain against input level in bypass and in high gain
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * emf amplitude of the tone and the bypass pin's level, stepped by the control lines
@@ -30,11 +32,11 @@ set num_threads=1
 foreach volts 0.02000 0.11247 0.20000 0.28251 0.35566
     alterparam tone_volts = $volts
     reset
-    save emf rf_out l.xboard.xlna.ld#branch
+    save emf rf_out v.xboard.xlna.vld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)
-    let i_core = -l.xboard.xlna.ld#branch
+    let i_core = -v.xboard.xlna.vld#branch
     write bypass_{$volts}.raw emf vout i_core
 end
 
@@ -43,11 +45,11 @@ alterparam bypass_volts = 0
 foreach volts 0.02000 0.20000
     alterparam tone_volts = $volts
     reset
-    save emf rf_out l.xboard.xlna.ld#branch
+    save emf rf_out v.xboard.xlna.vld#branch
     tran 2p 6.5n 0 4p
     let emf = v(emf)
     let vout = v(rf_out)
-    let i_core = -l.xboard.xlna.ld#branch
+    let i_core = -v.xboard.xlna.vld#branch
     write gain_{$volts}.raw emf vout i_core
 end
 .endc

@@ -3,6 +3,8 @@ lovage-lna enable, disable and enable again
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply ramps with en low, then en rises at 2.5 us, falls at 14.5 us and rises at 26.5 us
@@ -29,15 +31,15 @@ xrc_probe rc_probe 0 0 sky130_fd_pr__res_high_po w=0.35 l=2.21
 
 .control
 set num_threads=1
-save en supply vsup#branch l.xboard.xlna.ld#branch xboard.xlna.xcore.rc_lp xboard.xlna.xcore.vbias vrc_probe#branch
+save en supply vsup#branch v.xboard.xlna.vld#branch xboard.xlna.xmacro.xcore.rc_lp xboard.xlna.xmacro.xcore.vbias vrc_probe#branch
 
 * start from the zero state, with every supply at 0 V
 tran 1n 38u 0 20n uic
 let en = v(en)
 let supply = v(supply)
 let i_supply = -vsup#branch
-let i_core = -l.xboard.xlna.ld#branch
-let i_ref = (v(xboard.xlna.xcore.rc_lp) - v(xboard.xlna.xcore.vbias)) * (-vrc_probe#branch)
+let i_core = -v.xboard.xlna.vld#branch
+let i_ref = (v(xboard.xlna.xmacro.xcore.rc_lp) - v(xboard.xlna.xmacro.xcore.vbias)) * (-vrc_probe#branch)
 write enable.raw en supply i_supply i_core i_ref
 .endc
 .end

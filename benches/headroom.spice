@@ -3,6 +3,8 @@ lovage-lna saturation margin of the signal-path and bias devices
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply and enable, bypass low
@@ -54,27 +56,27 @@ xprobe_pmos_out ibias gate_p mirror_source local_supply sky130_fd_pr__pfet_01v8_
 
 .control
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write op.raw i_core
 
 * bias the probe copies from the core's nets, then solve again
-alter vm1_drain dc = v(xboard.xlna.xcore.mid)
-alter vm1_gate dc = v(xboard.xlna.gate)
+alter vm1_drain dc = v(xboard.xlna.xmacro.xcore.mid)
+alter vm1_gate dc = v(xboard.xlna.rfin_die)
 alter vm1_source dc = v(xboard.rfsrc)
 alter vm2_drain dc = v(xboard.xlna.tank)
-alter vcascode_gate dc = v(xboard.xlna.ibias)
-alter vmb_drain dc = v(xboard.xlna.xcore.xb)
-alter vvbias dc = v(xboard.xlna.xcore.vbias)
+alter vcascode_gate dc = v(xboard.xlna.xmacro.ibias)
+alter vmb_drain dc = v(xboard.xlna.xmacro.xcore.xb)
+alter vvbias dc = v(xboard.xlna.xmacro.xcore.vbias)
 alter vchip_vss dc = v(xboard.vss)
 alter vbody dc = v(xboard.rfgnd)
-alter vgate_n dc = v(xboard.xlna.xbias.gate_n)
-alter vunit_drain dc = v(xboard.xlna.xbias.unit_drain)
-alter vwide_drain dc = v(xboard.xlna.xbias.wide_drain)
-alter vdegen dc = v(xboard.xlna.xbias.degen)
-alter vgate_p dc = v(xboard.xlna.xbias.gate_p)
-alter vbias_cascode dc = v(xboard.xlna.xbias.cascode_gate)
-alter vmirror_source dc = v(xboard.xlna.xbias.mirror_source)
-alter vibias dc = v(xboard.xlna.ibias)
+alter vgate_n dc = v(xboard.xlna.xmacro.xbias.gate_n)
+alter vunit_drain dc = v(xboard.xlna.xmacro.xbias.unit_drain)
+alter vwide_drain dc = v(xboard.xlna.xmacro.xbias.wide_drain)
+alter vdegen dc = v(xboard.xlna.xmacro.xbias.degen)
+alter vgate_p dc = v(xboard.xlna.xmacro.xbias.gate_p)
+alter vbias_cascode dc = v(xboard.xlna.xmacro.xbias.cascode_gate)
+alter vmirror_source dc = v(xboard.xlna.xmacro.xbias.mirror_source)
+alter vibias dc = v(xboard.xlna.xmacro.ibias)
 alter vlocal_supply dc = v(xboard.xlna.vddl)
 op
 

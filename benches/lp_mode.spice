@@ -3,6 +3,8 @@ lovage-lna low-power mode changes
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply ramps with en, bypass and lp low, en rises at 2.5 us, lp rises at 14.5 us and falls at 26.5 us,
@@ -26,12 +28,12 @@ xload rf_out load50
 
 .control
 set num_threads=1
-save en bypass lp supply vsup#branch l.xboard.xlna.ld#branch
+save en bypass lp supply vsup#branch v.xboard.xlna.vld#branch
 
 * start from the zero state, with every supply at 0 V
 tran 1n 51u 0 20n uic
 let i_supply = -vsup#branch
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write lp_mode.raw en bypass lp supply i_supply i_core
 .endc
 .end

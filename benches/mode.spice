@@ -3,6 +3,8 @@ lovage-lna mode changes between off, bypass and high gain
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply ramps with en low and bypass high, en rises at 2.5 us, bypass falls at 4.5 us, rises at 16.5 us and falls at 28.5 us
@@ -24,12 +26,12 @@ xload rf_out load50
 
 .control
 set num_threads=1
-save en bypass supply vsup#branch l.xboard.xlna.ld#branch
+save en bypass supply vsup#branch v.xboard.xlna.vld#branch
 
 * start from the zero state, with every supply at 0 V
 tran 1n 39u 0 20n uic
 let i_supply = -vsup#branch
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write mode.raw en bypass supply i_supply i_core
 .endc
 .end

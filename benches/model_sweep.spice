@@ -3,6 +3,8 @@ lovage-lna model: single-tone level sweep of the whole amplifier
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * emf amplitude of the tone, stepped by the control lines

@@ -3,6 +3,8 @@ lovage-lna noise figure over the band
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply and enable, bypass low
@@ -20,7 +22,7 @@ xload rf_out load50
 .control
 * record the operating point so the post step can refuse a dead bias
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write op.raw i_core
 
 * hold the source resistor at 290 K whatever the corner temperature

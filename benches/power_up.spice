@@ -3,6 +3,8 @@ lovage-lna start-up with en high, fast and slow supply ramps
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply ramp time, 1 us, then 10 ms as from a slow regulator
@@ -36,7 +38,7 @@ Esense_gate sense_gate 0 en_n 0 1
 Esense_source sense_source 0 local_supply 0 1
 xsense_enable sense_drain sense_gate sense_source sense_source sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends startup_probe
-xprobe xboard.xlna.xbias.kick xboard.xlna.xbias.gate_p xboard.xlna.xbias.sense_mid xboard.xlna.xbias.en_n xboard.xlna.vddl xboard.vss startup_probe
+xprobe xboard.xlna.xmacro.xbias.kick xboard.xlna.xmacro.xbias.gate_p xboard.xlna.xmacro.xbias.sense_mid xboard.xlna.xmacro.xbias.en_n xboard.xlna.vddl xboard.vss startup_probe
 
 .control
 set num_threads=1
@@ -44,10 +46,10 @@ set num_threads=1
 * fast ramp from the zero state, with every supply at 0 V
 * Steps are held to 20 ns, as in the enable bench. With 5 us allowed, the steps after the start-up edge grow to
 * 0.4 us and overshoot the settled current by 0.2% in low power at tt, eight times the settling error of fine steps.
-save supply vsup#branch l.xboard.xlna.ld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
+save supply vsup#branch v.xboard.xlna.vld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
 tran 10n 12u 0 20n uic
 let i_supply = -vsup#branch
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 let i_startup = abs(e.xprobe.estart_drain#branch) + abs(e.xprobe.esense_source#branch)
 write power_up_fast.raw supply i_supply i_core i_startup
 
@@ -55,10 +57,10 @@ write power_up_fast.raw supply i_supply i_core i_startup
 * Each ramp has its own run, so the fast one is not carried through the slow one's 10 ms.
 alterparam ramp = 10m
 reset
-save supply vsup#branch l.xboard.xlna.ld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
+save supply vsup#branch v.xboard.xlna.vld#branch e.xprobe.estart_drain#branch e.xprobe.esense_source#branch
 tran 10n 10.012m 0 5u uic
 let i_supply = -vsup#branch
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 let i_startup = abs(e.xprobe.estart_drain#branch) + abs(e.xprobe.esense_source#branch)
 write power_up_slow.raw supply i_supply i_core i_startup
 .endc

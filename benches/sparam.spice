@@ -3,6 +3,8 @@ lovage-lna S-parameters over the band
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply and enable, bypass low
@@ -18,7 +20,7 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write op.raw i_core
 
 sp lin 17 2.40e9 2.48e9

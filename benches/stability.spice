@@ -3,6 +3,8 @@ lovage-lna stability from 0.1 to 10 GHz
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * mode pin, 0 for high gain and 1 for bypass
@@ -22,7 +24,7 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 let en_share = v(en) / v(supply)
 let bypass_share = v(bypass) / v(supply)
 write op.raw i_core en_share bypass_share

@@ -3,6 +3,8 @@ lovage-lna gain of a -30 dBm tone in a transient
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * supply and enable, bypass low
@@ -19,9 +21,9 @@ xload rf_out load50
 
 .control
 set num_threads=1
-save emf rf_out l.xboard.xlna.ld#branch
+save emf rf_out v.xboard.xlna.vld#branch
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write op.raw i_core
 
 * start from the operating point and read the last 8 whole cycles

@@ -3,6 +3,8 @@ lovage-lna two-tone intermodulation
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
 * emf amplitude of each tone, 20 mV for -30 dBm available, swept outside CI
@@ -23,9 +25,9 @@ xload rf_out load50
 
 .control
 set num_threads=1
-save emf rf_out l.xboard.xlna.ld#branch
+save emf rf_out v.xboard.xlna.vld#branch
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 write op.raw i_core
 
 * start from the operating point; 25 ns holds whole cycles of all four frequencies

@@ -3,9 +3,11 @@ lovage-lna two-port views with noise parameters from 0.1 to 10 GHz
 .include cells/lna_bias.spice
 .include cells/lna_bypass.spice
 .include cells/lna.spice
+.include cells/ld_coil.spice
+.include cells/lna_top.spice
 .include benches/board.spice
 
-* mode pin, 0 for high gain and 1 for bypass
+* bypass pin, 0 for high gain and low power and 1 for bypass, while the board's lp_pin selects low power
 .param bypass_pin=0
 
 * supply, enable and mode
@@ -39,9 +41,10 @@ xload noise_out load50
 .control
 set num_threads=1
 op
-let i_core = -l.xboard.xlna.ld#branch
+let i_core = -v.xboard.xlna.vld#branch
 let bypass_share = v(bypass) / v(supply)
-write op.raw i_core bypass_share
+let lp_share = v(lp) / v(supply)
+write op.raw i_core bypass_share lp_share
 
 * S-parameters on a 20 MHz grid that holds the band's edges and centre
 sp lin 496 0.1e9 10e9

@@ -137,24 +137,6 @@ def ext_devices(path):
     return devices
 
 
-def node_sets(path):
-    """Union of the node names that the .ext file merges."""
-    parent = {}
-
-    def find(name):
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
-    for line in open(path):
-        if line.startswith("merge "):
-            words = shlex.split(line)
-            parent[find(words[1])] = find(words[2])
-    return find
-
-
 # netlist
 
 def read_netlist(path):
@@ -209,7 +191,7 @@ def annotate(netlist, ext, lengths, wire_resistance):
         return placed
 
     # Devices on the same four nets are interchangeable, so hand each class its drawn lengths in turn.
-    find = node_sets(ext)
+    find = name_sets(ext)
 
     def key(model, drain, gate, source, bulk):
         return (model, find(gate), frozenset((find(drain), find(source))), find(bulk))
@@ -450,6 +432,245 @@ def reduce_wiring(resistors, ground_caps, kept, ground, most=16):
     return remaining, ground_left
 
 
+# Blocks in place of their parts of a larger cell
+
+def name_sets(path):
+    """Union of the names that a flat .ext file gives one node (equiv and merge lines)."""
+    parent = {}
+
+    def find(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for line in open(path):
+        if line.startswith(("equiv ", "merge ")):
+            words = shlex.split(line)
+            parent[find(words[1])] = find(words[2])
+    return find
+
+
+def block_offsets(gds, cell):
+    """Each placed block's use id with its cell name, its origin in Magic units and whether it is upright."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise ExtractError(f"{gds} holds no cell {cell}")
+    offsets = {}
+    for instance in top.each_inst():
+        name = instance.property(61)
+        if name is None:
+            continue
+        trans = instance.trans
+        scale = layout.dbu / MAGIC_UNIT_UM
+        offsets[str(name)] = (layout.cell(instance.cell_index).name, round(trans.disp.x * scale),
+                              round(trans.disp.y * scale), trans.rot == 0 and not trans.is_mirror())
+    return offsets
+
+
+def shift_name(name, dx, dy):
+    """An unlabelled net's name (a_X_Y) moved by a block's origin."""
+    match = re.fullmatch(r"a_(n?\d+)_(n?\d+)", name)
+    if not match:
+        return None
+    x, y = (int(text.replace("n", "-")) for text in match.groups())
+    return f"a_{x + dx}_{y + dy}#".replace("-", "n")
+
+
+def split_line(words):
+    """Nodes, model and parameters of a subcircuit device line."""
+    nodes = []
+    for word in words[1:]:
+        if "=" in word or word.startswith("sky130_"):
+            break
+        nodes.append(word)
+    rest = words[1 + len(nodes):]
+    return nodes, rest[0] if rest else "", rest[1:]
+
+
+def device_key(model, nets, parameters):
+    """What two extractions of one device share: its model, nets and size."""
+    size = {}
+    for word in parameters:
+        name, _, value = word.partition("=")
+        if name in ("w", "l", "m", "mult"):
+            size[name] = round(parse_value(value), 4)
+    if "fet" in model and len(nets) == 4:
+        drain, gate, source, bulk = nets
+        connection = (gate, frozenset((drain, source)), bulk)
+    else:
+        connection = tuple(nets)
+    return (model, connection, tuple(sorted(size.items())))
+
+
+def read_block(path):
+    """Ports, devices, wire resistors and capacitors of a netlist that lovage.extract wrote."""
+    ports, devices, resistors, capacitors = None, [], [], []
+    for line in read_netlist(path):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".ends", ".end"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Rr":
+            resistors.append((words[0], words[1], words[2], words[3]))
+        elif words[0][0] in "Cc":
+            capacitors.append((words[1], words[2], parse_value(words[3])))
+        elif words[0][0] in "Xx":
+            devices.append(words)
+        else:
+            raise ExtractError(f"unparsed line in {path}: {line}")
+    if ports is None:
+        raise ExtractError(f"{path} holds no .subckt line")
+    return ports, devices, resistors, capacitors
+
+
+def replace_blocks(netlist, ext, lengths, cell, ports, blocks, offsets, target):
+    """Write the cell's flat netlist with each named block's own netlist in place of its part.
+
+    blocks maps a use id to the block's netlist. Every node of a block takes the use id as a prefix, as the
+    schematic's instance path reads, except its ports' nodes, which take the cell's net. The cell's
+    capacitance between two nets, less what the block's own netlist holds between them, stays. Where the cell
+    holds less than the block (wiring above a block shields it), the block's capacitors between those nets are
+    scaled down to the cell's figure."""
+    find = name_sets(ext)
+    lines = read_netlist(netlist)
+    placed = annotate(netlist, ext, lengths, False)
+
+    # cell nets and their names in the written netlist
+    port_sets = {find(port): port for port in ports}
+    cell_devices, cell_caps = [], collections.defaultdict(float)
+    names = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
+            continue
+        if words[0][0] in "Cc":
+            first, second = sorted((find(words[1]), find(words[2])))
+            value = parse_value(words[3])
+            if first != second and value > 0:
+                cell_caps[(first, second)] += value
+            for word in words[1:3]:
+                names.setdefault(find(word), word)
+        elif words[0][0] in "Xx":
+            nodes, model, parameters = split_line(words)
+            for word in nodes:
+                names.setdefault(find(word), word)
+            cell_devices.append((index, words[0], [find(node) for node in nodes], model, parameters))
+        else:
+            raise ExtractError(f"unparsed line in {netlist.name}: {line}")
+    missing = [port for port in ports if find(port) not in names]
+    if missing:
+        raise ExtractError(f"the extraction of {cell} has no node for the ports {' '.join(missing)}")
+
+    def cell_name(net):
+        return port_sets.get(net) or names[net].replace("#", "")
+
+    # each block's nets in the cell
+    written_devices, written_wires, written_caps = [], [], collections.defaultdict(float)
+    owned = {}
+    block_caps = collections.defaultdict(float)
+    block_pieces = []
+    remove = collections.Counter()
+    for use, path in blocks.items():
+        if use not in offsets:
+            raise ExtractError(f"{cell} places no block with the use id {use}")
+        block_cell, dx, dy, upright = offsets[use]
+        if not upright:
+            raise ExtractError(f"block {use} is rotated or mirrored, which its unlabelled net names do not follow")
+        block_ports, devices, resistors, capacitors = read_block(path)
+        nodes = {node for device in devices for node in split_line(device)[0]}
+        nodes |= {node for wire in resistors for node in wire[1:3]} | {node for cap in capacitors for node in cap[:2]}
+
+        def cell_net(net):
+            if net in block_ports:
+                name = f"{use}.{net}"
+            else:
+                name = shift_name(net, dx, dy) or f"{use}.{net}"
+            if find(name) not in names:
+                raise ExtractError(f"{block_cell}'s net {net} has no node in {cell} (looked for {name})")
+            return find(name)
+
+        # main node of each inner net, where the cell's capacitance to it lands
+        pieces = collections.defaultdict(list)
+        for node in nodes:
+            pieces[net_of(node)].append(node)
+        for net, members in pieces.items():
+            if net not in block_ports:
+                owned[cell_net(net)] = f"{use}.{net if net in members else min(members)}"
+
+        # A port's pieces keep the cell's net name in front, as every piece of a net does.
+        def rename(node):
+            net = net_of(node)
+            if net in block_ports:
+                outer = cell_name(cell_net(net))
+                return outer if node == net else f"{outer}__{use}_{node[len(net) + 2:]}"
+            return f"{use}.{node}"
+
+        for words in devices:
+            nodes_here, model, parameters = split_line(words)
+            remove[device_key(model, [cell_net(net_of(node)) for node in nodes_here], parameters)] += 1
+            written_devices.append(" ".join([f"X{use}_{words[0][1:]}"] + [rename(node) for node in nodes_here]
+                                            + [model] + parameters))
+        for name, first, second, value in resistors:
+            written_wires.append(f"R{use}_{name[1:]} {rename(first)} {rename(second)} {value}")
+        for first, second, value in capacitors:
+            pair = tuple(sorted((cell_net(net_of(first)), cell_net(net_of(second)))))
+            block_pieces.append((pair, tuple(sorted((rename(first), rename(second)))), value))
+            if pair[0] != pair[1]:
+                block_caps[pair] += value
+
+    # the cell's own devices, less those that a block's netlist now holds
+    kept = []
+    for index, name, nets, model, parameters in cell_devices:
+        key = device_key(model, nets, parameters)
+        if remove[key] > 0:
+            remove[key] -= 1
+            continue
+        if any(net in owned for net in nets):
+            raise ExtractError(f"{name} of {cell} touches a block's inner net but matches none of its devices")
+        words = [name] + [cell_name(net) for net in nets] + [model] + parameters
+        if index in placed:
+            sa, sb, sd = placed[index]
+            words += [f"sa={sa:.4g}", f"sb={sb:.4g}", f"sd={sd:.4g}"]
+        kept.append(" ".join(words))
+    unmatched = sum(remove.values())
+    if unmatched:
+        raise ExtractError(f"{unmatched} block devices have no counterpart in {cell}'s extraction")
+
+    # the blocks' capacitance, no more than the cell's between the same nets
+    dropped = 0.0
+    for pair, nodes, value in block_pieces:
+        share = 1.0
+        if pair[0] != pair[1] and block_caps[pair] > cell_caps.get(pair, 0.0):
+            share = cell_caps.get(pair, 0.0) / block_caps[pair]
+        written_caps[nodes] += value * share
+        dropped += value * (1.0 - share)
+
+    # the cell's capacitance beyond the blocks' own
+    for pair, value in cell_caps.items():
+        extra = value - block_caps.get(pair, 0.0)
+        if extra > 0:
+            first, second = (owned.get(net) or cell_name(net) for net in pair)
+            written_caps[tuple(sorted((first, second)))] += extra
+
+    total = sum(written_caps.values())
+    body = kept + written_devices + written_wires
+    body += [f"Cw{number} {first} {second} {value:.6g}"
+             for number, ((first, second), value) in enumerate(sorted(written_caps.items()))]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    with open(target, "w") as out:
+        out.write(f"* {cell}, extracted by Magic with {', '.join(blocks)} from their own netlists, "
+                  f"with the drawn diffusion lengths (written by lovage.extract)\n")
+        out.write(f".subckt {cell} {' '.join(ports)}\n")
+        out.write("\n".join(body) + "\n")
+        out.write(f".ends {cell}\n")
+    return len(placed), total, dropped, sum(cell_caps.values())
+
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -467,6 +688,8 @@ def main(argv=None):
     parser.add_argument("--schematic", default=None)
     parser.add_argument("--rc", action="store_true", help="extract wire resistance too")
     parser.add_argument("--lump", nargs="*", default=[], help="nets held as one node in the RC view")
+    parser.add_argument("--blocks", nargs="*", default=[], metavar="USE=NETLIST",
+                        help="placed blocks simulated from their own netlists")
     parser.add_argument("--out", default="build/netlists")
     args = parser.parse_args(argv)
 
@@ -475,6 +698,8 @@ def main(argv=None):
     folder = Path("build/extract") / args.cell
     print(f"extract: {args.cell} from {gds}, {'wire resistance and capacitance' if args.rc else 'capacitance'}")
     try:
+        if args.blocks:
+            return macro(args, gds, schematic, folder)
         netlist, ext = run_magic(gds, args.cell, folder / ("rc" if args.rc else "c"), args.rc)
         net_caps = None
         if args.rc:
@@ -489,6 +714,24 @@ def main(argv=None):
         return 1
     print(f"extract: {args.cell}: {count} MOSFETs given their drawn lengths, {total * 1e12:.3f} pF of wiring, "
           f"wrote {target}")
+    return 0
+
+
+def macro(args, gds, schematic, folder):
+    blocks = {}
+    for item in args.blocks:
+        use, _, path = item.partition("=")
+        if not path or not Path(path).is_file():
+            raise ExtractError(f"no netlist for the block {item}")
+        blocks[use] = Path(path)
+    netlist, ext = run_magic(gds, args.cell, folder / "c", False)
+    target = Path(args.out) / f"{args.cell}.spice"
+    count, total, dropped, magic_total = replace_blocks(
+        netlist, ext, gate_lengths(gds, args.cell), args.cell, schematic_ports(schematic, args.cell), blocks,
+        block_offsets(gds, args.cell), target)
+    print(f"extract: {args.cell}: {' '.join(blocks)} from their own netlists, {count} MOSFETs "
+          f"with their drawn lengths, {total * 1e12:.3f} pF of wiring against {magic_total * 1e12:.3f} pF "
+          f"in Magic's, the blocks' own {dropped * 1e15:.2f} fF lower where the cell shields them, wrote {target}")
     return 0
 
 

@@ -52,7 +52,7 @@ class Core:
 
 @dataclass
 class Passives:
-    """Board parts and the upper level's coils, pads and resistors"""
+    """Board parts, the drain coil, and the macro's pads, routes and resistors beyond the core's own wiring"""
     r_cblk: float
     cblk: float
     lg: float
@@ -67,6 +67,7 @@ class Passives:
     r_par: float
     c_pad_out: float
     r_out: float
+    c_tank: float = 0.0
 
 
 def shunt_at(core_value, omega_measured, omega):
@@ -202,7 +203,7 @@ def amplifier(frequency, core, passives, kelvin):
     # cascode, tank and divider
     chain += [
         cascode(frequency, core, kelvin),
-        shunt(frequency, 1 / (passives.r_ld + jw * passives.ld) + 1 / passives.r_par + 0 * omega, kelvin),
+        shunt(frequency, 1 / (passives.r_ld + jw * passives.ld) + 1 / passives.r_par + jw * passives.c_tank, kelvin),
         series(frequency, 1 / (jw * core.c1), kelvin),
         shunt(frequency, 1 / (core.r2 + 1 / (jw * core.c2)), kelvin),
         shunt(frequency, jw * passives.c_pad_out, kelvin),

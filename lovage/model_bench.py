@@ -17,11 +17,13 @@ from lovage.band import worst_in_band
 from lovage.transient import tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("lna_core", "lna_bias", "lna_bypass")
+CELLS = ("lna", "lna_core", "lna_bias", "lna_bypass")
 CORE_DECK = "benches/model_core.spice"
 NOISE_DECK = "benches/noise.spice"
 SWEEP_DECK = "benches/model_sweep.spice"
-UPPER = "cells/lna.spice"
+MACRO = "cells/lna.spice"
+TOP = "cells/lna_top.spice"
+COIL = "cells/ld_coil.spice"
 BOARD = "benches/board.spice"
 PORTS = ("vgate", "vsrc", "vmid", "vtank", "vout")
 CURRENTS = ("i_gate", "i_src", "i_mid", "i_tank", "i_out")
@@ -74,18 +76,79 @@ def run(deck, folder):
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}), see {folder / 'run.log'}")
 
 
-def passives(folder):
-    """Board and upper-level values read from their files, Rpar from its copy in the core run."""
+def coil_impedance(folder, hertz):
+    """The drain coil's model, with its routes, from tank to vddl at one frequency."""
+    deck = folder / "coil.spice"
+    deck.write_text(f"""drain coil impedance
+.include {ROOT / COIL}
+Vtest tank 0 dc 0 ac 1
+xld tank 0 0 ld_coil
+.control
+ac lin 1 {hertz:g} {hertz:g}
+let impedance = -1 / vtest#branch
+print real(impedance) imag(impedance)
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                            timeout=NGSPICE_SECONDS)
+    (folder / "coil.log").write_text(result.stdout + result.stderr)
+    found = {}
+    for part in ("real", "imag"):
+        match = re.search(rf"^{part}\(impedance\)\s*=\s*(\S+)", result.stdout, re.MULTILINE)
+        if match:
+            found[part] = float(match.group(1))
+    if result.returncode != 0 or len(found) != 2:
+        raise MeasureError(f"the coil's impedance run failed (exit {result.returncode}), see {folder / 'coil.log'}")
+    return complex(found["real"], found["imag"])
+
+
+def net_capacitance(path, cell):
+    """Capacitance of each net of one subcircuit to every other net, its pieces added together."""
+    total = {}
+    inside = False
+    for line in netlist.lines(path):
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == cell
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or fields[0][0].lower() != "c":
+            continue
+        first, second = (node.split("__")[0] for node in fields[1:3])
+        if first != second:
+            farads = netlist.number(fields[3])
+            for net in (first, second):
+                total[net] = total.get(net, 0.0) + farads
+    if not total:
+        raise MeasureError(f"{path} holds no capacitors of {cell}")
+    return total
+
+
+def passives(folder, cells):
+    """Board values and Rg from their files, the coil from its model, Rpar from its copy in the core run, and the
+    macro's wiring on the input, source, tank and output beyond the core's own from the extracted netlists."""
     board = netlist.elements(ROOT / BOARD, ["Rcblk", "Cblk", "Lg", "Rlg", "Ls", "Rls"])
-    upper = netlist.elements(ROOT / UPPER, ["Rg", "Ld", "Rld", "Cpad_rfin", "Cpad_rfsrc", "Cpad_rfout", "Rout"])
+    top = netlist.elements(ROOT / TOP, ["Rg"])
+    coil = coil_impedance(folder, post.TONE_HZ)
     operating = rawfile.read_plot(folder / "op.raw", ["i_rpar"])
     rpar_current = float(np.real(operating.vector("i_rpar"))[0])
     if not rpar_current > 0:
         raise MeasureError(f"Rpar copy draws {rpar_current:.4g} A at {RPAR_PROBE_VOLTS:g} V")
+    macro = net_capacitance(cells, "lna")
+    core = net_capacitance(cells, "lna_core")
+    wiring = {}
+    for outer, inner in (("rfin", "gate"), ("rfsrc", "src"), ("tank", "tank"), ("rfout", "out")):
+        if outer not in macro or inner not in core:
+            raise MeasureError(f"no capacitance on the macro's {outer} or the core's {inner} in {cells}")
+        wiring[outer] = macro[outer] - core[inner]
     return model.Passives(
         r_cblk=board["Rcblk"], cblk=board["Cblk"], lg=board["Lg"], r_lg=board["Rlg"], ls=board["Ls"], r_ls=board["Rls"],
-        rg=upper["Rg"], c_pad_in=upper["Cpad_rfin"], c_pad_source=upper["Cpad_rfsrc"], ld=upper["Ld"], r_ld=upper["Rld"],
-        r_par=RPAR_PROBE_VOLTS / rpar_current, c_pad_out=upper["Cpad_rfout"], r_out=upper["Rout"],
+        rg=top["Rg"], c_pad_in=wiring["rfin"], c_pad_source=wiring["rfsrc"], ld=coil.imag / (2 * np.pi * post.TONE_HZ),
+        r_ld=coil.real, r_par=RPAR_PROBE_VOLTS / rpar_current, c_pad_out=wiring["rfout"], r_out=0.0,
+        c_tank=wiring["tank"],
     )
 
 
@@ -214,7 +277,7 @@ def measure(directory, header, cells, celsius):
         folder.mkdir(exist_ok=True)
 
     # block runs and the whole amplifier
-    rpar = netlist.instance(ROOT / UPPER, "xrpar")
+    rpar = netlist.instance(ROOT / MACRO, "xrpar")
     rpar_line = f"xrpar_probe rpar_probe rpar_return 0 {rpar[1]} " + " ".join(f"{key}={value:g}" for key, value in rpar[2].items())
     probe = f"Vrpar rpar_probe 0 dc {{vdd + {RPAR_PROBE_VOLTS:g}}}"
     run(compose(CORE_DECK, header, cells, folders["core"], (probe, rpar_line)), folders["core"])
@@ -225,7 +288,7 @@ def measure(directory, header, cells, celsius):
     hertz, y = core_y(folders["core"])
     core = model.core_from_y(2 * np.pi * hertz, y, noise_density(folders["core"] / "noise_mid.raw", hertz),
                              noise_density(folders["core"] / "noise_tank.raw", hertz), kelvin)
-    board = passives(folders["core"])
+    board = passives(folders["core"], cells)
 
     # transistor NF over the band, from the noise bench's own lines
     post.check_bias(folders["noise"])
@@ -268,6 +331,12 @@ def measure(directory, header, cells, celsius):
         "c1_ff": core.c1 * 1e15,
         "c2_ff": core.c2 * 1e15,
         "rpar_ohm": board.r_par,
+        "ld_nh": board.ld * 1e9,
+        "r_ld_ohm": board.r_ld,
+        "c_pad_in_ff": board.c_pad_in * 1e15,
+        "c_pad_source_ff": board.c_pad_source * 1e15,
+        "c_tank_ff": board.c_tank * 1e15,
+        "c_pad_out_ff": board.c_pad_out * 1e15,
     })
     for name, value in figures.items():
         if not math.isfinite(value):

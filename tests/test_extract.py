@@ -1,5 +1,7 @@
 """Drawn diffusion lengths and the folding of an RC extraction"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 import klayout.db as kdb
@@ -116,3 +118,60 @@ def test_garbled_value_fails():
     with pytest.raises(extract.ExtractError):
         extract.parse_value("1.2x")
     assert extract.parse_value("3.5f") == pytest.approx(3.5e-15)
+
+
+# Blocks in place of their part of the macro
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO = ROOT / "build/netlists/lna.spice"
+CORE = ROOT / "build/netlists/lna_core.spice"
+MAGIC = ROOT / "build/extract/lna/c"
+
+
+def element_counts(path, prefix=""):
+    """Devices, wire resistors and capacitors of a written netlist, those of one block's prefix alone if given."""
+    counts = {"X": 0, "R": 0, "C": 0}
+    for line in extract.read_netlist(path):
+        words = line.split()
+        if words and words[0][0] in counts and words[0][1:].startswith(prefix):
+            counts[words[0][0]] += 1
+    return counts
+
+
+def test_unlabelled_names_follow_the_block_origin():
+    assert extract.shift_name("a_10_n20", 100, 50) == "a_110_30#"
+    assert extract.shift_name("a_n10_20", 5, -40) == "a_n5_n20#"
+    assert extract.shift_name("mid", 5, 5) is None
+
+
+def test_device_key_takes_either_diffusion_first():
+    first = extract.device_key("sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], ["w=2", "l=0.15", "ad=1"])
+    second = extract.device_key("sky130_fd_pr__nfet_01v8", ["s", "g", "d", "b"], ["l=0.15", "w=2", "as=2"])
+    assert first == second
+    assert first != extract.device_key("sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], ["w=4", "l=0.15"])
+
+
+def test_macro_holds_the_core_rc_netlist():
+    for path in (MACRO, CORE):
+        assert path.is_file(), f"{path} is missing, run make netlists first"
+    core = element_counts(CORE)
+    placed = element_counts(MACRO, "xcore_")
+    print(f"extract: core {core}, placed in the macro {placed}")
+    assert placed["X"] == core["X"] and placed["R"] == core["R"]
+    ports = next(line.split()[2:] for line in extract.read_netlist(MACRO) if line.startswith(".subckt"))
+    assert ports == extract.schematic_ports(ROOT / "cells/lna.spice", "lna")
+
+
+def test_block_device_with_no_counterpart_fails(tmp_path):
+    netlist, ext = MAGIC / "lna_flat.spice", MAGIC / "lna_flat.ext"
+    for path in (netlist, ext, CORE):
+        assert path.is_file(), f"{path} is missing, run make netlists first"
+    print("extract: a core netlist with one device more than the macro's extraction holds")
+    text = CORE.read_text().replace(".ends lna_core", "Xextra vss vss vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5\n.ends lna_core")
+    planted = tmp_path / "lna_core.spice"
+    planted.write_text(text)
+    gds = ROOT / "build/layout/lna.gds"
+    with pytest.raises(extract.ExtractError, match="no counterpart"):
+        extract.replace_blocks(netlist, ext, extract.gate_lengths(gds, "lna"), "lna",
+                               extract.schematic_ports(ROOT / "cells/lna.spice", "lna"), {"xcore": planted},
+                               extract.block_offsets(gds, "lna"), tmp_path / "lna.spice")

@@ -309,7 +309,7 @@ def test_board_values_follow_its_parameters():
 
 def test_missing_element_fails():
     with pytest.raises(MeasureError, match="no element Lnone"):
-        netlist.elements(ROOT / "cells/lna.spice", ["Rg", "Lnone"])
+        netlist.elements(ROOT / "benches/board.spice", ["Lg", "Lnone"])
 
 
 # Decks of the model bench
