@@ -125,8 +125,9 @@ def bypass_stability(folder):
 def view(folder):
     """Two-port view with noise parameters, written to view.s2p beside the runs, and its figures at 2.44 GHz."""
     path, core = operating_core(folder)
-    share = float(np.real(rawfile.read_plot(path, ["bypass_share"]).vector("bypass_share"))[0])
-    bypass = share > 0.5
+    shares = rawfile.read_plot(path, ["bypass_share", "lp_share"])
+    bypass = float(np.real(shares.vector("bypass_share"))[0]) > 0.5
+    low_power = float(np.real(shares.vector("lp_share"))[0]) > 0.5
     check_core(path, core, on=not bypass)
     network = rf.read_network(folder / "views_sparam.raw")
 
@@ -150,7 +151,7 @@ def view(folder):
 
     # write the view
     result = touchstone.noisy_network(network, fmin, yopt, rn)
-    mode = "bypass" if bypass else "high gain"
+    mode = "bypass" if bypass else "low power" if low_power else "high gain"
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
     result.comments = (f"lovage-lna {mode} at {corner}, written by lovage.post view from benches/views.spice\n"
                        "Reference planes at the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads are inside\n"

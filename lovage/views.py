@@ -1,18 +1,25 @@
-"""Touchstone views with noise parameters"""
+"""Views of the macro for an SoC"""
 
+import os
+import re
 import shutil
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import skrf
 
-from lovage import MeasureError
+from lovage import MeasureError, cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/views.toml"
 OUT = ROOT / "build" / "views"
+ASSEMBLY_LEF = ROOT / "build" / "layout" / "lna_assembly.lef"
+MACRO_NETLIST = ROOT / "build" / "netlists" / "lna.spice"
+BLOCKS = ["lna", "lna_core", "lna_bias", "lna_bypass"]
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 MODES = {"high_gain": ["bypass_pin=0", "lp_pin=0"], "bypass": ["bypass_pin=1", "lp_pin=0"], "low_power": ["bypass_pin=0", "lp_pin=1"]}
 Z0 = 50.0
@@ -88,30 +95,114 @@ def noisy_network(network, fmin, yopt, rn):
     return view
 
 
+def signoff_environment():
+    """The environment of a signoff call, with this Python's folder first so that the post steps find skrf."""
+    environment = dict(os.environ)
+    environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment.get('PATH', '')}"
+    return environment
+
+
+def netlist_lines(path):
+    return [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("*")]
+
+
+def check_macro_extraction(folder):
+    """Refuse a run whose deck did not simulate the project's extraction of the macro."""
+    deck = (folder / "run.sp").read_text()
+    if not re.search(r"^\.include cells\.spice$", deck, re.MULTILINE):
+        raise RuntimeError(f"{folder / 'run.sp'} does not include cells.spice")
+    for block in BLOCKS:
+        if re.search(rf"^\.subckt {block}\s", deck, re.MULTILINE | re.IGNORECASE):
+            raise RuntimeError(f"{folder / 'run.sp'} defines {block} itself, so the macro's extraction is not simulated")
+    if netlist_lines(folder / "cells.spice") != netlist_lines(MACRO_NETLIST):
+        raise RuntimeError(f"{folder / 'cells.spice'} is not {MACRO_NETLIST.relative_to(ROOT)}")
+
+
 def make_view(corner, mode, out):
-    """Run the views bench at one corner and mode, and return the .s2p that its post step wrote."""
+    """Run the views bench at one corner and mode.
+
+    Returns the .s2p that its post step wrote and the worst miss of its noise fit in dB.
+    """
     folder = out / "runs" / f"{mode}_{corner}"
-    command = ["signoff", "sim", CONFIG, "views", "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", CONFIG, "views", "--corner", corner, "--samples", "0", "-j", "1",
                *(argument for param in MODES[mode] for argument in ("--at", param)), "--out", str(folder)]
     print(f"views: {mode} at {corner}", file=sys.stderr, flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=signoff_environment())
     written = sorted(folder.rglob("view.s2p"))
     if result.returncode != 0 or len(written) != 1:
         raise RuntimeError(f"views bench at {corner} in {mode} wrote {len(written)} views:\n{result.stdout}\n{result.stderr}")
+    check_macro_extraction(written[0].parent)
     target = out / f"lovage_lna_{mode}_{corner}.s2p"
     shutil.copyfile(written[0], target)
+    log = (written[0].parent / "post.log").read_text()
+    residual = float(re.search(r"^fit_residual_db = (\S+)$", log, re.MULTILINE).group(1))
+    return target, residual
+
+
+def centre_figures(path, frequency=2.44e9):
+    """S21 and NF in dB at the grid point nearest frequency, read back from a Touchstone view."""
+    network = skrf.Network(str(path))
+    if not network.noisy:
+        raise MeasureError(f"{path} carries no noise parameters")
+    index = int(np.argmin(np.abs(network.f - frequency)))
+    if abs(network.f[index] - frequency) > 1e6:
+        raise MeasureError(f"{path} has no point within 1 MHz of {frequency / 1e9:g} GHz")
+    s21_db = 20 * np.log10(np.abs(network.s[index, 1, 0]))
+    nf_db = 10 * np.log10(network.nf(Z0)[index])
+    return float(s21_db), float(nf_db)
+
+
+def lef_pins(path):
+    """Macro name and pin names of a LEF abstract."""
+    text = Path(path).read_text()
+    macros = re.findall(r"^\s*MACRO\s+(\S+)", text, re.MULTILINE)
+    if len(macros) != 1:
+        raise RuntimeError(f"{path} holds {len(macros)} macros, not one")
+    return macros[0], set(re.findall(r"^\s*PIN\s+(\S+)", text, re.MULTILINE))
+
+
+def copy_lef(out):
+    """Copy the assembly's LEF, whose pins must be those of the CDL's top subcircuit."""
+    if not ASSEMBLY_LEF.is_file():
+        raise RuntimeError(f"{ASSEMBLY_LEF.relative_to(ROOT)} is missing: layout/lna.tcl must draw the assembly "
+                           f"{cdl.TOP}, the macro with the coil on its pins, and write its LEF")
+    macro, pins = lef_pins(ASSEMBLY_LEF)
+    expected = set(cdl.DIRECTIONS[cdl.TOP])
+    if macro != cdl.TOP or pins != expected:
+        raise RuntimeError(f"{ASSEMBLY_LEF.relative_to(ROOT)} has macro {macro} with pins {' '.join(sorted(pins))}, "
+                           f"not {cdl.TOP} with {' '.join(sorted(expected))}")
+    target = out / "lovage_lna.lef"
+    shutil.copyfile(ASSEMBLY_LEF, target)
     return target
 
 
 def main():
+    start = time.monotonic()
     OUT.mkdir(parents=True, exist_ok=True)
+
+    # take the abstract and write the CDL
+    lef = copy_lef(OUT)
+    print(f"views: wrote {lef.relative_to(ROOT)}", flush=True)
+    netlist = OUT / "lovage_lna.cdl"
+    cdl.write(netlist)
+    print(f"views: wrote {netlist.relative_to(ROOT)}", flush=True)
+
+    # run every mode at every corner
     jobs = [(corner, mode) for corner in CORNERS for mode in MODES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        targets = list(pool.map(lambda job: make_view(job[0], job[1], OUT), jobs))
-    for target in targets:
-        print(f"views: wrote {target.relative_to(ROOT)}")
+        results = list(pool.map(lambda job: make_view(job[0], job[1], OUT), jobs))
+    for target, residual in results:
+        s21_db, nf_db = centre_figures(target)
+        print(f"views: wrote {target.relative_to(ROOT)}, S21 {s21_db:.2f} dB and NF {nf_db:.2f} dB at 2.44 GHz, "
+              f"noise fit within {residual:.4f} dB")
+    minutes, seconds = divmod(round(time.monotonic() - start), 60)
+    print(f"views: {len(results)} Touchstone views in {minutes} min {seconds} s on {WORKERS} cores")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (RuntimeError, MeasureError) as error:
+        print(f"views: {error}", file=sys.stderr)
+        sys.exit(1)

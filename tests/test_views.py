@@ -1,7 +1,9 @@
 """Touchstone views and their noise parameters"""
 
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -9,7 +11,7 @@ import skrf
 from scipy.constants import k as BOLTZMANN
 
 from conftest import ROOT, assert_fails, run_post, say
-from lovage import MeasureError, rawfile, rf, views
+from lovage import MeasureError, cdl, netlist, rawfile, rf, views
 
 FREQUENCY = np.array([0.1e9, 2.44e9, 9.6e9])
 SOURCES = [(50, 1e-15, 1), (100, 1e-15, 1), (25, 1e-15, 1), (50, 2e-9, 1), (50, 1e-15, 10e-12)]
@@ -64,7 +66,8 @@ def test_fit_refuses_runs_that_no_two_port_makes():
 
 def write_view_runs(folder, core=4e-3, bypass_share=0.0, kelvin=290.0, sources=SOURCES):
     """Rawfiles as benches/views.spice writes them, for a network with known S and noise parameters."""
-    rawfile.write(folder / "op.raw", "Operating Point", {"i_core": [core], "bypass_share": [bypass_share]})
+    rawfile.write(folder / "op.raw", "Operating Point",
+                  {"i_core": [core], "bypass_share": [bypass_share], "lp_share": [0.0]})
     count = len(FREQUENCY)
     vectors = {"frequency": FREQUENCY.astype(complex)}
     vectors.update({"S_1_1": np.full(count, 0.1 + 0j), "S_2_1": np.full(count, S21 + 0j),
@@ -123,32 +126,142 @@ def band_centre(frequency, values):
     return values[index]
 
 
-def bench_folder(bench, corner, out):
-    """Run one bench of the sign-off configuration at one corner and return its run folder."""
-    say(f"signoff sim {bench} at {corner}")
-    command = ["signoff", "sim", "signoff/lovage_lna.toml", bench, "--corner", corner, "--samples", "0", "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def typical_views(tmp_path_factory):
+    """The views bench in every mode at the typical corner, run here as make views runs it."""
+    out = tmp_path_factory.mktemp("views")
+    with ThreadPoolExecutor(max_workers=len(views.MODES)) as pool:
+        made = list(pool.map(lambda mode: views.make_view(CORNER, mode, out), views.MODES))
+    return {mode: target for mode, (target, residual) in zip(views.MODES, made)}
+
+
+CORNER = "tt_027C_1v80"
+
+# bench, run folder and rawfile of the S-parameters and of the noise in each mode
+BENCH_RUNS = {
+    "high_gain": [("sparam", CORNER, "sparam.raw"), ("noise", CORNER, "noise.raw")],
+    "bypass": [("bypass_sparam", CORNER, "bypass_sparam.raw"), ("bypass_sparam", CORNER, "noise.raw")],
+    "low_power": [("sparam", f"{CORNER}_lp_pin_1", "sparam.raw"), ("noise", f"{CORNER}_lp_pin_1", "noise.raw")],
+}
+
+
+@pytest.fixture(scope="module")
+def bench_runs(tmp_path_factory):
+    """Run the sparam, noise and bypass_sparam benches at the typical corner, with every lp_pin their rows set."""
+    out = tmp_path_factory.mktemp("benches")
+    benches = ["sparam", "noise", "bypass_sparam"]
+    say(f"signoff sim {' '.join(benches)} at {CORNER}")
+    command = ["signoff", "sim", "signoff/lovage_lna.toml", *benches, "--corner", CORNER, "--samples", "0",
+               "-j", "2", "--out", str(out)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=views.signoff_environment())
     assert result.returncode == 0, result.stdout + result.stderr
-    # the package rows add runs of their own beside the corner's folder
-    folder = out / "spec" / bench / corner
-    assert (folder / f"{bench}.raw").is_file(), f"{bench} left no rawfile in {folder}"
-    return folder
+    return out / "spec"
 
 
-def test_view_matches_the_benches_at_typical(tmp_path):
-    corner = "tt_027C_1v80"
-    path = views.make_view(corner, "high_gain", tmp_path)
-    assert re.fullmatch(r"lovage_lna_high_gain_tt_027C_1v80\.s2p", path.name)
+def bench_raw(spec, bench, folder, name):
+    path = spec / bench / folder / name
+    assert path.is_file(), f"{bench} left no {name} in {path.parent}"
+    return path
+
+
+@pytest.mark.parametrize("mode", list(views.MODES))
+def test_view_matches_the_benches_at_typical(mode, typical_views, bench_runs):
+    path = typical_views[mode]
+    say(f"reading {path.name}")
     network = skrf.Network(str(path))
     assert network.noisy
 
     # the benches' own readings at 2.44 GHz
-    sparam = rf.read_network(bench_folder("sparam", corner, tmp_path / "sparam") / "sparam.raw")
-    frequency, nf_db = rf.read_noise(bench_folder("noise", corner, tmp_path / "noise") / "noise.raw")
+    (sparam_bench, sparam_folder, sparam_name), (noise_bench, noise_folder, noise_name) = BENCH_RUNS[mode]
+    sparam = rf.read_network(bench_raw(bench_runs, sparam_bench, sparam_folder, sparam_name))
+    frequency, nf_db = rf.read_noise(bench_raw(bench_runs, noise_bench, noise_folder, noise_name))
     bench_s21 = band_centre(sparam.f, rf.s_db(sparam, 2, 1))
     bench_nf = band_centre(frequency, nf_db)
     view_s21 = band_centre(network.f, rf.s_db(network, 2, 1))
     view_nf = band_centre(network.f, 10 * np.log10(network.nf(50.0)))
-    say(f"S21 {view_s21:.4f} dB against {bench_s21:.4f} dB, NF {view_nf:.4f} dB against {bench_nf:.4f} dB")
+    say(f"{mode}: S21 {view_s21:.4f} dB against {bench_s21:.4f} dB, NF {view_nf:.4f} dB against {bench_nf:.4f} dB")
     assert view_s21 == pytest.approx(bench_s21, abs=0.01)
     assert view_nf == pytest.approx(bench_nf, abs=0.01)
+    assert views.centre_figures(path) == pytest.approx((view_s21, view_nf), abs=1e-9)
+
+
+# CDL netlist
+SCHEMATICS = ["lna_core", "lna_bias", "lna_bypass", "lna"]
+
+
+def schematic_instances(cell):
+    """Instance lines of a schematic's subcircuit as word lists, read apart from the writer."""
+    found, inside = [], False
+    for line in netlist.lines(ROOT / "cells" / f"{cell}.spice"):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            found.append(words)
+    return found
+
+
+@pytest.fixture
+def written(tmp_path):
+    target = tmp_path / "lovage_lna.cdl"
+    say(f"writing {target}")
+    cdl.write(target)
+    return cdl.read_cdl(target)
+
+
+def test_cdl_holds_every_instance_of_the_schematics(written):
+    for cell in SCHEMATICS:
+        instances = schematic_instances(cell)
+        assert instances, f"no instances read from cells/{cell}.spice"
+        assert cell in written, f"no .SUBCKT {cell} in the CDL"
+        say(f"{cell}: {len(instances)} instances")
+        assert sorted(written[cell][2]) == sorted(instances)
+
+
+def test_cdl_gives_every_pin_a_direction(written):
+    for name, (pins, pininfo, _) in written.items():
+        say(f"{name}: {' '.join(f'{pin}:{pininfo.get(pin)}' for pin in pins)}")
+        assert set(pininfo) == set(pins), f"{name}: *.PININFO names {sorted(pininfo)} for pins {sorted(pins)}"
+        assert set(pininfo.values()) <= {"I", "O", "B"}, f"{name}: direction outside I, O and B"
+
+
+def test_cdl_names_no_ideal_element(written):
+    for name, (_, _, elements) in written.items():
+        for words in elements:
+            assert words[0][0] in "xX", f"{name}: {words[0]} is no subcircuit instance"
+            cell = [word for word in words[1:] if "=" not in word][-1]
+            assert cell.startswith("sky130_fd_pr__") or cell in written, f"{name}: {words[0]} is a {cell}"
+
+
+def test_cdl_assembly_holds_the_macro_and_the_coil(written):
+    pins, _, elements = written["lna_assembly"]
+    coil_pins, _, coil_elements = written["ld_coil"]
+    assert coil_elements == []
+    assert coil_pins == ["a", "b", "sub"]
+    assert sorted(words[-1] for words in elements) == ["ld_coil", "lna"]
+    coil = next(words for words in elements if words[-1] == "ld_coil")
+    assert coil[1:-1] == ["tank", "vddl", "vss"]
+    macro = next(words for words in elements if words[-1] == "lna")
+    assert macro[1:-1] == written["lna"][0]
+    assert set(pins) == set(written["lna"][0]) - {"tank", "vddl"}
+
+
+def test_cdl_writer_refuses_an_ideal_element(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for cell in [*SCHEMATICS, "ld_coil"]:
+        shutil.copy(ROOT / "cells" / f"{cell}.spice", tmp_path / "cells")
+    macro = tmp_path / "cells" / "lna.spice"
+    macro.write_text(macro.read_text().replace(".ends lna", "Rshort tank vddl 1\n.ends lna"))
+    with pytest.raises(MeasureError, match="no kit device or block"):
+        cdl.write(tmp_path / "lovage_lna.cdl", root=tmp_path)
+
+
+def test_lef_has_the_cdl_pins(tmp_path):
+    lef = views.copy_lef(tmp_path)
+    cdl.write(tmp_path / "lovage_lna.cdl")
+    macro, pins = views.lef_pins(lef)
+    say(f"{macro}: {' '.join(sorted(pins))}")
+    assert macro == "lna_assembly"
+    assert pins == set(cdl.read_cdl(tmp_path / "lovage_lna.cdl")["lna_assembly"][0])
