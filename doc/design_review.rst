@@ -256,41 +256,41 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - 49
      - (M5) The faults that patch cells/lna.spice, or a replica's lengths typed into a schematic, catch nothing once the macro's extraction replaces the schematics.
      - serious
-     - The drawn lengths reach the simulated netlists from the GDS (row 45), and the replica fault is a slip in layout/lna_core.tcl. The faults ``drain_coil_resistance`` and ``lp_bias_tied_low`` still patch cells/lna.spice, which is simulated until the macro is drawn.
-     - Fault ``replica_islands`` caught by ``mirror_ratio``. The moved circuit faults stand in ``signoff/pending`` with the macro.
+     - The drawn lengths reach the simulated netlists from the GDS (row 45). The coil fault is a slip in the coil's model, which every bench includes above the macro. A slip that rewires the macro, such as the bias block's lp riser dropped from the wrong track, yields a view that does not match the schematic, which signoff never simulates, so it is caught by the macro's LVS. The replica drawn as islands shrinks the core and breaks the macro's routes, so it stays in the core's own configuration (doc/notes/macro_faults.rst).
+     - Fault ``drain_coil_resistance`` (the winding's length not divided by its width) fails ``s21`` in signoff/lovage_lna.toml, ``lp_bias_inverted`` fails LVS in signoff/lna.toml, and ``replica_islands`` fails ``mirror_ratio`` in signoff/lna_core.toml.
 
    * - 50
      - (R10) gate, tank and rpar_return carry no wire model, and the pins that they join lie far apart.
      - serious
-     - The whole macro drawn and every row simulated on its extraction.
-     - Not built yet, in ``signoff/pending``.
+     - layout/lna.tcl draws the macro: the three blocks, Rpar, Rdamp, the 25 pF of vddl decoupling, the RF pads and the wiring, with the gate route below the core's vss band and the tank route above it (doc/notes/macro_floorplan.rst). ``lovage.extract`` writes the macro's netlist with the core's RC netlist in place of its part, and every row of signoff/lovage_lna.toml is simulated on it. cells/lna.spice holds kit devices only, and no wire-load estimate is left.
+     - Row ``gate_tank_coupling`` of signoff/lna.toml (0.0042 fF, at most 0.2 fF), every row of signoff/lovage_lna.toml on the macro's extraction, and tests of the block replacement in tests/test_extract.py.
    * - 51
      - (R11) Drawing the blocks and adding low power used up most of the bypass and low-power margins, and Ld and Lg were never chosen again.
      - serious
-     - The tank chosen again with the drawn coil, to 0.5 dB of margin on every NF, S-parameter and gain row.
-     - Not built yet, in ``signoff/pending``. On the RC view of this release low-power S21 at ss_085C_1v62 has 0.38 dB of margin and bypass S21 there 0.17 dB.
+     - The coil's inductance is chosen on the macro's extraction, where the drawn tank wiring adds about 200 fF, for the output match over the five corners (doc/notes/drain_coil.rst). Lg and the tank's capacitors are as before.
+     - Every row met on the macro (doc/release.rst). The margins asked of the macro are not all met and stand in ``signoff/pending`` with the figures of the release run.
    * - 52
      - (R14) The rfgnd loop returns between 2.5 and 3 nH of ground wire, near 2.85 GHz, in both active modes.
      - serious
-     - Find what still couples the tank or the output to rfgnd in the drawn macro, and hold K of at least 1 with every ground wire at 3 nH.
-     - Not built yet, in ``signoff/pending``.
+     - The macro's extraction keeps the rfgnd domain apart under the isolation layer, with the rfin pad's shield and both rfgnd pads drawn. With every ground wire at 3 nH, K on the macro is 1.31 or more at ss_m20C_1v62 and ff_m20C_1v98 in both active modes and in bypass, where the capacitance view of the blocks read 0.66. Which drawn change removed the loop was not isolated.
+     - ``make sweeps`` now runs the rfgnd wires to 3 nH with the vss wires at 3 nH in every mode; the scratch runs at the two corners are in doc/sweeps.rst, and the whole target was not run on the macro.
    * - 53
      - (M1) The kit's coil is met3, whose resistance puts its Q near 4, not its model's 13.
      - serious
-     - A coil of the project's own on met5 over met4, with a model from its drawn geometry.
-     - Not built yet, in ``signoff/pending``.
+     - Ld is the project's own octagon of met5 over met4, drawn by layout/ld_coil.tcl from the geometry in cells/ld_coil.spice, whose model reads like its equations: current-sheet inductance, metal and skin resistance, and the kit's oxide and substrate branches scaled by area (doc/notes/drain_coil.rst).
+     - tests/test_coil.py: the model on coil2's geometry reads 0.95 of ind_05_125's inductance, its met3 winding 18.6 ohm against the kit model's 3.55 ohm, and the drawn coil 4.94 nH with its routes, Q 9.68 and 740 ohm of parallel resistance at 2.44 GHz.
    * - 54
      - (M2) signoff's LVS of a macro that holds a coil cannot pass, and moving ideal elements out for LVS drops the gate resistance's noise.
      - serious
-     - The signed-off macro holds everything but the coil, and the ideal estimates move to a level above it.
-     - Not built yet, in ``signoff/pending``.
+     - The signed-off macro, cell lna, holds everything but the coil, with the coil's ends as pins. cells/lna_top.spice above it holds the coil's model, Rg, Rsub and the SoC's supply pad, and every deck includes it. The core's RC view holds M1's gate resistance in full, so Rg stays 1 mOhm (row 46). The assembly, lna_assembly, places the coil on the pins.
+     - signoff/lna.toml at SIGNOFF PASS. signoff/lna_assembly.toml passes DRC and its LEF, and its LVS stands in ``signoff/pending`` under 'tool:'; tests/test_assembly.py checks that the coil touches only its two pins and that the rest is lna.gds unchanged, each with a planted case.
    * - 55
      - (M3) Magic's one substrate node ties rfgnd to vss in the flattened macro.
      - serious
-     - One ground domain under the substrate-isolation layer, the substrate resistance kept as an estimate above the macro.
-     - Not built yet, in ``signoff/pending``.
+     - The core, the bypass block and the rfin shield sit under the substrate-isolation layer (isosub), with holes at the core's deep n-wells, which Magic keeps on the same plane. The macro is extracted with capacitance only, and Rsub between the domains stays an estimate above the macro.
+     - LVS of the macro keeps rfgnd and vss apart. ``make sweeps`` runs Rsub from 30 ohm to open (1 GOhm); that target was not run on the macro.
    * - 56
      - (M4) A uniform margin turns the error, compression and abs(Delta) rows into zero or impossible bounds.
      - serious
-     - Margins only on the NF, S-parameter and gain rows, and 1.1 on K with 2 nH ground wires.
-     - Not built yet, in ``signoff/pending``.
+     - Margins are asked only of the NF, S-parameter and gain rows, and 1.1 of K with 2 nH ground wires.
+     - The margins of the release run are compared with those bars in ``signoff/pending``.

@@ -1,7 +1,24 @@
 Recorded sweeps
 ===============
 
-These runs sit outside CI, and each make target below repeats one of them. The first two sections and the compression points ran on 2026-12-25 on the release tree, whose blocks are simulated from the project's extraction with every finger's drawn diffusion lengths and the core's wire resistance. Every other section predates that release. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+These runs sit outside CI, and each make target below repeats one of them. The first section ran on the drawn macro. The next two sections and the compression points ran on 2026-12-25 on the release tree before the macro, and none of them was repeated on the macro. That tree's blocks were simulated from the project's extraction with every finger's drawn diffusion lengths and the core's wire resistance. Every other section predates that release. They were run with ``signoff sim`` on 2026-12-24 with the bypass path in place. The mismatch record (``make seeds``) ran with lna_core, lna_bias and lna_bypass all from their capacitance extraction, as did the rfgnd wire sweep and the level sweep, each on the commits that its section names. Every other run here was made before lna_bias and lna_bypass were drawn, on trees up to commit b78c616, where lna_core is simulated from its capacitance extraction and lna_bias and lna_bypass from their schematics; those runs were not repeated on the drawn blocks. The output match sweep needs the divider as a parameter and so runs the core's schematic, and the bypass sweep reads lna_bypass as a plain include, with its switch widths as parameters.
+
+Ground wires on the macro
+-------------------------
+
+The stability and bypass_stability benches ran on the macro's extraction with both rfgnd wires and the six vss wires at 2 and 3 nH, in every mode at the five corners (``signoff sim signoff/lovage_lna.toml stability --at lgnd=2n,3n --at lvss=2n,3n --at lp_pin=0,1`` and ``bypass_stability --at lgnd=2n,3n --at lvss=2n,3n --at bypass_pin=1``, 2026-12-25, with the 262 um coil). The table gives the lowest K from 0.1 to 10 GHz with every ground wire at the inductance given.
+
+============  ==============  ==============  ==============  ==============  ==============  ==============
+corner        high gain 2 nH  high gain 3 nH  low power 2 nH  low power 3 nH  bypass 2 nH     bypass 3 nH
+============  ==============  ==============  ==============  ==============  ==============  ==============
+tt_027C_1v80  1.52            1.35            1.52            1.37            1.41            1.45
+ss_085C_1v62  1.48            1.33            1.48            1.35            1.55            1.60
+ss_m20C_1v62  1.46            1.31            1.45            1.32            1.42            1.47
+ff_m20C_1v98  1.56            1.37            1.58            1.39            1.30            1.32
+ff_m20C_1v62  1.62            1.41            1.62            1.43            1.31            1.34
+============  ==============  ==============  ==============  ==============  ==============  ==============
+
+On the blocks' views before the macro, with the wiring between the blocks estimated, K at 3 nH fell to 0.89 in high gain and 0.66 in low power at ff_m20C_1v98. On the macro it is 1.31 or more in every mode. Which drawn change removed the rfgnd loop (the rfgnd domain under the isolation layer, the drawn rfin shield and pads, or the coil's model in place of the ideal Ld) was not isolated. The rest of ``make sweeps`` (the supply, vss coupling, Rsub from 30 ohm to open and Cblk loops) was not run on the macro.
 
 Drain coil on the RC view
 -------------------------

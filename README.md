@@ -1,16 +1,17 @@
 # lovage-lna
 
-lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 802.11b receiver of a wearable health monitor. It runs from 1.8 V (1.62 to 1.98 V) over -20 to 85 C and covers 2.40 to 2.48 GHz. The amplifier is an nfet_01v8 cascode with inductive source degeneration, and its input device is sized by power-constrained noise optimization with an effective Qs between 2 and 3, the overlap and Miller capacitances counted. A constant-gm beta multiplier sets the input device's gm through a replica stack, so the input match holds over process, supply and temperature. A bypass pin selects a gain step for strong signals, about 18 dB below high gain, in which the core is off and a switch path carries the signal from the gate to the tank. An lp pin selects a low-power mode for Bluetooth Low Energy, at 3.49 mW against 7.32 mW in high gain at the typical corner, with the same board parts.
+lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 802.11b receiver of a wearable health monitor. It runs from 1.8 V (1.62 to 1.98 V) over -20 to 85 C and covers 2.40 to 2.48 GHz. The amplifier is an nfet_01v8 cascode with inductive source degeneration, and its input device is sized by power-constrained noise optimization with an effective Qs between 2 and 3, the overlap and Miller capacitances counted. A constant-gm beta multiplier sets the input device's gm through a replica stack, so the input match holds over process, supply and temperature. A bypass pin selects a gain step for strong signals, about 18 dB below high gain, in which the core is off and a switch path carries the signal from the gate to the tank. An lp pin selects a low-power mode for Bluetooth Low Energy, at 3.41 mW against 7.08 mW in high gain at the typical corner, with the same board parts. The IP is one macro, 478 by 506 um (0.242 mm2) with its drain coil, RF pads and decoupling, delivered with a LEF abstract, a CDL netlist and Touchstone views.
 
 ```
-  board and package                          |  chip (lna)
-                                             |
-  50 ohm -- Cblk -- Lg (0402, Q 30) ------ rfin pad ------------ gate --------+-- lna_bypass --+-- tank -- Ld (Q 8) -- vddl
-  source                                     |  (shield on rfgnd)  lna_core   |  (T switch)    |         \ Rpar -- return switch
-  package ground -- Ls (bondwire, Q 15) -- rfsrc pad ----------- src          |                +-- out --- rfout pad -- 50 ohm load
-  package ground -- 2 bondwires ---------- rfgnd pads ---------- sub, bypass block's sub                       (mixer input)
-  supply -- bondwire 1 nH ---------------- vdd pad -- Rdamp -- vddl (local MIM)
-  package ground -- 6 vss bondwires ------ vss pads ----------------------------- vss     en, bypass, lp -- decode -- en_core, lp_core -- lna_bias
+  board and package                          :  macro lna_assembly, 478 x 506 um
+                                             :
+  50 ohm -- Cblk -- Lg (0402, Q 30) ---------:-- rfin pad ---------- gate -------+-- lna_bypass --+-- tank -- Ld (drawn coil, Q 9.7) -- vddl
+  source                                     :   (shield on rfgnd)   lna_core    |  (T switch)    |         \ Rpar -- return switch
+  package ground -- Ls (bondwire, Q 15) -----:-- rfsrc pad --------- src         |                +-- out --- rfout pad --:-- 50 ohm load
+  package ground -- 2 bondwires -------------:-- rfgnd pads -------- sub, bypass block's sub                             :   (mixer input)
+  supply -- bondwire 1 nH -- SoC's pad ------:-- vdd pin -- Rdamp -- vddl (25 pF MIM)                                    :
+  package ground -- 6 vss bondwires ---------:-- vss pin --------------------------- vss   en, bypass, lp pins -- decode -- lna_bias
+                                             :........................................................................:
 ```
 
 ## Design
@@ -22,10 +23,10 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Mb, Mbc | 4 fingers each, N = 34, in two halves, each half's 2 fingers inside a diffusion of 46 with 22 dummies either side | same finger and current density as M1 and M2, and the same diffusion stress: the kit's model averages 1/(sa + L/2) + 1/(sb + L/2) over the fingers, 0.179 per um for a half against 0.180 for M1, where bare 2-finger islands gave 3.75 and 1.44 times the current |
 | Rc | 3.4 kOhm (res_high_po with its pfet_01v8 switch closed), 7.4 kOhm in low power | lifts the cascode gate 0.36 V above vbias in both modes, because two stacked diodes need more than 1.62 V |
 | Rfeed | 11.7 kOhm (res_high_po) | gate feed, 0.12 dB of NF at tt |
-| Rg | none outside the core | the core's RC extraction holds each finger's contact, poly head and half its channel poly, 4.0 ohm over 136 fingers, about 0.9 ohm more than the distributed value of one-end contacts |
+| Rg | none outside the core's RC view (1 mOhm above the macro) | the core's RC extraction holds each finger's contact, poly head and half its channel poly, 4.0 ohm over 136 fingers, about 0.9 ohm more than the distributed value of one-end contacts |
 | Lg | 8.2 nH, 0402, Q 30 | one stock value at every corner, set on the extracted core and chosen again with the bypass path on the gate |
 | Ls | 1.2 nH, Q 15 | real part of the full gate admittance near 50 ohm |
-| Ld, Rpar | 5.6 nH on chip, Q 8, with 542 ohm (res_high_po) and the bypass block's return switch, about 700 ohm, across it | loaded Q near 1.5, so the output match holds over the MIM corners; 5.6 nH centres the tank with the bypass path on it |
+| Ld, Rpar | drawn octagon of 4 turns of 14 um met5 over met4, 262 um across, 4.94 nH with its routes, Q 9.7 and 740 ohm of parallel resistance at 2.44 GHz by its model; 542 ohm (res_high_po) and the bypass block's return switch, about 700 ohm, across it | the kit's met3 coil would give a Q near 4; 4.94 nH centres the output match over the five corners on the macro's extraction, whose tank wiring adds about 200 fF |
 | C1, C2, R2 | 0.70 pF, 0.55 pF, 32 ohm (res_generic_po 22 by 1.2 um, 2.6 ohm of body and 29 ohm in its contact heads); C1 about 0.56 pF in low power | match the tank to the 50 ohm mixer input, and R2 damps the output port near 5 GHz for K above 1; the smaller C1 matches the raised tank in low power |
 | Cb, Ccas | 5 pF, 9.8 pF (cap_mim_m3_1) | bias bypasses |
 | bias mirror | pfet_01v8_lvt 1200/2 um, 1:1, fingers of 50 um in 6-finger islands, sources switched off with en low | 130 mV or more over Vdsat at 1.62 V and 85 C, fs included, and under 0.1 uA with en low; wide fingers keep the extracted bias block at 181 devices |
@@ -39,66 +40,66 @@ lovage-lna is a 2.4 GHz low-noise amplifier IP on SKY130 for the Bluetooth and 8
 | Rset | about 1 kOhm, doubled in low power | Iref and the bias branches fall to 46%, so the supply power is under half of high gain's |
 | start-up hold | 2 pF (cap_mim_m3_1) on the bias block's cascode gate | keeps gate_n near 0.24 V during a 1 us supply ramp, so the bias starts before the ramp ends at -20 C, 1.62 V and high passives in low power |
 
-Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of M1 and Mb, is tied to rfgnd too (the core's port sub). M2 and Mbc sit in an isolated p-well on vss instead, because M2's drain junctions on the ring would feed the tank onto rfgnd, and the rfgnd wires would close a loop back to the gate through the rfin shield (`doc/notes/rfgnd_wire_margin.rst`). vss reaches the core only through metal. The upper level estimates the substrate between the core's ring and the vss taps of the rest of the chip at 200 ohm, and S12 and K hold from 30 to 1000 ohm (`doc/sweeps.rst`).
+Chip vss carries the tank's return current, so nothing on the input side is referred to it. The rfin pad sits on a metal1 shield tied to rfgnd, two ground pads either side of rfin, and the substrate ring of the core, with the bodies of M1 and Mb, is tied to rfgnd too (the core's port sub). M2 and Mbc sit in an isolated p-well on vss instead, because M2's drain junctions on the ring would feed the tank onto rfgnd, and the rfgnd wires would close a loop back to the gate through the rfin shield (`doc/notes/rfgnd_wire_margin.rst`). vss reaches the core only through metal. The core, the bypass block and the rfin shield lie in the rfgnd domain under the kit's substrate-isolation layer, and `cells/lna_top.spice`, the level above the macro, estimates the substrate between that domain and the vss substrate at 200 ohm. On the blocks' views before the macro S12 and K held from 30 to 1000 ohm (`doc/sweeps.rst`); `make sweeps` now runs it to open, and was not run on the macro.
 
 ## Package requirement
 
 | bondwires | signed off | recorded margin |
 |---|---|---|
 | six vss wires, each | 1 nH with a coupling of 0.2 between neighbours, and 2 nH in the rows `s12_package`, `k_package` and `k_ground_package` | at 3 nH with a coupling of 0.3, K is 1.30 and S12 -33.7 dB at ff_m20C_1v98, recorded before the blocks were drawn |
-| two rfgnd wires, each | 1 nH, and 2 nH in the row `k_ground_package`, with the vss wires at 2 nH as well | K is 1.31 or more with every ground wire at 2 nH in both active modes (release run). At 3 nH `make sweeps` read 1.11 or more in high gain before the low-power mode was added, and low power reads down to 0.66 at ff_m20C_1v98 in a scratch run of the landed tree, so the package is signed off at 2 nH only (doc/notes/rfgnd_wire_margin.rst) |
+| two rfgnd wires, each | 1 nH, and 2 nH in the row `k_ground_package`, with the vss wires at 2 nH as well | K is 1.45 or more with every ground wire at 2 nH in both active modes (release run). At 3 nH on every ground wire, scratch runs on the macro read 1.31 or more in all three modes at the five corners (doc/sweeps.rst), where the blocks' views before it read down to 0.66 in low power |
 | rfsrc wire | the 1.2 nH of Ls, Q 15 | |
 | vdd wire | 1 nH | |
 
 ## Results
 
-The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on 2026-12-25, on the commit that `doc/release.rst` names. lna_core, lna_bias and lna_bypass are simulated from the project's own extraction (`make netlists`), in which every finger carries its drawn diffusion lengths and the core keeps its wire resistance, and `signoff sim` and `signoff run` print no "Schematic of" for any cell. The wiring between the blocks is not drawn and stands as the wire-load estimates of `cells/lna.spice`, and the coils, pads and Rsub are its estimates too. The supply power row applies at the typical corner only. The high-gain rows run with bypass and lp low. The low-power rows shown are a selection of the mode's 30 rows, each a high-gain row run again with lp high under the same limit, except the supply power and the bounds on the mode's IIP3 fit; `doc/datasheet.rst` gives them all. The last seven rows are the bypass mode's own.
+The figures below come from `signoff run signoff/lovage_lna.toml --release` (signoff 1.6c) on 2026-12-25, on the commit that `doc/release.rst` names. The benches simulate the drawn macro from the project's own extraction (`make netlists`), in which every finger carries its drawn diffusion lengths and the core's part is its RC netlist, with the drain coil's model, Rg and Rsub of `cells/lna_top.spice` above it, and `signoff sim` and `signoff run` print no "Schematic of" for any cell. The supply power row applies at the typical corner only. The high-gain rows run with bypass and lp low. The low-power rows shown are a selection of the mode's 30 rows, each a high-gain row run again with lp high under the same limit, except the supply power and the bounds on the mode's IIP3 fit; `doc/datasheet.rst` gives them all. The last seven rows are the bypass mode's own.
 
 | figure | limit | tt_027C_1v80 | ss_085C_1v62 | ss_m20C_1v62 | ff_m20C_1v98 | ff_m20C_1v62 |
 |---|---|---|---|---|---|---|
-| NF over the band (dB) | at most 3.5 | 1.74 | 2.31 | 1.50 | 1.33 | 1.50 |
-| S21 over the band (dB) | at least 10 | 12.9 | 11.9 | 13.0 | 13.4 | 12.4 |
-| S11 over the band (dB) | at most -8 | -13.5 | -13.1 | -13.6 | -13.3 | -13.1 |
-| S12 over the band (dB) | at most -30 | -37.3 | -38.3 | -37.7 | -36.3 | -36.8 |
-| S22 over the band (dB) | at most -10 | -19.5 | -15.1 | -14.7 | -12.5 | -18.0 |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.79 | 1.76 | 1.71 | 1.85 | 1.96 |
-| abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.992 | 0.992 | 0.993 |
-| S12, vss wires at 2 nH (dB) | at most -30 | -35.1 | -36.4 | -35.5 | -34.0 | -34.8 |
-| K, vss wires at 2 nH | above 1 | 1.42 | 1.42 | 1.37 | 1.43 | 1.49 |
-| K, vss and rfgnd wires at 2 nH | at least 1 | 1.35 | 1.35 | 1.31 | 1.36 | 1.41 |
-| tone gain at 2.44 GHz (dB) | at least 10 | 13.0 | 12.1 | 13.1 | 13.4 | 12.6 |
-| core current (mA) | at least 1 | 3.54 | 3.22 | 3.65 | 4.03 | 2.74 |
-| settling 1 us after en (%) | at most 2 | 0.0004 | 0.0015 | 0.0001 | 0.0001 | 0.0013 |
+| NF over the band (dB) | at most 3.5 | 1.62 | 2.14 | 1.40 | 1.25 | 1.39 |
+| S21 over the band (dB) | at least 10 | 13.2 | 12.3 | 13.4 | 13.8 | 12.8 |
+| S11 over the band (dB) | at most -8 | -14.4 | -14.5 | -14.0 | -13.6 | -15.1 |
+| S12 over the band (dB) | at most -30 | -34.7 | -35.5 | -34.9 | -34.0 | -34.4 |
+| S22 over the band (dB) | at most -10 | -19.7 | -14.2 | -17.7 | -14.6 | -16.9 |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.51 | 2.32 | 2.32 | 2.70 | 2.85 |
+| abs(Delta), 0.1 to 10 GHz | below 1 | 0.993 | 0.993 | 0.991 | 0.992 | 0.993 |
+| S12, vss wires at 2 nH (dB) | at most -30 | -32.4 | -33.3 | -32.5 | -31.6 | -32.2 |
+| K, vss wires at 2 nH | above 1 | 1.61 | 1.55 | 1.54 | 1.66 | 1.73 |
+| K, vss and rfgnd wires at 2 nH | at least 1 | 1.52 | 1.48 | 1.46 | 1.56 | 1.62 |
+| tone gain at 2.44 GHz (dB) | at least 10 | 13.3 | 12.5 | 13.4 | 13.8 | 13.0 |
+| core current (mA) | at least 1 | 3.57 | 3.24 | 3.67 | 4.07 | 2.75 |
+| settling 1 us after en (%) | at most 2 | 0.0002 | 0.0010 | 0.0001 | 0.0001 | 0.0008 |
 | settling 1 us after power-up (%) | at most 2 | 0.035 | 0.037 | 0.042 | 0.037 | 0.039 |
 | supply current with en low (nA) | at most 1000 | 16.03 | 34.37 | 0.51 | 16.24 | 6.49 |
 | smallest margin over Vdsat (mV) | at least 100 | 236 | 216 | 206 | 260 | 231 |
-| supply power (mW) | at most 12 | 7.08 |  |  |  |  |
-| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.6 | -2.9 | -2.9 | -2.0 | -3.6 |
-| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.115 | 0.153 | 0.107 | 0.089 | 0.098 |
-| low power: NF over the band (dB) | at most 3.5 | 2.24 | 3.08 | 1.93 | 1.64 | 1.98 |
-| low power: S21 over the band (dB) | at least 10 | 12.0 | 10.4 | 12.3 | 12.9 | 11.1 |
-| low power: S11 over the band (dB) | at most -8 | -10.3 | -10.1 | -10.8 | -10.7 | -9.6 |
-| low power: S12 over the band (dB) | at most -30 | -36.3 | -36.9 | -37.0 | -35.8 | -35.7 |
-| low power: S22 over the band (dB) | at most -10 | -19.1 | -14.1 | -13.9 | -11.0 | -17.8 |
-| low power: K, vss and rfgnd wires at 2 nH | at least 1 | 1.42 | 1.44 | 1.37 | 1.40 | 1.49 |
-| low power: tone gain at 2.44 GHz (dB) | at least 10 | 12.1 | 10.7 | 12.4 | 13.0 | 11.3 |
-| low power: IIP3 at 2.44 GHz, model (dBm) | at least -12 | -4.9 | -4.5 | -4.8 | -4.7 | -5.5 |
+| supply power (mW) | at most 12 | 7.08 | | | | |
+| IIP3 at 2.44 GHz, model (dBm) | at least -12 | -2.2 | -2.7 | -2.5 | -1.6 | -3.1 |
+| model NF less transistor NF, worst in band (dB) | at most 0.5 | 0.102 | 0.115 | 0.101 | 0.091 | 0.082 |
+| low power: NF over the band (dB) | at most 3.5 | 2.06 | 2.84 | 1.77 | 1.51 | 1.81 |
+| low power: S21 over the band (dB) | at least 10 | 12.6 | 10.9 | 12.9 | 13.5 | 11.6 |
+| low power: S11 over the band (dB) | at most -8 | -14.1 | -13.7 | -14.6 | -14.1 | -13.5 |
+| low power: S12 over the band (dB) | at most -30 | -33.3 | -33.8 | -33.7 | -33.0 | -33.0 |
+| low power: S22 over the band (dB) | at most -10 | -18.3 | -12.4 | -15.2 | -12.1 | -14.7 |
+| low power: K, vss and rfgnd wires at 2 nH | at least 1 | 1.52 | 1.48 | 1.45 | 1.58 | 1.62 |
+| low power: tone gain at 2.44 GHz (dB) | at least 10 | 12.7 | 11.2 | 13.0 | 13.6 | 11.9 |
+| low power: IIP3 at 2.44 GHz, model (dBm) | at least -12 | -4.5 | -3.9 | -4.5 | -4.6 | -4.9 |
 | low power: smallest margin over Vdsat (mV) | at least 100 | 251 | 240 | 208 | 265 | 239 |
-| low power: settling 1 us after power-up (%) | at most 2 | 0.037 | 0.038 | 0.040 | 0.042 | 0.041 |
-| low power: settling 1 us after an lp edge (%) | at most 2 | 0.0031 | 0.0244 | 0.0002 | 0.0002 | 0.0180 |
-| low power: supply power (mW) | at most 3.6 | 3.41 |  |  |  |  |
-| bypass S21 over the band (dB) | at least -6 | -5.07 | -5.83 | -5.13 | -4.50 | -4.79 |
-| bypass S11 over the band (dB) | at most -8 | -11.2 | -10.0 | -11.8 | -13.8 | -9.8 |
-| bypass compression at -10 dBm (dB) | at most 0.5 | 0.013 | 0.019 | 0.015 | 0.007 | 0.010 |
-| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 15.1 | 14.5 | 15.6 | 15.5 | 16.7 |
-| bypass K, 0.1 to 10 GHz | at least 1 | 1.48 | 1.64 | 1.48 | 1.35 | 1.38 |
+| low power: settling 1 us after power-up (%) | at most 2 | 0.037 | 0.039 | 0.040 | 0.042 | 0.042 |
+| low power: settling 1 us after an lp edge (%) | at most 2 | 0.0030 | 0.0239 | 0.0002 | 0.0002 | 0.0176 |
+| low power: supply power (mW) | at most 3.6 | 3.41 | | | | |
+| bypass S21 over the band (dB) | at least -6 | -4.42 | -5.15 | -4.44 | -3.91 | -4.14 |
+| bypass S11 over the band (dB) | at most -8 | -16.6 | -14.4 | -18.8 | -19.2 | -13.4 |
+| bypass compression at -10 dBm (dB) | at most 0.5 | 0.011 | 0.017 | 0.012 | 0.004 | 0.009 |
+| bypass IIP3 at 2.44 GHz (dBm) | at least +5 | 14.8 | 14.3 | 15.5 | 15.4 | 16.5 |
+| bypass K, 0.1 to 10 GHz | at least 1 | 1.40 | 1.53 | 1.40 | 1.29 | 1.31 |
 | supply current in bypass (nA) | at most 10000 | 16.1 | 34.5 | 0.5 | 16.2 | 6.5 |
-| settling 1 us after bypass falls (%) | at most 2 | 0.0056 | 0.0150 | 0.0010 | 0.0013 | 0.0175 |
+| settling 1 us after bypass falls (%) | at most 2 | 0.0054 | 0.0145 | 0.0009 | 0.0013 | 0.0170 |
 | supply current, en low and bypass high (nA) | at most 1000 | 17.74 | 38.54 | 0.51 | 18.40 | 7.18 |
 
-In ten fixed-seed mismatch samples at tt_027C_1v80 in high gain, drawing every device of the three extracted blocks, the tone gain lies between 12.38 and 13.28 dB (at least 10 dB) and S11 between -13.66 and -12.91 dB (at most -8 dB). The IIP3 rows judge the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.6 to -2.0 dBm in high gain and -5.5 to -4.5 dBm in low power, where the sweep is placed at each corner from the mode's compression point, its top step 10.4 dB or more under it, and its residual, cubic share and gain change are bounded by rows of their own. The faults of this configuration are each caught: `drain_coil_resistance` (fails `s21`), `replica_islands` (the replica drawn as bare islands in `layout/lna_core.tcl`, which LVS passes, fails `lp_power` with 5.08 mW at tt_027C_1v80) and `lp_bias_tied_low` (the bias block's lp input tied to vss in `cells/lna.spice`, fails `lp_power` with 6.77 mW). The faults whose slips change a block's wiring are caught by that block's LVS, since a view that does not match its schematic is never simulated. Against the tree before (the capacitance views with the replica as islands, the bias of 543 devices and Ld of 5.6 nH), high-gain NF rose by 0.05 to 0.07 dB and S21 fell by 0.28 to 0.53 dB at the five corners, and `doc/release.rst` gives the other figures that moved. The records outside CI in `doc/sweeps.rst` that predate this release are listed there as such. `doc/datasheet.rst` gives every row with its view, the three modes, the model's values, the design choices and the plots.
+In ten fixed-seed mismatch samples at tt_027C_1v80 in high gain, drawing every device of the extracted macro, the tone gain lies between 13.03 and 13.65 dB (at least 10 dB) and S11 between -14.63 and -14.06 dB (at most -8 dB). The IIP3 rows judge the two-port model, whose cubic fit to a single-tone sweep of the transistors gives -3.1 to -1.6 dBm in high gain and -4.9 to -3.9 dBm in low power, where the sweep is placed at each corner from the mode's compression point, its top step 10.8 dB or more under it, and its residual, cubic share and gain change are bounded by rows of their own. The fault of this configuration, `drain_coil_resistance` (the coil model's winding length not divided by its width), fails `s21`. A slip that changes the wiring of the macro or of a block is caught by that cell's LVS, since a view that does not match its schematic is never simulated (`doc/notes/macro_faults.rst`). Against the release before the macro, whose blocks were simulated alone with estimated wiring, high-gain NF fell by 0.08 to 0.17 dB, S21 rose by 0.38 to 0.41 dB, S12 rose by 2.4 to 2.8 dB and bypass S21 by 0.59 to 0.69 dB at the five corners, and `doc/release.rst` gives every row's worst figure before and after. The records outside CI in `doc/sweeps.rst` that predate the macro are listed there as such. `doc/datasheet.rst` gives every row with its view, the three modes, the model's values, the design choices and the plots.
 
-Each drawn block also passes a configuration of its own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, its extraction, and its rows on the extracted block alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98 (three for lna_core, on its RC extraction, two for lna_bias, one in each bias mode, and one for lna_bypass).
+Each drawn block and the macro also pass a configuration of their own with SIGNOFF PASS (`signoff run --release`, see Release): zero DRC errors in KLayout and Magic, an LVS match, the extraction, and their rows on the extracted cell alone at tt_027C_1v80, ss_085C_1v62 and ff_m20C_1v98 (three for lna_core, on its RC extraction, two for lna_bias, one in each bias mode, one for lna_bypass, and the gate-to-tank coupling for lna, whose LEF is checked too). The assembly lna_assembly, the macro with the coil on its pins, passes DRC and its LEF check and ends in SIGNOFF OPEN, because Magic extracts the drawn coil as a short between tank and vddl and its LVS cannot pass; `tests/test_assembly.py` stands in, and `signoff/pending` says what was seen.
 
 | block | configuration | row | limit | tt_027C_1v80 | ss_085C_1v62 | ff_m20C_1v98 | area (signoff) |
 |---|---|---|---|---|---|---|---|
@@ -108,8 +109,9 @@ Each drawn block also passes a configuration of its own with SIGNOFF PASS (`sign
 | lna_bias | signoff/lna_bias.toml | Iref into a copy of the core's replica stack (uA) | 95 to 135 | 112.6 | 102.3 | 128.2 | 19,184 um2 (0.019 mm2, budget 0.025) |
 | lna_bias | signoff/lna_bias.toml | the same with lp high, row `iref_lp` (uA) | 44 to 63 | 51.8 | 47.5 | 58.3 | |
 | lna_bypass | signoff/lna_bypass.toml | on-resistance of the path in bypass (ohm) | at most 75 | 46.2 | 64.6 | 29.0 | 3,158 um2 (0.0032 mm2, budget 0.005) |
+| lna | signoff/lna.toml | gate-to-tank capacitance of the extracted macro (fF) | at most 0.2 | 0.0042 | 0.0042 | 0.0042 | 241,868 um2 (0.242 mm2 with the coil and pads, budget 0.30) |
 
-The block configurations carry the layout faults whose slips change a block's wiring, each caught by LVS: `replica_gate_bars` and `well_tap_on_ring` (lna_core), `startup_swapped` (lna_bias), and `bypass_shunt_open` and `bypass_shunt_phase` (lna_bypass). The fault `replica_islands` draws the replica back as bare two-finger islands, which LVS passes, and fails `mirror_ratio` with 1.376 to 1.515.
+The block configurations carry the layout faults whose slips change a cell's wiring, each caught by LVS: `replica_gate_bars` and `well_tap_on_ring` (lna_core), `startup_swapped` (lna_bias), `bypass_shunt_open` and `bypass_shunt_phase` (lna_bypass), and `lp_bias_inverted`, the bias block's lp riser dropped from the lp_core_n track in `layout/lna.tcl` (lna). The fault `replica_islands` draws the replica back as bare two-finger islands, which LVS passes, and fails `mirror_ratio` with 1.376 to 1.515.
 
 `doc/sweeps.rst` records the runs outside CI: the bypass path sweep, the mirror ratio against supply, the ground bondwire grid with the rfgnd wires from 1 to 3 nH, the substrate estimate, the output match sweep, each mode's 1 dB compression point, the two-tone runs beside the model's IIP3, the settling against Cblk and the corner crossings.
 
@@ -120,7 +122,9 @@ The block configurations carry the layout faults whose slips change a block's wi
 | lna_core | cells/lna_core.spice, layout/lna_core.tcl | input device M1, cascode M2, replica stack with Rc and its low-power switch, Rfeed, output divider C1 with its low-power switch, C2 and R2, bias bypasses; drawn in Magic |
 | lna_bias | cells/lna_bias.spice, layout/lna_bias.tcl | constant-gm beta multiplier with Rset and the low-power switches of Rset and the drop, start-up, enable logic and power-down switches, PMOS output mirror; drawn in Magic |
 | lna_bypass | cells/lna_bypass.spice, layout/lna_bypass.tcl | mode decode with lp, T switch from the gate to the tank with its tank-side block, Rpar's return switch and its low-power return; drawn in Magic |
-| lna | cells/lna.spice | the three blocks, drain coil Ld with Rpar, pads and the rfin shield, Rdamp and local decoupling, gate-resistance, substrate and wire-load estimates |
+| lna | cells/lna.spice, layout/lna.tcl | the macro: the three blocks, Rpar, Rdamp and 25 pF of vddl decoupling, the RF pads with the rfin shield, and the wiring, with the coil's two ends as the pins tank and vddl; kit devices only; drawn in Magic, which also draws the assembly lna_assembly with the coil on those pins |
+| ld_coil | cells/ld_coil.spice, layout/ld_coil.tcl | the drain coil's geometry and its model (current-sheet inductance, metal and skin resistance, oxide and substrate branches, routes); drawn in Magic from the same parameters |
+| lna_top | cells/lna_top.spice | the level above the macro that every deck includes: the coil's model, Rg, Rsub and the SoC's supply pad |
 | board | benches/board.spice | Cblk, Lg, Ls, supply bondwire, six coupled ground bondwires, two input ground bondwires, 50 ohm source and load models (test fixture, not part of the IP) |
 
 | port | direction | function |
@@ -132,7 +136,7 @@ The block configurations carry the layout faults whose slips change a block's wi
 | en | input | 1.8 V CMOS enable, high turns the amplifier on |
 | bypass | input | 1.8 V CMOS gain step, high selects the bypass path while en is high |
 | lp | input | 1.8 V CMOS low-power select, high selects low power while en is high and bypass low |
-| vdd, vss | supply | 1.62 to 1.98 V and chip ground, each through bondwires |
+| vdd, vss | supply | 1.62 to 1.98 V and chip ground, pins on the macro's left edge that the SoC joins to its supply pads |
 
 lna_core has the ports gate, src, tank, out, ibias, lp, lp_n, vss and sub. lna_bias has en, lp, ibias, vdd and vss. lna_bypass has gate, tank, rpar_return, en, bypass, lp, en_core, lp_core, lp_core_n, vdd, vss and sub. Its en_core (en and not bypass) enables lna_bias, and its lp_core (en_core and lp) and lp_core_n select low power in lna_bias and lna_core.
 
@@ -149,14 +153,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 | command | what it runs |
 |---|---|
-| `make signoff` | the layout and the netlists, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias and lna_bypass each alone (DRC, LVS, extraction and the block's own rows; lna_core and lna_bypass with their layout faults) and lovage_lna (every bench at the five corners, with the mismatch samples, on all three extracted blocks) |
+| `make signoff` | the layout and the netlists, then `signoff run` on every configuration in `signoff/`: lna_core, lna_bias, lna_bypass and the macro lna each alone (DRC, LVS, extraction and the cell's own rows, with their layout faults), the assembly lna_assembly (DRC and LEF), and lovage_lna (every bench at the five corners, with the mismatch samples, on the extracted macro) |
 | `make test` | the layout, the netlists, the measurement-code tests (pytest), then the whole sign-off |
 
-Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/` and writes `build/layout/lna_core.gds`, `lna_bias.gds` and `lna_bypass.gds`. `make netlists` extracts each of them with Magic and writes `build/netlists/CELL.spice`, in which `lovage.extract` has given every finger its drawn sa, sb and sd from the GDS (the core with its wire resistance, folded to the nodes that devices, ports and coupling capacitors touch), and every configuration simulates those netlists through signoff's `extracted` key. `make plot` draws `doc/layout_lna_core.png`, `doc/layout_lna_bias.png` and `doc/layout_lna_bypass.png` from the GDS. `make views` writes the Touchstone views of the three modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of each bench at the typical corner, in all and for each of its runs. `make sweeps`, `make crossings`, `make two_tone`, `make level_sweep`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
+Both commands first build `build/venv` from the pinned `requirements.txt`, so a fresh machine needs no Python packages of its own. `make layout` runs every script in `layout/`, the macro's last, and writes `build/layout/lna_core.gds`, `lna_bias.gds`, `lna_bypass.gds`, `ld_coil.gds`, `lna.gds` and `lna_assembly.gds` with the LEF of the macro and of the assembly. `make netlists` extracts the blocks and the macro with Magic and writes `build/netlists/CELL.spice`, in which `lovage.extract` has given every finger its drawn sa, sb and sd from the GDS (the core with its wire resistance, folded to the nodes that devices, ports and coupling capacitors touch), and puts the core's RC netlist in place of the core's part of the macro's capacitance extraction; every configuration simulates those netlists through signoff's `extracted` key. `make plot` draws the pictures of the three blocks and of the assembly in `doc/` from the GDS. `make views` writes the assembly's LEF, its CDL netlist and the Touchstone views of the three modes at the five corners into `build/views/` (see Views below). `make cpu` prints the CPU seconds of each bench at the typical corner, in all and for each of its runs. `make sweeps`, `make crossings`, `make two_tone`, `make level_sweep`, `make output_sweep`, `make bypass_sweep` and `make seeds` repeat the recorded runs of `doc/sweeps.rst`. CI runs `.ci/run`, which prints `signoff/pending`, runs `make test` and then `make cpu`.
 
 ## Benches
 
-Every bench is a plain ngspice deck in `benches/` that includes `cells/lna.spice` and `benches/board.spice`. Its post step, `python3 -m lovage.post BENCH`, reads the rawfiles that the deck wrote and prints the figures.
+Every bench is a plain ngspice deck in `benches/` that includes the cells, `cells/ld_coil.spice`, `cells/lna_top.spice` and `benches/board.spice`. Its post step, `python3 -m lovage.post BENCH`, reads the rawfiles that the deck wrote and prints the figures.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -185,9 +189,46 @@ The small-signal, tone, headroom and two-tone benches refuse an operating point 
 
 ## Views
 
-`make views` runs `benches/views.spice` through `signoff sim runs/views.toml views` on the three extracted blocks, for each mode (`high_gain`, `bypass`, `low_power`) at each of the five corners, and writes fifteen Touchstone files with noise parameters, `build/views/lovage_lna_MODE_CORNER.s2p`, with scikit-rf. They are generated and not committed. Each holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view. `tests/test_views.py` reads the tt_027C_1v80 high-gain view back and compares S21 and NF at 2.44 GHz with the sparam and noise benches at that corner. The run of 2026-12-24 on the circuit of commit 664ea9d took 3 min 1 s on two cores, for the two modes that existed then; the datasheet gives each view's S21 and NF at 2.44 GHz from it. `make views` was not run on the circuit with the low-power mode, nor on this release's views with the drawn lengths and the core's wire resistance.
+`make views` writes the views that an SoC team takes into `build/views/`. They are generated and not committed.
+
+| file | contents |
+|---|---|
+| `lovage_lna.lef` | LEF abstract of lna_assembly, the macro with the drain coil drawn on its tank and vddl pins, copied from `build/layout/lna_assembly.lef` of `make layout` |
+| `lovage_lna.cdl` | CDL netlist of lna_assembly for your LVS |
+| `lovage_lna_MODE_CORNER.s2p` | Touchstone view with noise parameters, MODE being high_gain, bypass or low_power, at each of the five corners |
+
+The assembly's pins are those of the macro without tank and vddl, which only the coil joins.
+
+| pin | direction | function |
+|---|---|---|
+| rfin | I | RF input pad |
+| rfsrc | B | M1 source pad, to package ground through Ls |
+| rfout | O | RF output pad, into the 50 ohm mixer input |
+| rfgnd | B | the input's own ground pads |
+| en, bypass, lp | I | 1.8 V CMOS enable, gain step and low-power select |
+| vdd, vss | B | supply and chip ground |
+
+The CDL netlist is written by `lovage/cdl.py` from the schematics `cells/lna.spice`, `cells/lna_core.spice`, `cells/lna_bias.spice` and `cells/lna_bypass.spice`. Every block is a subcircuit of kit devices, the sky130_fd_pr subcircuits with their sizes in um, and every subcircuit carries a `*.PININFO` line with the direction of each pin. lna_assembly holds the macro lna and the coil as an instance of ld_coil, which is written as an empty subcircuit of three pins (a, b and sub), because a CDL reader cannot evaluate the expressions of its model in `cells/ld_coil.spice`. Your LVS must therefore treat ld_coil as a black box. The writer refuses any element that is not a kit device or a block, so no ideal element reaches the CDL. `make views` fails when `build/layout/lna_assembly.lef` is missing, or when its macro is not lna_assembly with exactly the pins above.
+
+The Touchstone views come from `benches/views.spice`, run through `signoff sim runs/views.toml views` in each mode at each corner, and scikit-rf writes them. The configuration includes `signoff/lovage_lna.toml`, so the bench simulates the macro from the project's extraction (`build/netlists/lna.spice`, with the core's RC netlist in place of its part) under the coil model, Rg and Rsub of `cells/lna_top.spice`. `make views` refuses a run whose deck defines a block itself or whose netlist is not that extraction. Each view holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view.
+
+`tests/test_views.py` reads the tt_027C_1v80 view of each mode back and compares S21 and NF at 2.44 GHz with the benches at that corner: the sparam and noise benches in high gain, the same benches with `lp_pin` at 1 in low power, and the bypass_sparam bench in bypass. It also checks that the CDL holds every instance of the schematics, gives every pin a direction and names no ideal element, and that the built CDL and LEF agree. The tests fail when a file of `build/views/` is missing, so run `make views` first.
+
+The run below took 13 min 22 s on two cores (13 min 51 s with `make layout netlists`), and every noise fit lies within 0.0064 dB of its five runs. The figures are read at 2.44 GHz, so they are not the band's worst figures of the Results table.
+
+| corner | high gain S21 / NF (dB) | low power S21 / NF (dB) | bypass S21 / NF (dB) |
+|---|---|---|---|
+| tt_027C_1v80 | 13.38 / 1.60 | 12.78 / 2.04 | -4.34 / 3.98 |
+| ss_085C_1v62 | 12.41 / 2.12 | 11.06 / 2.81 | -5.08 / 5.23 |
+| ss_m20C_1v62 | 13.54 / 1.39 | 13.22 / 1.75 | -4.38 / 3.48 |
+| ff_m20C_1v98 | 13.98 / 1.24 | 14.01 / 1.49 | -3.84 / 2.95 |
+| ff_m20C_1v62 | 12.96 / 1.37 | 11.83 / 1.78 | -4.05 / 3.29 |
 
 ## Layout
+
+`layout/lna.tcl` draws the macro, 478 by 506 um with the coil and pads (0.242 mm2 of the 0.30 mm2 budget), from the blocks' GDS. The RF pads stand along the bottom edge, rfin on a metal1 shield on rfgnd between the two rfgnd pads, then rfsrc and rfout, each 66 um of met5 with a 60 um passivation opening. The core and the bypass block, turned a quarter, stand in one row above them, with the gate route below the core's vss band and the tank route above it, so the extracted gate-to-tank capacitance of the macro is 0.0042 fF. The bias block, the five 50 um MIMs of vddl decoupling and Rdamp fill the left column, and the supply and logic pins are on the left edge. The core, the bypass block and the shield sit under the substrate-isolation layer, with holes at the core's deep n-wells, so the extraction keeps rfgnd apart from vss. The top right holds the coil, which `layout/ld_coil.tcl` draws from the geometry in `cells/ld_coil.spice`; the script places it on the macro's tank and vddl pins in the assembly lna_assembly, from the coil's own pin labels, and writes the assembly's GDS and LEF (`doc/notes/macro_floorplan.rst`).
+
+![lna_assembly layout](doc/layout_lna_assembly.png)
 
 `layout/lna_core.tcl` draws the core in Magic with the kit's device generators and straight wires. M1 is one row of 136 fingers. Each half of Mb sits in the middle of a diffusion of 46 fingers beside it, with 22 dummies on either side, so that its two fingers see the diffusion stress of M1's, and the halves lie symmetrically about M1's centre. M2 and Mbc form a second row in the same order. R2 is drawn 22 um wide above C2, because its contact heads hold most of its resistance. The tank leaves at the top to C1 and the gate and src at the bottom, so the extracted gate-to-tank capacitance is 0.004 fF. A substrate tap ring on sub surrounds the transistors, and C1, C2, Cb and Ccas sit above it. The M2 row lies in a deep n-well with an n-well ring, tapped to ibias on its left side, and p-well taps above and below the row join its dummies' columns to the vss bus, so M2's and Mbc's bodies are on vss and not on the ring.
 
@@ -207,7 +248,7 @@ The outlines are those that the scripts print in `make layout`. The pictures are
 
 ## Release
 
-Every configuration ends in SIGNOFF PASS under `signoff run --release`. `doc/release.rst` names the commit, gives what each run checked, what the drawn views moved against the tree before, and the CPU time of every bench and of CI.
+Every configuration but the assembly's ends in SIGNOFF PASS under `signoff run --release`, and the assembly's ends in SIGNOFF OPEN with only its 'tool:' rows open. `doc/release.rst` names the commit, gives what each run checked, what the macro moved against the release before, and the CPU time of every bench and of CI.
 
 ## Documents
 
