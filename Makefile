@@ -11,7 +11,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG = signoff/lovage_lna.toml
 BENCHES = noise sparam stability enable power_up tone headroom model bypass_sparam bypass_tone mode lp_mode
 
-.PHONY: venv layout netlists plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
+.PHONY: venv layout netlists block_netlists plot views datasheet signoff test unit cpu pending sweeps crossings two_tone level_sweep output_sweep bypass_sweep seeds
 
 venv: $(STAMP)
 
@@ -40,11 +40,14 @@ layout:
 # every drawn block's netlist from Magic's extraction, each finger given its drawn diffusion lengths; the core
 # keeps its wire resistance, with its substrate ring, the replica's inner node and M1's drains as one node each,
 # and the macro holds the core's RC netlist in place of its own extraction of the core
-netlists: $(STAMP) layout
+netlists: block_netlists
+	$(PYTHON) -m lovage.extract lna --blocks xcore=build/netlists/lna_core.spice
+
+# the blocks alone, which a block's own layout faults rebuild
+block_netlists: $(STAMP) layout
 	$(PYTHON) -m lovage.extract lna_bias
 	$(PYTHON) -m lovage.extract lna_bypass
 	$(PYTHON) -m lovage.extract lna_core --rc --lump sub xb mid
-	$(PYTHON) -m lovage.extract lna --blocks xcore=build/netlists/lna_core.spice
 
 # pictures of the drawn blocks for the documents
 plot: layout
