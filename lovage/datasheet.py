@@ -20,7 +20,7 @@ from lovage.transient import US, crossings, value_at
 
 CORNERS = ["tt_027C_1v80", "ss_085C_1v62", "ss_m20C_1v62", "ff_m20C_1v98", "ff_m20C_1v62"]
 COLORS = dict(zip(CORNERS, ["black", "tab:blue", "tab:green", "tab:red", "tab:orange"]))
-SOURCE = "signoff run signoff/lovage_lna.toml, lna_core, lna_bias and lna_bypass extracted"
+SOURCE = "signoff run signoff/lovage_lna.toml on the extracted macro"
 SIZE = (6.4, 4.2)
 DPI = 100
 GHZ = 1e9
@@ -45,10 +45,10 @@ def low_power_file(run, bench, corner, name):
     return folders[0] / name
 
 
-def figure(title, rows=1):
+def figure(title, rows=1, source=SOURCE):
     fig, axes = plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=rows > 1)
     fig.suptitle(title, fontsize=11)
-    fig.text(0.01, 0.01, SOURCE, fontsize=7, color="dimgray")
+    fig.text(0.01, 0.01, source, fontsize=7, color="dimgray")
     return fig, axes
 
 
@@ -232,7 +232,8 @@ def gain_steps(run, out, level_sweep):
         steps[corner] = {mode: level_steps(folder, mode) for mode in ("gain", "lp", "bypass")}
 
     # high gain solid, low power dotted, bypass dashed, each 1 dB compression point marked
-    fig, axes = figure("Gain at 2.44 GHz, high gain (solid), low power (dotted), bypass (dashed)")
+    fig, axes = figure("Gain at 2.44 GHz, high gain (solid), low power (dotted), bypass (dashed)",
+                       source="level steps: make level_sweep")
     for corner, modes in steps.items():
         for mode, style in (("gain", "-"), ("lp", ":"), ("bypass", "--")):
             emf, output = modes[mode]
@@ -247,7 +248,6 @@ def gain_steps(run, out, level_sweep):
     axes.set_ylabel("transducer gain (dB)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
-    fig.text(0.99, 0.01, "level steps: make level_sweep", fontsize=7, color="dimgray", ha="right")
     return save(fig, out / "gain_steps.png")
 
 

@@ -212,17 +212,17 @@ The CDL netlist is written by `lovage/cdl.py` from the schematics `cells/lna.spi
 
 The Touchstone views come from `benches/views.spice`, run through `signoff sim runs/views.toml views` in each mode at each corner, and scikit-rf writes them. The configuration includes `signoff/lovage_lna.toml`, so the bench simulates the macro from the project's extraction (`build/netlists/lna.spice`, with the core's RC netlist in place of its part) under the coil model, Rg and Rsub of `cells/lna_top.spice`. `make views` refuses a run whose deck defines a block itself or whose netlist is not that extraction. Each view holds the S-parameters in 50 ohm from 0.1 to 10 GHz on a 20 MHz grid and, on the same points, Fmin, the optimum source reflection and Rn, fitted to five `.noise` runs from sources of other admittances with the source resistor at 290 K. The reference planes are the board's 50 ohm connectors, so Cblk, Lg, Ls, the bondwires and the pads of `benches/board.spice` are inside the view.
 
-`tests/test_views.py` reads the tt_027C_1v80 view of each mode back and compares S21 and NF at 2.44 GHz with the benches at that corner: the sparam and noise benches in high gain, the same benches with `lp_pin` at 1 in low power, and the bypass_sparam bench in bypass. It also checks that the CDL holds every instance of the schematics, gives every pin a direction and names no ideal element, and that the built CDL and LEF agree. The tests fail when a file of `build/views/` is missing, so run `make views` first.
+`tests/test_views.py` reads the tt_027C_1v80 view of each mode back and compares S21 and NF at 2.44 GHz with the benches at that corner: the sparam and noise benches in high gain, the same benches with `lp_pin` at 1 in low power, and the bypass_sparam bench in bypass. It makes those three views itself, as `make views` does, so the tests need no earlier run of it. It also checks that the CDL holds every instance of the schematics, gives every pin a direction and names no ideal element, and that the assembly's LEF has the CDL's pins.
 
-The run below took 13 min 22 s on two cores (13 min 51 s with `make layout netlists`), and every noise fit lies within 0.0064 dB of its five runs. The figures are read at 2.44 GHz, so they are not the band's worst figures of the Results table.
+The run below, on 2026-12-25 on the release's macro, took 13 min 57 s on two cores beside the release run, and every noise fit lies within 0.0063 dB of its five runs. The figures are read at 2.44 GHz, so they are not the band's worst figures of the Results table.
 
 | corner | high gain S21 / NF (dB) | low power S21 / NF (dB) | bypass S21 / NF (dB) |
 |---|---|---|---|
-| tt_027C_1v80 | 13.38 / 1.60 | 12.78 / 2.04 | -4.34 / 3.98 |
-| ss_085C_1v62 | 12.41 / 2.12 | 11.06 / 2.81 | -5.08 / 5.23 |
-| ss_m20C_1v62 | 13.54 / 1.39 | 13.22 / 1.75 | -4.38 / 3.48 |
-| ff_m20C_1v98 | 13.98 / 1.24 | 14.01 / 1.49 | -3.84 / 2.95 |
-| ff_m20C_1v62 | 12.96 / 1.37 | 11.83 / 1.78 | -4.05 / 3.29 |
+| tt_027C_1v80 | 13.36 / 1.61 | 12.71 / 2.04 | -4.29 / 3.99 |
+| ss_085C_1v62 | 12.51 / 2.12 | 11.23 / 2.80 | -4.95 / 5.20 |
+| ss_m20C_1v62 | 13.45 / 1.39 | 13.00 / 1.75 | -4.35 / 3.51 |
+| ff_m20C_1v98 | 13.84 / 1.24 | 13.66 / 1.50 | -3.87 / 2.99 |
+| ff_m20C_1v62 | 13.01 / 1.37 | 11.90 / 1.78 | -3.98 / 3.28 |
 
 ## Layout
 
