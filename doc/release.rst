@@ -116,6 +116,11 @@ Every NF, S-parameter and tone-gain row keeps at least 0.5 dB of margin in every
 
 The output match failed on the first coil, 275 um outside with 5.40 nH including its routes: S22 read -9.84 dB in high gain and -8.27 dB in low power at ss_085C_1v62 (a scratch run of the whole configuration on the macro). The drawn tank wiring adds about 200 fF, so the coil was made smaller, 262 um outside and 4.94 nH, from an sparam sweep of its outer size on the macro (doc/notes/drain_coil.rst).
 
+CI of the macro
+~~~~~~~~~~~~~~~
+
+``.ci/run`` on a fresh clone of commit 1e12f89 with an empty HOME took 31 min 55 s of wall time and 6,828 s (114 min) of user CPU on this machine's eight cores, with no other job of the project running; 182 tests passed, lna, lna_core, lna_bias, lna_bypass and lovage_lna ended in SIGNOFF PASS and lna_assembly in SIGNOFF OPEN on its two 'tool:' rows. User CPU is within the budget of 120 minutes, and the wall time is 1 min 55 s over the 30 minutes aimed at. ``make cpu`` in that run read, in user CPU seconds a run at tt_027C_1v80: noise 10.6, sparam 6.9, stability 7.3, enable 53.7, power_up 34.9, tone 41.9, headroom 9.1, model 107.0, bypass_sparam 17.9, bypass_tone 146.5, mode 49.5 and lp_mode 59.9. The model bench and bypass_tone stay over the budget of 60 s, in ``signoff/pending``.
+
 Blocks before the macro
 -----------------------
 
