@@ -137,6 +137,24 @@ def ext_devices(path):
     return devices
 
 
+def name_sets(path):
+    """Union of the names that a flat .ext file gives one node (equiv and merge lines)."""
+    parent = {}
+
+    def find(name):
+        parent.setdefault(name, name)
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    for line in open(path):
+        if line.startswith(("equiv ", "merge ")):
+            words = shlex.split(line)
+            parent[find(words[1])] = find(words[2])
+    return find
+
+
 # netlist
 
 def read_netlist(path):
@@ -157,6 +175,17 @@ def schematic_ports(schematic, cell):
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]
     raise ExtractError(f"{schematic} has no .subckt {cell}")
+
+
+def split_line(words):
+    """Nodes, model and parameters of a subcircuit device line."""
+    nodes = []
+    for word in words[1:]:
+        if "=" in word or word.startswith("sky130_"):
+            break
+        nodes.append(word)
+    rest = words[1 + len(nodes):]
+    return nodes, rest[0] if rest else "", rest[1:]
 
 
 def clean_node(name):
@@ -316,11 +345,7 @@ def write_netlist(netlist, ext, lengths, cell, ports, wire_resistance, target, l
             continue
         if words[0][0] not in "Xx":
             raise ExtractError(f"unparsed line in {netlist.name}: {line}")
-        nodes = []
-        for word in words[1:]:
-            if "=" in word or word.startswith("sky130_"):
-                break
-            nodes.append(clean_node(word))
+        nodes = [clean_node(node) for node in split_line(words)[0]]
         device = [words[0]] + nodes + words[1 + len(nodes):]
         if index in placed:
             sa, sb, sd = placed[index]
@@ -434,24 +459,6 @@ def reduce_wiring(resistors, ground_caps, kept, ground, most=16):
 
 # Blocks in place of their parts of a larger cell
 
-def name_sets(path):
-    """Union of the names that a flat .ext file gives one node (equiv and merge lines)."""
-    parent = {}
-
-    def find(name):
-        parent.setdefault(name, name)
-        while parent[name] != name:
-            parent[name] = parent[parent[name]]
-            name = parent[name]
-        return name
-
-    for line in open(path):
-        if line.startswith(("equiv ", "merge ")):
-            words = shlex.split(line)
-            parent[find(words[1])] = find(words[2])
-    return find
-
-
 def block_offsets(gds, cell):
     """Each placed block's use id with its cell name, its origin in Magic units and whether it is upright."""
     layout = kdb.Layout()
@@ -478,17 +485,6 @@ def shift_name(name, dx, dy):
         return None
     x, y = (int(text.replace("n", "-")) for text in match.groups())
     return f"a_{x + dx}_{y + dy}#".replace("-", "n")
-
-
-def split_line(words):
-    """Nodes, model and parameters of a subcircuit device line."""
-    nodes = []
-    for word in words[1:]:
-        if "=" in word or word.startswith("sky130_"):
-            break
-        nodes.append(word)
-    rest = words[1 + len(nodes):]
-    return nodes, rest[0] if rest else "", rest[1:]
 
 
 def device_key(model, nets, parameters):
