@@ -3,7 +3,7 @@ lovage-lna datasheet
 
 lovage-lna is a low-noise amplifier for the 2.40 to 2.48 GHz band (Bluetooth and 802.11b) on SKY130, for the receiver of a wearable health monitor. It runs from 1.8 V and drives the 50 ohm input of the following mixer. An nfet_01v8 input device with inductive source degeneration drives an nfet_01v8 cascode, whose drain tank is matched to 50 ohm by a MIM capacitor divider. A constant-gm beta multiplier with start-up biases the core through a replica stack, and an enable pin powers the whole amplifier down. A bypass pin selects a gain step for strong signals: the core and its bias turn off, and a switch path carries the signal from the gate to the tank. An lp pin selects a low-power mode for Bluetooth Low Energy, at under half the supply power of high gain. It is delivered as one macro, 478 by 506 um with its drain coil, RF pads and decoupling, with a LEF abstract, a CDL netlist and Touchstone views.
 
-In high gain, across the band and the five sign-off corners, NF is 2.14 dB or less, S21 is 12.3 to 13.8 dB and S11 is -13.6 dB or better, the input 1 dB compression point is -12.6 dBm or higher, and the amplifier takes 7.08 mW from 1.8 V at the typical corner. In low power it takes 3.41 mW there, and NF is 2.84 dB or less, S21 10.9 to 13.5 dB and S11 -13.5 dB or better. In bypass, S21 is -5.2 to -3.9 dB, S11 is -13.4 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, the input 1 dB compression point is +3.2 dBm or higher, and the supply current is under 10 nA. K stays above 1.4 with every ground bondwire at twice the board's inductance, and above 1.3 at three times it.
+In high gain, across the band and the five sign-off corners, NF is 2.14 dB or less, S21 is 12.3 to 13.8 dB and S11 is -13.6 dB or better, the input 1 dB compression point is -12.6 dBm or higher, and the amplifier takes 7.08 mW from 1.8 V at the typical corner. In low power it takes 3.41 mW there, and NF is 2.84 dB or less, S21 10.9 to 13.5 dB and S11 -13.5 dB or better. In bypass, S21 is -5.2 to -3.9 dB, S11 is -13.4 dB or better, the gain falls by at most 0.017 dB at -10 dBm of input, the input 1 dB compression point is +3.2 dBm or higher, and the supply current is 34.5 nA or less at the five sign-off corners. K stays above 1.4 with every ground bondwire at twice the board's inductance, and above 1.3 at three times it.
 
 Pins
 ----
@@ -64,7 +64,7 @@ load                        50 ohm mixer input
 en, bypass, lp              0 V low, vdd high
 ==========================  =========================================================
 
-Lg, Ls and Cblk are one value each at every corner and in every mode. Cblk may be raised to 8.2 pF for the settling row (see the application notes), but Lg was tuned with 3.3 pF.
+Lg, Ls and Cblk are one value each at every corner and in every mode. With Cblk raised to 8.2 pF the settling row still holds in high gain, but it fails in low power at ss_085C_1v62 and ff_m20C_1v62, so a board that uses low power keeps 3.3 pF (see the application notes). Lg was tuned with 3.3 pF.
 
 Package requirement
 -------------------
@@ -300,7 +300,7 @@ In bypass the decode in lna_bypass disables the bias, so vbias and the cascode g
 
 In low power the decode in lna_bypass raises lp_core, which lengthens Rset in lna_bias, so Iref and the bias block's own branches fall to 46% and the core follows at 34 times Iref. Each cascode drop, Rc in the core and its copy in the bias block's unit branch, gains a second resistor that a pfet_01v8 shorts in high gain, so the cascode gate stays about 0.36 V above vbias in both modes and every device keeps its margin over Vdsat (doc/notes/cascode_lift_switch.rst). Rpar then returns through a second, higher-resistance path, about 2.7 kOhm in all, which raises the tank from about 350 to about 550 ohm, and an nfet_01v8 on the out side takes a 7 x 7 um MIM out of C1, so C1 falls from 0.70 to about 0.56 pF. The smaller C1 steps the tap up for the raised tank and lifts the tank's resonance back into the band, which the Rpar step alone could not do at ss_085C_1v62 (doc/notes/low_power_output_match.rst). lp has no effect with en low or bypass high.
 
-The figures below come from the same sign-off run. S-parameters and NF are the worst over the band. IIP3 in high gain and in low power is the model's, and in bypass it comes from a cubic fitted to the level steps of the ``bypass_tone`` bench, the same fit that the model uses. The compression is the tone gain at -10 dBm of available input below its value at -30 dBm, from that bench in both modes. NF in bypass is printed for information and has no limit.
+The figures below come from the same sign-off run, the release run that doc/release.rst names, and each is the figure of one of its rows, as the row tables of this sheet give it. S-parameters and NF are the worst over the band. IIP3 in high gain and in low power is the model's, and in bypass it comes from a cubic fitted to the level steps of the ``bypass_tone`` bench, the same fit that the model uses. The bypass compression is the tone gain at -10 dBm of available input below its value at -30 dBm, from that bench. The supply power rows apply at the typical corner only, and the table gives the power there alone. The high-gain compression at -10 dBm, NF and S22 in bypass, and the supply current in high gain and low power are bench figures that no row judges, and the project's record of the release run does not hold them, so the table does not give them.
 
 .. list-table::
    :header-rows: 1
@@ -312,122 +312,110 @@ The figures below come from the same sign-off run. S-parameters and NF are the w
      - ff_m20C_1v98
      - ff_m20C_1v62
    * - high gain: S21 (dB)
-     - 12.9
-     - 11.9
-     - 13.0
-     - 13.4
-     - 12.4
-   * - high gain: NF (dB)
-     - 1.74
-     - 2.31
-     - 1.50
-     - 1.33
-     - 1.50
-   * - high gain: S11 (dB)
-     - -13.5
-     - -13.1
-     - -13.6
-     - -13.3
-     - -13.1
-   * - high gain: S22 (dB)
-     - -19.5
-     - -15.1
-     - -14.7
-     - -12.5
-     - -18.0
-   * - high gain: IIP3, model (dBm)
-     - -2.6
-     - -2.9
-     - -2.9
-     - -2.0
-     - -3.6
-   * - high gain: compression at -10 dBm (dB)
-     - 1.49
-     - 1.59
-     - 1.83
-     - 1.37
-     - 1.50
-   * - high gain: supply current (mA)
-     - 3.93
-     - 3.57
-     - 4.06
-     - 4.49
-     - 3.03
-   * - low power: S21 (dB)
-     - 12.0
-     - 10.4
+     - 13.2
      - 12.3
+     - 13.4
+     - 13.8
+     - 12.8
+   * - high gain: NF (dB)
+     - 1.62
+     - 2.14
+     - 1.40
+     - 1.25
+     - 1.39
+   * - high gain: S11 (dB)
+     - -14.4
+     - -14.5
+     - -14.0
+     - -13.6
+     - -15.1
+   * - high gain: S22 (dB)
+     - -19.7
+     - -14.2
+     - -17.7
+     - -14.6
+     - -16.9
+   * - high gain: IIP3, model (dBm)
+     - -2.2
+     - -2.7
+     - -2.5
+     - -1.6
+     - -3.1
+   * - high gain: supply power (mW)
+     - 7.08
+     -
+     -
+     -
+     -
+   * - low power: S21 (dB)
+     - 12.6
+     - 10.9
      - 12.9
-     - 11.1
+     - 13.5
+     - 11.6
    * - low power: NF (dB)
-     - 2.24
-     - 3.08
-     - 1.93
-     - 1.64
-     - 1.98
+     - 2.06
+     - 2.84
+     - 1.77
+     - 1.51
+     - 1.81
    * - low power: S11 (dB)
-     - -10.3
-     - -10.1
-     - -10.8
-     - -10.7
-     - -9.6
-   * - low power: S22 (dB)
-     - -19.1
      - -14.1
-     - -13.9
-     - -11.0
-     - -17.8
+     - -13.7
+     - -14.6
+     - -14.1
+     - -13.5
+   * - low power: S22 (dB)
+     - -18.3
+     - -12.4
+     - -15.2
+     - -12.1
+     - -14.7
    * - low power: IIP3, model (dBm)
-     - -4.9
      - -4.5
-     - -4.8
-     - -4.7
-     - -5.5
-   * - low power: supply current (mA)
-     - 1.89
-     - 1.72
-     - 1.91
-     - 2.16
-     - 1.46
+     - -3.9
+     - -4.5
+     - -4.6
+     - -4.9
+   * - low power: supply power (mW)
+     - 3.41
+     -
+     -
+     -
+     -
    * - bypass: S21 (dB)
-     - -5.07
-     - -5.83
-     - -5.13
-     - -4.50
-     - -4.79
-   * - bypass: NF (dB)
-     - 4.52
-     - 5.81
-     - 4.00
-     - 3.42
-     - 3.81
+     - -4.42
+     - -5.15
+     - -4.44
+     - -3.91
+     - -4.14
    * - bypass: S11 (dB)
-     - -11.2
-     - -10.0
-     - -11.8
-     - -13.8
-     - -9.8
-   * - bypass: S22 (dB)
-     - -9.2
-     - -9.0
-     - -8.5
-     - -8.9
-     - -9.6
+     - -16.6
+     - -14.4
+     - -18.8
+     - -19.2
+     - -13.4
    * - bypass: IIP3 (dBm)
-     - 15.1
-     - 14.5
-     - 15.6
+     - 14.8
+     - 14.3
      - 15.5
-     - 16.7
+     - 15.4
+     - 16.5
    * - bypass: compression at -10 dBm (dB)
-     - 0.013
-     - 0.019
-     - 0.015
-     - 0.007
-     - 0.010
+     - 0.011
+     - 0.017
+     - 0.012
+     - 0.004
+     - 0.009
    * - bypass: supply current (nA)
      - 16.1
      - 34.5
+     - 0.5
+     - 16.2
+     - 6.5
+   * - off: supply current, bypass low (nA)
+     - 16.0
+     - 34.4
      - 0.5
      - 16.2
      - 6.5
@@ -902,7 +890,7 @@ Bias
    A constant-gm beta multiplier sets gm through Rset, so the real part of the input match follows 1/Rset and not the process, and S11 stays within 0.9 dB over the corners. Its mirror feeds a replica stack (Mb under Mbc, 4 fingers each against 136, N = 34, each half's two fingers inside a diffusion of 46 so that they see M1's diffusion stress), which sets the gate of M1 through Rfeed (11.7 kOhm) and the cascode gate 0.36 V above vbias through Rc. M1 then runs at the Vds of Mb, and the core current is 34 times Iref at every supply. In low power Rset doubles and Iref falls to 46%, while Rc and the bias block's matching drop each gain a switched second resistor, so the cascode gate keeps its 0.36 V lift. The start-up pulls the mirror gates only while the bias sits at zero current, and its sense branch draws 2.2 uA or less in high gain and 3.1 uA or less in low power once the bias runs, at ff_m20C_1v98, from the power_up bench of the release run. A 2 pF MIM on the bias block's cascode gate holds gate_n near 0.24 V during a 1 us supply ramp, so the bias starts before the ramp ends in low power at -20 C with high passives, where it otherwise read 2.74% at 1 us (doc/notes/low_power_start_up_cold.rst).
 
 Enable
-   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. The supply current is then 38.5 nA or less, whatever lp says, against 8.1 nA before the bias block was redrawn with wider fingers; the cause of the rise was not looked into. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0015% of its final value 1 us later in high gain and 0.23% in low power.
+   en low opens the mirror's sources, pulls the mirror gates to the rails and turns the start-up off. At the five sign-off corners the supply current is then 38.5 nA or less, whatever lp says, against 8.1 nA before the bias block was redrawn with wider fingers; the cause of the rise was not looked into. At fast process, 85 C and 1.98 V, inside the operating range but not a sign-off corner, the supply current with en low fails the 1 uA off-current row, from subthreshold leakage in the bypass block. After en rises the gate settles through Rfeed against Cblk and the gate capacitance, and the core current is within 0.0015% of its final value 1 us later in high gain and 0.23% in low power.
 
 Bypass path
    The path is a T switch of nfet_01v8: 32 um series switches at each end and a 6 um shunt from the middle to rfgnd, with every gate fed through 20 kOhm of res_high_po so that it follows the signal. With the path open the pad already shows about 515 fF at ss_085C_1v62 (the pad, the off M1 and the wiring), which is what Cblk and Lg resonate, so the path must look resistive from the gate. Narrower switches match better but lose more in their on-resistance, and 32 um balances the two. Only the tank side has a dc block (3.2 pF), because a block on the gate side would be recharged through Rfeed at every return to high gain. Its bias resistor holds the block side at vdd in high gain, which reverse-biases the off switch's junction on the tank, and at 0 V in bypass. The shunt, the nfet bodies and the resistor bodies of the block return to rfgnd, since chip vss carries the tank's return current. Rpar opens in bypass, and without that bypass S21 falls to -6.3 dB at ss_085C_1v62. The off path costs 0.053 dB of high-gain NF at ss_085C_1v62. Both figures come from the bypass sweep on the blocks' schematics (doc/sweeps.rst).
@@ -913,13 +901,13 @@ Band
 Application notes
 -----------------
 
-Cblk sets the gate's settling time after en rises. The enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst, recorded before lna_bias and lna_bypass were drawn). Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
+Cblk sets the gate's settling time after en rises. In high gain the enable bench meets the settling row at every corner with Cblk up to 8.2 pF (1.16% at ff_m20C_1v62), and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62 (``make sweeps``, doc/sweeps.rst, recorded before lna_bias and lna_bypass were drawn). In low power 8.2 pF fails the settling row at ss_085C_1v62 and ff_m20C_1v62, so a board that uses low power keeps 3.3 pF. Lg was tuned with 3.3 pF, and a larger Cblk needs Lg retuned for S11, which was not run.
 
 The vss and rfgnd bondwires must meet the package requirement above. The amplifier draws 3.93 mA from 1.8 V at tt in high gain (core 3.54 mA and bias) and 1.89 mA in low power (core 1.73 mA).
 
 Select low power with lp while the link budget allows 2.9 dB of NF at the hot, slow corner and 10.9 dB of gain, for example while listening for Bluetooth Low Energy. A change of lp settles within 0.47 us and can be made with en high.
 
-Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.48 dB at -15 dBm of input at tt (the model bench's level sweep) and by 1.4 to 1.8 dB at -10 dBm over the corners, while bypass moves by under 0.02 dB up to -10 dBm. The gain step is about 18 dB, and NF in bypass is 3.0 to 5.3 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.51 us, or 0.75 us when bypass falls into low power, and en low overrides bypass and lp.
+Drive bypass from the receiver's gain control. In high gain the tone gain falls by 0.48 dB at -15 dBm of input at tt (the model bench's level sweep) and by more than 1 dB at -10 dBm, since its 1 dB compression point lies between -12.6 and -11.5 dBm over the corners (Compression points, a record on the release tree before the macro), while bypass moves by under 0.02 dB up to -10 dBm. The gain step is about 18 dB, and NF in bypass is 3.0 to 5.3 dB. Leave a few dB of hysteresis between the levels that select and release bypass. A change of mode takes effect within 0.51 us, or 0.75 us when bypass falls into low power, and en low overrides bypass and lp.
 
 Limits of this sheet
 --------------------

@@ -294,3 +294,8 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - Margins are asked only of the NF, S-parameter and gain rows, and 1.1 of K with 2 nH ground wires.
      - The margins of the release run are compared with those bars in ``signoff/pending``.
+   * - 57
+     - En-low current fails 1 uA at ff, 85 C, 1.98 V; 8.2 pF Cblk fails low-power settling; Modes table predated the macro.
+     - moderate
+     - Documents state each claim's conditions; the Modes table holds release-run rows.
+     - None; documents only.

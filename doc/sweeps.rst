@@ -280,7 +280,7 @@ IM3 falls again from -25 to -20 dBm a tone: M1 at about 5 uA/um sits off its g3 
 Settling against Cblk
 ---------------------
 
-The gate settles through Rfeed against Cblk after en rises, so a larger dc block slows the enable. ``make sweeps`` runs the enable bench with Cblk from 3.3 to 22 pF at the five corners. The table gives the settling error 1 us after the edge (the row ``settle`` allows 2%).
+The gate settles through Rfeed against Cblk after en rises, so a larger dc block slows the enable. ``make sweeps`` runs the enable bench with Cblk from 3.3 to 22 pF at the five corners, in high gain only, since the board's ``lp_pin`` stays at its default of 0. The table gives the settling error 1 us after the edge (the row ``settle`` allows 2%).
 
 ==========  ============  ============  ============  ============  ============
 Cblk (pF)   tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
@@ -294,7 +294,7 @@ Cblk (pF)   tt_027C_1v80  ss_085C_1v62  ss_m20C_1v62  ff_m20C_1v98  ff_m20C_1v62
 22          33            47            20            20            56
 ==========  ============  ============  ============  ============  ============
 
-The largest stock value that meets the row at every corner is 8.2 pF, and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62. Lg was tuned with 3.3 pF, so a larger Cblk needs Lg retuned for S11, and that retuning was not run.
+In high gain the largest stock value that meets the row at every corner is 8.2 pF, and 10 pF fails at ss_085C_1v62 and ff_m20C_1v62. Lg was tuned with 3.3 pF, so a larger Cblk needs Lg retuned for S11, and that retuning was not run.
 
 Corner crossings
 ----------------

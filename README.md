@@ -142,10 +142,12 @@ lna_core has the ports gate, src, tank, out, ibias, lp, lp_n, vss and sub. lna_b
 
 | en | bypass | lp | mode | supply current |
 |---|---|---|---|---|
-| low | any | any | off | 8.1 nA or less |
-| high | high | any | bypass | 8.1 nA or less |
+| low | any | any | off | 38.5 nA or less at the five sign-off corners |
+| high | high | any | bypass | 34.5 nA or less at the five sign-off corners |
 | high | low | low | high gain | 4.07 mA at tt |
 | high | low | high | low power | 1.94 mA at tt |
+
+The off and bypass figures are the worst of the release run's Results table above. At fast process, 85 C and 1.98 V, inside the operating range but not a sign-off corner, the supply current with en low fails the 1 uA off-current row, from subthreshold leakage in the bypass block, which raises the bypass current there too, within its 10 uA row.
 
 ## Running the sign-off
 
